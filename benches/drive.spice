@@ -1,0 +1,62 @@
+* pixel drive: supplies, references and pins through source impedances, sensor model, HIT load
+.param iref=1u vref=0.9 vcalh=0.72 vcall=0.6 ileak=0 tclk=25n
+
+* supplies: ramp = 1 starts them from zero, ripple moves VDDD down and VSSD up with the clock
+.param ramp=0 tramp=1u ripple=0
+Vdda vdda_src 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+Rdda vdda_src VDDA 1
+Vssa vssa_src 0 0
+Rssa vssa_src VSSA 1
+Vddd vddd_src 0 pulse({vddd*(1-ramp)} {vddd-ripple} {5n*(1-ramp)} {1n+ramp*tramp} 1n {tclk/2-1n} {tclk})
+Rddd vddd_src VDDD 1
+Vssd vssd_src 0 pulse(0 {ripple} 5n 1n 1n {tclk/2-1n} {tclk})
+Rssd vssd_src VSSD 1
+
+* references
+Iref vdda_src IREF {iref}
+Riref vdda_src IREF 1g
+Vref vref_src 0 {vref}
+Rref vref_src VREF 1k
+Vth vth_src 0 {vth}
+Rth vth_src VTH 1k
+Vcalh vcalh_src 0 {vcalh}
+Rcalh vcalh_src VCALH 1k
+Vcall vcall_src 0 {vcall}
+Rcall vcall_src VCALL 1k
+
+* sensor: 100 fF to VSSA, leakage and hit current both leave IN
+Csensor IN VSSA 100f
+Ileak IN VSSA {ileak}
+
+* HIT drives one gate
+xload HIT VSSD VSSD VDDD VDDD HIT_B sky130_fd_sc_hd__inv_1
+
+* hit from the sensor: q over 3 ns with 1 ns edges
+.param q=0 thit=1
+Ihit IN VSSA pwl(0 0 {thit} 0 {thit+1n} {q/3n} {thit+3n} {q/3n} {thit+4n} 0)
+
+* digital pins: 40 MHz clock, reset released at 20 ns, code 16, no load, no search
+.param clock=1 tstart=1 cfgload=0 votes=0 c4=1 c3=0 c2=0 c1=0 c0=0
+Vclk clk_src 0 pulse(0 {vddd*clock} 5n 1n 1n {tclk/2-1n} {tclk})
+Rclk clk_src CLK 1k
+Vrst rst_src 0 pwl(0 0 20n 0 21n {vddd})
+Rrst rst_src RST_N 1k
+Vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+1n} {vddd} {tstart+26n} {vddd} {tstart+27n} 0)
+Rstart start_src TRIM_START 1k
+Vvotes votes_src 0 {votes*vddd}
+Rvotes votes_src TRIM_VOTES 1k
+Vload load_src 0 {cfgload*vddd}
+Rload load_src CFG_LOAD 1k
+Vcode4 code4_src 0 {c4*vddd}
+Rcode4 code4_src CFG_CODE4 1k
+Vcode3 code3_src 0 {c3*vddd}
+Rcode3 code3_src CFG_CODE3 1k
+Vcode2 code2_src 0 {c2*vddd}
+Rcode2 code2_src CFG_CODE2 1k
+Vcode1 code1_src 0 {c1*vddd}
+Rcode1 code1_src CFG_CODE1 1k
+Vcode0 code0_src 0 {c0*vddd}
+Rcode0 code0_src CFG_CODE0 1k
+
+xdut VDDA VSSA VDDD VSSD IN IREF VREF VTH VCALH VCALL CLK RST_N TRIM_START TRIM_VOTES
++ CFG_LOAD CFG_CODE4 CFG_CODE3 CFG_CODE2 CFG_CODE1 CFG_CODE0 HIT TRIM_DONE CODE4 CODE3 CODE2 CODE1 CODE0 pixel
