@@ -13,16 +13,22 @@ Vssd vssd_src 0 pulse(0 {ripple} 5n 1n 1n {tclk/2-1n} {tclk})
 Rssd vssd_src VSSD 1
 
 * references
-Iref vdda_src IREF {iref}
+Iref vdda_src IREF pwl(0 {iref*(1-ramp)} {tramp} {iref})
 Riref vdda_src IREF 1g
-Vref vref_src 0 {vref}
-Rref vref_src VREF 1k
+Vref vref_src 0 dc {vref} ac 1
 Vth vth_src 0 {vth}
-Rth vth_src VTH 1k
 Vcalh vcalh_src 0 {vcalh}
-Rcalh vcalh_src VCALH 1k
 Vcall vcall_src 0 {vcall}
-Rcall vcall_src VCALL 1k
+
+* with ramp = 1 the references rise with the supply, as from the chip's own DACs
+Vref_ramp vref_ramp vref_src pwl(0 {-vref*ramp} {tramp} 0)
+Rref vref_ramp VREF 1k
+Vth_ramp vth_ramp vth_src pwl(0 {-vth*ramp} {tramp} 0)
+Rth vth_ramp VTH 1k
+Vcalh_ramp vcalh_ramp vcalh_src pwl(0 {-vcalh*ramp} {tramp} 0)
+Rcalh vcalh_ramp VCALH 1k
+Vcall_ramp vcall_ramp vcall_src pwl(0 {-vcall*ramp} {tramp} 0)
+Rcall vcall_ramp VCALL 1k
 
 * sensor: 100 fF to VSSA, leakage and hit current both leave IN
 Csensor IN VSSA 100f
@@ -36,10 +42,10 @@ xload HIT VSSD VSSD VDDD VDDD HIT_B sky130_fd_sc_hd__inv_1
 Ihit IN VSSA pwl(0 0 {thit} 0 {thit+1n} {q/3n} {thit+3n} {q/3n} {thit+4n} 0)
 
 * digital pins: 40 MHz clock, reset released at 20 ns, code 16, no load, no search
-.param clock=1 tstart=1 cfgload=0 votes=0 c4=1 c3=0 c2=0 c1=0 c0=0
+.param clock=1 trst=20n tstart=1 cfgload=0 votes=0 c4=1 c3=0 c2=0 c1=0 c0=0
 Vclk clk_src 0 pulse(0 {vddd*clock} 5n 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src CLK 1k
-Vrst rst_src 0 pwl(0 0 20n 0 21n {vddd})
+Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vddd})
 Rrst rst_src RST_N 1k
 Vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+1n} {vddd} {tstart+26n} {vddd} {tstart+27n} 0)
 Rstart start_src TRIM_START 1k

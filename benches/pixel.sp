@@ -1,33 +1,13 @@
 leopix pixel: a 2 fC hit from the sensor model to the discriminator edge
 .include ../spice/pixel.spice
 .include drive.spice
-.param vth=0.95 thit=100n
+.param vth=0.95
+.include calibrate.spice
 
 .control
 save v(HIT) v(xdut.xcore.VSF) v(VDDD)
-
-* VTH for a 0.6 fC threshold at code 16
-alterparam q=0.6f
-reset
-setplot const
-let low = 0.80
-let high = 1.10
-let vth_cal = 0
-repeat 8
-  let mid = (low + high) / 2
-  alter vth dc = mid
-  tran 1n 300n
-  if vecmax(v(HIT)) gt 0.9
-    let const.low = mid
-  else
-    let const.high = mid
-  end
-end
-let const.vth_cal = (low + high) / 2
-alter vth dc = vth_cal
-
-* the 2 fC hit
 alterparam q=2f
+alterparam thit=100n
 reset
 tran 0.5n 1.2u
 let above = v(HIT) gt v(VDDD) / 2

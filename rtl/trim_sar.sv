@@ -60,6 +60,10 @@ module trim_sar (
   logic [4:0] decided_code;
 
   // Clock gate
+  // TRIM_START and CFG_LOAD reach the gate's latch unsynchronised. A change right at a CLK edge can clip one
+  // gated pulse; that is harmless because while idle only start_sync[0] and the code register (loaded with
+  // the CFG_CODE it already shows) see D differ from Q. Hold CFG_CODE for a cycle around the fall of
+  // CFG_LOAD, and release RST_N with both low so that no gated edge meets the reset release.
   assign start_pulse  = start_sync[1] & ~start_sync[2];
   assign clock_enable = CFG_LOAD | running
                       | (TRIM_START ^ start_sync[0])

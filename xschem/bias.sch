@@ -75,21 +75,22 @@ T {Krummenacher reference} 200 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 380 0 0 {name=M9 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 350 0 1 {name=l33 lab=VBK}
 C {devices/lab_pin.sym} 220 380 0 0 {name=l34 lab=IREF}
-C {devices/lab_pin.sym} 260 410 0 1 {name=l35 lab=KS}
+C {devices/lab_pin.sym} 260 410 0 1 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 260 380 0 1 {name=l36 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 240 480 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 450 0 1 {name=l61 lab=KS}
-C {devices/lab_pin.sym} 220 480 0 0 {name=l62 lab=IREF}
-C {devices/lab_pin.sym} 260 510 0 1 {name=l63 lab=VSSA}
-C {devices/lab_pin.sym} 260 480 0 1 {name=l64 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 240 280 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 250 0 1 {name=l37 lab=VDDA}
 C {devices/lab_pin.sym} 220 280 0 0 {name=l38 lab=VBK}
 C {devices/lab_pin.sym} 260 310 0 1 {name=l39 lab=VBK}
 C {devices/lab_pin.sym} 260 280 0 1 {name=l40 lab=VDDA}
-T {Ik = 20 nA: M9 and M16 in series (the kit stops at L = 20)
-against the IREF diode make the 1:50 long-channel ratio.
-M10 is the tail's twin.} 290 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 280 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 250 0 1 {name=l61 lab=VDDA}
+C {devices/lab_pin.sym} 420 280 0 0 {name=l62 lab=VBK}
+C {devices/lab_pin.sym} 460 310 0 1 {name=l63 lab=VBK}
+C {devices/lab_pin.sym} 460 280 0 1 {name=l64 lab=VDDA}
+T {Ik = 20 nA: M9 (L = 20, the kit's longest) against the IREF
+diode gives about 42 nA, and the two-unit diode M10, M16 halves
+it in the tail, so 1:50 in all. A series pair of L = 20 devices
+would not converge at ss, 0 C. Each unit is the tail's twin.} 290 400 0 0 0.2 0.2 {}
 
 T {DAC reference} 800 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 380 0 0 {name=M11 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -1,0 +1,61 @@
+# leopix build and runs; `make help` lists the targets
+
+CELLS := csa krummenacher disc_input discriminator dac5 inject bias
+CONFIG := signoff/leopix.toml
+TYPICAL := tt_1v80_27c
+CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_70c
+CODE_TARGET ?= 0.6fC
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+export TMPDIR := /tmp
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_sar.spice
+
+.PHONY: all netlists logic typ corners trim test check help clean
+
+all: netlists
+
+help:
+	@echo "make netlists      leaf schematics and the trim logic's gates as SPICE in build/netlist"
+	@echo "make typ           the whole pixel at typical: a 2 fC hit to the discriminator edge"
+	@echo "make corners       the same at every corner"
+	@echo "make trim CODE_TARGET=0.6fC   the transistor trim search and its code, two mismatch seeds"
+	@echo "make test          the Python and RTL unit tests"
+	@echo "make check         everything CI runs"
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, or runs that start together can exit with no netlist
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+build/logic/trim_sar.v: rtl/trim_sar.sv rtl/synth.tcl
+	@mkdir -p $(@D)
+	yosys -q -c rtl/synth.tcl -l build/logic/synth.log
+
+build/netlist/trim_sar.spice: build/logic/trim_sar.v tools/gates2spice.py
+	@mkdir -p $(@D)
+	python3 tools/gates2spice.py -o $@ $<
+
+logic: build/netlist/trim_sar.spice
+
+typ: netlists
+	signoff sim $(CONFIG) pixel --corner $(TYPICAL)
+
+corners: netlists
+	signoff sim $(CONFIG) pixel --corner $(CORNERS)
+
+trim: netlists
+	TRIM_CHARGE=$(CODE_TARGET) signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 2
+
+test: netlists
+	python3 -m pytest -q tests
+
+check: netlists test
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

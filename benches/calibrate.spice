@@ -1,0 +1,24 @@
+* VTH calibration: bisect VTH until a 0.6 fC hit at code 16 just fires, as a tester sets the global threshold.
+* Include it ahead of a bench's own .control block; it leaves VTH altered and vth_cal in the const plot.
+.control
+save v(HIT)
+alterparam q=0.6f
+alterparam thit=100n
+reset
+setplot const
+let low = 0.80
+let high = 1.10
+let vth_cal = 0
+repeat 8
+  let mid = (low + high) / 2
+  alter vth dc = mid
+  tran 1n 300n
+  if vecmax(v(HIT)) gt 0.9
+    let const.low = mid
+  else
+    let const.high = mid
+  end
+end
+let const.vth_cal = (low + high) / 2
+alter vth dc = vth_cal
+.endc

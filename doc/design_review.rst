@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and
+worked each case by hand. A second round of cases came in later from a reading of the plan; they are the last two
+rows. Every fix below is in the circuit or the benches, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A standard-threshold PMOS needs about 0.84 V of VSG at 10 nA (0.91 V at ss_1v62_0c), so a Krummenacher tail
+       above VREF = 0.9 V would run out of supply at 1.62 V. VCSA would be dragged down, the threshold would move to
+       about 2.3 fC and the time over threshold at 8 fC would grow to tens of microseconds. The discriminator pair
+       on VSF has the same problem.
+     - high
+     - Both pairs are pfet_01v8_lvt in their own n-well tied to the tail. The Krummenacher pair needs 0.35 V of
+       VSG at 10 nA, which leaves about 0.25 V across its tail at ss_1v62_0c.
+     - startup bench (prints ``tail_headroom_v``), rows function, tot_8fc and startup at ss_1v62_0c
+   * - 2
+     - At ff_1v98_70c the low cap corner shrinks a 9 fF MIM to about 7.3 fF, and a 2 fC hit switches the
+       Krummenacher pair fully, so the charge gain reached 91 to 102 mV/fC.
+     - high
+     - Cf is one MIM square of 2.2 um (11.0 fF). The later model must use the current-limited discharge
+       (Ik/2) tanh(dV/2nUT).
+     - row charge_gain at every corner; the model row comes with the model
+   * - 3
+     - A first stage whose outputs idle at a rail needs several millivolts of extra overdrive to flip on a pulse
+       that stays near its peak for only tens of nanoseconds, so the SAR code would land several LSB above the
+       best code of a DC sweep.
+     - high
+     - The first stage has diode loads with parallel sinks (gain near 3.5), and the DAC steers its units between
+       the two first-stage outputs so the diodes carry the same current at every code. The trim bench prints the
+       pulse-minus-DC offset.
+     - trim bench (``pulse_minus_dc_lsb``), row trim_search
+   * - 4
+     - A DC analysis cannot set a code held in flip-flops, and writing each of 32 codes in a transient with a VTH
+       search costs several times the search itself.
+     - medium
+     - While CFG_LOAD is high the DAC follows CFG_CODE through a multiplexer. The trim command sweeps VTH at DC for
+       all 32 codes in the same ngspice run as the SAR transient, so with the same mismatch draw.
+     - trim bench (prints ``seconds``)
+   * - 5
+     - One injection per SAR bit lets noise set the last bits.
+     - medium
+     - With TRIM_VOTES high every bit is a majority of eight injections. The transistor benches are noiseless and
+       use one.
+     - the trim logic's own unit test; the spread row comes with the model
+   * - 6
+     - The Krummenacher sink must equal Ik/2, or the pair balances off VREF. Separate mirrors give 5 to 8% and a
+       baseline shift of several millivolts.
+     - medium
+     - The sink is mirrored from a twin of the tail transistor (same VBK, same size) through two diode units
+       against one sink unit.
+     - rows baseline_shift and threshold_spread; make mc comes with the mismatch work
+   * - 7
+     - VTH reaches the pair through the replica follower, so a VTH written as a charge offset puts the threshold
+       near 0.47 fC rather than 0.6 fC.
+     - medium
+     - Every bench bisects VTH until a 0.6 fC hit at code 16 just fires (benches/calibrate.spice), as a tester
+       sets the global threshold.
+     - benches pixel, tot and ripple print ``vth_v``
+   * - 8
+     - The power budget counted the DAC at half its current and left out the clock gate.
+     - low
+     - All DAC units always draw, and the power bench runs the whole pixel with the clock running.
+     - row power
+   * - 9
+     - If every mismatch sample recalibrates VTH, the pixel's own offset is calibrated away, the right code is
+       always 15 or 16, and a search that always returns 16 passes.
+     - high
+     - The trim command calibrates VTH on the pixel without mismatch and holds that value for the seeded run. The
+       spread model will do the same.
+     - trim bench (``vth_cal_v`` equal across seeds, ``best_code`` varies)
+   * - 10
+     - A pixel whose HIT is already high at code 16 makes no rising edge on injection, so a search that only
+       watches the edge keeps every bit and ends at code 31.
+     - high
+     - The logic samples the synchronised HIT level just before each injection and counts that injection as fired
+       when HIT is already high.
+     - the trim logic's unit test (a pixel already firing at code 16); the logic bench comes later

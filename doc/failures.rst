@@ -1,0 +1,38 @@
+Design failures
+===============
+
+Each entry is a failure met while building the circuit, with its cause and the fix that went in.
+
+Split source at a third of its current
+--------------------------------------
+The first operating point at tt_1v80_27c gave the CSA input device 0.86 uA instead of 2.5 uA. The PMOS reference in
+the bias was 0.5 um wide and the split source 4 um, and the kit's pfet_01v8 threshold moves by about 0.1 V between
+those widths, so the mirror ratio was far off its W/L. Every PMOS mirror now uses the same 1 um finger at the same
+length (the split source and pair tail are four fingers), and the NMOS mirrors likewise. The input device then
+carries 2.49 uA.
+
+Gate lengths above 20 um
+------------------------
+A 40 um NMOS for the 1:50 Krummenacher reference gave "could not find a valid modelname": the kit's models stop at
+L = 20 um. Two 20 um devices in series then failed to converge at ss_1v62_0c. The reference is now one 20 um NMOS
+(about 42 nA against the IREF diode) into a diode of two 20 um PMOS units, so the single-unit tail carries half.
+
+ENC above 200 e
+---------------
+The first noise run at tt_1v80_27c gave 216 e rms. Above the Krummenacher corner (about 1.4 MHz) the CSA passes the
+input device's white noise, amplified by Cin/Cf, up to its own loop bandwidth of about 25 MHz, and the full band was
+integrated at the pair. A 200 fF MIM on VSF, matched by one on VTHF, puts a pole near 9 MHz ahead of the pair. The
+same run then gave 177 e, with the charge gain down from 70 to 62 mV/fC at typical.
+
+Operating point lost with KLU at ss_1v62_0c
+-------------------------------------------
+With ngspice's KLU solver the whole-pixel operating point failed at ss_1v62_0c (pixel bench at 0 C, leakage bench
+at 70 C), while the default sparse solver converges on the same netlist. KLU had halved the run time of the long
+transients, but every deck now uses the default solver.
+
+Start-up at ss_1v62_0c stops at its first time point
+----------------------------------------------------
+The start-up bench ramps every supply and reference from zero with all nodes at zero (uic). At tt_1v80_27c and
+ff_1v98_70c the CSA settles, but at ss_1v62_0c ngspice stops at the initial time point ("timestep too small"), and
+an operating point with the supplies at zero fails there too. Isolated devices and the bias cell alone solve at zero
+bias. Larger gmin, node shunts, Gear integration and tighter tolerances did not help. It is still open.
