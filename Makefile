@@ -10,11 +10,12 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_sar.spice
 
-.PHONY: all netlists logic typ corners trim test check help clean
+.PHONY: all netlists symbols logic typ corners trim test check help clean
 
 all: netlists
 
 help:
+	@echo "make symbols       the leaf cells' xschem symbols, remade from their schematics"
 	@echo "make netlists      leaf schematics and the trim logic's gates as SPICE in build/netlist"
 	@echo "make typ           the whole pixel at typical: a 2 fC hit to the discriminator edge"
 	@echo "make corners       the same at every corner"
@@ -39,6 +40,13 @@ build/netlist/trim_sar.spice: build/logic/trim_sar.v tools/gates2spice.py
 	python3 tools/gates2spice.py -o $@ $<
 
 logic: build/netlist/trim_sar.spice
+
+# the cells' symbols are xschem's own make_symbol of each schematic, committed beside it
+symbols:
+	@mkdir -p $(HOME)/.xschem
+	cd xschem && for cell in $(CELLS); do \
+	  xschem -q -x -n --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow' $$cell.sch || exit 1; \
+	done
 
 typ: netlists
 	signoff sim $(CONFIG) pixel --corner $(TYPICAL)

@@ -1,10 +1,21 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
 T {5-bit binary-weighted steering DAC, 31 unit PMOS sources} 0 -420 0 0 0.5 0.5 {}
+T {Each unit is its own instance, so each draws its own mismatch. A set bit steers
+its units into OUTB (threshold down), a clear bit into OUTA, so all 31 always draw
+and the first-stage diodes see the same current at every code. 13.5 nA a unit moves
+the balance by 27 nA a code, 2.5 mV at the pair.} 0 40 0 0 0.25 0.25 {}
+T {bit 4 units} 200 160 0 0 0.3 0.3 {}
+T {bit 3 units} 400 160 0 0 0.3 0.3 {}
+T {bit 2 units} 600 160 0 0 0.3 0.3 {}
+T {bit 1 units} 800 160 0 0 0.3 0.3 {}
+T {bit 0 units} 1000 160 0 0 0.3 0.3 {}
+T {steering switches, NMOS because the outputs sit near 0.6 V} 1300 -80 0 0 0.3 0.3 {}
+T {bit inverters on the digital supply} 1600 -80 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 -310 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} 0 -280 0 0 {name=p3 lab=VDDD}
@@ -17,11 +28,6 @@ C {devices/ipin.sym} 0 -100 0 0 {name=p9 lab=CODE1}
 C {devices/ipin.sym} 0 -70 0 0 {name=p10 lab=CODE0}
 C {devices/iopin.sym} 0 -40 0 0 {name=p11 lab=OUTA}
 C {devices/iopin.sym} 0 -10 0 0 {name=p12 lab=OUTB}
-T {Each unit is its own instance, so each draws its own mismatch. A set bit steers
-its units into OUTB (threshold down), a clear bit into OUTA, so all 31 always draw
-and the first-stage diodes see the same current at every code. 13.5 nA a unit moves
-the balance by 27 nA a code, 2.5 mV at the pair.} 0 40 0 0 0.25 0.25 {}
-T {bit 4 units} 200 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MU1 L=8 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=lu1d lab=VDDA}
 C {devices/lab_pin.sym} 180 200 0 0 {name=lu1g lab=VBD}
@@ -102,7 +108,6 @@ C {devices/lab_pin.sym} 220 1670 0 1 {name=lu16d lab=VDDA}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=lu16g lab=VBD}
 C {devices/lab_pin.sym} 220 1730 0 1 {name=lu16s lab=N4}
 C {devices/lab_pin.sym} 220 1700 0 1 {name=lu16b lab=VDDA}
-T {bit 3 units} 400 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MU17 L=8 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=lu17d lab=VDDA}
 C {devices/lab_pin.sym} 380 200 0 0 {name=lu17g lab=VBD}
@@ -143,7 +148,6 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=lu24d lab=VDDA}
 C {devices/lab_pin.sym} 380 900 0 0 {name=lu24g lab=VBD}
 C {devices/lab_pin.sym} 420 930 0 1 {name=lu24s lab=N3}
 C {devices/lab_pin.sym} 420 900 0 1 {name=lu24b lab=VDDA}
-T {bit 2 units} 600 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MU25 L=8 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=lu25d lab=VDDA}
 C {devices/lab_pin.sym} 580 200 0 0 {name=lu25g lab=VBD}
@@ -164,7 +168,6 @@ C {devices/lab_pin.sym} 620 470 0 1 {name=lu28d lab=VDDA}
 C {devices/lab_pin.sym} 580 500 0 0 {name=lu28g lab=VBD}
 C {devices/lab_pin.sym} 620 530 0 1 {name=lu28s lab=N2}
 C {devices/lab_pin.sym} 620 500 0 1 {name=lu28b lab=VDDA}
-T {bit 1 units} 800 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MU29 L=8 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 1 {name=lu29d lab=VDDA}
 C {devices/lab_pin.sym} 780 200 0 0 {name=lu29g lab=VBD}
@@ -175,13 +178,11 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=lu30d lab=VDDA}
 C {devices/lab_pin.sym} 780 300 0 0 {name=lu30g lab=VBD}
 C {devices/lab_pin.sym} 820 330 0 1 {name=lu30s lab=N1}
 C {devices/lab_pin.sym} 820 300 0 1 {name=lu30b lab=VDDA}
-T {bit 0 units} 1000 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MU31 L=8 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=lu31d lab=VDDA}
 C {devices/lab_pin.sym} 980 200 0 0 {name=lu31g lab=VBD}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=lu31s lab=N0}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=lu31b lab=VDDA}
-T {steering switches, NMOS because the outputs sit near 0.6 V} 1300 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -40 0 0 {name=MSA4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -70 0 1 {name=lsA4d lab=OUTA}
 C {devices/lab_pin.sym} 1320 -40 0 0 {name=lsA4g lab=CB4}
@@ -232,7 +233,6 @@ C {devices/lab_pin.sym} 1360 830 0 1 {name=lsB0d lab=OUTB}
 C {devices/lab_pin.sym} 1320 860 0 0 {name=lsB0g lab=CODE0}
 C {devices/lab_pin.sym} 1360 890 0 1 {name=lsB0s lab=N0}
 C {devices/lab_pin.sym} 1360 860 0 1 {name=lsB0b lab=VSSA}
-T {bit inverters on the digital supply} 1600 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -40 0 0 {name=MIP4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 -70 0 1 {name=li4pd lab=VDDD}
 C {devices/lab_pin.sym} 1620 -40 0 0 {name=li4pg lab=CODE4}

@@ -1,10 +1,20 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
 T {Two-stage leading-edge discriminator: diode-loaded first stage, mirror second stage, output inverter} 0 -420 0 0 0.5 0.5 {}
+T {first-stage loads} 200 -80 0 0 0.3 0.3 {}
+T {The sinks take 1.05 uA of the 1.2 uA a side, so each diode
+carries about 0.16 uA. Its small gm sets a first-stage gain
+near 3.5 while the diode still keeps the output off the rail.} 200 110 0 0 0.2 0.2 {}
+T {second stage} 700 -80 0 0 0.3 0.3 {}
+T {three times the diodes, about 0.5 uA a side} 740 110 0 0 0.2 0.2 {}
+T {X idles high while side A carries more;
+a hit pulls it to VSSA} 940 -10 0 0 0.2 0.2 {}
+T {output inverter on the digital supply} 1200 -80 0 0 0.3 0.3 {}
+T {estimated wire loads} 1200 160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 -310 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} 0 -280 0 0 {name=p3 lab=VDDD}
@@ -13,8 +23,6 @@ C {devices/iopin.sym} 0 -220 0 0 {name=p5 lab=OUTA}
 C {devices/iopin.sym} 0 -190 0 0 {name=p6 lab=OUTB}
 C {devices/ipin.sym} 0 -160 0 0 {name=p7 lab=VBN}
 C {devices/opin.sym} 0 -130 0 0 {name=p8 lab=HIT}
-
-T {first-stage loads} 200 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -40 0 0 {name=M1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -70 0 1 {name=l1 lab=OUTA}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l2 lab=OUTA}
@@ -35,11 +43,6 @@ C {devices/lab_pin.sym} 460 30 0 1 {name=l13 lab=OUTB}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 460 90 0 1 {name=l15 lab=VSSA}
 C {devices/lab_pin.sym} 460 60 0 1 {name=l16 lab=VSSA}
-T {The sinks take 1.05 uA of the 1.2 uA a side, so each diode
-carries about 0.16 uA. Its small gm sets a first-stage gain
-near 3.5 while the diode still keeps the output off the rail.} 200 110 0 0 0.2 0.2 {}
-
-T {second stage} 700 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 60 0 0 {name=M5 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 30 0 1 {name=l17 lab=Y}
 C {devices/lab_pin.sym} 720 60 0 0 {name=l18 lab=OUTA}
@@ -50,7 +53,6 @@ C {devices/lab_pin.sym} 960 30 0 1 {name=l21 lab=X}
 C {devices/lab_pin.sym} 920 60 0 0 {name=l22 lab=OUTB}
 C {devices/lab_pin.sym} 960 90 0 1 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 960 60 0 1 {name=l24 lab=VSSA}
-T {three times the diodes, about 0.5 uA a side} 740 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -40 0 0 {name=M7 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -70 0 1 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} 720 -40 0 0 {name=l26 lab=Y}
@@ -61,10 +63,6 @@ C {devices/lab_pin.sym} 960 -70 0 1 {name=l29 lab=VDDA}
 C {devices/lab_pin.sym} 920 -40 0 0 {name=l30 lab=Y}
 C {devices/lab_pin.sym} 960 -10 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 960 -40 0 1 {name=l32 lab=VDDA}
-T {X idles high while side A carries more;
-a hit pulls it to VSSA} 940 -10 0 0 0.2 0.2 {}
-
-T {output inverter on the digital supply} 1200 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -40 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -70 0 1 {name=l33 lab=VDDD}
 C {devices/lab_pin.sym} 1220 -40 0 0 {name=l34 lab=X}
@@ -75,8 +73,6 @@ C {devices/lab_pin.sym} 1260 30 0 1 {name=l37 lab=HIT}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l38 lab=X}
 C {devices/lab_pin.sym} 1260 90 0 1 {name=l39 lab=VSSD}
 C {devices/lab_pin.sym} 1260 60 0 1 {name=l40 lab=VSSD}
-
-T {estimated wire loads} 1200 160 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1240 210 0 0 {name=C1 m=1 value=3f}
 C {devices/lab_pin.sym} 1240 180 0 1 {name=l41 lab=X}
 C {devices/lab_pin.sym} 1240 240 0 1 {name=l42 lab=VSSA}

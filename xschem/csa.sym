@@ -1,0 +1,38 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -31.5 -6 0 0 0.3 0.3 {}
+T {@name} 135 -72 0 0 0.2 0.2 {}
+P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=VDDA dir=inout}
+L 7 130 -50 150 -50 {}
+T {VDDA} 125 -54 0 1 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=VSSA dir=inout}
+L 7 130 -30 150 -30 {}
+T {VSSA} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=IN dir=inout}
+L 7 130 -10 150 -10 {}
+T {IN} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=VCSA dir=out}
+L 4 130 10 150 10 {}
+T {VCSA} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VFB dir=inout}
+L 7 130 30 150 30 {}
+T {VFB} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=VSF dir=out}
+L 4 130 50 150 50 {}
+T {VSF} 125 46 0 1 0.2 0.2 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=VBP dir=in}
+L 4 -150 -50 -130 -50 {}
+T {VBP} -125 -54 0 0 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=VCP dir=in}
+L 4 -150 -30 -130 -30 {}
+T {VCP} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=VCN dir=in}
+L 4 -150 -10 -130 -10 {}
+T {VCN} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=VBN dir=in}
+L 4 -150 10 -130 10 {}
+T {VBN} -125 6 0 0 0.2 0.2 {}

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -63 -6 0 0 0.3 0.3 {}
+T {@name} 135 -52 0 0 0.2 0.2 {}
+P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=VDDA dir=inout}
+L 7 130 -30 150 -30 {}
+T {VDDA} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=VSSA dir=inout}
+L 7 130 -10 150 -10 {}
+T {VSSA} 125 -14 0 1 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=VSF dir=in}
+L 4 -150 -30 -130 -30 {}
+T {VSF} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=VTH dir=in}
+L 4 -150 -10 -130 -10 {}
+T {VTH} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=VBP dir=in}
+L 4 -150 10 -130 10 {}
+T {VBP} -125 6 0 0 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=VBN dir=in}
+L 4 -150 30 -130 30 {}
+T {VBN} -125 26 0 0 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=OUTA dir=out}
+L 4 130 10 150 10 {}
+T {OUTA} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=OUTB dir=out}
+L 4 130 30 150 30 {}
+T {OUTB} 125 26 0 1 0.2 0.2 {}
