@@ -1,5 +1,5 @@
 * VTH calibration: bisect VTH until a 0.6 fC hit at code 16 just fires, as a tester sets the global threshold.
-* Include it ahead of a bench's own .control block; it leaves VTH altered and vth_cal in the const plot.
+* Include it ahead of a bench's own .control block; it leaves VTH set and vth_cal in the const plot.
 .control
 save v(HIT)
 alterparam q=0.6f
@@ -20,5 +20,8 @@ repeat 8
   end
 end
 let const.vth_cal = (low + high) / 2
+
+* alter is undone by reset, so the value also goes into the parameter
 alter vth dc = vth_cal
+alterparam vth = $&vth_cal
 .endc

@@ -36,3 +36,20 @@ The start-up bench ramps every supply and reference from zero with all nodes at 
 ff_1v98_70c the CSA settles, but at ss_1v62_0c ngspice stops at the initial time point ("timestep too small"), and
 an operating point with the supplies at zero fails there too. Isolated devices and the bias cell alone solve at zero
 bias. Larger gmin, node shunts, Gear integration and tighter tolerances did not help. It is still open.
+
+Calibrated VTH lost at the first reset
+--------------------------------------
+The first bench runs calibrated VTH with ``alter`` and then changed the hit charge with ``alterparam`` and ``reset``,
+which puts every source back to its netlist value. The measurements after the calibration therefore ran at the
+deck's VTH of 0.95 V, and at ss_1v62_0c a 1 fC hit did not fire in the ToT bench. The calibration now also writes
+the value into the ``vth`` parameter, which survives a reset.
+
+Pulse needs more overdrive than DC
+----------------------------------
+On the pixel without mismatch at tt_1v80_27c, the 0.6 fC pulse on which VTH was calibrated stood 2.8 LSB above the
+DC threshold at code 16 (``pulse_minus_dc_lsb`` of the trim command), against half an LSB in the plan. The idle side
+of the first stage was starved (its diode off, its sink in triode), and the output node X had to swing a long way to
+the inverter's trip point. Smaller first-stage sinks (0.7 uA), a stronger PMOS in the output inverter and a 1 fF
+estimate for the short X net brought it to 1.8 LSB in the same run. Extra second-stage current (twice the mirror
+ratio) made no difference. The rest is the discriminator's bandwidth against a pulse that stays within a millivolt
+of its peak for only tens of nanoseconds, and it is still open.

@@ -102,19 +102,37 @@ def code_of(bits):
 
 # decks
 
-def levels_text():
-    """core and pixel as written, without their includes, which the sign-off netlist replaces."""
+def levels_text(logic=True):
+    """core and pixel as written, without their includes, which the sign-off netlist replaces.
+
+    Without logic, the trim_sar instance is left out and its outputs come from the bench: CODE from sources on the
+    pixel's CODE pins, INJ held low. It is the last instance in the pixel, so the analog blocks draw the same
+    mismatch as in the whole pixel; seeded() checks that on the operating point.
+    """
     parts = []
     for name in ("core", "pixel"):
         text = (ROOT / "spice" / f"{name}.spice").read_text()
-        parts.append("\n".join(line for line in text.split("\n") if not line.lower().startswith(".include")))
+        lines = [line for line in text.split("\n") if not line.lower().startswith(".include")]
+        if not logic:
+            start = next(k for k, line in enumerate(lines + ["xlogic"]) if line.startswith("xlogic"))
+            if name == "pixel" and start == len(lines):
+                raise TrimError("spice/pixel.spice has no xlogic instance to leave out")
+            end = start + 1
+            while end < len(lines) and lines[end].startswith("+"):
+                end += 1
+            lines[start:end] = ["Vinj_low INJ VSSD 0"] if name == "pixel" else []
+        parts.append("\n".join(lines))
     return "\n".join(parts)
 
 
-def deck(title, params, control):
+CODE_SOURCES = [f"Vcode_dc{bit} CODE{bit} 0 {{c{bit}*vddd}}" for bit in range(5)]
+
+
+def deck(title, params, control, logic=True):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    lines = [f"leopix trim: {title}", f'.include "{header}"', f'.include "{netlist}"', levels_text(),
-             f'.include "{ROOT / "benches" / "drive.spice"}"', *params, ".control", *control, ".endc", ".end"]
+    lines = [f"leopix trim: {title}", f'.include "{header}"', f'.include "{netlist}"', levels_text(logic),
+             f'.include "{ROOT / "benches" / "drive.spice"}"', *([] if logic else CODE_SOURCES), *params,
+             ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -134,73 +152,97 @@ def run(folder, name, text, minutes):
 
 
 def calibration_control():
-    """The bisection of benches/calibrate.spice, then the 0.6 fC pulse's height and DC flips at codes 15 to 17."""
+    """The bisection of benches/calibrate.spice, then the height of the 0.6 fC pulse it calibrated on."""
     control = (ROOT / "benches" / "calibrate.spice").read_text()
     body = re.search(r"(?s)^\.control\n(.*?)^\.endc", control, re.M)[1].split("\n")
-    body += ["save v(HIT) v(xdut.xcore.VSF)", "tran 1n 300n",
-             "meas tran baseline find v(xdut.xcore.VSF) at=95n",
-             "meas tran peak max v(xdut.xcore.VSF) from=100n to=300n",
-             "let vth_v = vth_cal", "print vth_v baseline peak"]
-    return body + sweeps([15, 16, 17], "nominal")
+    return body + ["save v(HIT) v(xdut.xcore.VSF)", "tran 1n 300n",
+                   "meas tran baseline find v(xdut.xcore.VSF) at=95n",
+                   "meas tran peak max v(xdut.xcore.VSF) from=100n to=300n",
+                   "let vth_v = vth_cal", "print vth_v baseline peak"]
 
 
-def sweeps(codes, tag, span=0.15, step=2e-3):
-    control = ["alterparam cfgload = 1", "alterparam q = 0"]
-    for code in codes:
+def sweeps(windows, tag, step):
+    """One DC sweep of VTH for each code over its window, CODE set through the sources."""
+    control = ["alterparam q = 0"]
+    for code, (low, high) in windows.items():
         control += [f"alterparam c{bit} = {code >> bit & 1}" for bit in range(5)]
         control += ["reset", "save v(xdut.xdisc.X) v(xdut.xcore.xdin.VTHF) v(VDDA)",
-                    "let span_low = vth_cal - %g" % span, "let span_high = vth_cal + %g" % span,
-                    f"dc vth $&span_low $&span_high {step:g}",
+                    f"dc vth {low:.6f} {high:.6f} {step:g}",
                     f"wrdata {tag}_{code}.dat v(xdut.xdisc.X) v(xdut.xcore.xdin.VTHF) v(VDDA)"]
     return control
 
 
-def flip(folder, tag, code, vth_cal):
-    """VTH where the second stage output crosses mid-supply, and VTHF there and at VTH_cal."""
+def flip(folder, tag, code, vth_cal=None):
+    """VTH where the second stage output crosses mid-supply, VTHF there, and VTHF at VTH_cal when it is given."""
     xs, (second, follower, supply) = read_columns(Path(folder) / f"{tag}_{code}.dat", 3)
     mid = [value - rail / 2 for value, rail in zip(second, supply)]
     at = crossing(xs, mid, 0.0)
-    return interpolate(xs, follower, at), interpolate(xs, follower, vth_cal)
+    return at, interpolate(xs, follower, at), None if vth_cal is None else interpolate(xs, follower, vth_cal)
+
+
+def dc_flips(folder, tag, params, codes, vth_cal):
+    """Flips of the analog pixel at DC: coarse sweeps at three codes, then a fine one around each code's guess."""
+    coarse = {code: (vth_cal - 0.2, vth_cal + 0.1) for code in sorted({16, codes[0], codes[-1]})}
+    run(folder, f"{tag}_coarse", deck(f"coarse DC sweeps, {tag}", params, sweeps(coarse, f"{tag}_coarse", 4e-3), logic=False), 30)
+    rough = {code: flip(folder, f"{tag}_coarse", code, vth_cal) for code in coarse}
+    ends = sorted(rough)
+    slope = (rough[ends[-1]][0] - rough[ends[0]][0]) / (ends[-1] - ends[0])
+    centre = rough[16][0]
+    fine = {code: (centre + slope * (code - 16) - 8e-3, centre + slope * (code - 16) + 8e-3) for code in codes}
+    run(folder, f"{tag}_fine", deck(f"fine DC sweeps, {tag}", params, sweeps(fine, f"{tag}_fine", 1e-3), logic=False), 60)
+    followers = [flip(folder, f"{tag}_fine", code)[1] for code in codes]
+    return thresholds(followers, rough[16][2])
 
 
 def nominal(folder):
     """Calibrate VTH on the pixel without mismatch, as a tester sets one global threshold."""
-    log = run(folder, "nominal", deck("calibration without mismatch", [".param mc_mm_switch=0", ".param vth=0.95"],
-                                      calibration_control()), 30)
+    params = [".param mc_mm_switch=0", ".param vth=0.95"]
+    log = run(folder, "nominal", deck("calibration without mismatch", params, calibration_control(), logic=False), 30)
     vth_cal, baseline, peak = need(figures(log), "vth_v", "baseline", "peak")
-    flips = {code: flip(folder, "nominal", code, vth_cal) for code in (15, 16, 17)}
-    levels = thresholds([flips[code][0] for code in (15, 16, 17)], flips[16][1])
-    step = lsb(levels)
-    return vth_cal, (peak - baseline - levels[1]) / step
+    levels = dc_flips(folder, "nominal", params, [15, 16, 17], vth_cal)
+    return vth_cal, (peak - baseline - levels[1]) / lsb(levels)
+
+
+PROBES = ["xdut.xcore.VSF", "xdut.OUTA", "xdut.OUTB"]
 
 
 def seeded(folder, vth_cal, test_charge):
-    """The SAR on the seed's netlist, then all 32 codes swept at DC in the same run, so with the same draw."""
+    """The SAR on the seed's whole pixel, then all 32 codes swept at DC on its analog blocks with the same draw."""
     swing = test_charge / CINJ_NOMINAL
-    control = ["save v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(TRIM_DONE) v(xdut.INJ) v(xdut.xcore.VSF) v(VDDD)",
+    control = ["save v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(TRIM_DONE) v(xdut.INJ) v(VDDD) "
+               + " ".join(f"v({probe})" for probe in PROBES),
                "tran 2n 17u",
                "meas tran done find v(TRIM_DONE) at=17u",
                "meas tran supply find v(VDDD) at=17u",
                *[f"meas tran bit{bit} find v(CODE{bit}) at=17u" for bit in range(4, -1, -1)],
+               *[f"meas tran probe{k} find v({probe}) at=150n" for k, probe in enumerate(PROBES)],
                "meas tran injected when v(xdut.INJ)=0.9 rise=1",
                "let before = injected - 10n",
                "let after = injected + 900n",
                "meas tran baseline find v(xdut.xcore.VSF) at=before",
                "meas tran peak max v(xdut.xcore.VSF) from=injected to=after",
                "let amplitude = peak - baseline",
-               "print done supply bit4 bit3 bit2 bit1 bit0 amplitude",
-               "setplot const", "let vth_cal = %.6f" % vth_cal]
-    params = [".param vth=%.6f" % vth_cal, ".param tstart=200n votes=0", ".param vcall=%g vcalh=%g" % (VCALL, VCALL + swing)]
-    log = run(folder, "seeded", deck("SAR and DC sweep on one mismatch draw", params, control + sweeps(CODES, "seed")), 60)
+               "print done supply bit4 bit3 bit2 bit1 bit0 amplitude " + " ".join(f"probe{k}" for k in range(len(PROBES)))]
+    # KLU halves this, the longest run; it lost operating points only at ss, and the search runs at typical
+    params = [".option klu", ".param vth=%.6f" % vth_cal, ".param tstart=200n votes=0",
+              ".param vcall=%g vcalh=%g" % (VCALL, VCALL + swing)]
+    log = run(folder, "seeded", deck("SAR on the whole pixel", params, control), 120)
     found = figures(log)
     done, supply, amplitude = need(found, "done", "supply", "amplitude")
     if done < supply / 2:
         raise TrimError("TRIM_DONE never rose: the search did not finish in 17 us")
-    sar = code_of(([found[f"bit{bit}"] for bit in range(4, -1, -1) if f"bit{bit}" in found], supply))
-    flips = [flip(folder, "seed", code, vth_cal) for code in CODES]
-    levels = thresholds([position for position, _ in flips], flips[0][1])
-    best = best_code(levels, amplitude)
-    return sar, best, amplitude, lsb(levels)
+    sar = code_of((need(found, *[f"bit{bit}" for bit in range(4, -1, -1)]), supply))
+
+    analog = [".param vth=%.6f" % vth_cal, ".param cfgload=1"]
+    check = ["op", *[f"let probe{k} = v({probe})" for k, probe in enumerate(PROBES)],
+             "print " + " ".join(f"probe{k}" for k in range(len(PROBES)))]
+    same = figures(run(folder, "draw", deck("operating point of the analog blocks", analog, check, logic=False), 10))
+    for k, probe in enumerate(PROBES):
+        whole, alone = need(found, f"probe{k}")[0], need(same, f"probe{k}")[0]
+        if abs(whole - alone) > 1e-4:
+            raise TrimError(f"{probe} is {whole:.6f} V in the whole pixel but {alone:.6f} V without the logic: not the same draw")
+    levels = dc_flips(folder, "seed", analog, list(CODES), vth_cal)
+    return sar, best_code(levels, amplitude), amplitude, lsb(levels)
 
 
 def charge(text):

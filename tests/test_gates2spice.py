@@ -63,6 +63,7 @@ BROKEN = [
     ("unknown drive", "sky130_fd_sc_hd__inv_1 _3_", "sky130_fd_sc_hd__inv_7 _3_", "unknown cell"),
     ("missing input pin", "    .A(mixed),\n", "", "input A is not connected"),
     ("pin not on the cell", ".A(mixed)", ".B(mixed)", "has no pin B"),
+    ("supply pin in the netlist", ".A(mixed)", ".A(mixed), .VPWR(CLK)", "supply pin VPWR is connected"),
     ("constant on a pin", ".S(SEL)", ".S(1'b0)", "constant 0 has no tie cell"),
     ("constant assign", "assign Q[0] = _0_;", "assign Q[0] = 1'b1;", "constant 1 has no tie cell"),
     ("assign joins ports", "assign Q[1] = \\state[1] ;", "assign Q[1] = SEL;", "joins ports Q1 and SEL"),

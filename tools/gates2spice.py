@@ -429,6 +429,8 @@ def convert(text, cells, directions, top=None, ports=None, power="VDDD", ground=
         for pin in connections:
             if pin not in kit_pins:
                 raise ConversionError(f"{where}: {cell} has no pin {pin}")
+            if pin in POWER_PINS + GROUND_PINS:
+                raise ConversionError(f"{where}: supply pin {pin} is connected in the netlist; write it without")
 
         instance = "X" + sanitize(name)
         if instance.lower() in used_names:

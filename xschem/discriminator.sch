@@ -6,14 +6,19 @@ S {}
 E {}
 T {Two-stage leading-edge discriminator: diode-loaded first stage, mirror second stage, output inverter} 0 -420 0 0 0.5 0.5 {}
 T {first-stage loads} 200 -80 0 0 0.3 0.3 {}
-T {The sinks take 1.05 uA of the 1.2 uA a side, so each diode
-carries about 0.16 uA. Its small gm sets a first-stage gain
-near 3.5 while the diode still keeps the output off the rail.} 200 110 0 0 0.2 0.2 {}
+T {The sinks take 0.7 uA of the 1.2 uA a side, so each diode carries
+about 0.5 uA at balance and still about 0.3 uA with the pixel idle at
+its threshold: neither output rails, at a first-stage gain near 1.3.
+Sinks of 1.05 uA (gain near 3.5) starved the idle side, and a 0.6 fC
+pulse then needed about 0.7 LSB more overdrive than at DC.} 200 110 0 0 0.2 0.2 {}
+
 T {second stage} 700 -80 0 0 0.3 0.3 {}
 T {three times the diodes, about 0.5 uA a side} 740 110 0 0 0.2 0.2 {}
 T {X idles high while side A carries more;
 a hit pulls it to VSSA} 940 -10 0 0 0.2 0.2 {}
 T {output inverter on the digital supply} 1200 -80 0 0 0.3 0.3 {}
+T {strong PMOS: the trip point sits near 1.2 V, close to
+where X idles, so X flips HIT after a short swing} 1290 -20 0 0 0.2 0.2 {}
 T {estimated wire loads} 1200 160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 -310 0 0 {name=p2 lab=VSSA}
@@ -33,12 +38,12 @@ C {devices/lab_pin.sym} 460 -70 0 1 {name=l5 lab=OUTB}
 C {devices/lab_pin.sym} 420 -40 0 0 {name=l6 lab=OUTB}
 C {devices/lab_pin.sym} 460 -10 0 1 {name=l7 lab=VSSA}
 C {devices/lab_pin.sym} 460 -40 0 1 {name=l8 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=M3 L=4 W=2.1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=M3 L=4 W=1.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l9 lab=OUTA}
 C {devices/lab_pin.sym} 220 60 0 0 {name=l10 lab=VBN}
 C {devices/lab_pin.sym} 260 90 0 1 {name=l11 lab=VSSA}
 C {devices/lab_pin.sym} 260 60 0 1 {name=l12 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 440 60 0 0 {name=M4 L=4 W=2.1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 60 0 0 {name=M4 L=4 W=1.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l13 lab=OUTB}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 460 90 0 1 {name=l15 lab=VSSA}
@@ -63,7 +68,7 @@ C {devices/lab_pin.sym} 960 -70 0 1 {name=l29 lab=VDDA}
 C {devices/lab_pin.sym} 920 -40 0 0 {name=l30 lab=Y}
 C {devices/lab_pin.sym} 960 -10 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 960 -40 0 1 {name=l32 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -40 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -40 0 0 {name=M9 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -70 0 1 {name=l33 lab=VDDD}
 C {devices/lab_pin.sym} 1220 -40 0 0 {name=l34 lab=X}
 C {devices/lab_pin.sym} 1260 -10 0 1 {name=l35 lab=HIT}
@@ -73,6 +78,6 @@ C {devices/lab_pin.sym} 1260 30 0 1 {name=l37 lab=HIT}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l38 lab=X}
 C {devices/lab_pin.sym} 1260 90 0 1 {name=l39 lab=VSSD}
 C {devices/lab_pin.sym} 1260 60 0 1 {name=l40 lab=VSSD}
-C {devices/capa.sym} 1240 210 0 0 {name=C1 m=1 value=3f}
+C {devices/capa.sym} 1240 210 0 0 {name=C1 m=1 value=1f}
 C {devices/lab_pin.sym} 1240 180 0 1 {name=l41 lab=X}
 C {devices/lab_pin.sym} 1240 240 0 1 {name=l42 lab=VSSA}
