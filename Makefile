@@ -8,6 +8,7 @@ CODE_TARGET ?= 0.6fC
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export TMPDIR := /tmp
 
+LOGIC_PORTS := CLK RST_N TRIM_START TRIM_VOTES CFG_LOAD CFG_CODE4 CFG_CODE3 CFG_CODE2 CFG_CODE1 CFG_CODE0 HIT INJ TRIM_DONE CODE4 CODE3 CODE2 CODE1 CODE0
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_sar.spice
 
 .PHONY: all netlists symbols logic typ corners trim test check help clean
@@ -37,7 +38,7 @@ build/logic/trim_sar.v: rtl/trim_sar.sv rtl/synth.tcl
 
 build/netlist/trim_sar.spice: build/logic/trim_sar.v tools/gates2spice.py
 	@mkdir -p $(@D)
-	python3 tools/gates2spice.py -o $@ $<
+	python3 tools/gates2spice.py $< -o $@ --top trim_sar --ports "$(LOGIC_PORTS)"
 
 logic: build/netlist/trim_sar.spice
 

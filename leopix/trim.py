@@ -223,8 +223,9 @@ def seeded(folder, vth_cal, test_charge):
                "meas tran peak max v(xdut.xcore.VSF) from=injected to=after",
                "let amplitude = peak - baseline",
                "print done supply bit4 bit3 bit2 bit1 bit0 amplitude " + " ".join(f"probe{k}" for k in range(len(PROBES)))]
-    # KLU halves this, the longest run; it lost operating points only at ss, and the search runs at typical
-    params = [".option klu", ".param vth=%.6f" % vth_cal, ".param tstart=200n votes=0",
+    # KLU halves this, the longest run; it lost operating points only at ss, and the search runs at typical.
+    # Gear integration, because trapezoidal steps across a gated-clock edge once toggled two flops on a falling edge.
+    params = [".option klu method=gear", ".param vth=%.6f" % vth_cal, ".param tstart=200n votes=0",
               ".param vcall=%g vcalh=%g" % (VCALL, VCALL + swing)]
     log = run(folder, "seeded", deck("SAR on the whole pixel", params, control), 120)
     found = figures(log)
