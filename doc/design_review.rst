@@ -35,16 +35,19 @@ rows. Every fix below is in the circuit or the benches, and no limit was eased.
        that stays near its peak for only tens of nanoseconds, so the SAR code would land several LSB above the
        best code of a DC sweep.
      - high
-     - The first stage has diode loads with parallel sinks (gain near 3.5), and the DAC steers its units between
-       the two first-stage outputs so the diodes carry the same current at every code. The trim bench prints the
-       pulse-minus-DC offset.
+     - The first stage has diode loads with parallel sinks small enough that the idle side never starves (gain
+       near 1.3), and the DAC steers its units between the two first-stage outputs so the diodes carry the same
+       current at every code. The trim bench prints the pulse-minus-DC offset, which is still 1.8 LSB (see the
+       design failures) and is open.
      - trim bench (``pulse_minus_dc_lsb``), row trim_search
    * - 4
      - A DC analysis cannot set a code held in flip-flops, and writing each of 32 codes in a transient with a VTH
        search costs several times the search itself.
      - medium
-     - While CFG_LOAD is high the DAC follows CFG_CODE through a multiplexer. The trim command sweeps VTH at DC for
-       all 32 codes in the same ngspice run as the SAR transient, so with the same mismatch draw.
+     - While CFG_LOAD is high the DAC follows CFG_CODE through a multiplexer. A DC sweep through the whole pixel
+       still took about 10 s a point (every point needed gmin stepping), so the trim command sweeps the seed's
+       analog blocks with the logic's instance left out, after checking on the operating point that they drew the
+       same mismatch as in the whole pixel.
      - trim bench (prints ``seconds``)
    * - 5
      - One injection per SAR bit lets noise set the last bits.

@@ -53,3 +53,12 @@ the inverter's trip point. Smaller first-stage sinks (0.7 uA), a stronger PMOS i
 estimate for the short X net brought it to 1.8 LSB in the same run. Extra second-stage current (twice the mirror
 ratio) made no difference. The rest is the discriminator's bandwidth against a pulse that stays within a millivolt
 of its peak for only tens of nanoseconds, and it is still open.
+
+Trim logic misstepped under trapezoidal integration
+---------------------------------------------------
+In a 16 us run of the trim logic alone as transistors at tt_1v80_27c (a behavioural pixel firing at code 21 and
+above), trapezoidal integration with a 1 ns maximum step toggled two flops on a falling edge of the gated clock at
+5.0 us. The phase counter jumped from 58 to 63, one injection was lost and the search ended at code 19 instead of
+20. The same transition passed in the other trials, and two runs under Gear integration ended at code 20. We take
+it for a numerical fault but have not shown it, since no run with a smaller step was made. The SAR transient of the
+trim command runs under Gear.

@@ -19,23 +19,29 @@ figure below comes from the schematic netlists (junction areas and estimated wir
 
 ## Results
 
-Figures from `signoff sim signoff/leopix.toml BENCH --corner C`, one bench at one corner, on the schematic. The
-limits are the specification's. Rows that are still open are listed in `signoff/pending`.
+Figures from one whole `signoff run signoff/leopix.toml` in a fresh clone (the CI script, `bash .ci/run`), on the
+schematic netlists. The limits are the specification's. Rows that are still open are listed in `signoff/pending`.
 
 | Row | Limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|
-| 2 fC hit gives one HIT edge | 1 | 1 | pending run | 1 |
-| charge gain at 2 fC (mV/fC) | 50 to 90 | 61.4 | pending run | 73.6 |
-| ENC, no leakage (e rms) | 200 (stretch 120) | 177 | pending run | pending run |
-| ToT monotonic, 1 to 8 fC | yes | yes | pending run | pending run |
-| ToT at 8 fC (us) | 2 | 0.68 | pending run | pending run |
-| time walk 1.5 to 8 fC (ns) | stretch 10 | 24 | pending run | pending run |
-| baseline shift, 2 nA at 70 C (mV) | 25 | 0.12 | 0.12 | 0.11 |
-| false hits with 30 mV supply ripple | 0 | 0 | pending run | pending run |
-| power, idle with the clock running (uW) | 30 | 18.3 | | |
-| phase margin of the CSA loop (deg) | 60 | 73.8 | 74.3 | 73.3 |
-| start-up settling (us) | 100 | 68.6 | fails to simulate | 54.6 |
-| trim search against the DC best code (LSB) | 1 | pending run | | |
+| 2 fC hit gives one HIT edge | 1 | 1 | 1 | 1 |
+| HIT edge after a 2 fC hit (ns) | | 22.8 | 23.9 | 23.2 |
+| charge gain at 2 fC (mV/fC) | 50 to 90 | 61.4 | 54.1 | 73.5 |
+| ENC, no leakage (e rms) | 200 (stretch 120) | 178 | 171 | 188 |
+| ToT monotonic, 1 to 8 fC | yes | yes | yes | yes |
+| ToT at 8 fC (us) | 2 | 0.65 | 0.72 | 0.61 |
+| time walk 1.5 to 8 fC (ns) | stretch 10 | 6.6 | 6.9 | 7.0 |
+| baseline shift, 2 nA at 70 C (mV) | 25 | 0.11 | 0.12 | 0.10 |
+| false hits with 30 mV supply ripple | 0 | 0 | 0 | 0 |
+| power, idle with the clock running (uW) | 30 | 22.5 | | |
+| phase margin of the CSA loop (deg) | 60 | 73.7 | 74.5 | 73.0 |
+| start-up settling (us) | 100 | 64.2 | not simulated | 50.8 |
+| Krummenacher tail headroom after start-up (V) | | 0.54 | not simulated | 0.89 |
+| VTH calibrated for 0.6 fC at code 16 (V) | | 0.937 | 0.932 | 0.944 |
+| trim search against the DC best code (LSB) | 1 | TRIM_RESULT | | |
+
+At ss_1v62_0c the start-up transient stops at its first time point in ngspice (see the design failures), so that
+corner has no start-up figure yet. The ENC stretch row is missed at every corner.
 
 ## Use
 
@@ -78,7 +84,17 @@ on the pending list.
 ## Notes on the benches
 
 Every pixel bench drives each pin through a source impedance (1 kOhm on signal pins, 1 Ohm on supplies), loads
-HIT with a `sky130_fd_sc_hd__inv_1`, and runs the 40 MHz clock into the trim logic. Benches that need a threshold
-first bisect VTH until a 0.6 fC hit at code 16 just fires (`benches/calibrate.spice`). The trim command does that
-once on the pixel without mismatch and holds VTH for the seeded search. ngspice's KLU solver is not used, because
-it lost the operating point at ss_1v62_0c.
+HIT with a `sky130_fd_sc_hd__inv_1`, and runs the 40 MHz clock into the trim logic, which stays clock-gated unless it
+searches. Benches that need a threshold first bisect VTH until a 0.6 fC hit at code 16 just fires
+(`benches/calibrate.spice`), as a tester sets the global threshold. The start-up bench holds the clock low, because
+the logic sits in reset through the ramp.
+
+The trim command (`leopix/trim.py`) calibrates VTH once on the pixel without mismatch and holds it for the seeded
+run, so each seed keeps its own offset. The SAR then runs on the whole pixel with the logic as transistors, for
+17 us under Gear integration. The DC sweeps of all 32 codes run on the same seed with the logic's instance left out
+and its outputs held by sources. That instance is the last in the pixel, so the analog blocks draw the same mismatch,
+which the command checks on three operating-point voltages before it sweeps. The best code is the one whose DC
+threshold lies nearest the height of the SAR's own test pulse.
+
+The decks use ngspice's default sparse solver, because KLU lost the operating point at ss_1v62_0c. Only the SAR
+transient, which runs at typical alone, uses KLU, which halves its run time.
