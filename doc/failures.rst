@@ -62,3 +62,13 @@ above), trapezoidal integration with a 1 ns maximum step toggled two flops on a 
 20. The same transition passed in the other trials, and two runs under Gear integration ended at code 20. We take
 it for a numerical fault but have not shown it, since no run with a smaller step was made. The SAR transient of the
 trim command runs under Gear.
+
+Trim search on transistors fails on most seeds
+----------------------------------------------
+In the first whole CI run (five mismatch seeds at tt_1v80_27c, Gear integration), the SAR on the whole pixel ended
+at code 9 against a DC best code of 8 on seed 1, and at 24 against 17 on seed 2. On seeds 3 to 5 TRIM_DONE was still
+low at 17 us, with codes 15, 17 and 8 on the CODE pins. On seeds 4 and 5 the first injection came three clock cycles
+later than on the others, although TRIM_START, the clock and the logic netlist were the same. The cause is not found
+yet. The logic's own bench passes on the RTL and on the gate netlist in Icarus, so the suspects are the transistor
+simulation of the gated clock and the asynchronous start and hit paths under the standard cells' own mismatch. It
+is open.
