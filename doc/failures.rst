@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the circuit, with its cause and the fix that went in.
+Each entry is a failure met while building the circuit, with its cause and the fix that went in. Every figure here
+comes from ngspice runs of the schematic netlists; none is from a layout or a model.
 
 Split source at a third of its current
 --------------------------------------
@@ -22,13 +23,14 @@ ENC above 200 e
 The first noise run at tt_1v80_27c gave 216 e rms. Above the Krummenacher corner (about 1.4 MHz) the CSA passes the
 input device's white noise, amplified by Cin/Cf, up to its own loop bandwidth of about 25 MHz, and the full band was
 integrated at the pair. A 200 fF MIM on VSF, matched by one on VTHF, puts a pole near 9 MHz ahead of the pair. The
-same run then gave 177 e, with the charge gain down from 70 to 62 mV/fC at typical.
+same bench then gave 177 e, with the charge gain down from 70 to 62 mV/fC at typical.
 
 Operating point lost with KLU at ss_1v62_0c
 -------------------------------------------
 With ngspice's KLU solver the whole-pixel operating point failed at ss_1v62_0c (pixel bench at 0 C, leakage bench
 at 70 C), while the default sparse solver converges on the same netlist. KLU had halved the run time of the long
-transients, but every deck now uses the default solver.
+transients, but every deck now uses the default solver. Only the trim command's SAR transient, which runs at
+typical alone, keeps KLU.
 
 Start-up at ss_1v62_0c stops at its first time point
 ----------------------------------------------------
