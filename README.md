@@ -4,7 +4,7 @@ leopix is one pixel of a hybrid pixel-detector readout chip in SKY130 at 1.8 V (
 charge-sensitive amplifier with Krummenacher feedback integrates hits of 1 to 10 fC from a 100 fF sensor, a
 two-stage leading-edge discriminator fires on them, and a 5-bit current DAC trims the threshold of each pixel. A
 small SystemVerilog block runs the production trim as a successive-approximation search, and is simulated as
-standard-cell transistors in every pixel bench.
+standard-cell transistors in every bench of the whole pixel.
 
 ```
  IN ──┬──────────[csa]── VCSA ──[SF]── VSF ─┐
