@@ -70,7 +70,11 @@ Trim search on transistors fails on most seeds
 In the first whole CI run (five mismatch seeds at tt_1v80_27c, Gear integration), the SAR on the whole pixel ended
 at code 9 against a DC best code of 8 on seed 1, and at 24 against 17 on seed 2. On seeds 3 to 5 TRIM_DONE was still
 low at 17 us, with codes 15, 17 and 8 on the CODE pins. On seeds 4 and 5 the first injection came three clock cycles
-later than on the others, although TRIM_START, the clock and the logic netlist were the same. The cause is not found
-yet. The logic's own bench passes on the RTL and on the gate netlist in Icarus, so the suspects are the transistor
-simulation of the gated clock and the asynchronous start and hit paths under the standard cells' own mismatch. It
-is open.
+later than on the others, although TRIM_START, the clock and the logic netlist were the same.
+
+A rerun of the seed-3 deck with waveforms saved showed the first injection correct (1.0 us wide) and the second one
+3.4 us wide: the phase counter skipped its sample count, as in the trapezoidal run above, so the search ran late.
+The logic's own bench passes on the RTL and on the gate netlist in Icarus. A likely cause is that the synthesised
+clock gate (one dlclkp_1) drives all 38 flip-flop clock pins with no buffer, so the gated clock edge is slow and the
+counter flops race each other, which the standard cells' mismatch then decides. We have not shown it yet: the next
+step is a buffered gated clock (a stronger gate cell or a small tree) and the same seeds again. It is open.
