@@ -224,7 +224,7 @@ def seeded(folder, vth_cal, test_charge):
                "let amplitude = peak - baseline",
                "print done supply bit4 bit3 bit2 bit1 bit0 amplitude " + " ".join(f"probe{k}" for k in range(len(PROBES)))]
     # KLU halves this, the longest run; it lost operating points only at ss, and the search runs at typical.
-    # Gear integration, because trapezoidal steps across a gated-clock edge once toggled two flops on a falling edge.
+    # Gear integration: in runs of the logic alone, trapezoidal once toggled two flops on a falling gated-clock edge.
     params = [".option klu method=gear", ".param vth=%.6f" % vth_cal, ".param tstart=200n votes=0",
               ".param vcall=%g vcalh=%g" % (VCALL, VCALL + swing)]
     log = run(folder, "seeded", deck("SAR on the whole pixel", params, control), 120)
