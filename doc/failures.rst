@@ -36,8 +36,24 @@ Start-up at ss_1v62_0c stops at its first time point
 ----------------------------------------------------
 The start-up bench ramps every supply and reference from zero with all nodes at zero (uic). At tt_1v80_27c and
 ff_1v98_70c the CSA settles, but at ss_1v62_0c ngspice stops at the initial time point ("timestep too small"), and
-an operating point with the supplies at zero fails there too. Isolated devices and the bias cell alone solve at zero
-bias. Larger gmin, node shunts, Gear integration and tighter tolerances did not help. It is still open.
+an operating point with the supplies at zero fails there too. Larger gmin, node shunts, Gear integration and
+tighter tolerances did not help.
+
+We then took blocks out of the start-up deck one at a time, with a 2 us ramp. The bias cell alone stopped at the first
+time point, and so did the core once the bias was mended, while the DAC, the discriminator, the inject cell and the
+trim logic each started. Keeping one device of the bias at a time showed M9, an nfet_01v8 of W = 0.42 um and
+L = 20 um. A single such device with its drain, gate and source held by sources fails its operating point at the
+ss corner (at 0 C and at 27 C) with its gate and drain at 0, 5, 10 or 20 mV, and solves with 20 mV on the drain and
+the gate at 0, or with 50 mV on both. At tt it solves everywhere, and so do L = 18 or 19 um at W = 0.42 um and
+W = 0.45 or 0.5 um at L = 20 um. L = 19.5 and 19.9 um at W = 0.42 um fail as well. The fault is in the kit's ss
+model near zero bias in that size range, not in the supply ramp, so starting the supplies a few millivolts above
+zero does not help (all nodes start at zero under uic). The same size was used for the Krummenacher sink mirror
+(M6, M7, M8), which is what stopped the core.
+
+The four devices are now W = 0.45 um at L = 20 um. The sink mirror keeps its ratio because its units are alike,
+and the Krummenacher reference rises by about 7%, to about 45 nA before it is halved. The whole pixel then starts at
+ss_1v62_0c and its CSA output settles in 77.0 us, with 0.22 V across the Krummenacher tail (a hand-run copy of the
+start-up deck on the schematic).
 
 Calibrated VTH lost at the first reset
 --------------------------------------

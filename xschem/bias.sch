@@ -20,9 +20,10 @@ T {weak diode: its VSG exceeds the load cascode's by
 about 0.35 V, which is what the load source keeps} 1190 20 0 0 0.2 0.2 {}
 T {Krummenacher reference} 200 240 0 0 0.3 0.3 {}
 T {Ik = 20 nA: M9 (L = 20, the kit's longest) against the IREF
-diode gives about 42 nA, and the two-unit diode M10, M16 halves
-it in the tail, so 1:50 in all. A series pair of L = 20 devices
-would not converge at ss, 0 C. Each unit is the tail's twin.} 290 400 0 0 0.2 0.2 {}
+diode gives about 45 nA, and the two-unit diode M10, M16 halves
+it in the tail, so 1:50 in all. Each unit is the tail's twin.
+W = 0.45, not 0.42: the kit's ss NMOS model at W = 0.42 and
+L near 20 has no solution near zero bias, so start-up stalled.} 290 400 0 0 0.2 0.2 {}
 T {DAC reference} 800 240 0 0 0.3 0.3 {}
 T {54 nA, four DAC units} 890 400 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VDDA}
@@ -73,7 +74,7 @@ C {devices/lab_pin.sym} 1160 -30 0 1 {name=l29 lab=VDDA}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l30 lab=VCP}
 C {devices/lab_pin.sym} 1160 30 0 1 {name=l31 lab=VCP}
 C {devices/lab_pin.sym} 1160 0 0 1 {name=l32 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 240 380 0 0 {name=M9 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 380 0 0 {name=M9 L=20 W=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 350 0 1 {name=l33 lab=VBK}
 C {devices/lab_pin.sym} 220 380 0 0 {name=l34 lab=IREF}
 C {devices/lab_pin.sym} 260 410 0 1 {name=l35 lab=VSSA}

@@ -15,7 +15,8 @@ T {takes Ik/2 less the leakage; long and narrow
 for a small gm, so its noise on IN stays low} 290 300 0 0 0.2 0.2 {}
 T {K-node sink from the tail reference} 600 -80 0 0 0.3 0.3 {}
 T {twin of M1, so sink and tail share one draw} 690 -20 0 0 0.2 0.2 {}
-T {two diode units against one sink unit: 10 nA = Ik/2} 640 150 0 0 0.2 0.2 {}
+T {two diode units against one sink unit: 10 nA = Ik/2
+W = 0.45 for the same ss model fault as M9 in bias} 640 150 0 0 0.2 0.2 {}
 T {hold capacitor} 600 240 0 0 0.3 0.3 {}
 T {CL about 1.17 pF keeps K within 10 mV over a
 10 fC ToT; above 1.5 pF start-up passes 100 us} 670 280 0 0 0.2 0.2 {}
@@ -50,17 +51,17 @@ C {devices/lab_pin.sym} 660 -70 0 1 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 620 -40 0 0 {name=l18 lab=VBK}
 C {devices/lab_pin.sym} 660 -10 0 1 {name=l19 lab=KN}
 C {devices/lab_pin.sym} 660 -40 0 1 {name=l20 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=M6 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=M6 L=20 W=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 70 0 1 {name=l21 lab=KN}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l22 lab=KN}
 C {devices/lab_pin.sym} 660 130 0 1 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 660 100 0 1 {name=l24 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 760 100 0 0 {name=M7 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 100 0 0 {name=M7 L=20 W=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 70 0 1 {name=l25 lab=KN}
 C {devices/lab_pin.sym} 740 100 0 0 {name=l26 lab=KN}
 C {devices/lab_pin.sym} 780 130 0 1 {name=l27 lab=VSSA}
 C {devices/lab_pin.sym} 780 100 0 1 {name=l28 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=M8 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=M8 L=20 W=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 70 0 1 {name=l29 lab=K}
 C {devices/lab_pin.sym} 860 100 0 0 {name=l30 lab=KN}
 C {devices/lab_pin.sym} 900 130 0 1 {name=l31 lab=VSSA}
