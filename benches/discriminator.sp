@@ -102,8 +102,8 @@ end
 let const.follower_cal = follower_cal
 
 * fine sweeps at codes 15, 16 and 17
-let const.start = rough - 0.006
-let const.stop = rough + 0.006
+let const.start = rough - 0.009
+let const.stop = rough + 0.009
 foreach code 15 16 17
   let bits = $code
   alter vcode_dc4 dc = floor(bits / 16) * logic_high
@@ -111,7 +111,7 @@ foreach code 15 16 17
   alter vcode_dc2 dc = (floor(bits / 4) % 2) * logic_high
   alter vcode_dc1 dc = (floor(bits / 2) % 2) * logic_high
   alter vcode_dc0 dc = (bits % 2) * logic_high
-  dc vth $&start $&stop 0.25m
+  dc vth $&start $&stop 0.3m
   let mid = v(xdut.xdisc.X) - v(VDDA) / 2
   let flip = -1e3
   let follower = -1e3
