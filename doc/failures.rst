@@ -69,8 +69,20 @@ DC threshold at code 16 (``pulse_minus_dc_lsb`` of the trim command), against ha
 of the first stage was starved (its diode off, its sink in triode), and the output node X had to swing a long way to
 the inverter's trip point. Smaller first-stage sinks (0.7 uA), a stronger PMOS in the output inverter and a 1 fF
 estimate for the short X net brought it to 1.8 LSB in the same run. Extra second-stage current (twice the mirror
-ratio) made no difference. The rest is the discriminator's bandwidth against a pulse that stays within a millivolt
-of its peak for only tens of nanoseconds, and it is still open.
+ratio) made no difference, because the larger mirror loaded both the first-stage outputs and X.
+
+The discriminator bench (``benches/discriminator.sp``, the pixel without its trim logic) prints the same figure
+together with the LSB and the first-stage pole, in under a minute a corner. On the old circuit it gave 1.74 LSB at
+tt_1v80_27c with a first-stage pole of 9.5 ns, and 1.85 LSB at ff_1v98_70c. The 0.6 fC pulse falls by about
+0.75 mV/ns after its peak, so it stays within one LSB (3.1 mV at tt) of its peak for only a few nanoseconds, and the
+second stage must move X most of the way to the inverter's trip point with k gm1 times a fraction of an LSB. Two
+changes brought it down, each measured with that bench at tt. Shorter diodes and mirrors (L = 1 NMOS, L = 0.5 PMOS
+instead of 2 and 1) moved the first-stage pole to about 4 ns, which alone gave about 1.1 LSB. An output inverter
+whose trip point sits close to VDDA, where X idles (an LVT PMOS of W = 3 um, L = 0.35 um against an NMOS of
+W = 0.42 um, L = 2 um), shortened the swing of X and gave 0.35 LSB at tt, 0.48 LSB at ss_1v62_0c and -0.03 LSB at
+ff_1v98_70c. The price is the mismatch of the smaller mirrors, whose gate areas are half of what they were, so the
+untrimmed spread grows. NMOS diodes and mirrors at L = 0.5 um with a similar inverter gave about the same 0.34 LSB
+at tt with a quarter of the old gate area, so they were not kept.
 
 Trim logic misstepped under trapezoidal integration
 ---------------------------------------------------

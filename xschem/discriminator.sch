@@ -13,12 +13,16 @@ Sinks of 1.05 uA (gain near 3.5) starved the idle side, and a 0.6 fC
 pulse then needed about 0.7 LSB more overdrive than at DC.} 200 110 0 0 0.2 0.2 {}
 
 T {second stage} 700 -80 0 0 0.3 0.3 {}
-T {three times the diodes, about 0.5 uA a side} 740 110 0 0 0.2 0.2 {}
+T {three times the diodes, about 0.5 uA a side. L = 1 (NMOS)
+and 0.5 (PMOS) keep the gate load on OUTA, OUTB and Y small,
+so the first-stage pole is near 4 ns. At L = 2 it was 9.5 ns.} 740 110 0 0 0.2 0.2 {}
 T {X idles high while side A carries more;
 a hit pulls it to VSSA} 940 -10 0 0 0.2 0.2 {}
 T {output inverter on the digital supply} 1200 -80 0 0 0.3 0.3 {}
-T {strong PMOS: the trip point sits near 1.2 V, close to
-where X idles, so X flips HIT after a short swing} 1290 -20 0 0 0.2 0.2 {}
+T {LVT PMOS against a weak L = 2 NMOS: the trip point sits
+close to VDDA, where X idles, so a hit moves X only a short
+way before HIT flips. This took the 0.6 fC pulse from 1.7 to
+0.35 LSB above the DC threshold at tt.} 1290 -20 0 0 0.2 0.2 {}
 T {estimated wire loads} 1200 160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 -310 0 0 {name=p2 lab=VSSA}
@@ -28,12 +32,12 @@ C {devices/iopin.sym} 0 -220 0 0 {name=p5 lab=OUTA}
 C {devices/iopin.sym} 0 -190 0 0 {name=p6 lab=OUTB}
 C {devices/ipin.sym} 0 -160 0 0 {name=p7 lab=VBN}
 C {devices/opin.sym} 0 -130 0 0 {name=p8 lab=HIT}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -40 0 0 {name=M1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -40 0 0 {name=M1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -70 0 1 {name=l1 lab=OUTA}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l2 lab=OUTA}
 C {devices/lab_pin.sym} 260 -10 0 1 {name=l3 lab=VSSA}
 C {devices/lab_pin.sym} 260 -40 0 1 {name=l4 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -40 0 0 {name=M2 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -40 0 0 {name=M2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -70 0 1 {name=l5 lab=OUTB}
 C {devices/lab_pin.sym} 420 -40 0 0 {name=l6 lab=OUTB}
 C {devices/lab_pin.sym} 460 -10 0 1 {name=l7 lab=VSSA}
@@ -48,32 +52,32 @@ C {devices/lab_pin.sym} 460 30 0 1 {name=l13 lab=OUTB}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 460 90 0 1 {name=l15 lab=VSSA}
 C {devices/lab_pin.sym} 460 60 0 1 {name=l16 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 740 60 0 0 {name=M5 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 60 0 0 {name=M5 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 30 0 1 {name=l17 lab=Y}
 C {devices/lab_pin.sym} 720 60 0 0 {name=l18 lab=OUTA}
 C {devices/lab_pin.sym} 760 90 0 1 {name=l19 lab=VSSA}
 C {devices/lab_pin.sym} 760 60 0 1 {name=l20 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 940 60 0 0 {name=M6 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 60 0 0 {name=M6 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 30 0 1 {name=l21 lab=X}
 C {devices/lab_pin.sym} 920 60 0 0 {name=l22 lab=OUTB}
 C {devices/lab_pin.sym} 960 90 0 1 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 960 60 0 1 {name=l24 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -40 0 0 {name=M7 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -40 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -70 0 1 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} 720 -40 0 0 {name=l26 lab=Y}
 C {devices/lab_pin.sym} 760 -10 0 1 {name=l27 lab=Y}
 C {devices/lab_pin.sym} 760 -40 0 1 {name=l28 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -40 0 0 {name=M8 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -40 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -70 0 1 {name=l29 lab=VDDA}
 C {devices/lab_pin.sym} 920 -40 0 0 {name=l30 lab=Y}
 C {devices/lab_pin.sym} 960 -10 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 960 -40 0 1 {name=l32 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -40 0 0 {name=M9 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -40 0 0 {name=M9 L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -70 0 1 {name=l33 lab=VDDD}
 C {devices/lab_pin.sym} 1220 -40 0 0 {name=l34 lab=X}
 C {devices/lab_pin.sym} 1260 -10 0 1 {name=l35 lab=HIT}
 C {devices/lab_pin.sym} 1260 -40 0 1 {name=l36 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 60 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 60 0 0 {name=M10 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l37 lab=HIT}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l38 lab=X}
 C {devices/lab_pin.sym} 1260 90 0 1 {name=l39 lab=VSSD}
