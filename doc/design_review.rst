@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and
-worked each case by hand. A second round of cases came in later from a reading of the plan; they are the last two
-rows. Every fix below is in the circuit or the benches, and no limit was eased.
+worked each case by hand. Rows 9 and 10 came in later from a reading of the plan. Rows 11 to 15 are the cases of
+a second review, held by hand on the repairs of the first whole pixel. Every fix below is in the circuit, the logic
+or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +89,37 @@ rows. Every fix below is in the circuit or the benches, and no limit was eased.
      - The logic samples the synchronised HIT level just before each injection and counts that injection as fired
        when HIT is already high.
      - the trim logic's unit test (a pixel already firing at code 16); the logic bench comes later
+   * - 11
+     - Raising the first stage's voltage gain by weakening its diodes moves its pole from 6 to 9 ns out to 50 to
+       70 ns, because the second stage is driven by k gm1 per millivolt whatever the diodes' gm. The 0.6 fC pulse
+       would then need 8 to 11 LSB more than the DC threshold.
+     - high
+     - The diode gain was left alone. Shorter diodes and mirrors put the first-stage pole near 4 ns, and an output
+       inverter that trips close to where X idles shortens the swing that the pulse must drive.
+     - the discriminator bench (``pulse_minus_dc_lsb`` and ``first_stage_pole_ns`` at every corner); the trim
+       bench's ``pulse_minus_dc_lsb`` at tt
+   * - 12
+     - A step bound fine enough for a flip-flop's hand-over, applied to the whole SAR transient, multiplies its
+       time points 5 to 15 times and takes a trim seed to 40 to 110 minutes.
+     - medium
+     - The bound was used once, on the failing window of seed 3, as evidence. See the design failures for what it
+       showed and what the trim command does instead.
+     - the seed-3 window runs; the five trim seeds and their ``seconds``
+   * - 13
+     - A filter capacitor on VBK starts at VSG = 0 and is charged by about 42 nA, so each pF adds about 24 us to a
+       start-up already near 75 us at ss_1v62_0c by hand.
+     - medium
+     - No filter was put on VBK. The start-up bench runs at every corner, and ss_1v62_0c now starts (77.0 us, see
+       the design failures).
+     - row startup at every corner
+   * - 14
+     - The 32 DC sweeps of a trim seed on the whole pixel with its logic would cost about 20 s a point.
+     - medium
+     - Already handled: the trim command sweeps the analog blocks without the logic, after checking on three
+       operating-point voltages that they draw the same mismatch.
+     - the trim bench's ``seconds`` per seed
+   * - 15
+     - Calibrating VTH inside each seed absorbs the seed's offset, so every seed lands at code 15 or 16.
+     - medium
+     - Already handled as row 9.
+     - the trim bench's ``best_code`` per seed
