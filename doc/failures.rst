@@ -61,9 +61,8 @@ Trim logic misstepped under trapezoidal integration
 In a 16 us run of the trim logic alone as transistors at tt_1v80_27c (a behavioural pixel firing at code 21 and
 above), trapezoidal integration with a 1 ns maximum step toggled two flops on a falling edge of the gated clock at
 5.0 us. The phase counter jumped from 58 to 63, one injection was lost and the search ended at code 19 instead of
-20. The same transition passed in the other trials, and two runs under Gear integration ended at code 20. We take
-it for a numerical fault but have not shown it, since no run with a smaller step was made. The SAR transient of the
-trim command runs under Gear.
+20. The same transition passed in the other trials, and two runs under Gear integration ended at code 20. The
+seed-3 runs under the next heading showed that this is numerical, and that Gear alone does not prevent it.
 
 Trim search on transistors fails on most seeds
 ----------------------------------------------
@@ -74,7 +73,13 @@ later than on the others, although TRIM_START, the clock and the logic netlist w
 
 A rerun of the seed-3 deck with waveforms saved showed the first injection correct (1.0 us wide) and the second one
 3.4 us wide: the phase counter skipped its sample count, as in the trapezoidal run above, so the search ran late.
-The logic's own bench passes on the RTL and on the gate netlist in Icarus. A likely cause is that the synthesised
-clock gate (one dlclkp_1) drives all 38 flip-flop clock pins with no buffer, so the gated clock edge is slow and the
-counter flops race each other, which the standard cells' mismatch then decides. We have not shown it yet: the next
-step is a buffered gated clock (a stronger gate cell or a small tree) and the same seeds again. It is open.
+The logic's own bench passes on the RTL and on the gate netlist in Icarus. We reran the seed-3 deck to 5 us at
+tt_1v80_27c three ways, on the same netlist and draw. As it was, the phase counter went from 31 to 0 instead of 32
+at 4.031 us (six bits toggle on that edge), so INJ was still high at 5 us. With time points forced every 10 ps
+over 2.7 ns at each clock edge from 3.70 to 4.80 us, and nothing else changed, the count ran through and the second
+injection was 1.000 us wide (3.756 to 4.756 us). With a clkbuf_8 after the gate, which sharpens the edge at the flops
+from about 0.7 ns to 0.3 ns at the simulator's own steps, the counter failed from 0.53 us on and the first injection
+came at 2.0 us. The skip is therefore numerical: ngspice steps through a clock edge in a few 0.2 ns steps and solves
+the flops' master and slave as if both were open, so the counter's next-state logic races through in one step.
+A sharper edge makes it worse. The gated clock is still buffered, because at ss_1v62_0c the gate alone gives a
+1.0 ns rise into the 38 clock pins (0.13 ns with the buffer), but the cure for the simulation is in the trim command.

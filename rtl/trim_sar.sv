@@ -183,7 +183,7 @@ module trim_sar (
 endmodule
 
 // Integrated clock gate
-// Synthesis maps it to the kit's latch-based gate cell, so the enable is glitch-free at the AND.
+// Synthesis maps it to the kit's latch-based gate cell and a clock buffer, so the enable is glitch-free at the AND.
 module clock_gate (
   input  logic CLK,
   input  logic ENABLE,
@@ -191,10 +191,19 @@ module clock_gate (
 );
 
 `ifdef SKY130_CELLS
+  logic gate_output;
+
   sky130_fd_sc_hd__dlclkp_1 latch_and (
     .CLK (CLK),
     .GATE(ENABLE),
-    .GCLK(GATED_CLK)
+    .GCLK(gate_output)
+  );
+
+  // The gate alone drives the 38 flop clock pins with a 1.0 ns rise at ss_1v62_0c, so a buffer takes the load
+  // (0.13 ns rise, 0.08 ns fall there). Synthesis builds no clock tree for us.
+  sky130_fd_sc_hd__clkbuf_8 clock_buffer (
+    .A(gate_output),
+    .X(GATED_CLK)
   );
 `else
   logic enable_latched;
