@@ -20,9 +20,12 @@ module trim_sar (
 );
 
   // Trial timing in 40 MHz cycles
-  localparam int WAIT_CYCLES    = 20;
-  localparam int INJECT_CYCLES  = 40;
-  localparam int RECOVER_CYCLES = 60;
+  // Set from the pixel at ss_1v62_0c, with the 1 kOhm pin drive: the code's threshold settles in 31 ns, the
+  // 0.6 fC test pulse fires HIT 77 ns after INJ at threshold, and VSF against VTHF is back within 0.25 mV of its
+  // baseline 543 ns after INJ falls. The flag needs two more cycles through its synchroniser.
+  localparam int WAIT_CYCLES    = 4;
+  localparam int INJECT_CYCLES  = 10;
+  localparam int RECOVER_CYCLES = 30;
 
   localparam int ARM_PHASE    = WAIT_CYCLES - 2;
   localparam int INJECT_PHASE = WAIT_CYCLES - 1;
@@ -31,6 +34,7 @@ module trim_sar (
 
   localparam int VOTES_PER_BIT = 8;
   localparam int MAX_FIRED     = 4;
+  localparam int PHASE_BITS    = $clog2(LAST_PHASE + 1);
 
   logic       gated_clock;
   logic [2:0] start_sync;
@@ -48,7 +52,7 @@ module trim_sar (
   logic       inject;
   logic       armed;
   logic       was_high;
-  logic [6:0] phase;
+  logic [PHASE_BITS-1:0] phase;
   logic [2:0] vote;
   logic [3:0] fired_count;
   logic [4:0] trial_bit;
@@ -141,23 +145,23 @@ module trim_sar (
       trial_bit   <= 5'b10000;
       code        <= 5'd16;
     end else if (running) begin
-      phase <= phase + 7'd1;
+      phase <= phase + 1'b1;
 
-      if (phase == 7'(ARM_PHASE))
+      if (phase == PHASE_BITS'(ARM_PHASE))
         armed <= 1'b1;
 
-      if (phase == 7'(INJECT_PHASE)) begin
+      if (phase == PHASE_BITS'(INJECT_PHASE)) begin
         inject   <= 1'b1;
         was_high <= level_sync[1];
       end
 
-      if (phase == 7'(SAMPLE_PHASE)) begin
+      if (phase == PHASE_BITS'(SAMPLE_PHASE)) begin
         inject      <= 1'b0;
         armed       <= 1'b0;
         fired_count <= fired_count + 4'(fired_now);
       end
 
-      if (phase == 7'(LAST_PHASE)) begin
+      if (phase == PHASE_BITS'(LAST_PHASE)) begin
         phase <= '0;
         vote  <= vote + 3'd1;
 

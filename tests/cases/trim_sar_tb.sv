@@ -10,6 +10,14 @@ module trim_sar_tb;
 
   localparam real CLOCK_PERIOD = 25.0;
 
+  // Trial timing of trim_sar in clock cycles
+  localparam int  WAIT_CYCLES    = 4;
+  localparam int  INJECT_CYCLES  = 10;
+  localparam int  RECOVER_CYCLES = 30;
+  localparam real TRIAL_TIME     = (WAIT_CYCLES + INJECT_CYCLES + RECOVER_CYCLES) * CLOCK_PERIOD;
+  localparam real INJECT_TIME    = INJECT_CYCLES * CLOCK_PERIOD;
+  localparam real SETTLE_TIME    = WAIT_CYCLES * CLOCK_PERIOD;
+
   logic       CLK = 1'b0;
   logic       RST_N;
   logic       TRIM_START = 1'b0;
@@ -92,11 +100,11 @@ module trim_sar_tb;
   always @(CODE) code_change = $realtime;
 
   always @(posedge INJ) begin
-    if ($realtime - code_change < 500.0 - 0.01) begin
+    if ($realtime - code_change < SETTLE_TIME - 0.01) begin
       timing_errors++;
       $display("timing: INJ rose %0.1f ns after the code changed", $realtime - code_change);
     end
-    if (injections > 0 && ($realtime - last_rise > 3000.01 || $realtime - last_rise < 2999.99)) begin
+    if (injections > 0 && ($realtime - last_rise > TRIAL_TIME + 0.01 || $realtime - last_rise < TRIAL_TIME - 0.01)) begin
       timing_errors++;
       $display("timing: injections %0.1f ns apart", $realtime - last_rise);
     end
@@ -105,7 +113,8 @@ module trim_sar_tb;
   end
 
   always @(negedge INJ)
-    if (RST_N === 1'b1 && injections > 0 && ($realtime - last_rise > 1000.01 || $realtime - last_rise < 999.99)) begin
+    if (RST_N === 1'b1 && injections > 0 &&
+        ($realtime - last_rise > INJECT_TIME + 0.01 || $realtime - last_rise < INJECT_TIME - 0.01)) begin
       timing_errors++;
       $display("timing: INJ high for %0.1f ns", $realtime - last_rise);
     end
@@ -206,7 +215,7 @@ module trim_sar_tb;
 
     set_pixel(5, 32);
     start_search(1'b0);
-    #7000;
+    #2000;
     RST_N = 1'b0;
     #5;
     check("reset during search", CODE == 5'd16 && INJ == 1'b0 && TRIM_DONE == 1'b0,
@@ -232,7 +241,7 @@ module trim_sar_tb;
     end
 
     set_pixel(12, 32);
-    hit_delay = 800.0;
+    hit_delay = 150.0;
     run_trim("single slow pixel", 1'b0, 11, 0);
     hit_delay = 30.0;
   endtask
@@ -332,7 +341,7 @@ module trim_sar_tb;
 
     set_pixel(12, 32);
     start_search(1'b0);
-    #5000;
+    #2000;
     @(negedge CLK);
     CFG_CODE = 5'd30;
     CFG_LOAD = 1'b1;
@@ -369,7 +378,7 @@ module trim_sar_tb;
     set_pixel(14, 32);
     edges = gated_edges;
     run_trim("search between idle periods", 1'b0, 13, 0);
-    check("clock runs while searching", gated_edges - edges > 590, $sformatf("%0d gated clock edges", gated_edges - edges));
+    check("clock runs while searching", gated_edges - edges > 210, $sformatf("%0d gated clock edges", gated_edges - edges));
 
     // Idle after a search
     repeat (2) @(negedge CLK);
