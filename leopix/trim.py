@@ -12,6 +12,10 @@ CODES = range(32)
 # Cinj of the inject cell (1.45 um MIM square) at the kit's nominal density
 CINJ_NOMINAL = 5.12e-15
 VCALL = 0.6
+CLOCK_PERIOD = 25e-9
+SEARCH_START = 200e-9
+CODE_BITS = 5
+GATED_CLOCK = "xdut.xlogic.gate_GATED_CLK"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -98,6 +102,59 @@ def code_of(bits):
             raise TrimError(f"a code bit sits at {level:.3f} V, neither 0 nor 1")
         code = code * 2 + (level > supply / 2)
     return code
+
+
+# search timing and clock edges
+
+def trial_cycles(text):
+    """Clock cycles of one trial, the sum of WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES in the RTL."""
+    total = 0
+    for name in ("WAIT_CYCLES", "INJECT_CYCLES", "RECOVER_CYCLES"):
+        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if len(found) != 1:
+            raise TrimError(f"the trim logic sets {name} {len(found)} times, expected once")
+        total += int(found[0])
+    return total
+
+
+def search_time(text, period=CLOCK_PERIOD):
+    """Length of the SAR transient for one injection per bit.
+
+    The start synchroniser takes three cycles and TRIM_DONE rises at the end of the last trial. We stop ten
+    cycles later, so a search that runs late by a cycle or more ends with TRIM_DONE low.
+    """
+    return SEARCH_START + (3 + CODE_BITS * trial_cycles(text) + 10) * period
+
+
+def edge_times(times, values, level):
+    """Times where values cross level, each with +1 for a rise and -1 for a fall, linearly interpolated."""
+    edges = []
+    for k in range(1, len(times)):
+        low, high = values[k - 1] - level, values[k] - level
+        if (low < 0) != (high < 0):
+            edges.append((times[k - 1] + (times[k] - times[k - 1]) * low / (low - high), 1 if high >= 0 else -1))
+    return edges
+
+
+def worst_slew(times, values, supply):
+    """The slower of the worst 20 to 80% rise and fall times in the waveform."""
+    if len(times) != len(values) or len(times) < 3:
+        raise TrimError(f"a clock waveform of {len(times)} times and {len(values)} values")
+    lower = edge_times(times, values, 0.2 * supply)
+    upper = edge_times(times, values, 0.8 * supply)
+    slews = {1: [], -1: []}
+
+    # a rise runs from the last 20% rise before its 80% rise, a fall from the last 80% fall before its 20% fall
+    for direction, starts, ends in ((1, lower, upper), (-1, upper, lower)):
+        for end, sense in ends:
+            if sense != direction:
+                continue
+            before = [at for at, kind in starts if kind == direction and at <= end]
+            if before:
+                slews[direction].append(end - before[-1])
+    if not slews[1] or not slews[-1]:
+        raise TrimError("the clock waveform has no complete rise and fall")
+    return max(max(slews[1]), max(slews[-1]))
 
 
 # decks
@@ -209,29 +266,35 @@ PROBES = ["xdut.xcore.VSF", "xdut.OUTA", "xdut.OUTB"]
 def seeded(folder, vth_cal, test_charge):
     """The SAR on the seed's whole pixel, then all 32 codes swept at DC on its analog blocks with the same draw."""
     swing = test_charge / CINJ_NOMINAL
+    stop = search_time((ROOT / "rtl" / "trim_sar.sv").read_text())
     control = ["save v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(TRIM_DONE) v(xdut.INJ) v(VDDD) "
-               + " ".join(f"v({probe})" for probe in PROBES),
-               "tran 2n 17u",
-               "meas tran done find v(TRIM_DONE) at=17u",
-               "meas tran supply find v(VDDD) at=17u",
-               *[f"meas tran bit{bit} find v(CODE{bit}) at=17u" for bit in range(4, -1, -1)],
+               + f"v({GATED_CLOCK}) " + " ".join(f"v({probe})" for probe in PROBES),
+               f"tran 2n {stop:.4g}",
+               f"wrdata clock.dat v({GATED_CLOCK})",
+               f"meas tran done find v(TRIM_DONE) at={stop:.4g}",
+               f"meas tran supply find v(VDDD) at={stop:.4g}",
+               *[f"meas tran bit{bit} find v(CODE{bit}) at={stop:.4g}" for bit in range(4, -1, -1)],
                *[f"meas tran probe{k} find v({probe}) at=150n" for k, probe in enumerate(PROBES)],
                "meas tran injected when v(xdut.INJ)=0.9 rise=1",
                "let before = injected - 10n",
-               "let after = injected + 900n",
+               "let after = injected + 200n",
                "meas tran baseline find v(xdut.xcore.VSF) at=before",
                "meas tran peak max v(xdut.xcore.VSF) from=injected to=after",
                "let amplitude = peak - baseline",
                "print done supply bit4 bit3 bit2 bit1 bit0 amplitude " + " ".join(f"probe{k}" for k in range(len(PROBES)))]
     # KLU halves this, the longest run; it lost operating points only at ss, and the search runs at typical.
-    # Gear integration: in runs of the logic alone, trapezoidal once toggled two flops on a falling gated-clock edge.
-    params = [".option klu method=gear", ".param vth=%.6f" % vth_cal, ".param tstart=200n votes=0",
+    # The default truncation error tolerance let ngspice cross a gated-clock edge in a few 0.2 ns steps, with a
+    # flop's master and slave both open within one step, and the phase counter skipped. trtol=1 cured it on the
+    # seed-3 deck at about twice the run time, where a 10 ps bound would cost ten times.
+    params = [".option klu method=gear trtol=1", ".param vth=%.6f" % vth_cal, ".param tstart=%g votes=0" % SEARCH_START,
               ".param vcall=%g vcalh=%g" % (VCALL, VCALL + swing)]
     log = run(folder, "seeded", deck("SAR on the whole pixel", params, control), 120)
     found = figures(log)
     done, supply, amplitude = need(found, "done", "supply", "amplitude")
     if done < supply / 2:
-        raise TrimError("TRIM_DONE never rose: the search did not finish in 17 us")
+        raise TrimError(f"TRIM_DONE never rose: the search did not finish in {stop * 1e6:.3g} us")
+    times, (clock,) = read_columns(Path(folder) / "clock.dat", 1)
+    slew = worst_slew(times, clock, supply)
     sar = code_of((need(found, *[f"bit{bit}" for bit in range(4, -1, -1)]), supply))
 
     analog = [".param vth=%.6f" % vth_cal, ".param cfgload=1"]
@@ -243,7 +306,7 @@ def seeded(folder, vth_cal, test_charge):
         if abs(whole - alone) > 1e-4:
             raise TrimError(f"{probe} is {whole:.6f} V in the whole pixel but {alone:.6f} V without the logic: not the same draw")
     levels = dc_flips(folder, "seed", analog, list(CODES), vth_cal)
-    return sar, best_code(levels, amplitude), amplitude, lsb(levels)
+    return sar, best_code(levels, amplitude), amplitude, lsb(levels), slew
 
 
 def charge(text):
@@ -263,7 +326,7 @@ def main():
     try:
         test_charge = charge(os.environ.get("TRIM_CHARGE", "0.6fC"))
         vth_cal, pulse_minus_dc = nominal(folder)
-        sar, best, amplitude, step = seeded(folder, vth_cal, test_charge)
+        sar, best, amplitude, step, slew = seeded(folder, vth_cal, test_charge)
     except TrimError as error:
         sys.exit(f"trim: {error}")
     print(f"vth_cal_v = {vth_cal:.6f}")
@@ -273,6 +336,7 @@ def main():
     print(f"best_code = {best}")
     print(f"code_error_lsb = {abs(sar - best)}")
     print(f"pulse_minus_dc_lsb = {pulse_minus_dc:.4f}")
+    print(f"clock_slew_ns = {slew * 1e9:.4f}")
     print(f"seconds = {time.monotonic() - start:.1f}")
 
 

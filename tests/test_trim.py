@@ -96,3 +96,108 @@ def test_charge_refuses_garbled_and_out_of_range():
     for text in ("", "0.6pC", "fast", "-1fC", "9fC"):
         with pytest.raises(trim.TrimError):
             trim.charge(text)
+
+
+# search timing
+
+RTL_TIMING = """
+  localparam int WAIT_CYCLES    = 4;
+  localparam int INJECT_CYCLES  = 10;
+  localparam int RECOVER_CYCLES = 30;
+"""
+
+
+def test_trial_cycles_adds_the_three_phases():
+    assert trim.trial_cycles(RTL_TIMING) == 44
+
+
+def test_search_time_follows_the_trial():
+    # start, three synchroniser cycles, five trials of 44 cycles and ten cycles to spare, at 25 ns
+    assert trim.search_time(RTL_TIMING) == pytest.approx(200e-9 + 233 * 25e-9)
+    longer = RTL_TIMING.replace("= 30;", "= 60;")
+    assert trim.search_time(longer) - trim.search_time(RTL_TIMING) == pytest.approx(5 * 30 * 25e-9)
+
+
+def test_trial_cycles_refuses_a_missing_or_doubled_parameter():
+    with pytest.raises(trim.TrimError, match="RECOVER_CYCLES"):
+        trim.trial_cycles(RTL_TIMING.replace("RECOVER_CYCLES", "RECOVERY"))
+    with pytest.raises(trim.TrimError, match="WAIT_CYCLES"):
+        trim.trial_cycles(RTL_TIMING + "  localparam int WAIT_CYCLES = 5;\n")
+
+
+def test_search_time_reads_the_project_logic():
+    text = (trim.ROOT / "rtl" / "trim_sar.sv").read_text()
+    assert 1e-6 < trim.search_time(text) < 20e-6
+
+
+# clock slew
+
+def trapezoid(rise, fall, supply=1.8, period=25e-9, cycles=3, step=1e-12):
+    """A clock from 0 to supply with linear edges of the given 0 to 100% times."""
+    times, values = [], []
+    steps = int(round(period / step))
+    for k in range(cycles * steps):
+        at = k * step
+        phase = at % period
+        if phase < 5e-9:
+            value = 0.0
+        elif phase < 5e-9 + rise:
+            value = supply * (phase - 5e-9) / rise
+        elif phase < 17.5e-9:
+            value = supply
+        elif phase < 17.5e-9 + fall:
+            value = supply * (1 - (phase - 17.5e-9) / fall)
+        else:
+            value = 0.0
+        times.append(at)
+        values.append(value)
+    return times, values
+
+
+def test_edge_times_finds_rises_and_falls():
+    edges = trim.edge_times([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.5, 0.0], 0.75)
+    assert [direction for _, direction in edges] == [1, -1]
+    assert edges[0][0] == pytest.approx(0.75)
+    assert edges[1][0] == pytest.approx(1.5)
+
+
+def test_worst_slew_of_a_known_clock():
+    # 20 to 80% of a linear edge is 0.6 of its full time
+    times, values = trapezoid(1.0e-9, 0.5e-9)
+    assert trim.worst_slew(times, values, 1.8) == pytest.approx(0.6e-9, rel=0.01)
+
+
+def test_worst_slew_takes_the_slower_edge_in_either_order():
+    slow_rise = trapezoid(1.0e-9, 0.2e-9)
+    slow_fall = trapezoid(0.2e-9, 1.0e-9)
+    assert trim.worst_slew(*slow_rise, 1.8) == pytest.approx(0.6e-9, rel=0.01)
+    assert trim.worst_slew(*slow_fall, 1.8) == pytest.approx(0.6e-9, rel=0.01)
+
+
+def test_worst_slew_takes_the_worst_cycle():
+    first_times, first_values = trapezoid(0.3e-9, 0.3e-9, cycles=1)
+    second_times, second_values = trapezoid(0.8e-9, 0.3e-9, cycles=1)
+    times = first_times + [at + 25e-9 for at in second_times]
+    assert trim.worst_slew(times, first_values + second_values, 1.8) == pytest.approx(0.48e-9, rel=0.01)
+    times = second_times + [at + 25e-9 for at in first_times]
+    assert trim.worst_slew(times, second_values + first_values, 1.8) == pytest.approx(0.48e-9, rel=0.01)
+
+
+def test_worst_slew_refuses_a_flat_short_or_uneven_waveform():
+    with pytest.raises(trim.TrimError):
+        trim.worst_slew([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 0.0, 0.0], 1.8)
+    with pytest.raises(trim.TrimError):
+        trim.worst_slew([0.0, 1.0], [0.0, 1.8], 1.8)
+    with pytest.raises(trim.TrimError):
+        trim.worst_slew([0.0, 1.0, 2.0], [0.0, 1.8], 1.8)
+    with pytest.raises(trim.TrimError):
+        trim.worst_slew([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.8, 1.8], 1.8)
+
+
+def test_clock_file_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "clock.dat"
+    path.write_text(" 0.0 0.0\n 1e-9 0.9 7\n 2e-9 1.8\n")
+    with pytest.raises(trim.TrimError):
+        trim.read_columns(path, 1)
+    with pytest.raises(FileNotFoundError):
+        trim.read_columns(tmp_path / "absent.dat", 1)
