@@ -11,9 +11,9 @@ module trim_sar_tb;
   localparam real CLOCK_PERIOD = 25.0;
 
   // Trial timing of trim_sar in clock cycles
-  localparam int  WAIT_CYCLES    = 4;
+  localparam int  WAIT_CYCLES    = 8;
   localparam int  INJECT_CYCLES  = 10;
-  localparam int  RECOVER_CYCLES = 30;
+  localparam int  RECOVER_CYCLES = 26;
   localparam real TRIAL_TIME     = (WAIT_CYCLES + INJECT_CYCLES + RECOVER_CYCLES) * CLOCK_PERIOD;
   localparam real INJECT_TIME    = INJECT_CYCLES * CLOCK_PERIOD;
   localparam real SETTLE_TIME    = WAIT_CYCLES * CLOCK_PERIOD;
