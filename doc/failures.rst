@@ -83,3 +83,16 @@ came at 2.0 us. The skip is therefore numerical: ngspice steps through a clock e
 the flops' master and slave as if both were open, so the counter's next-state logic races through in one step.
 A sharper edge makes it worse. The gated clock is still buffered, because at ss_1v62_0c the gate alone gives a
 1.0 ns rise into the 38 clock pins (0.13 ns with the buffer), but the cure for the simulation is in the trim command.
+
+On the buffered netlist, 5 us of the same deck ran through without a skip in three ways: a truncation error
+tolerance of trtol=1 (721 s), forced points every 50 ps over 2 ns at each edge (1226 s), and every 20 ps (2671 s).
+The unbuffered deck with the default tolerance had taken 475 s. The trim command's SAR transient now runs with
+trtol=1, because it refines only where the circuit moves and so costs the least.
+
+Code steps near code 16 at ss_1v62_0c
+-------------------------------------
+In a variant of the trial timing bench at ss_1v62_0c (no mismatch), VTH was bisected until the 0.6 fC test
+injection at code 16 just fired (0.9403 V). At that VTH, codes 17, 18 and 24 did not fire while code 20 did, and
+code 15 did not. A higher code should lower the threshold, so bits 0, 1 and 3 moved it the wrong way or not at all
+there. We have not looked for the cause in the DAC or the discriminator, and it is open. The trial timing bench
+therefore takes its one-LSB overdrive case from VTH 3 mV lower at code 16 rather than from code 17.

@@ -96,11 +96,26 @@ searches. Benches that need a threshold first bisect VTH until a 0.6 fC hit at c
 the logic sits in reset through the ramp.
 
 The trim command (`leopix/trim.py`) calibrates VTH once on the pixel without mismatch and holds it for the seeded
-run, so each seed keeps its own offset. The SAR then runs on the whole pixel with the logic as transistors, for
-17 us under Gear integration. The DC sweeps of all 32 codes run on the same seed with the logic's instance left out
+run, so each seed keeps its own offset. The SAR then runs on the whole pixel with the logic as transistors under
+Gear integration with a truncation error tolerance of 1, for as long as the trial timing in `rtl/trim_sar.sv`
+needs (6.0 us today), and the command prints the worst 20 to 80% edge of the gated clock at the flops
+(`clock_slew_ns`). The DC sweeps of all 32 codes run on the same seed with the logic's instance left out
 and its outputs held by sources. That instance is the last in the pixel, so the analog blocks draw the same mismatch,
 which the command checks on three operating-point voltages before it sweeps. The best code is the one whose DC
 threshold lies nearest the height of the SAR's own test pulse.
+
+The trial times of the trim logic come from the trial timing bench (`benches/trial_timing.sp`), which runs the
+analog pixel without the logic and drives INJ and CODE through 1 kOhm with 1 ns edges. It prints the HIT delay of
+the test injection just above threshold and with 3 mV more overdrive, the time after INJ falls until VSF against
+VTHF is back within 0.25 mV of its baseline, and the settling of an 8-LSB code step. On the schematic netlists
+(`signoff sim signoff/leopix.toml trial_timing --corner C`):
+
+| Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Trial time (cycles of 25 ns) |
+|---|---|---|---|---|
+| code step settled to 0.1 LSB (ns) | 31.8 | 30.8 | 103.3 | wait, 8 |
+| HIT after INJ, at threshold (ns) | 73.0 | 76.7 | 71.8 | inject, 10 (two go to the synchroniser) |
+| HIT after INJ, 3 mV over (ns) | 54.4 | 58.6 | 54.7 | |
+| back within 0.25 mV after INJ falls (ns) | 466 | 543 | 375 | recover and wait, 34 |
 
 The decks use ngspice's default sparse solver, because KLU lost the operating point at ss_1v62_0c. Only the SAR
 transient, which runs at typical alone, uses KLU, which halves its run time.
