@@ -20,9 +20,13 @@ module trim_sar (
 );
 
   // Trial timing in 40 MHz cycles
-  localparam int WAIT_CYCLES    = 20;
-  localparam int INJECT_CYCLES  = 40;
-  localparam int RECOVER_CYCLES = 60;
+  // Set from the pixel with the 1 kOhm pin drive (trial timing bench). A code step of 8 LSB settles to a tenth
+  // of an LSB in 31 ns at ss_1v62_0c and 103 ns at ff_1v98_70c. The 0.6 fC test pulse at threshold fires HIT
+  // 77 ns after INJ at ss_1v62_0c, and the flag then needs two cycles through its synchroniser. VSF against VTHF
+  // is back within 0.25 mV of its baseline 543 ns after INJ falls at ss_1v62_0c, against 850 ns to the next INJ.
+  localparam int WAIT_CYCLES    = 8;
+  localparam int INJECT_CYCLES  = 10;
+  localparam int RECOVER_CYCLES = 26;
 
   localparam int ARM_PHASE    = WAIT_CYCLES - 2;
   localparam int INJECT_PHASE = WAIT_CYCLES - 1;
@@ -31,6 +35,7 @@ module trim_sar (
 
   localparam int VOTES_PER_BIT = 8;
   localparam int MAX_FIRED     = 4;
+  localparam int PHASE_BITS    = $clog2(LAST_PHASE + 1);
 
   logic       gated_clock;
   logic [2:0] start_sync;
@@ -48,7 +53,7 @@ module trim_sar (
   logic       inject;
   logic       armed;
   logic       was_high;
-  logic [6:0] phase;
+  logic [PHASE_BITS-1:0] phase;
   logic [2:0] vote;
   logic [3:0] fired_count;
   logic [4:0] trial_bit;
@@ -141,23 +146,23 @@ module trim_sar (
       trial_bit   <= 5'b10000;
       code        <= 5'd16;
     end else if (running) begin
-      phase <= phase + 7'd1;
+      phase <= phase + 1'b1;
 
-      if (phase == 7'(ARM_PHASE))
+      if (phase == PHASE_BITS'(ARM_PHASE))
         armed <= 1'b1;
 
-      if (phase == 7'(INJECT_PHASE)) begin
+      if (phase == PHASE_BITS'(INJECT_PHASE)) begin
         inject   <= 1'b1;
         was_high <= level_sync[1];
       end
 
-      if (phase == 7'(SAMPLE_PHASE)) begin
+      if (phase == PHASE_BITS'(SAMPLE_PHASE)) begin
         inject      <= 1'b0;
         armed       <= 1'b0;
         fired_count <= fired_count + 4'(fired_now);
       end
 
-      if (phase == 7'(LAST_PHASE)) begin
+      if (phase == PHASE_BITS'(LAST_PHASE)) begin
         phase <= '0;
         vote  <= vote + 3'd1;
 
@@ -183,7 +188,7 @@ module trim_sar (
 endmodule
 
 // Integrated clock gate
-// Synthesis maps it to the kit's latch-based gate cell, so the enable is glitch-free at the AND.
+// Synthesis maps it to the kit's latch-based gate cell and a clock buffer, so the enable is glitch-free at the AND.
 module clock_gate (
   input  logic CLK,
   input  logic ENABLE,
@@ -191,10 +196,19 @@ module clock_gate (
 );
 
 `ifdef SKY130_CELLS
+  logic gate_output;
+
   sky130_fd_sc_hd__dlclkp_1 latch_and (
     .CLK (CLK),
     .GATE(ENABLE),
-    .GCLK(GATED_CLK)
+    .GCLK(gate_output)
+  );
+
+  // The gate alone drives the 38 flop clock pins with a 1.0 ns rise at ss_1v62_0c, so a buffer takes the load
+  // (0.13 ns rise, 0.08 ns fall there). Synthesis builds no clock tree for us.
+  sky130_fd_sc_hd__clkbuf_8 clock_buffer (
+    .A(gate_output),
+    .X(GATED_CLK)
   );
 `else
   logic enable_latched;
