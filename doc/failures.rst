@@ -122,5 +122,10 @@ Code steps near code 16 at ss_1v62_0c
 In a variant of the trial timing bench at ss_1v62_0c (no mismatch), VTH was bisected until the 0.6 fC test
 injection at code 16 just fired (0.9403 V). At that VTH, codes 17, 18 and 24 did not fire while code 20 did, and
 code 15 did not. A higher code should lower the threshold, so bits 0, 1 and 3 moved it the wrong way or not at all
-there. We have not looked for the cause in the DAC or the discriminator, and it is open. The trial timing bench
-therefore takes its one-LSB overdrive case from VTH 3 mV lower at code 16 rather than from code 17.
+there. The trial timing bench therefore takes its one-LSB overdrive case from VTH 3 mV lower at code 16 rather than
+from code 17.
+
+Those runs used the netlists from before the start-up repair above, on which gmin stepping failed at ss_1v62_0c and
+every operating point came from source stepping. On the present netlists the discriminator bench at ss_1v62_0c
+finds the DC thresholds of codes 15, 16 and 17 in order, 2.68 mV apart, with no stepping failure. The other codes
+at ss_1v62_0c have not been swept again, so the note stays open until a sweep of all 32 codes runs there.
