@@ -87,7 +87,10 @@ A sharper edge makes it worse. The gated clock is still buffered, because at ss_
 On the buffered netlist, 5 us of the same deck ran through without a skip in three ways: a truncation error
 tolerance of trtol=1 (721 s), forced points every 50 ps over 2 ns at each edge (1226 s), and every 20 ps (2671 s).
 The unbuffered deck with the default tolerance had taken 475 s. The trim command's SAR transient now runs with
-trtol=1, because it refines only where the circuit moves and so costs the least.
+trtol=1, because it refines only where the circuit moves and so costs the least. With it and the shorter trials,
+seeds 1 to 3 finished on schedule (223 gated clock edges on seed 3, the last at 5.756 us, as the RTL gives) and
+landed 1 LSB above the DC best code. A seed-3 run with trtol=2 also finished on schedule at code 15, in 872 s of
+SAR transient against 1040 s with trtol=1, but we have not checked its margin against the skip.
 
 Code steps near code 16 at ss_1v62_0c
 -------------------------------------

@@ -38,13 +38,17 @@ schematic netlists. The limits are the specification's. Rows that are still open
 | start-up settling (us) | 100 | 64.2 | not simulated | 50.8 |
 | Krummenacher tail headroom after start-up (V) | | 0.54 | not simulated | 0.89 |
 | VTH calibrated for 0.6 fC at code 16 (V) | | 0.937 | 0.932 | 0.944 |
-| trim search against the DC best code (LSB), five seeds | 1 | 1 and 7; three seeds never finished | | |
+| trim search against the DC best code (LSB), five seeds | 1 | 1 and 7; three seeds never finished (1, 1, 1 on seeds 1 to 3 since, see below) | | |
 | pulse minus DC threshold at code 16, no mismatch (LSB) | | 1.78 | | |
 
 At ss_1v62_0c the start-up transient stops at its first time point in ngspice (see the design failures), so that
-corner has no start-up figure yet. The ENC stretch row is missed at every corner. The transistor trim search is not
-working yet: on seed 1 the SAR ended at code 9 against a DC best code of 8, on seed 2 at 24 against 17, and on
-seeds 3 to 5 TRIM_DONE never rose within the 17 us run.
+corner has no start-up figure yet. The ENC stretch row is missed at every corner. In that run the transistor trim search
+failed: on seed 1 the SAR ended at code 9 against a DC best code of 8, on seed 2 at 24 against 17, and on seeds 3 to
+5 TRIM_DONE never rose within the 17 us run. The phase counter skip behind it was numerical (see the design
+failures). With the buffered gated clock, the shorter trials and trtol=1, `signoff sim signoff/leopix.toml trim
+--corner tt_1v80_27c --samples 3` finished every search on schedule in 6.0 us and gave codes 9, 18 and 15 against
+DC best codes of 8, 17 and 14, a worst gated-clock edge of 0.083 ns, and 1180 to 1267 s a seed with four
+simulations sharing the machine. Seeds 4 and 5 have not been rerun.
 
 The whole CI run took 47 minutes on 8 cores. Each trim seed took about 32 minutes (1925 to 1945 s, of which the
 17 us SAR transient is nearly all), and the five seeds run side by side, so they set the length of CI.
