@@ -77,13 +77,18 @@ def test_read_columns_pairs(tmp_path):
     assert second == [5.0, 6.0, 7.0]
 
 
-def test_read_columns_refuses_garbled_and_missing(tmp_path):
-    path = tmp_path / "sweep.dat"
-    path.write_text(" 0.1 1.0 0.1\n 0.2 2.0 0.2 6.0\n 0.3 3.0 0.3 7.0\n")
+# a sweep of two vectors, and the gated clock alone
+@pytest.mark.parametrize("text, count", [
+    (" 0.1 1.0 0.1\n 0.2 2.0 0.2 6.0\n 0.3 3.0 0.3 7.0\n", 2),
+    (" 0.0 0.0\n 1e-9 0.9 7\n 2e-9 1.8\n", 1),
+])
+def test_read_columns_refuses_garbled_and_missing(tmp_path, text, count):
+    path = tmp_path / "columns.dat"
+    path.write_text(text)
     with pytest.raises(trim.TrimError):
-        trim.read_columns(path, 2)
+        trim.read_columns(path, count)
     with pytest.raises(FileNotFoundError):
-        trim.read_columns(tmp_path / "absent.dat", 2)
+        trim.read_columns(tmp_path / "absent.dat", count)
 
 
 def test_charge_reads_femtocoulombs():
@@ -192,12 +197,3 @@ def test_worst_slew_refuses_a_flat_short_or_uneven_waveform():
         trim.worst_slew([0.0, 1.0, 2.0], [0.0, 1.8], 1.8)
     with pytest.raises(trim.TrimError):
         trim.worst_slew([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.8, 1.8], 1.8)
-
-
-def test_clock_file_garbled_or_missing_fails(tmp_path):
-    path = tmp_path / "clock.dat"
-    path.write_text(" 0.0 0.0\n 1e-9 0.9 7\n 2e-9 1.8\n")
-    with pytest.raises(trim.TrimError):
-        trim.read_columns(path, 1)
-    with pytest.raises(FileNotFoundError):
-        trim.read_columns(tmp_path / "absent.dat", 1)
