@@ -1,34 +1,9 @@
 leopix discriminator: pulse against DC threshold, on the analog pixel with the trim logic's instance left out
-.include ../spice/core.spice
-.include ../build/netlist/bias.spice
-.include ../build/netlist/dac5.spice
-.include ../build/netlist/discriminator.spice
-.include ../build/netlist/inject.spice
-
-* pixel without its trim logic, INJ held low
-.subckt pixel VDDA VSSA VDDD VSSD IN IREF VREF VTH VCALH VCALL CLK RST_N TRIM_START TRIM_VOTES
-+ CFG_LOAD CFG_CODE4 CFG_CODE3 CFG_CODE2 CFG_CODE1 CFG_CODE0 HIT TRIM_DONE CODE4 CODE3 CODE2 CODE1 CODE0
-xbias VDDA VSSA IREF VBP VCP VCN VBK VBD bias
-xcore VDDA VSSA IN VREF VTH IREF VBP VCP VCN VBK OUTA OUTB core
-xdac VDDA VSSA VDDD VSSD VBD CODE4 CODE3 CODE2 CODE1 CODE0 OUTA OUTB dac5
-xdisc VDDA VSSA VDDD VSSD OUTA OUTB IREF HIT discriminator
-xinj VDDD VSSD IN INJ VCALH VCALL inject
-Vinj_low INJ VSSD 0
-.ends
+.include ../spice/pixel_analog.spice
 
 .include drive.spice
 
-* code pins, which the trim logic drives in the whole pixel
-Vcode_dc4 code_dc4 0 {c4*vddd}
-Rcode_dc4 code_dc4 CODE4 1k
-Vcode_dc3 code_dc3 0 {c3*vddd}
-Rcode_dc3 code_dc3 CODE3 1k
-Vcode_dc2 code_dc2 0 {c2*vddd}
-Rcode_dc2 code_dc2 CODE2 1k
-Vcode_dc1 code_dc1 0 {c1*vddd}
-Rcode_dc1 code_dc1 CODE1 1k
-Vcode_dc0 code_dc0 0 {c0*vddd}
-Rcode_dc0 code_dc0 CODE0 1k
+.include code_pins.spice
 
 .param vth=0.95
 

@@ -1,25 +1,43 @@
-leopix noise: ENC from the integrated .noise output at the discriminator input over the charge gain
-.include ../spice/pixel.spice
+leopix noise: ENC from .noise at the discriminator input over the charge gain, on the pixel without its trim logic
+.include ../spice/pixel_analog.spice
 .include drive.spice
+.include code_pins.spice
 .param vth=1.2
 
 .control
+* The .noise result is only as good as its operating point, so the bench fails unless the operating point
+* agrees with the settled transient before the hit.
+op
+let vcsa_op = v(xdut.xcore.VCSA)
+let vsf_op = v(xdut.xcore.VSF)
+let in_op = v(IN)
+
 setplot const
 let noise_v = 0
 noise v(xdut.xcore.VSF, xdut.xcore.xdin.VTHF) vref dec 20 1k 1g
 setplot noise2
 let const.noise_v = onoise_total
 
-save v(xdut.xcore.VSF)
+save v(xdut.xcore.VSF) v(xdut.xcore.VCSA) v(IN)
 alterparam q = 2f
 alterparam thit = 100n
 reset
 tran 0.5n 600n
 meas tran baseline find v(xdut.xcore.VSF) at=95n
+meas tran vcsa_tran find v(xdut.xcore.VCSA) at=95n
+meas tran in_tran find v(IN) at=95n
 meas tran peak max v(xdut.xcore.VSF) from=100n to=600n
+let vsf_op = op1.vsf_op
+let vcsa_op = op1.vcsa_op
+let in_op = op1.in_op
+if abs(vsf_op - baseline) gt 2m or abs(vcsa_op - vcsa_tran) gt 2m or abs(in_op - in_tran) gt 2m
+  echo "Error: the .noise operating point differs from the settled transient"
+  print vsf_op baseline vcsa_op vcsa_tran in_op in_tran
+  quit
+end
 let gain_v_per_c = (peak - baseline) / 2e-15
 let enc_e = noise_v / gain_v_per_c / 1.602177e-19
 let noise_mv = noise_v * 1e3
-print noise_mv enc_e
+print vcsa_op vcsa_tran vsf_op baseline noise_mv enc_e
 .endc
 .end

@@ -132,3 +132,19 @@ Those runs used the netlists from before the start-up repair above, on which gmi
 every operating point came from source stepping. On the present netlists the discriminator bench at ss_1v62_0c
 finds the DC thresholds of codes 15, 16 and 17 in order, 2.68 mV apart, with no stepping failure. The other codes
 at ss_1v62_0c have not been swept again, so the note stays open until a sweep of all 32 codes runs there.
+
+ENC at ff_1v98_70c from an operating point that never converged
+----------------------------------------------------------------
+In the CI run before the start-up repair, the noise bench reached its operating point at ff_1v98_70c only through
+ngspice's transient fallback, after gmin and source stepping failed, and nothing checked it. In the first whole run
+after the repair (a local run of ``bash .ci/run`` in a fresh clone) the same thing happened at ff_1v98_70c, and this
+time the .noise analysis ran on a point where the discriminator input carried 0.29 mV rms, so the bench printed
+24.5 e against 188 e the run before. That figure passed the ENC row while being wrong.
+
+The noise bench now runs the pixel without its trim logic (``spice/pixel_analog.spice``, CODE held at 16 through
+the pins' source impedance), which neither acts nor is loaded during a .noise run. Its operating point then
+converges without gmin or source stepping at all three corners. The bench also compares VCSA, VSF and IN at the
+operating point with the settled transient before the hit and stops with an error when any differs by more than
+2 mV, so a bad operating point fails the row instead of passing it. With both changes, ``signoff sim
+signoff/leopix.toml noise`` gives 178.3 e at tt_1v80_27c, 171.5 e at ss_1v62_0c and 188.1 e at ff_1v98_70c,
+with the operating point and the transient agreeing to better than 0.1 mV.
