@@ -19,39 +19,49 @@ figure below comes from the schematic netlists (junction areas and estimated wir
 
 ## Results
 
-Figures from one whole `signoff run signoff/leopix.toml` in a fresh clone (the CI script, `bash .ci/run`), on the
-schematic netlists. The limits are the specification's. Rows that are still open are listed in `signoff/pending`.
+Figures from one whole `signoff run signoff/leopix.toml` in a fresh clone (the CI script, `bash .ci/run`, on commit
+1f413ea), on the schematic netlists, except where a row says otherwise. The limits are the specification's. Rows
+that are still open are listed in `signoff/pending`.
 
 | Row | Limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|
 | 2 fC hit gives one HIT edge | 1 | 1 | 1 | 1 |
-| HIT edge after a 2 fC hit (ns) | | 22.8 | 23.9 | 23.2 |
-| charge gain at 2 fC (mV/fC) | 50 to 90 | 61.4 | 54.1 | 73.5 |
-| ENC, no leakage (e rms) | 200 (stretch 120) | 178 | 171 | 188 |
+| HIT edge after a 2 fC hit (ns) | | 20.9 | 21.9 | 21.1 |
+| charge gain at 2 fC (mV/fC) | 50 to 90 | 61.2 | 54.1 | 73.3 |
+| ENC, no leakage (e rms), noise bench as it is now (see below) | 200 (stretch 120) | 178.3 | 171.5 | 188.1 |
 | ToT monotonic, 1 to 8 fC | yes | yes | yes | yes |
-| ToT at 8 fC (us) | 2 | 0.65 | 0.72 | 0.61 |
-| time walk 1.5 to 8 fC (ns) | stretch 10 | 6.6 | 6.9 | 7.0 |
+| ToT at 8 fC (us) | 2 | 0.63 | 0.70 | 0.60 |
+| time walk 1.5 to 8 fC (ns) | stretch 10 | 5.8 | 6.1 | 6.1 |
 | baseline shift, 2 nA at 70 C (mV) | 25 | 0.11 | 0.12 | 0.10 |
 | false hits with 30 mV supply ripple | 0 | 0 | 0 | 0 |
-| power, idle with the clock running (uW) | 30 | 22.5 | | |
-| phase margin of the CSA loop (deg) | 60 | 73.7 | 74.5 | 73.0 |
-| start-up settling (us) | 100 | 64.2 | not simulated | 50.8 |
-| Krummenacher tail headroom after start-up (V) | | 0.54 | not simulated | 0.89 |
-| VTH calibrated for 0.6 fC at code 16 (V) | | 0.937 | 0.932 | 0.944 |
-| trim search against the DC best code (LSB), five seeds | 1 | 1 and 7; three seeds never finished (1, 1, 1 on seeds 1 to 3 since, see below) | | |
-| pulse minus DC threshold at code 16, no mismatch (LSB) | | 1.78 | | |
+| power, idle with the clock running (uW) | 30 | 22.8 | | |
+| phase margin of the CSA loop (deg) | 60 | 73.5 | 74.4 | 72.8 |
+| start-up settling (us) | 100 | 61.9 | 77.0 | 49.1 |
+| Krummenacher tail headroom after start-up (V) | | 0.54 | 0.22 | 0.89 |
+| VTH calibrated for 0.6 fC at code 16 (V) | | 0.941 | 0.935 | 0.949 |
+| trim search against the DC best code (LSB), five seeds | 1 | 1, 1, 0, 1, 1 | | |
+| pulse minus DC threshold at code 16, no mismatch (LSB) | | 0.47 | | |
 
-At ss_1v62_0c the start-up transient stops at its first time point in ngspice (see the design failures), so that
-corner has no start-up figure yet. The ENC stretch row is missed at every corner. In that run the transistor trim search
-failed: on seed 1 the SAR ended at code 9 against a DC best code of 8, on seed 2 at 24 against 17, and on seeds 3 to
-5 TRIM_DONE never rose within the 17 us run. The phase counter skip behind it was numerical (see the design
-failures). With the buffered gated clock, the shorter trials and trtol=1, `signoff sim signoff/leopix.toml trim
---corner tt_1v80_27c --samples 3` finished every search on schedule in 6.0 us and gave codes 9, 18 and 15 against
-DC best codes of 8, 17 and 14, a worst gated-clock edge of 0.083 ns, and 1180 to 1267 s a seed with four
-simulations sharing the machine. Seeds 4 and 5 have not been rerun.
+The ENC figures come from `signoff sim signoff/leopix.toml noise --corner C` on commit 29ae779. In the CI run above
+the noise bench still ran on the whole pixel, and at ff_1v98_70c its .noise operating point failed every stepping
+method and came from ngspice's fallback, which gave a wrong 24.5 e. The bench now runs the pixel without its logic,
+converges directly at every corner and stops with an error unless its operating point matches its own transient
+(see the design failures). The ENC stretch row is missed at every corner.
 
-The whole CI run took 47 minutes on 8 cores. Each trim seed took about 32 minutes (1925 to 1945 s, of which the
-17 us SAR transient is nearly all), and the five seeds run side by side, so they set the length of CI.
+The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 8, 18, 14, 16
+and 12 against DC best codes of 9, 19, 14, 17 and 13, so the row is met, with the worst gated-clock edge at the flops
+at 0.085 ns (20 to 80%). Each seed took 1053 to 1146 s, most of it the 6.0 us SAR transient, which is still above an
+aim of 12 minutes a seed. The seeds run side by side, and the whole CI run took 29 minutes on 8 cores.
+
+The discriminator bench (`signoff sim signoff/leopix.toml discriminator --corner C`, the pixel without its logic)
+gives the offset of the 0.6 fC test pulse against the DC threshold at code 16, the LSB and the first-stage pole. It
+is not part of `signoff run`, because no row uses its figures.
+
+| Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|
+| pulse minus DC threshold (LSB) | 0.35 | 0.48 | -0.03 |
+| LSB at the pair (mV) | 3.11 | 2.68 | 3.71 |
+| first-stage pole (ns) | 3.9 | 4.6 | 3.4 |
 
 ## Use
 
@@ -83,10 +93,10 @@ on the pending list.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: csa, krummenacher, disc_input, discriminator, dac5, inject, bias |
-| `spice/` | the levels above them: core (CSA, Krummenacher, discriminator input) and pixel |
+| `spice/` | the levels above them: core (CSA, Krummenacher, discriminator input), pixel, and the pixel without its trim logic |
 | `rtl/` | the trim logic and its synthesis script |
 | `tools/` | the gate-netlist to SPICE converter |
-| `benches/` | ngspice decks, one for each transistor row, and the shared pixel drive |
+| `benches/` | ngspice decks, one for each transistor row, the discriminator and trial timing decks, and the shared pixel drive |
 | `leopix/` | the trim command, which the trim bench runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review and the design failures |
@@ -95,7 +105,10 @@ on the pending list.
 
 Every pixel bench drives each pin through a source impedance (1 kOhm on signal pins, 1 Ohm on supplies), loads
 HIT with a `sky130_fd_sc_hd__inv_1`, and runs the 40 MHz clock into the trim logic, which stays clock-gated unless it
-searches. Benches that need a threshold first bisect VTH until a 0.6 fC hit at code 16 just fires
+searches. The noise and discriminator decks use the pixel without its trim logic (`spice/pixel_analog.spice`),
+and the trial timing deck wires the analog blocks alone, because the logic neither acts nor is loaded there. They
+set CODE through the pins' source impedance. Benches that need a threshold first bisect VTH until a 0.6 fC hit at
+code 16 just fires
 (`benches/calibrate.spice`), as a tester sets the global threshold. The start-up bench holds the clock low, because
 the logic sits in reset through the ramp.
 
@@ -116,10 +129,13 @@ VTHF is back within 0.25 mV of its baseline, and the settling of an 8-LSB code s
 
 | Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Trial time (cycles of 25 ns) |
 |---|---|---|---|---|
-| code step settled to 0.1 LSB (ns) | 31.8 | 30.8 | 103.3 | wait, 8 |
-| HIT after INJ, at threshold (ns) | 73.0 | 76.7 | 71.8 | inject, 10 (two go to the synchroniser) |
-| HIT after INJ, 3 mV over (ns) | 54.4 | 58.6 | 54.7 | |
-| back within 0.25 mV after INJ falls (ns) | 466 | 543 | 375 | recover and wait, 34 |
+| code step settled to 0.1 LSB (ns) | 18.3 | 17.3 | 36.8 | wait, 8 |
+| HIT after INJ, at threshold (ns) | 69.2 | 74.2 | 67.1 | inject, 10 (two go to the synchroniser) |
+| HIT after INJ, 3 mV over (ns) | 51.3 | 55.5 | 51.0 | |
+| back within 0.25 mV after INJ falls (ns) | 449 | 520 | 362 | recover and wait, 34 |
+
+The trial counts were chosen on the netlists before the discriminator change, which gave a slower code step at
+ff_1v98_70c (103 ns) and a recovery of 543 ns at ss_1v62_0c. The figures above are from the present netlists.
 
 The decks use ngspice's default sparse solver, because KLU lost the operating point at ss_1v62_0c. Only the SAR
 transient, which runs at typical alone, uses KLU, which halves its run time.
