@@ -162,33 +162,22 @@ def worst_slew(times, values, supply):
 def levels_text(logic=True):
     """core and pixel as written, without their includes, which the sign-off netlist replaces.
 
-    Without logic, the trim_sar instance is left out and its outputs come from the bench: CODE from sources on the
-    pixel's CODE pins, INJ held low. It is the last instance in the pixel, so the analog blocks draw the same
-    mismatch as in the whole pixel; seeded() checks that on the operating point.
+    Without logic the pixel is spice/pixel_analog.spice, whose CODE pins come from the bench and whose INJ is held
+    low. It has the pixel's instances in the same order less trim_sar, the last one, so the analog blocks draw the
+    same mismatch as in the whole pixel; seeded() checks that on the operating point.
     """
     parts = []
-    for name in ("core", "pixel"):
+    for name in ("core", "pixel" if logic else "pixel_analog"):
         text = (ROOT / "spice" / f"{name}.spice").read_text()
-        lines = [line for line in text.split("\n") if not line.lower().startswith(".include")]
-        if not logic:
-            start = next(k for k, line in enumerate(lines + ["xlogic"]) if line.startswith("xlogic"))
-            if name == "pixel" and start == len(lines):
-                raise TrimError("spice/pixel.spice has no xlogic instance to leave out")
-            end = start + 1
-            while end < len(lines) and lines[end].startswith("+"):
-                end += 1
-            lines[start:end] = ["Vinj_low INJ VSSD 0"] if name == "pixel" else []
-        parts.append("\n".join(lines))
+        parts.append("\n".join(line for line in text.split("\n") if not line.lower().startswith(".include")))
     return "\n".join(parts)
-
-
-CODE_SOURCES = [f"Vcode_dc{bit} CODE{bit} 0 {{c{bit}*vddd}}" for bit in range(5)]
 
 
 def deck(title, params, control, logic=True):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     lines = [f"leopix trim: {title}", f'.include "{header}"', f'.include "{netlist}"', levels_text(logic),
-             f'.include "{ROOT / "benches" / "drive.spice"}"', *([] if logic else CODE_SOURCES), *params,
+             f'.include "{ROOT / "benches" / "drive.spice"}"',
+             *([] if logic else [f'.include "{ROOT / "benches" / "code_pins.spice"}"']), *params,
              ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
