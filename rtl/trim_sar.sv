@@ -21,9 +21,9 @@ module trim_sar (
 
   // Trial timing in 40 MHz cycles
   // Set from the pixel with the 1 kOhm pin drive (trial timing bench). A code step of 8 LSB settles to a tenth
-  // of an LSB in 31 ns at ss_1v62_0c and 103 ns at ff_1v98_70c. The 0.6 fC test pulse at threshold fires HIT
-  // 77 ns after INJ at ss_1v62_0c, and the flag then needs two cycles through its synchroniser. VSF against VTHF
-  // is back within 0.25 mV of its baseline 543 ns after INJ falls at ss_1v62_0c, against 850 ns to the next INJ.
+  // of an LSB in 17 ns at ss_1v62_0c and 37 ns at ff_1v98_70c. The 0.6 fC test pulse at threshold fires HIT
+  // 74 ns after INJ at ss_1v62_0c, and the flag then needs two cycles through its synchroniser. VSF against VTHF
+  // is back within 0.25 mV of its baseline 520 ns after INJ falls at ss_1v62_0c, against 850 ns to the next INJ.
   localparam int WAIT_CYCLES    = 8;
   localparam int INJECT_CYCLES  = 10;
   localparam int RECOVER_CYCLES = 26;
