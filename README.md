@@ -20,7 +20,7 @@ figure below comes from the schematic netlists (junction areas and estimated wir
 ## Results
 
 Figures from one whole `signoff run signoff/leopix.toml` in a fresh clone (the CI script, `bash .ci/run`, on commit
-1f413ea), on the schematic netlists, except where a row says otherwise. The limits are the specification's. Rows
+29ae779), on the schematic netlists. The limits are the specification's. Rows
 that are still open are listed in `signoff/pending`.
 
 | Row | Limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
@@ -28,7 +28,7 @@ that are still open are listed in `signoff/pending`.
 | 2 fC hit gives one HIT edge | 1 | 1 | 1 | 1 |
 | HIT edge after a 2 fC hit (ns) | | 20.9 | 21.9 | 21.1 |
 | charge gain at 2 fC (mV/fC) | 50 to 90 | 61.2 | 54.1 | 73.3 |
-| ENC, no leakage (e rms), noise bench as it is now (see below) | 200 (stretch 120) | 178.3 | 171.5 | 188.1 |
+| ENC, no leakage (e rms) | 200 (stretch 120) | 178.3 | 171.5 | 188.1 |
 | ToT monotonic, 1 to 8 fC | yes | yes | yes | yes |
 | ToT at 8 fC (us) | 2 | 0.63 | 0.70 | 0.60 |
 | time walk 1.5 to 8 fC (ns) | stretch 10 | 5.8 | 6.1 | 6.1 |
@@ -42,16 +42,16 @@ that are still open are listed in `signoff/pending`.
 | trim search against the DC best code (LSB), five seeds | 1 | 1, 1, 0, 1, 1 | | |
 | pulse minus DC threshold at code 16, no mismatch (LSB) | | 0.47 | | |
 
-The ENC figures come from `signoff sim signoff/leopix.toml noise --corner C` on commit 29ae779. In the CI run above
-the noise bench still ran on the whole pixel, and at ff_1v98_70c its .noise operating point failed every stepping
-method and came from ngspice's fallback, which gave a wrong 24.5 e. The bench now runs the pixel without its logic,
-converges directly at every corner and stops with an error unless its operating point matches its own transient
-(see the design failures). The ENC stretch row is missed at every corner.
+In the CI run before that one (commit 1f413ea) the noise bench still ran on the whole pixel, and at ff_1v98_70c its
+.noise operating point failed every stepping method and came from ngspice's fallback, which gave a wrong 24.5 e. The
+bench now runs the pixel without its logic, converges directly at every corner and stops with an error unless its
+operating point matches its own transient (see the design failures). Every other figure of the two runs agrees. The
+ENC stretch row is missed at every corner.
 
 The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 8, 18, 14, 16
 and 12 against DC best codes of 9, 19, 14, 17 and 13, so the row is met, with the worst gated-clock edge at the flops
-at 0.085 ns (20 to 80%). Each seed took 1053 to 1146 s, most of it the 6.0 us SAR transient, which is still above an
-aim of 12 minutes a seed. The seeds run side by side, and the whole CI run took 29 minutes on 8 cores.
+at 0.085 ns (20 to 80%). Each seed took 1292 to 1338 s, most of it the 6.0 us SAR transient, which is still above an
+aim of 12 minutes a seed. The seeds run side by side, and the whole CI run took 33 minutes on 8 cores.
 
 The discriminator bench (`signoff sim signoff/leopix.toml discriminator --corner C`, the pixel without its logic)
 gives the offset of the 0.6 fC test pulse against the DC threshold at code 16, the LSB and the first-stage pole. It
