@@ -3,16 +3,16 @@
 .control
 save v(HIT)
 alterparam q=0.6f
-alterparam thit=100n
+alterparam thit=40n
 reset
 setplot const
-let low = 0.80
-let high = 1.10
+let low = 0.86
+let high = 1.02
 let vth_cal = 0
-repeat 8
+repeat 7
   let mid = (low + high) / 2
   alter vth dc = mid
-  tran 1n 300n
+  tran 1n 200n
   if vecmax(v(HIT)) gt 0.9
     let const.low = mid
   else
@@ -20,6 +20,12 @@ repeat 8
   end
 end
 let const.vth_cal = (low + high) / 2
+
+* a threshold outside the window leaves one end untouched
+if low eq 0.86 or high eq 1.02
+  echo "Error: VTH calibration ran into the end of its window (0.86 to 1.02 V)"
+  quit
+end
 
 * alter is undone by reset, so the value also goes into the parameter
 alter vth dc = vth_cal

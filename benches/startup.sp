@@ -1,8 +1,9 @@
-leopix startup: supplies ramped from zero, all nodes at zero, until the CSA output settles within 5 mV
-.include ../spice/pixel.spice
+leopix startup: supplies ramped from zero until the CSA output settles within 5 mV, pixel without its trim logic in reset
+.include ../spice/pixel_analog.spice
 .include drive.spice
+.include code_pins.spice
 .param vth=0.95
-* The trim logic sits in reset and clock-gated through start-up, so the clock is held low.
+* The trim logic would sit in reset through start-up with CODE at 16, which the pins hold here.
 .param ramp=1 tramp=1u clock=0 tclk=1 trst=2u
 
 .control

@@ -106,24 +106,29 @@ def code_of(bits):
 
 # search timing and clock edges
 
-def trial_cycles(text):
-    """Clock cycles of one trial, the sum of WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES in the RTL."""
-    total = 0
+def trial_phases(text):
+    """WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES of the RTL, in clock cycles."""
+    phases = {}
     for name in ("WAIT_CYCLES", "INJECT_CYCLES", "RECOVER_CYCLES"):
         found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
         if len(found) != 1:
             raise TrimError(f"the trim logic sets {name} {len(found)} times, expected once")
-        total += int(found[0])
-    return total
+        phases[name] = int(found[0])
+    return phases
+
+
+def trial_cycles(text):
+    """Clock cycles of one trial, the sum of WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES in the RTL."""
+    return sum(trial_phases(text).values())
 
 
 def search_time(text, period=CLOCK_PERIOD):
     """Length of the SAR transient for one injection per bit.
 
-    The start synchroniser takes three cycles and TRIM_DONE rises at the end of the last trial. We stop ten
-    cycles later, so a search that runs late by a cycle or more ends with TRIM_DONE low.
+    The start synchroniser takes three cycles and TRIM_DONE rises at the end of the last trial. We stop two
+    cycles later. A late search is caught by the injection timing check.
     """
-    return SEARCH_START + (3 + CODE_BITS * trial_cycles(text) + 10) * period
+    return SEARCH_START + (3 + CODE_BITS * trial_cycles(text) + 2) * period
 
 
 def edge_times(times, values, level):
@@ -134,6 +139,21 @@ def edge_times(times, values, level):
         if (low < 0) != (high < 0):
             edges.append((times[k - 1] + (times[k] - times[k - 1]) * low / (low - high), 1 if high >= 0 else -1))
     return edges
+
+
+def injection_error(times, values, supply, phases, period=CLOCK_PERIOD):
+    """Worst deviation of the INJ pulses from the RTL's trial timing: one pulse per bit, each INJECT_CYCLES
+    wide and one trial after the one before. A phase counter that skips a count moves a pulse by whole cycles."""
+    edges = edge_times(times, values, supply / 2)
+    rises = [at for at, sense in edges if sense > 0]
+    falls = [at for at, sense in edges if sense < 0]
+    if len(rises) != CODE_BITS or len(falls) != CODE_BITS or any(fall < rise for rise, fall in zip(rises, falls)):
+        raise TrimError(f"INJ rose {len(rises)} and fell {len(falls)} times, expected one pulse for each of {CODE_BITS} bits")
+    width = phases["INJECT_CYCLES"] * period
+    trial = sum(phases.values()) * period
+    errors = [abs(fall - rise - width) for rise, fall in zip(rises, falls)]
+    errors += [abs(later - earlier - trial) for earlier, later in zip(rises, rises[1:])]
+    return max(errors)
 
 
 def worst_slew(times, values, supply):
@@ -201,9 +221,9 @@ def calibration_control():
     """The bisection of benches/calibrate.spice, then the height of the 0.6 fC pulse it calibrated on."""
     control = (ROOT / "benches" / "calibrate.spice").read_text()
     body = re.search(r"(?s)^\.control\n(.*?)^\.endc", control, re.M)[1].split("\n")
-    return body + ["save v(HIT) v(xdut.xcore.VSF)", "tran 1n 300n",
-                   "meas tran baseline find v(xdut.xcore.VSF) at=95n",
-                   "meas tran peak max v(xdut.xcore.VSF) from=100n to=300n",
+    return body + ["save v(HIT) v(xdut.xcore.VSF)", "tran 1n 240n",
+                   "meas tran baseline find v(xdut.xcore.VSF) at=35n",
+                   "meas tran peak max v(xdut.xcore.VSF) from=40n to=240n",
                    "let vth_v = vth_cal", "print vth_v baseline peak"]
 
 
@@ -255,11 +275,14 @@ PROBES = ["xdut.xcore.VSF", "xdut.OUTA", "xdut.OUTB"]
 def seeded(folder, vth_cal, test_charge):
     """The SAR on the seed's whole pixel, then all 32 codes swept at DC on its analog blocks with the same draw."""
     swing = test_charge / CINJ_NOMINAL
-    stop = search_time((ROOT / "rtl" / "trim_sar.sv").read_text())
+    rtl = (ROOT / "rtl" / "trim_sar.sv").read_text()
+    stop = search_time(rtl)
     control = ["save v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(TRIM_DONE) v(xdut.INJ) v(VDDD) "
                + f"v({GATED_CLOCK}) " + " ".join(f"v({probe})" for probe in PROBES),
                f"tran 2n {stop:.4g}",
+               "rusage all",
                f"wrdata clock.dat v({GATED_CLOCK})",
+               "wrdata inject.dat v(xdut.INJ)",
                f"meas tran done find v(TRIM_DONE) at={stop:.4g}",
                f"meas tran supply find v(VDDD) at={stop:.4g}",
                *[f"meas tran bit{bit} find v(CODE{bit}) at={stop:.4g}" for bit in range(4, -1, -1)],
@@ -284,6 +307,10 @@ def seeded(folder, vth_cal, test_charge):
         raise TrimError(f"TRIM_DONE never rose: the search did not finish in {stop * 1e6:.3g} us")
     times, (clock,) = read_columns(Path(folder) / "clock.dat", 1)
     slew = worst_slew(times, clock, supply)
+    times, (inject,) = read_columns(Path(folder) / "inject.dat", 1)
+    inject_error = injection_error(times, inject, supply, trial_phases(rtl))
+    if inject_error > 2e-9:
+        raise TrimError(f"an INJ pulse is {inject_error * 1e9:.1f} ns off the trial timing: the phase counter skipped")
     sar = code_of((need(found, *[f"bit{bit}" for bit in range(4, -1, -1)]), supply))
 
     analog = [".param vth=%.6f" % vth_cal, ".param cfgload=1"]
@@ -295,7 +322,7 @@ def seeded(folder, vth_cal, test_charge):
         if abs(whole - alone) > 1e-4:
             raise TrimError(f"{probe} is {whole:.6f} V in the whole pixel but {alone:.6f} V without the logic: not the same draw")
     levels = dc_flips(folder, "seed", analog, list(CODES), vth_cal)
-    return sar, best_code(levels, amplitude), amplitude, lsb(levels), slew
+    return sar, best_code(levels, amplitude), amplitude, lsb(levels), slew, inject_error
 
 
 def charge(text):
@@ -315,7 +342,7 @@ def main():
     try:
         test_charge = charge(os.environ.get("TRIM_CHARGE", "0.6fC"))
         vth_cal, pulse_minus_dc = nominal(folder)
-        sar, best, amplitude, step, slew = seeded(folder, vth_cal, test_charge)
+        sar, best, amplitude, step, slew, inject_error = seeded(folder, vth_cal, test_charge)
     except TrimError as error:
         sys.exit(f"trim: {error}")
     print(f"vth_cal_v = {vth_cal:.6f}")
@@ -326,6 +353,7 @@ def main():
     print(f"code_error_lsb = {abs(sar - best)}")
     print(f"pulse_minus_dc_lsb = {pulse_minus_dc:.4f}")
     print(f"clock_slew_ns = {slew * 1e9:.4f}")
+    print(f"injection_error_ns = {inject_error * 1e9:.3f}")
     print(f"seconds = {time.monotonic() - start:.1f}")
 
 

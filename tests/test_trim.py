@@ -117,8 +117,8 @@ def test_trial_cycles_adds_the_three_phases():
 
 
 def test_search_time_follows_the_trial():
-    # start, three synchroniser cycles, five trials of 44 cycles and ten cycles to spare, at 25 ns
-    assert trim.search_time(RTL_TIMING) == pytest.approx(200e-9 + 233 * 25e-9)
+    # start, three synchroniser cycles, five trials of 44 cycles and two cycles to spare, at 25 ns
+    assert trim.search_time(RTL_TIMING) == pytest.approx(200e-9 + 225 * 25e-9)
     longer = RTL_TIMING.replace("= 30;", "= 60;")
     assert trim.search_time(longer) - trim.search_time(RTL_TIMING) == pytest.approx(5 * 30 * 25e-9)
 
@@ -197,3 +197,29 @@ def test_worst_slew_refuses_a_flat_short_or_uneven_waveform():
         trim.worst_slew([0.0, 1.0, 2.0], [0.0, 1.8], 1.8)
     with pytest.raises(trim.TrimError):
         trim.worst_slew([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.8, 1.8], 1.8)
+
+
+def pulses(starts, width, supply=1.8, step=1e-9, stop=6e-6):
+    times = [k * step for k in range(int(stop / step))]
+    return times, [supply if any(start <= at < start + width for start in starts) else 0.0 for at in times]
+
+
+def test_injection_error_of_exact_trials():
+    phases = trim.trial_phases(RTL_TIMING)
+    starts = [300e-9 + k * 44 * 25e-9 for k in range(5)]
+    times, values = pulses(starts, 250e-9)
+    assert trim.injection_error(times, values, 1.8, phases) < 1e-9
+
+
+def test_injection_error_sees_a_skipped_count():
+    phases = trim.trial_phases(RTL_TIMING)
+    starts = [300e-9 + k * 44 * 25e-9 for k in range(5)]
+    starts[3] += 25e-9
+    times, values = pulses(starts, 250e-9)
+    assert trim.injection_error(times, values, 1.8, phases) == pytest.approx(25e-9, abs=2e-9)
+
+
+def test_injection_error_refuses_a_missing_pulse():
+    times, values = pulses([300e-9 + k * 44 * 25e-9 for k in range(4)], 250e-9)
+    with pytest.raises(trim.TrimError, match="INJ rose 4"):
+        trim.injection_error(times, values, 1.8, trim.trial_phases(RTL_TIMING))

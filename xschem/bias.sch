@@ -114,3 +114,9 @@ C {devices/lab_pin.sym} 1460 250 0 1 {name=l57 lab=VDDA}
 C {devices/lab_pin.sym} 1420 280 0 0 {name=l58 lab=VBD}
 C {devices/lab_pin.sym} 1460 310 0 1 {name=l59 lab=VBD}
 C {devices/lab_pin.sym} 1460 280 0 1 {name=l60 lab=VDDA}
+T {VBP filter} 1700 -40 0 0 0.3 0.3 {}
+T {about 1 pF against the 0.5 uA diode: the bias cell's noise on VBP
+reached the CSA's input source and made a fifth of the ENC at ff} 1700 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 60 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 30 0 1 {name=l61 lab=VBP}
+C {devices/lab_pin.sym} 1740 90 0 1 {name=l62 lab=VDDA}
