@@ -25,6 +25,8 @@ let stop = 0
 let levels = vector(3)
 let k = 0
 let flip16 = 0
+let flip15 = 0
+let flip17 = 0
 let first_stage_gain = 0
 let first_stage_pole_mhz = 0
 let first_stage_pole_ns = 0
@@ -97,8 +99,14 @@ foreach code 15 16 17
     quit
   end
   let const.levels[k] = follower_cal - follower
+  if $code = 15
+    let const.flip15 = flip
+  end
   if $code = 16
     let const.flip16 = flip
+  end
+  if $code = 17
+    let const.flip17 = flip
   end
   let const.k = k + 1
 end
@@ -109,6 +117,35 @@ let lsb_mv = lsb * 1e3
 let dc_threshold_mv = levels[1] * 1e3
 let test_amplitude_mv = amplitude * 1e3
 let pulse_minus_dc_lsb = (amplitude - levels[1]) / lsb
+
+* every code at DC, in a window around the step that codes 15 to 17 give
+let vth_step = (flip17 - flip15) / 2
+let flips = vector(32)
+let missing = 0
+let c = 0
+repeat 32
+  alter vcode_dc4 dc = floor(c / 16) * logic_high
+  alter vcode_dc3 dc = (floor(c / 8) % 2) * logic_high
+  alter vcode_dc2 dc = (floor(c / 4) % 2) * logic_high
+  alter vcode_dc1 dc = (floor(c / 2) % 2) * logic_high
+  alter vcode_dc0 dc = (c % 2) * logic_high
+  let const.start = flip16 + vth_step * (c - 16) - 0.012
+  let const.stop = flip16 + vth_step * (c - 16) + 0.012
+  dc vth $&start $&stop 0.5m
+  let mid = v(xdut.xdisc.X) - v(VDDA) / 2
+  let flip = -1e3
+  meas dc flip when mid=0 cross=1
+  if flip lt -1e2
+    let const.missing = missing + 1
+  end
+  let const.flips[c] = flip
+  let const.c = c + 1
+end
+setplot const
+let steps = (flips[1,31] - flips[0,30]) / vth_step
+let code_step_min_lsb = vecmin(steps)
+let code_step_max_lsb = vecmax(steps)
+let codes_missing = missing
 
 * first-stage response at code 16 with VTH at its DC flip
 alter vcode_dc4 dc = logic_high
@@ -135,5 +172,6 @@ setplot const
 let vth_v = vth_cal
 print vth_v test_amplitude_mv dc_threshold_mv lsb_mv pulse_minus_dc_lsb
 print first_stage_gain first_stage_pole_mhz first_stage_pole_ns
+print codes_missing code_step_min_lsb code_step_max_lsb
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and
 worked each case by hand. Rows 9 and 10 came in later from a reading of the plan. Rows 11 to 15 are the cases of
-a second review, held by hand on the repairs of the first whole pixel. Every fix below is in the circuit, the logic
+a second review, held by hand on the repairs of the first whole pixel, and rows 16 to 21 are those repairs. Every fix below is in the circuit, the logic
 or the benches, and no limit was eased.
 
 .. list-table::
@@ -38,8 +38,8 @@ or the benches, and no limit was eased.
      - high
      - The first stage has diode loads with parallel sinks small enough that the idle side never starves (gain
        near 1.3), and the DAC steers its units between the two first-stage outputs so the diodes carry the same
-       current at every code. The trim bench prints the pulse-minus-DC offset, which is still 1.8 LSB (see the
-       design failures) and is open.
+       current at every code. The offset was 1.8 LSB on the first whole pixel, and the repairs of row 11 took it
+       under half an LSB at tt (see the design failures).
      - trim bench (``pulse_minus_dc_lsb``), row trim_search
    * - 4
      - A DC analysis cannot set a code held in flip-flops, and writing each of 32 codes in a transient with a VTH
@@ -109,8 +109,8 @@ or the benches, and no limit was eased.
      - A filter capacitor on VBK starts at VSG = 0 and is charged by about 42 nA, so each pF adds about 24 us to a
        start-up already near 75 us at ss_1v62_0c by hand.
      - medium
-     - No filter was put on VBK. The start-up bench runs at every corner, and ss_1v62_0c now starts (77.0 us, see
-       the design failures).
+     - No filter was put on VBK. The noise came through VBP, which now has about 1 pF to VDDA, charged by the
+       0.5 uA VBP pull-down. Start-up at ss_1v62_0c is 77.1 us with it.
      - row startup at every corner
    * - 14
      - The 32 DC sweeps of a trim seed on the whole pixel with its logic would cost about 20 s a point.
@@ -123,3 +123,41 @@ or the benches, and no limit was eased.
      - medium
      - Already handled as row 9.
      - the trim bench's ``best_code`` per seed
+   * - 16
+     - On transistors the SAR's phase counter skipped counts, so injections ran long and three of five seeds never
+       finished.
+     - high
+     - The cause was numerical: ngspice crossed a gated-clock edge in steps longer than a flop's hand-over. The
+       SAR transient runs with trtol=1, and the trim command now checks that every INJ pulse sits on the RTL's
+       trial timing to 2 ns, so a skip stops the run instead of giving a code.
+     - the trim bench (``injection_error_ns``, ``clock_slew_ns``, ``code_error_lsb`` on five seeds)
+   * - 17
+     - The 0.6 fC test pulse needed 1.8 LSB more than the DC threshold at code 16.
+     - high
+     - Shorter first-stage diodes and mirrors and an output inverter tripping near the idle level of X, as row 11.
+     - the discriminator bench at every corner; the trim bench's ``pulse_minus_dc_lsb`` at tt
+   * - 18
+     - A third of the noise power at ff_1v98_70c came from the bias cell through VBP, and the ENC was 188 e.
+     - medium
+     - About 1 pF from VBP to VDDA in the bias cell. The noise bench prints its five largest contributors.
+     - row enc at every corner (noise bench and its ``post.log``)
+   * - 19
+     - ``make typ`` took 5.7 minutes and a trim seed 32 minutes, because every transient of the whole pixel
+       recomputed a gmin-stepped operating point with the default solver.
+     - medium
+     - KLU for the benches with logic, one bisection window of seven short transients, the logic left out of the
+       tot, leakage, start-up and noise decks, and trials sized by the trial timing bench.
+     - the run time of ``make typ`` and of the CI run in the README; the trim bench's ``seconds``
+   * - 20
+     - The noise bench at ff_1v98_70c took its operating point from ngspice's transient fallback, and .noise ran on
+       a point that nothing checked.
+     - high
+     - The noise bench runs the pixel without its logic, which converges directly, and stops unless VCSA, VSF, IN
+       and the input device's current agree with its own transient.
+     - the noise bench at every corner
+   * - 21
+     - Start-up at ss_1v62_0c stopped at the first time point.
+     - high
+     - The kit's ss nfet_01v8 model has no solution near zero bias at W = 0.42 um and L = 20 um. The four such
+       devices are now 0.45 um wide.
+     - row startup at every corner

@@ -148,3 +148,39 @@ operating point with the settled transient before the hit and stops with an erro
 2 mV, so a bad operating point fails the row instead of passing it. With both changes, ``signoff sim
 signoff/leopix.toml noise`` gives 178.3 e at tt_1v80_27c, 171.5 e at ss_1v62_0c and 188.1 e at ff_1v98_70c,
 with the operating point and the transient agreeing to better than 0.1 mV.
+
+Bias-line noise in the ENC
+--------------------------
+With the noise bench's per-device summary at ff_1v98_70c, the bias cell made a third of the noise power at the
+pair: its VBP pull-down (bias M2) 0.95 mV, the IREF diode (bias M1) 0.61 mV and the VBP diode (bias M3) 0.46 mV,
+against 2.23 mV in total and 188 e. VBP sets the CSA's split source and load source and the pair's tail, and the
+VBP diode's impedance (about 1/gm at 0.5 uA) let the noise of all three through up to the CSA's band. A bench-only
+sweep of ideal capacitors gave 159 e with 1 pF from VBP to VDDA, 156 e with 5 pF, and 180 e with 5 pF on IREF
+alone, so the IREF line needs no filter of its own once VBP is filtered. VBP now has a 22 um MIM square (about
+1 pF) to VDDA in the bias cell. The two largest contributors are now the CSA input device and Krummenacher M4,
+about a third of the noise power each (``signoff sim signoff/leopix.toml noise``, ``post.log`` of each corner).
+M4's share is the parallel noise of Ik/2 = 10 nA into IN. Lowering it needs a smaller Ik, which lengthens the time
+over threshold and takes margin off the leakage compensation, so M4 was left as it is. VBK has no filter, because
+its 42 nA charges a filter slowly at start-up. Start-up at ss_1v62_0c with the VBP filter in is 77.1 us.
+
+Charge gain at ss_1v62_0c too close to the limit for extraction
+---------------------------------------------------------------
+The charge gain at ss_1v62_0c was 54.1 mV/fC on the schematic, against a floor of 50 and a target of 55 before the
+core is drawn, because extraction adds capacitance across Cf. Cf is now a 2.1 um MIM square (about 10.1 fF instead
+of 11.0 fF). The noise bench then gives 66.6, 58.9 and 79.8 mV/fC at tt, ss and ff, with ENC 149.9, 144.7 and
+156.3 e. The smaller Cf makes the Krummenacher discharge (Ik/2 over Cf) steeper in volts, so the 0.6 fC test pulse
+stays near its peak for less time: pulse_minus_dc_lsb in the discriminator bench went from 0.35 to 0.50 at tt and
+from 0.48 to 0.60 at ss_1v62_0c.
+
+Bench run time with the logic as transistors
+--------------------------------------------
+``make typ`` took 3 min 50 s: the VTH bisection ran eight transients of 300 ns on the whole pixel, each with its own
+operating point, before the 1.2 us run itself. The trouble recorded above with KLU at ss_1v62_0c came from the kit's
+ss model at W = 0.42 um and L = 20 um, which the start-up repair removed, and on the present netlists the pixel and
+ripple benches converge with KLU at ss_1v62_0c with gmin stepping alone. With KLU the operating point of the whole
+pixel takes 1.8 s instead of 8.6 s and the same bench gave the same VTH, gain and edge to all printed digits. The
+benches with logic (pixel, ripple, power) now use KLU, and the bisection starts from a 160 mV window with the hit at
+40 ns and a 200 ns transient, seven steps to 1.25 mV. ``make typ`` then takes 1 min 38 s. The tot, leakage and
+start-up benches, where the logic neither acts nor loads anything but HIT, run the pixel without it
+(``spice/pixel_analog.spice``), which carries the two flip-flop pins that HIT drives in the logic. The tot bench
+then takes 16 to 27 s a corner.
