@@ -240,13 +240,20 @@ def dc_flips(folder, tag, params, codes, vth_cal):
     return thresholds(followers, rough[16][2])
 
 
-def nominal(folder):
-    """Calibrate VTH on the pixel without mismatch, as a tester sets one global threshold."""
+def calibrated(folder):
+    """Calibrate VTH on the pixel without mismatch, as a tester sets one global threshold.
+
+    Returns VTH, the height of the 0.6 fC pulse at the pair and the DC thresholds of codes 15, 16 and 17 there.
+    """
     params = [".param mc_mm_switch=0", ".param vth=0.95"]
     log = run(folder, "nominal", deck("calibration without mismatch", params, calibration_control(), logic=False), 30)
     vth_cal, baseline, peak = need(figures(log), "vth_v", "baseline", "peak")
-    levels = dc_flips(folder, "nominal", params, [15, 16, 17], vth_cal)
-    return vth_cal, (peak - baseline - levels[1]) / lsb(levels)
+    return vth_cal, peak - baseline, dc_flips(folder, "nominal", params, [15, 16, 17], vth_cal)
+
+
+def nominal(folder):
+    vth_cal, amplitude, levels = calibrated(folder)
+    return vth_cal, (amplitude - levels[1]) / lsb(levels)
 
 
 PROBES = ["xdut.xcore.VSF", "xdut.OUTA", "xdut.OUTB"]
