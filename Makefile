@@ -5,13 +5,16 @@ CONFIG := signoff/leopix.toml
 TYPICAL := tt_1v80_27c
 CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_70c
 CODE_TARGET ?= 0.6fC
+SEEDS ?= 20
+MC_CORES ?= 2
+MC_OUT := build/signoff/mc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export TMPDIR := /tmp
 
 LOGIC_PORTS := CLK RST_N TRIM_START TRIM_VOTES CFG_LOAD CFG_CODE4 CFG_CODE3 CFG_CODE2 CFG_CODE1 CFG_CODE0 HIT INJ TRIM_DONE CODE4 CODE3 CODE2 CODE1 CODE0
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_sar.spice
 
-.PHONY: all netlists symbols logic typ corners trim test check help clean
+.PHONY: all netlists symbols logic typ corners trim mc test check help clean
 
 all: netlists
 
@@ -21,6 +24,7 @@ help:
 	@echo "make typ           the whole pixel at typical: a 2 fC hit to the discriminator edge"
 	@echo "make corners       the same at every corner"
 	@echo "make trim CODE_TARGET=0.6fC   the transistor trim search and its code, two mismatch seeds"
+	@echo "make mc SEEDS=20   the pixel over fixed mismatch seeds at typical: untrimmed threshold, charge gain, baseline"
 	@echo "make test          the Python and RTL unit tests"
 	@echo "make check         everything CI runs"
 
@@ -57,6 +61,13 @@ corners: netlists
 
 trim: netlists
 	TRIM_CHARGE=$(CODE_TARGET) signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 2
+
+# the summary runs even when a seed failed, so that it is listed; either failure fails the target
+mc: netlists
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) mc --corner $(TYPICAL) --samples $(SEEDS) -j $(MC_CORES) --out $(MC_OUT); status=$$?; \
+	python3 -m leopix.mc_summary $(MC_OUT) --corner $(TYPICAL) --seeds $(SEEDS) || status=1; \
+	echo "make mc: $$(( $$(date +%s) - start )) s on $(MC_CORES) cores"; exit $$status
 
 test: netlists
 	python3 -m pytest -q tests
