@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from leopix.trim import TrimError, calibrated, deck, dc_flips, figures, lsb, need, run
+from leopix.trim import TrimError, calibrated, deck, dc_flips, figures, flip, lsb, need, run
 
 HIT_CHARGE_FC = 2.0
 CODE = 16
@@ -49,10 +49,10 @@ def hit(folder, tag, params):
 
 
 def levels(folder, tag, params, vth_cal):
-    """DC thresholds at the pair of codes 15, 16 and 17, with VTH held at vth_cal."""
+    """DC thresholds at the pair of codes 15, 16 and 17 with VTH held at vth_cal, and VTHF there."""
     found = dc_flips(folder, tag, params, [CODE - 1, CODE, CODE + 1], vth_cal)
     converged(folder, f"{tag}_coarse", f"{tag}_fine")
-    return found
+    return found, flip(folder, f"{tag}_coarse", CODE, vth_cal)[2]
 
 
 def main():
@@ -70,7 +70,7 @@ def main():
         # the seed's own pixel at that VTH
         held = [".param vth=%.6f" % vth_cal]
         gain, baseline, vcsa = hit(folder, "seed", held)
-        seed_levels = levels(folder, "seed", held, vth_cal)
+        seed_levels, vthf = levels(folder, "seed", held, vth_cal)
     except TrimError as error:
         sys.exit(f"mc: {error}")
 
@@ -88,6 +88,7 @@ def main():
     print(f"charge_gain_mv_fc = {gain * 1e3:.4f}")
     print(f"baseline_mv = {baseline * 1e3:.4f}")
     print(f"vcsa_baseline_mv = {vcsa * 1e3:.4f}")
+    print(f"vthf_mv = {vthf * 1e3:.4f}")
     print(f"lsb_mv = {lsb(seed_levels) * 1e3:.4f}")
     print(f"seconds = {time.monotonic() - start:.1f}")
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from leopix.trim import figures
 
-SEED_FIGURES = ("threshold_fc", "charge_gain_mv_fc", "baseline_mv", "vcsa_baseline_mv", "seconds")
+SEED_FIGURES = ("threshold_fc", "threshold_mv", "charge_gain_mv_fc", "baseline_mv", "vcsa_baseline_mv", "vthf_mv",
+                "seconds")
 NOMINAL_FIGURES = ("vth_cal_v", "nominal_gain_mv_fc", "nominal_lsb_mv", "nominal_threshold_fc", "trim_range_fc")
 SIGMAS = 4.8
 TRIM_CODES = 31
@@ -91,6 +92,11 @@ def report(seeds, corner, folder):
     gain_mean, gain_sigma = spread([found["charge_gain_mv_fc"] for found in runs])
     vsf_mean, vsf_sigma = spread([found["baseline_mv"] for found in runs])
     vcsa_mean, vcsa_sigma = spread([found["vcsa_baseline_mv"] for found in runs])
+    _, vthf_sigma = spread([found["vthf_mv"] for found in runs])
+    _, level_sigma = spread([found["threshold_mv"] for found in runs])
+
+    # what is left of the threshold once both follower outputs are known: the pair, discriminator and DAC
+    _, offset_sigma = spread([found["vthf_mv"] - found["baseline_mv"] - found["threshold_mv"] for found in runs])
     lines += [f"vth_cal_v = {base['vth_cal_v']:.6f}",
               f"nominal_threshold_fc = {base['nominal_threshold_fc']:.4f}",
               f"nominal_gain_mv_fc = {base['nominal_gain_mv_fc']:.2f}",
@@ -99,6 +105,7 @@ def report(seeds, corner, folder):
               f"trim_range_fc = {base['trim_range_fc']:.4f}",
               f"threshold_mean_fc = {mean:.4f}",
               f"threshold_sigma_fc = {sigma:.4f}",
+              f"threshold_sigma_mv = {level_sigma:.2f}",
               f"threshold_min_fc = {min(thresholds):.4f}",
               f"threshold_max_fc = {max(thresholds):.4f}",
               f"worst_seed = {list(done)[far]}",
@@ -111,6 +118,8 @@ def report(seeds, corner, folder):
               f"baseline_sigma_mv = {vsf_sigma:.3f}",
               f"vcsa_baseline_mean_mv = {vcsa_mean:.2f}",
               f"vcsa_baseline_sigma_mv = {vcsa_sigma:.3f}",
+              f"vthf_sigma_mv = {vthf_sigma:.3f}",
+              f"pair_offset_sigma_mv = {offset_sigma:.3f}",
               f"seed_seconds_total = {sum(found['seconds'] for found in runs):.0f}"]
     return lines, failed == 0
 

@@ -7,8 +7,8 @@ NOMINAL = {"vth_cal_v": 0.94, "nominal_gain_mv_fc": 60.0, "nominal_lsb_mv": 3.0,
 
 
 def seed(threshold, gain=60.0, baseline=360.0):
-    return {**NOMINAL, "threshold_fc": threshold, "charge_gain_mv_fc": gain, "baseline_mv": baseline,
-            "vcsa_baseline_mv": 900.0, "seconds": 80.0}
+    return {**NOMINAL, "threshold_fc": threshold, "threshold_mv": threshold * gain, "charge_gain_mv_fc": gain,
+            "baseline_mv": baseline, "vcsa_baseline_mv": 900.0, "vthf_mv": 400.0, "seconds": 80.0}
 
 
 def log_text(found):
@@ -74,6 +74,8 @@ def test_report_lists_a_failed_seed_and_is_incomplete():
     assert "worst_seed = 3" in lines
     # sigma 0.1414 fC, 9.6 sigma over 1.55 fC
     assert "range_share_pct = 87.6" in lines
+    # VTHF less VSF is 40 mV, less 30 and 42 mV of threshold at the pair
+    assert "pair_offset_sigma_mv = 8.485" in lines
 
 
 def test_report_of_whole_run_is_complete():
