@@ -148,3 +148,20 @@ operating point with the settled transient before the hit and stops with an erro
 2 mV, so a bad operating point fails the row instead of passing it. With both changes, ``signoff sim
 signoff/leopix.toml noise`` gives 178.3 e at tt_1v80_27c, 171.5 e at ss_1v62_0c and 188.1 e at ff_1v98_70c,
 with the operating point and the transient agreeing to better than 0.1 mV.
+
+Untrimmed spread wider than the trim range
+------------------------------------------
+The first ``make mc SEEDS=20`` at tt_1v80_27c, with VTH calibrated on the pixel without mismatch and held, gave an
+untrimmed threshold at code 16 of 0.482 fC mean and 0.207 fC sigma (12.6 mV at the pair). The trim range was sized
+for 8 mV (0.12 fC), and plus and minus 4.8 sigma now take 126% of its 31 LSB (1.574 fC). All 20 seeds still lie
+within reach of code 16, the farthest (seed 7) 8.2 LSB below the threshold without mismatch.
+
+The same run shows where the spread enters. The CSA baseline VCSA moves by 9.0 mV sigma and VSF with it by 9.4 mV,
+the replica follower's VTHF at the held VTH by 5.6 mV, and what is left at the pair, the discriminator and the DAC
+by 10.8 mV. The Krummenacher pair sets VCSA against VREF, so its offset lands on the baseline directly. By hand, its
+LVT PMOS of 1 um by 2 um give about 7.7 mV sigma with a mismatch coefficient of 10.9 mV um, which accounts for most
+of the 9.0 mV. The followers (LVT NMOS of 2 um by 0.5 um) and the discriminator's diode loads (1 um by 1 um) are
+small too.
+
+No fix has gone in yet. Each of these devices cuts its share as the root of its gate area, at the price of
+capacitance on VCSA, VSF or the first-stage outputs, and ``make mc`` measures the result.
