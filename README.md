@@ -158,7 +158,7 @@ on the pending list.
 | `rtl/` | the trim logic and its synthesis script |
 | `tools/` | the gate-netlist to SPICE converter |
 | `benches/` | ngspice decks, one for each transistor row, the discriminator and trial timing decks, and the shared pixel drive |
-| `leopix/` | the trim command, which the trim bench runs |
+| `leopix/` | the trim command, which the trim bench runs, and the mismatch command and summary behind `make mc` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review and the design failures |
 
