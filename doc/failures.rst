@@ -184,6 +184,7 @@ benches with logic (pixel, ripple, power) now use KLU, and the bisection starts 
 start-up benches, where the logic neither acts nor loads anything but HIT, run the pixel without it
 (``spice/pixel_analog.spice``), which carries the two flip-flop pins that HIT drives in the logic. The tot bench
 then takes 16 to 27 s a corner.
+
 Untrimmed spread wider than the trim range
 ------------------------------------------
 The first ``make mc SEEDS=20`` at tt_1v80_27c, with VTH calibrated on the pixel without mismatch and held, gave an
