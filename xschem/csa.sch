@@ -26,8 +26,6 @@ T {source follower} 800 160 0 0 0.3 0.3 {}
 T {LVT keeps VSF near 0.3 V at ss, 1.62 V;
 matched by the VTH follower in disc_input} 890 220 0 0 0.2 0.2 {}
 T {0.5 uA, half the IREF diode} 890 320 0 0 0.2 0.2 {}
-T {estimated wire loads} 1100 -10 0 0 0.3 0.3 {}
-T {bump route on IN, pair route on VSF} 1100 100 0 0 0.2 0.2 {}
 T {pair-input band limit} 1100 160 0 0 0.3 0.3 {}
 T {About 200 fF against the follower's 90 kOhm puts a pole near
 9 MHz. It cuts the white noise that the CSA passes above the
@@ -80,15 +78,6 @@ C {devices/lab_pin.sym} 860 270 0 1 {name=l27 lab=VSF}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l28 lab=VBN}
 C {devices/lab_pin.sym} 860 330 0 1 {name=l29 lab=VSSA}
 C {devices/lab_pin.sym} 860 300 0 1 {name=l30 lab=VSSA}
-C {devices/capa.sym} 1140 40 0 0 {name=C2 m=1 value=4f}
-C {devices/lab_pin.sym} 1140 10 0 1 {name=l31 lab=IN}
-C {devices/lab_pin.sym} 1140 70 0 1 {name=l32 lab=VSSA}
-C {devices/capa.sym} 1240 40 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 1240 10 0 1 {name=l33 lab=VCSA}
-C {devices/lab_pin.sym} 1240 70 0 1 {name=l34 lab=VSSA}
-C {devices/capa.sym} 1340 40 0 0 {name=C4 m=1 value=3f}
-C {devices/lab_pin.sym} 1340 10 0 1 {name=l35 lab=VSF}
-C {devices/lab_pin.sym} 1340 70 0 1 {name=l36 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 210 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 180 0 1 {name=l37 lab=VSF}
 C {devices/lab_pin.sym} 1140 240 0 1 {name=l38 lab=VSSA}

@@ -13,7 +13,6 @@ T {2 uA} 690 -20 0 0 0.2 0.2 {}
 T {LVT pair, n-well on its tail} 600 60 0 0 0.3 0.3 {}
 T {gm/ID near 10 at 1 uA a side, so 31 DAC steps
 stay within 40% of the tail} 640 150 0 0 0.2 0.2 {}
-T {estimated wire loads} 1000 -80 0 0 0.3 0.3 {}
 T {band limit matched to VSF} 1000 60 0 0 0.3 0.3 {}
 T {same 200 fF as on VSF, so both pair inputs settle alike} 1070 100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VDDA}
@@ -49,15 +48,6 @@ C {devices/lab_pin.sym} 860 70 0 1 {name=l17 lab=DT}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l18 lab=VTHF}
 C {devices/lab_pin.sym} 860 130 0 1 {name=l19 lab=OUTB}
 C {devices/lab_pin.sym} 860 100 0 1 {name=l20 lab=DT}
-C {devices/capa.sym} 1040 -30 0 0 {name=C1 m=1 value=2f}
-C {devices/lab_pin.sym} 1040 -60 0 1 {name=l21 lab=VTHF}
-C {devices/lab_pin.sym} 1040 0 0 1 {name=l22 lab=VSSA}
-C {devices/capa.sym} 1140 -30 0 0 {name=C2 m=1 value=3f}
-C {devices/lab_pin.sym} 1140 -60 0 1 {name=l23 lab=OUTA}
-C {devices/lab_pin.sym} 1140 0 0 1 {name=l24 lab=VSSA}
-C {devices/capa.sym} 1240 -30 0 0 {name=C3 m=1 value=3f}
-C {devices/lab_pin.sym} 1240 -60 0 1 {name=l25 lab=OUTB}
-C {devices/lab_pin.sym} 1240 0 0 1 {name=l26 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 110 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 80 0 1 {name=l27 lab=VTHF}
 C {devices/lab_pin.sym} 1040 140 0 1 {name=l28 lab=VSSA}
