@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_sar.spice
 
 .PHONY: all netlists symbols logic typ corners trim test check help clean
 
-all: netlists
+all: netlists layout
 
 help:
 	@echo "make symbols       the leaf cells' xschem symbols, remade from their schematics"
@@ -61,10 +61,40 @@ trim: netlists
 test: netlists
 	python3 -m pytest -q tests
 
-check: netlists test
+check: netlists layout test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 clean:
 	rm -rf build
+
+# drawn core: flat schematic for LVS and probes, Magic layout, extraction runs
+
+CORE_CONFIG := signoff/leopix_core.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PEX_CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_70c
+
+.PHONY: layout layout-png pex
+
+netlists: build/netlist/core.spice
+
+# one level, inner nets named INSTANCE_NET as in the extracted netlist, so benches probe the same names in both
+build/netlist/core.spice: spice/core.spice build/netlist/csa.spice build/netlist/krummenacher.spice build/netlist/disc_input.spice tools/flatten_spice.py
+	python3 tools/flatten_spice.py $< --top core -o $@
+
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
+	@grep "magic drc errors" build/layout/magic.log
+	@test -s build/layout/core.gds
+
+layout-png: build/layout/core.mag
+	$(PYTHON_EXE) tools/layout_png.py build/layout/core.gds -o doc/core_layout.png
+
+pex: netlists layout
+	signoff extract $(CORE_CONFIG) core
+	python3 tools/pex_compare.py --corners "$(PEX_CORNERS)"

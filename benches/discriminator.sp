@@ -61,7 +61,7 @@ let const.amplitude = peak - baseline
 
 * Every DC point of this pixel takes a gmin-stepped operating point, so the sweeps are kept short.
 * They need no reset: the hit source is zero at DC, and the code sources are altered
-save v(xdut.xdisc.X) v(xdut.xcore.xdin.VTHF) v(VDDA)
+save v(xdut.xdisc.X) v(xdut.xcore.xdin_VTHF) v(VDDA)
 let const.start = vth_cal - 0.1
 let const.stop = vth_cal + 0.01
 dc vth $&start $&stop 5m
@@ -69,7 +69,7 @@ let mid = v(xdut.xdisc.X) - v(VDDA) / 2
 let rough = -1e3
 let follower_cal = -1e3
 meas dc rough when mid=0 cross=1
-meas dc follower_cal find v(xdut.xcore.xdin.VTHF) at=vth_cal
+meas dc follower_cal find v(xdut.xcore.xdin_VTHF) at=vth_cal
 if rough lt -1e2 or follower_cal lt -1e2
   echo "Error: code 16 did not flip in the coarse sweep"
   quit
@@ -91,7 +91,7 @@ foreach code 15 16 17
   let flip = -1e3
   let follower = -1e3
   meas dc flip when mid=0 cross=1
-  meas dc follower find v(xdut.xcore.xdin.VTHF) at=flip
+  meas dc follower find v(xdut.xcore.xdin_VTHF) at=flip
   if flip lt -1e2 or follower lt -1e2
     echo "Error: code $code did not flip in its fine sweep"
     quit
@@ -116,9 +116,9 @@ alter vcode_dc0 dc = 0
 alter vth dc = flip16
 alter @vref[acmag] = 0
 alter @vth[acmag] = 1
-save v(xdut.OUTA) v(xdut.OUTB) v(xdut.xcore.VSF) v(xdut.xcore.xdin.VTHF)
+save v(xdut.OUTA) v(xdut.OUTB) v(xdut.xcore.VSF) v(xdut.xcore.xdin_VTHF)
 ac dec 40 100k 10g
-let response = mag((v(xdut.OUTB) - v(xdut.OUTA)) / (v(xdut.xcore.xdin.VTHF) - v(xdut.xcore.VSF)))
+let response = mag((v(xdut.OUTB) - v(xdut.OUTA)) / (v(xdut.xcore.xdin_VTHF) - v(xdut.xcore.VSF)))
 let gain = response[0]
 let relative = response / gain
 let corner_hz = -1

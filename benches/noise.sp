@@ -14,7 +14,7 @@ let in_op = v(IN)
 
 setplot const
 let noise_v = 0
-noise v(xdut.xcore.VSF, xdut.xcore.xdin.VTHF) vref dec 20 1k 1g
+noise v(xdut.xcore.VSF, xdut.xcore.xdin_VTHF) vref dec 20 1k 1g
 setplot noise2
 let const.noise_v = onoise_total
 

@@ -6,12 +6,12 @@ leopix startup: supplies ramped from zero, all nodes at zero, until the CSA outp
 .param ramp=1 tramp=1u clock=0 tclk=1 trst=2u
 
 .control
-save v(xdut.xcore.VCSA) v(xdut.xcore.xkrum.KT) v(VDDA)
+save v(xdut.xcore.VCSA) v(xdut.xcore.xkrum_KT) v(VDDA)
 tran 20n 200u uic
 let final = v(xdut.xcore.VCSA)[length(time) - 1]
 let unsettled = time * (abs(v(xdut.xcore.VCSA) - final) gt 5m)
 let settle_us = vecmax(unsettled) * 1e6
-let tail_headroom_v = v(VDDA)[length(time) - 1] - v(xdut.xcore.xkrum.KT)[length(time) - 1]
+let tail_headroom_v = v(VDDA)[length(time) - 1] - v(xdut.xcore.xkrum_KT)[length(time) - 1]
 print final settle_us tail_headroom_v
 .endc
 .end

@@ -53,7 +53,7 @@ Vcode0 code0_src 0 pwl(0 {vddd*(code-2*floor(code/2))} {tcode} {vddd*(code-2*flo
 Rcode0 code0_src CODE0 1k
 
 .control
-save v(HIT) v(INJ) v(xcore.VSF) v(xcore.xdin.VTHF) v(OUTA) v(OUTB)
+save v(HIT) v(INJ) v(xcore.VSF) v(xcore.xdin_VTHF) v(OUTA) v(OUTB)
 
 * VTH where the test injection at code 16 just fires
 alterparam twidth = 300n
@@ -83,7 +83,7 @@ alterparam twidth = 250n
 * Recovery: time after INJ falls until VSF - VTHF stays within a tenth of an LSB of its value before INJ.
 reset
 tran 0.5n 6u
-let difference = v(xcore.VSF) - v(xcore.xdin.VTHF)
+let difference = v(xcore.VSF) - v(xcore.xdin_VTHF)
 meas tran before find difference at=990n
 meas tran hit16 when v(HIT)=0.9 rise=1 from=1u
 let outside = (abs(difference - before) gt tolerance) * (time gt 1.2505u)

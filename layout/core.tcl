@@ -178,6 +178,19 @@ proc row_nets {entries} {
     return $nets
 }
 
+# channel nets in track order; - stands for a free track, * for the nets not named
+proc ordered {nets order} {
+    set result {}
+    foreach net $order {
+        if {$net eq "*"} {
+            foreach other $nets { if {$other ni $order} { lappend result $other } }
+        } elseif {$net in $nets || $net eq "-"} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
 # metal3 links claim columns so that no two of them touch
 set link_columns {}
 proc claim {x} {
@@ -233,28 +246,33 @@ set pmos_row [list \
     [list strip pfetlvt {*}$krum_pair_finger {IN VREF KT VCSA K VCSA KT VREF IN}] [list gap $pair_gap] \
     [list strip pfetlvt {*}$krum_pair_finger {KT KT KT}] {gap 0.4} \
     [list tap [lindex $krum_pair_finger 0] KT] \
-    [list gap $well_gap] {group vdda_well} \
-    [list strip pfet {*}$csa_load_cascode {VCSA VCP XP}] \
-    {gap 1.0} \
-    [list strip pfet $csa_source_w $csa_source_l {XP VBP VDDA:out VBP XD VBP VDDA:out VBP XD VBP VDDA:out}] \
-    {gap 1.0} \
-    [list strip pfet {*}$krum_tail {KT VBK VDDA:out VBK KN}] \
-    {gap 1.0} \
-    [list strip pfet {*}$disc_tail_finger {VDDA:out VBP DT VBP VDDA:out VBP DT VBP VDDA:out}] \
     [list gap $well_gap] {group dt_well} \
     [list tap [lindex $disc_pair_finger 0] DT] {gap 0.4} \
     [list strip pfetlvt {*}$disc_pair_finger {DT DT DT}] [list gap $pair_gap] \
     [list strip pfetlvt {*}$disc_pair_finger {OUTA VSF DT VTHF OUTB VTHF DT VSF OUTA}] [list gap $pair_gap] \
     [list strip pfetlvt {*}$disc_pair_finger {DT DT DT}] {gap 0.4} \
     [list tap [lindex $disc_pair_finger 0] DT] \
+    [list gap $well_gap] {group vdda_well} \
+    [list strip pfet {*}$disc_tail_finger {VDDA:out VBP DT VBP VDDA:out VBP DT VBP VDDA:out}] \
+    {gap 1.0} \
+    [list strip pfet {*}$csa_load_cascode {VCSA VCP XP}] \
+    {gap 1.0} \
+    [list strip pfet $csa_source_w $csa_source_l {XP VBP VDDA:out VBP XD VBP VDDA:out VBP XD VBP VDDA:out}] \
+    {gap 1.0} \
+    [list strip pfet {*}$krum_tail {KT VBK VDDA:out VBK KN}] \
 ]
 
-# capacitors: {top plate, bottom plate, side}
+# track order from the row outward: the high-impedance signal nets get the shortest stubs, and VCSA
+# goes to the far side of both channels, since any coupling from IN to it adds to Cf
+set channel_a_order {IN - VSF XD - VTHF * VCSA}
+set channel_b_order {IN - OUTA VSF - VTHF OUTB * VCSA}
+
+# capacitors: {top plate, bottom plate, side, left edge}
 set capacitors [list \
-    [list IN VCSA $cf_side] \
-    [list VSF VSSA $vsf_cap_side] \
-    [list VTHF VSSA $vthf_cap_side] \
-    [list K VSSA $cl_side] \
+    [list IN VCSA $cf_side 0.0] \
+    [list VSF VSSA $vsf_cap_side 6.0] \
+    [list VTHF VSSA $vthf_cap_side 20.0] \
+    [list K VSSA $cl_side 34.0] \
 ]
 
 # vertical plan, bottom up: capacitors, VSSA rail, NMOS row, channel A, channel B, PMOS row, VDDA rail
@@ -279,16 +297,25 @@ foreach entry $pmos_row {
         tap { set pmos_reach [expr {max($pmos_reach, [lindex $entry 1])}] }
     }
 }
+set tracks_a [llength [ordered $channel_a $channel_a_order]]
+set tracks_b [llength [ordered $channel_b $channel_b_order]]
 set channel_a_base [expr {$nmos_base + $nmos_reach + $poly_contact + 0.8}]
-set channel_b_base [expr {$channel_a_base + [llength $channel_a] * $track_pitch + 0.6}]
-set pmos_base [expr {$channel_b_base + ([llength $channel_b] - 1) * $track_pitch + 0.8 + $poly_contact + $pmos_reach}]
+set channel_b_base [expr {$channel_a_base + $tracks_a * $track_pitch + 0.6}]
+set pmos_base [expr {$channel_b_base + ($tracks_b - 1) * $track_pitch + 1.0 + $poly_contact + $pmos_reach}]
 set vdda_rail [expr {$pmos_base + 1.3}]
 
 set track_y [dict create]
 set k 0
-foreach net $channel_a { dict set track_y a,$net [expr {$channel_a_base + $k * $track_pitch}]; incr k }
+foreach net [ordered $channel_a $channel_a_order] {
+    if {$net ne "-"} { dict set track_y a,$net [expr {$channel_a_base + $k * $track_pitch}] }
+    incr k
+}
+set channel_b_top [expr {$channel_b_base + ($tracks_b - 1) * $track_pitch}]
 set k 0
-foreach net $channel_b { dict set track_y b,$net [expr {$channel_b_base + $k * $track_pitch}]; incr k }
+foreach net [ordered $channel_b $channel_b_order] {
+    if {$net ne "-"} { dict set track_y b,$net [expr {$channel_b_top - $k * $track_pitch}] }
+    incr k
+}
 
 # draw the rows
 set nmos_end [row n 0.0 $nmos_base $nmos_row nmos]
@@ -343,36 +370,38 @@ foreach {row x y net} $terminals {
 }
 
 # capacitors below the VSSA rail; metal3 keeps 1.34 um from any other MIM
-set x 0.0
 foreach cap $capacitors {
-    lassign $cap top bottom side
+    lassign $cap top bottom side x
     set plate_right [expr {$x + $side + 0.4}]
     set plate_bottom [expr {$cap_top - $side - 0.4}]
     rect m3 $x $plate_bottom $plate_right $cap_top
     rect mimcap [expr {$x + 0.2}] [expr {$plate_bottom + 0.2}] [expr {$plate_right - 0.2}] [expr {$cap_top - 0.2}]
-    rect m4 [expr {$x + 0.395}] [expr {$plate_bottom + 0.395}] [expr {$plate_right - 0.395}] [expr {$cap_top - 0.395}]
-    rect mimcc [expr {$x + 0.4}] [expr {$plate_bottom + 0.4}] [expr {$plate_right - 0.4}] [expr {$cap_top - 0.4}]
-
-    set top_x [claim [expr {$x + 0.6}]]
+    # One top-plate contact at the plate's edge: Magic counts metal4 over the bottom plate as wiring on top
+    # of the MIM device, which on Cf would add straight to the feedback capacitance.
+    set top_x [claim [expr {$plate_right - 0.6}]]
     set via_y [expr {$cap_top + 1.5}]
-    rect m4 [expr {$top_x - 0.2}] [expr {$cap_top - 0.6}] [expr {$top_x + 0.2}] [expr {$via_y + 0.2}]
+    square mimcc $top_x [expr {$cap_top - 0.56}] 0.32
+    rect m4 [expr {$top_x - 0.17}] [expr {$cap_top - 0.725}] [expr {$top_x + 0.17}] $via_y
+    rect m4 [expr {$top_x - 0.2}] [expr {$via_y - 0.2}] [expr {$top_x + 0.2}] [expr {$via_y + 0.2}]
     square via3 $top_x $via_y 0.32
     set ty [dict get $track_y a,$top]
     rect m3 [expr {$top_x - $link_width / 2}] [expr {$via_y - 0.2}] [expr {$top_x + $link_width / 2}] [expr {$ty + 0.2}]
     via2_at $top_x $ty
     reach a,$top $top_x
 
-    set bottom_x [claim [expr {$plate_right - 0.6}]]
     if {$bottom eq "VSSA"} {
+        set bottom_x [claim [expr {$x + 0.6}]]
         rect m3 [expr {$bottom_x - 0.25}] $cap_top [expr {$bottom_x + 0.25}] $vssa_rail
         rail_drop $bottom_x $vssa_rail
     } else {
+        # a signal bottom plate leaves on the far side, away from the top plate's link
+        set bottom_x [claim [expr {$x - 2.0}]]
+        rect m3 [expr {$bottom_x - $link_width / 2}] [expr {$cap_top - 1.0}] $x $cap_top
         set ty [dict get $track_y a,$bottom]
-        rect m3 [expr {$bottom_x - $link_width / 2}] $cap_top [expr {$bottom_x + $link_width / 2}] [expr {$ty + 0.2}]
+        rect m3 [expr {$bottom_x - $link_width / 2}] [expr {$cap_top - 1.0}] [expr {$bottom_x + $link_width / 2}] [expr {$ty + 0.2}]
         via2_at $bottom_x $ty
         reach a,$bottom $bottom_x
     }
-    set x [expr {$plate_right + 2.0}]
 }
 
 # links between the channels, near the middle of each net's terminals

@@ -160,17 +160,15 @@ def worst_slew(times, values, supply):
 # decks
 
 def levels_text(logic=True):
-    """core and pixel as written, without their includes, which the sign-off netlist replaces.
+    """The pixel as written, without its includes, which the sign-off netlist replaces (core is a cell there).
 
     Without logic the pixel is spice/pixel_analog.spice, whose CODE pins come from the bench and whose INJ is held
     low. It has the pixel's instances in the same order less trim_sar, the last one, so the analog blocks draw the
     same mismatch as in the whole pixel; seeded() checks that on the operating point.
     """
-    parts = []
-    for name in ("core", "pixel" if logic else "pixel_analog"):
-        text = (ROOT / "spice" / f"{name}.spice").read_text()
-        parts.append("\n".join(line for line in text.split("\n") if not line.lower().startswith(".include")))
-    return "\n".join(parts)
+    name = "pixel" if logic else "pixel_analog"
+    text = (ROOT / "spice" / f"{name}.spice").read_text()
+    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
 
 
 def deck(title, params, control, logic=True):
@@ -212,9 +210,9 @@ def sweeps(windows, tag, step):
     control = ["alterparam q = 0"]
     for code, (low, high) in windows.items():
         control += [f"alterparam c{bit} = {code >> bit & 1}" for bit in range(5)]
-        control += ["reset", "save v(xdut.xdisc.X) v(xdut.xcore.xdin.VTHF) v(VDDA)",
+        control += ["reset", "save v(xdut.xdisc.X) v(xdut.xcore.xdin_VTHF) v(VDDA)",
                     f"dc vth {low:.6f} {high:.6f} {step:g}",
-                    f"wrdata {tag}_{code}.dat v(xdut.xdisc.X) v(xdut.xcore.xdin.VTHF) v(VDDA)"]
+                    f"wrdata {tag}_{code}.dat v(xdut.xdisc.X) v(xdut.xcore.xdin_VTHF) v(VDDA)"]
     return control
 
 

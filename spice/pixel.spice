@@ -1,5 +1,5 @@
 * leopix pixel: every block, with the trim logic as standard cells
-.include core.spice
+.include ../build/netlist/core.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/dac5.spice
 .include ../build/netlist/discriminator.spice

@@ -1,5 +1,5 @@
 * leopix pixel without its trim logic: INJ held low, CODE from the pins, HIT loaded by the bench
-.include core.spice
+.include ../build/netlist/core.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/dac5.spice
 .include ../build/netlist/discriminator.spice
