@@ -36,8 +36,9 @@ if abs(vsf_op - baseline) gt 2m or abs(vcsa_op - vcsa_tran) gt 2m or abs(in_op -
   quit
 end
 let gain_v_per_c = (peak - baseline) / 2e-15
+let charge_gain_mv_fc = gain_v_per_c * 1e-12
 let enc_e = noise_v / gain_v_per_c / 1.602177e-19
 let noise_mv = noise_v * 1e3
-print vcsa_op vcsa_tran vsf_op baseline noise_mv enc_e
+print vcsa_op vcsa_tran vsf_op baseline noise_mv charge_gain_mv_fc enc_e
 .endc
 .end
