@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building the circuit, with its cause and the fix that went in. Every figure here
-comes from ngspice runs of the schematic netlists; none is from a layout or a model.
+comes from ngspice runs of the schematic netlists, except in the entries on the drawn core, which say where a figure
+comes from the extracted layout. None is from a model.
 
 Split source at a third of its current
 --------------------------------------
@@ -148,3 +149,38 @@ operating point with the settled transient before the hit and stops with an erro
 2 mV, so a bad operating point fails the row instead of passing it. With both changes, ``signoff sim
 signoff/leopix.toml noise`` gives 178.3 e at tt_1v80_27c, 171.5 e at ss_1v62_0c and 188.1 e at ff_1v98_70c,
 with the operating point and the transient agreeing to better than 0.1 mV.
+
+Core GDS cell named after its folder
+------------------------------------
+The first layout script saved the cell with ``save build/layout/core.mag``, and Magic then named the cell
+``build/layout/core``, in the .mag and in the GDS. The script now changes into the output folder before it saves
+and writes the GDS, so the cell is ``core``.
+
+Noise bench aborted on the extracted core
+-----------------------------------------
+On the extracted core, the noise bench stopped with "incomplete CKTunsetup()" from ngspice right after the operating
+point. Its .noise output node was ``xdut.xcore.xdin.VTHF``, and the extracted netlist is flat, with that node named
+``xdin_vthf``. signoff renames such probes when the drawn cell is the bench's own instance (``xdut.xdin.VTHF``),
+but here the core sits inside the pixel, so the name passed unchanged and named no node. The core's schematic for
+LVS and simulation is now a one-level netlist whose inner nets already carry the extracted names (``xdin_VTHF``,
+``xkrum_KT``), and the benches and the trim command probe those names, which exist in both netlists.
+
+Charge gain at ss_1v62_0c below 50 mV/fC after extraction
+---------------------------------------------------------
+The first drawn core passed LVS, but the noise bench on its extraction gave 47.5 mV/fC at ss_1v62_0c against
+54.5 mV/fC on the schematic. Magic found 1.6 fF from IN to VCSA, in parallel with Cf, and 8 fF between VSF and
+VTHF, whose tracks ran side by side for about 100 um to the discriminator pair at the far end of the row. About a
+third of the IN to VCSA part was metal4 over Cf's bottom plate, which Magic extracts as wiring on top of the MIM
+device.
+
+The discriminator pair now sits over the two followers, VCSA takes the track farthest from IN in both channels, and
+each MIM's top plate is reached through one contact at its edge. IN to VCSA fell to 0.7 fF and VSF to VTHF to
+1.2 fF, and the extracted core gives 52.6 mV/fC at ss_1v62_0c (make pex on commit 52c85bf).
+
+ENC row failed on the schematic blocks around the core
+------------------------------------------------------
+The core's configuration first listed bias, dac5, discriminator and inject as cells with no layout, so that the
+noise bench had them. signoff then failed the ENC row because those cells had no layout yet ("met on the
+schematic"), although the row is about the core alone. They are no longer listed, and the bench takes them from its own
+includes as schematics, and signoff notes that the deck has kit devices that are in no layout.
+
