@@ -1,26 +1,30 @@
 # leopix core layout: CSA, Krummenacher network and discriminator input pair, drawn into one cell
 
-# device sizes of the schematics (um)
-set csa_input_w 5.0          ;# M1, one finger of nf=2
-set csa_input_l 0.5
-set csa_cascode {2.0 0.5}    ;# M2
-set csa_source_w 1.0         ;# M3 finger (nf=4) and M4
-set csa_source_l 4.0
-set csa_load_cascode {2.0 0.5}    ;# M5
-set csa_follower {2.0 0.5}   ;# M6, LVT
-set csa_sink {1.0 4.0}       ;# M7
-set cf_side 2.2              ;# XC1
-set vsf_cap_side 10.0        ;# XC5
-set krum_tail {0.42 20.0}    ;# M1 and M5
-set krum_pair_finger {0.5 2.0}    ;# M2 and M3, two fingers each
-set krum_leak {0.42 8.0}     ;# M4
-set krum_mirror {0.45 20.0}  ;# M6, M7, M8
-set cl_side 24.0             ;# XC1
-set replica {2.0 0.5}        ;# M1, LVT
-set replica_sink {1.0 4.0}   ;# M2
-set disc_tail_finger {1.0 4.0}    ;# M3, nf=4
-set disc_pair_finger {2.0 2.0}    ;# M4 and M5, two fingers each
-set vthf_cap_side 10.0       ;# XC4
+# device sizes of the schematics (um): {W L}, per finger where a device is split
+
+# csa
+set csa_input {5.0 0.5}          ;# M1, nf=2
+set csa_cascode {2.0 0.5}        ;# M2
+set csa_source {1.0 4.0}         ;# M3 (nf=4) and M4
+set csa_load_cascode {2.0 0.5}   ;# M5
+set csa_follower {2.0 0.5}       ;# M6
+set csa_sink {1.0 4.0}           ;# M7
+set cf_side 2.2                  ;# XC1
+set vsf_cap_side 10.0            ;# XC5
+
+# krummenacher
+set krum_tail {0.42 20.0}        ;# M1 and M5
+set krum_pair_finger {0.5 2.0}   ;# M2 and M3, two fingers each
+set krum_leak {0.42 8.0}         ;# M4
+set krum_mirror {0.45 20.0}      ;# M6, M7 and M8
+set cl_side 24.0                 ;# XC1
+
+# disc_input
+set replica {2.0 0.5}            ;# M1
+set replica_sink {1.0 4.0}       ;# M2
+set disc_tail_finger {1.0 4.0}   ;# M3, nf=4
+set disc_pair_finger {2.0 2.0}   ;# M4 and M5, two fingers each
+set vthf_cap_side 10.0           ;# XC4
 
 set out build/layout
 file mkdir $out
@@ -37,6 +41,7 @@ set link_width 0.4
 set link_pitch 0.9
 
 drc off
+units internal
 snap internal
 load core -silent
 box values 0 0 0 0
@@ -220,7 +225,7 @@ proc rail_drop {x y} {
 
 # rows
 set nmos_row [list \
-    [list strip nfet $csa_input_w $csa_input_l {VSSA:out VSSA:out VSSA:out IN XD IN VSSA:out VSSA:out VSSA:out}] \
+    [list strip nfet {*}$csa_input {VSSA:out VSSA:out VSSA:out IN XD IN VSSA:out VSSA:out VSSA:out}] \
     {gap 1.0} \
     [list strip nfet {*}$krum_leak {IN K VSSA:out}] \
     {gap 1.0} \
@@ -257,7 +262,7 @@ set pmos_row [list \
     {gap 1.0} \
     [list strip pfet {*}$csa_load_cascode {VCSA VCP XP}] \
     {gap 1.0} \
-    [list strip pfet $csa_source_w $csa_source_l {XP VBP VDDA:out VBP XD VBP VDDA:out VBP XD VBP VDDA:out}] \
+    [list strip pfet {*}$csa_source {XP VBP VDDA:out VBP XD VBP VDDA:out VBP XD VBP VDDA:out}] \
     {gap 1.0} \
     [list strip pfet {*}$krum_tail {KT VBK VDDA:out VBK KN}] \
 ]
@@ -267,12 +272,12 @@ set pmos_row [list \
 set channel_a_order {IN - VSF XD - VTHF * VCSA}
 set channel_b_order {IN - OUTA VSF - VTHF OUTB * VCSA}
 
-# capacitors: {top plate, bottom plate, side, left edge}
+# capacitors: {top plate, bottom plate, side, space before}; Cf's bottom plate leaves on its left
 set capacitors [list \
     [list IN VCSA $cf_side 0.0] \
-    [list VSF VSSA $vsf_cap_side 6.0] \
-    [list VTHF VSSA $vthf_cap_side 20.0] \
-    [list K VSSA $cl_side 34.0] \
+    [list VSF VSSA $vsf_cap_side 3.4] \
+    [list VTHF VSSA $vthf_cap_side 3.6] \
+    [list K VSSA $cl_side 3.6] \
 ]
 
 # vertical plan, bottom up: capacitors, VSSA rail, NMOS row, channel A, channel B, PMOS row, VDDA rail
@@ -370,8 +375,10 @@ foreach {row x y net} $terminals {
 }
 
 # capacitors below the VSSA rail; metal3 keeps 1.34 um from any other MIM
+set x 0.0
 foreach cap $capacitors {
-    lassign $cap top bottom side x
+    lassign $cap top bottom side space
+    set x [expr {$x + $space}]
     set plate_right [expr {$x + $side + 0.4}]
     set plate_bottom [expr {$cap_top - $side - 0.4}]
     rect m3 $x $plate_bottom $plate_right $cap_top
@@ -402,6 +409,7 @@ foreach cap $capacitors {
         via2_at $bottom_x $ty
         reach a,$bottom $bottom_x
     }
+    set x $plate_right
 }
 
 # links between the channels, near the middle of each net's terminals
