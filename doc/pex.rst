@@ -86,5 +86,10 @@ at VSF, and the ENC is the integrated .noise output at the discriminator input o
 The extracted core costs 8 to 12 e of ENC and 1 to 3 mV/fC of gain. The worst ENC, 196.3 e at ff_1v98_70c, meets
 the specification's 200 e by 3.7 e, so the wiring on IN (8.5 fF from Magic) is the first thing to cut if the
 margin must grow. The same commit passed ``signoff run signoff/leopix_core.toml`` (DRC, LVS, the ENC row at all
-three corners and the planted fault). The charge gain row of the pixel bench was not run at every corner on the
-extracted core in this run.
+three corners and the planted fault).
+
+The pixel bench of ``signoff/leopix.toml``, which holds the charge gain row, was run with ``signoff sim`` on the
+extracted core on commits 52c85bf (tt_1v80_27c) and 82860ee (ss_1v62_0c), whose layouts extract to the same
+netlist. It gave one hit and 61.14 mV/fC at tt_1v80_27c and one hit and 52.75 mV/fC at ss_1v62_0c. The start-up
+bench on the extracted core at tt_1v80_27c settled in 63.2 us with 0.55 V across the Krummenacher tail. The pixel
+bench at ff_1v98_70c and the whole ``signoff run signoff/leopix.toml`` were not run on the extracted core.
