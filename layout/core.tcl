@@ -9,7 +9,7 @@ set csa_source {1.0 4.0}         ;# M3 (nf=4) and M4
 set csa_load_cascode {2.0 0.5}   ;# M5
 set csa_follower {2.0 0.5}       ;# M6
 set csa_sink {1.0 4.0}           ;# M7
-set cf_side 2.2                  ;# XC1
+set cf_side 2.1                  ;# XC1
 set vsf_cap_side 10.0            ;# XC5
 
 # krummenacher

@@ -20,7 +20,7 @@ T {cascoded load} 200 -10 0 0 0.3 0.3 {}
 T {0.5 uA, a quarter of M3 at its density} 290 50 0 0 0.2 0.2 {}
 T {short and wide for a small VSD} 290 130 0 0 0.2 0.2 {}
 T {feedback capacitor} 800 -10 0 0 0.3 0.3 {}
-T {one MIM square, 11.0 fF; top plate on IN
+T {one MIM square, 10.1 fF; top plate on IN
 so the bottom plate's parasitic sits on VFB} 870 30 0 0 0.2 0.2 {}
 T {source follower} 800 160 0 0 0.3 0.3 {}
 T {LVT keeps VSF near 0.3 V at ss, 1.62 V;
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 260 80 0 1 {name=l17 lab=XP}
 C {devices/lab_pin.sym} 220 110 0 0 {name=l18 lab=VCP}
 C {devices/lab_pin.sym} 260 140 0 1 {name=l19 lab=VCSA}
 C {devices/lab_pin.sym} 260 110 0 1 {name=l20 lab=VDDA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 40 0 0 {name=C1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 40 0 0 {name=C1 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 10 0 1 {name=l21 lab=IN}
 C {devices/lab_pin.sym} 840 70 0 1 {name=l22 lab=VFB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 200 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
