@@ -37,8 +37,8 @@ A p+ dummy on VDDA inside a well at KT would forward-bias its junction, which is
 tail instead of a supply.
 
 Track order matters more than track length here. IN takes the track nearest each row, and VCSA the farthest,
-because any wiring capacitance from IN to VCSA adds straight to Cf (about 11.4 fF) and lowers the charge gain. The
-first cut had 1.6 fF between them, and the gain at ss_1v62_0c fell to 47.5 mV/fC. Moving VCSA to the far side of
+because any wiring capacitance from IN to VCSA adds straight to Cf (about 10 fF) and lowers the charge gain. The
+first cut, with Cf of 2.2 um, had 1.6 fF between them, and the gain at ss_1v62_0c fell to 47.5 mV/fC. Moving VCSA to the far side of
 both channels and drawing each MIM's top-plate contact as a single cut at its edge brought this to 0.7 fF. The
 single cut matters because Magic extracts metal4 over the bottom plate as wiring on top of the MIM device.
 
@@ -67,7 +67,7 @@ of KT. ``signoff run signoff/leopix_core.toml`` reports it caught by LVS, which 
 Results
 -------
 
-``make pex`` on commit 52c85bf, run on 2026-12-23, extracted the core and ran the noise bench of
+``make pex`` on commit 38f7e44 (Cf of 2.1 um), run on 2026-12-23, extracted the core and ran the noise bench of
 ``signoff/leopix_core.toml`` at each corner twice, on the schematic core (``--schematic``, no wire loads) and on the
 extracted core. Every other block is the schematic in both runs. The charge gain is the bench's own 2 fC transient
 at VSF, and the ENC is the integrated .noise output at the discriminator input over that gain.
@@ -76,20 +76,19 @@ at VSF, and the ENC is the integrated .noise output at the discriminator input o
 | Corner       | ENC, schematic | ENC, extracted | Gain, schematic (mV/fC)  | Gain, extracted (mV/fC)  |
 |              | (e rms)        | (e rms)        |                          |                          |
 +==============+================+================+==========================+==========================+
-| tt_1v80_27c  | 175.27         | 183.65         | 62.06                    | 61.04                    |
+| tt_1v80_27c  | 170.66         | 180.30         | 67.14                    | 65.50                    |
 +--------------+----------------+----------------+--------------------------+--------------------------+
-| ss_1v62_0c   | 169.19         | 178.91         | 54.53                    | 52.60                    |
+| ss_1v62_0c   | 164.48         | 175.07         | 59.03                    | 56.53                    |
 +--------------+----------------+----------------+--------------------------+--------------------------+
-| ff_1v98_70c  | 184.06         | 196.34         | 74.63                    | 71.98                    |
+| ff_1v98_70c  | 179.83         | 193.79         | 80.83                    | 77.14                    |
 +--------------+----------------+----------------+--------------------------+--------------------------+
 
-The extracted core costs 8 to 12 e of ENC and 1 to 3 mV/fC of gain. The worst ENC, 196.3 e at ff_1v98_70c, meets
-the specification's 200 e by 3.7 e, so the wiring on IN (8.5 fF from Magic) is the first thing to cut if the
+The extracted core costs 10 to 14 e of ENC and 2 to 4 mV/fC of gain. The worst ENC, 193.8 e at ff_1v98_70c, meets
+the specification's 200 e by 6.2 e, so the wiring on IN (8.1 fF from Magic) is the first thing to cut if the
 margin must grow. The same commit passed ``signoff run signoff/leopix_core.toml`` (DRC, LVS, the ENC row at all
 three corners and the planted fault).
 
 The pixel bench of ``signoff/leopix.toml``, which holds the charge gain row, was run with ``signoff sim`` on the
-extracted core on commits 52c85bf (tt_1v80_27c) and 82860ee (ss_1v62_0c), whose layouts extract to the same
-netlist. It gave one hit and 61.14 mV/fC at tt_1v80_27c and one hit and 52.75 mV/fC at ss_1v62_0c. The start-up
-bench on the extracted core at tt_1v80_27c settled in 63.2 us with 0.55 V across the Krummenacher tail. The pixel
-bench at ff_1v98_70c and the whole ``signoff run signoff/leopix.toml`` were not run on the extracted core.
+extracted core of the same commit at two corners. It gave one hit and 65.65 mV/fC at tt_1v80_27c and one hit and
+56.73 mV/fC at ss_1v62_0c, and the deck of each run holds Magic's netlist of the core. The pixel bench at
+ff_1v98_70c and the whole ``signoff run signoff/leopix.toml`` were not run on the extracted core.
