@@ -36,11 +36,11 @@ The dummies have their gate, source and drain on the same net as their well (VSS
 A p+ dummy on VDDA inside a well at KT would forward-bias its junction, which is why the pair dummies sit on the
 tail instead of a supply.
 
-Track order matters more than track length here. IN takes the track nearest each row, and VCSA the farthest,
-because any wiring capacitance from IN to VCSA adds straight to Cf (about 10 fF) and lowers the charge gain. The
-first cut, with Cf of 2.2 um, had 1.6 fF between them, and the gain at ss_1v62_0c fell to 47.5 mV/fC. Moving VCSA to the far side of
-both channels and drawing each MIM's top-plate contact as a single cut at its edge brought this to 0.7 fF. The
-single cut matters because Magic extracts metal4 over the bottom plate as wiring on top of the MIM device.
+Track order matters more than track length here. IN takes the track nearest each row, and VCSA the farthest, because
+any wiring capacitance from IN to VCSA adds straight to Cf (about 10 fF) and lowers the charge gain. The first cut,
+with Cf of 2.2 um, had 1.6 fF between them, and the gain at ss_1v62_0c fell to 47.5 mV/fC. Moving VCSA to the far
+side of both channels and drawing each MIM's top-plate contact as a single cut at its edge brought this to 0.7 fF.
+The single cut matters because Magic extracts metal4 over the bottom plate as wiring on top of the MIM device.
 
 Schematic and layout
 --------------------
