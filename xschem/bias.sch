@@ -25,7 +25,7 @@ it in the tail, so 1:50 in all. Each unit is the tail's twin.
 W = 0.45, not 0.42: the kit's ss NMOS model at W = 0.42 and
 L near 20 has no solution near zero bias, so start-up stalled.} 290 400 0 0 0.2 0.2 {}
 T {DAC reference} 800 240 0 0 0.3 0.3 {}
-T {54 nA, four DAC units} 890 400 0 0 0.2 0.2 {}
+T {60 nA, four DAC units: 31 LSB hold 4.8 sigma of the untrimmed spread} 890 400 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 -310 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} 0 -280 0 0 {name=p3 lab=IREF}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 460 250 0 1 {name=l61 lab=VDDA}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l62 lab=VBK}
 C {devices/lab_pin.sym} 460 310 0 1 {name=l63 lab=VBK}
 C {devices/lab_pin.sym} 460 280 0 1 {name=l64 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 840 380 0 0 {name=M11 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 380 0 0 {name=M11 L=14 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 350 0 1 {name=l41 lab=VBD}
 C {devices/lab_pin.sym} 820 380 0 0 {name=l42 lab=IREF}
 C {devices/lab_pin.sym} 860 410 0 1 {name=l43 lab=VSSA}

@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 260 110 0 1 {name=l20 lab=VDDA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 40 0 0 {name=C1 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 10 0 1 {name=l21 lab=IN}
 C {devices/lab_pin.sym} 840 70 0 1 {name=l22 lab=VFB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 200 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 200 0 0 {name=M6 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l23 lab=VDDA}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l24 lab=VFB}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l25 lab=VSF}

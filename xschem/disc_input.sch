@@ -23,7 +23,7 @@ C {devices/ipin.sym} 0 -220 0 0 {name=p5 lab=VBP}
 C {devices/ipin.sym} 0 -190 0 0 {name=p6 lab=VBN}
 C {devices/opin.sym} 0 -160 0 0 {name=p7 lab=OUTA}
 C {devices/opin.sym} 0 -130 0 0 {name=p8 lab=OUTB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -40 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -40 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 -70 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l2 lab=VTH}
 C {devices/lab_pin.sym} 260 -10 0 1 {name=l3 lab=VTHF}

@@ -9,7 +9,8 @@ T {tail} 200 -80 0 0 0.3 0.3 {}
 T {Ik = 20 nA, copy of the VBK diode in bias} 290 -20 0 0 0.2 0.2 {}
 T {LVT pair, n-well on its tail} 200 60 0 0 0.3 0.3 {}
 T {VSG 0.35 V at 10 nA keeps the tail 0.25 V
-off the rail at ss, 1.62 V; small drain on IN} 200 150 0 0 0.2 0.2 {}
+off the rail at ss, 1.62 V; 8 um2 each, since
+its offset lands on VCSA (make mc)} 200 150 0 0 0.2 0.2 {}
 T {leakage sink} 200 240 0 0 0.3 0.3 {}
 T {takes Ik/2 less the leakage; long and narrow
 for a small gm, so its noise on IN stays low} 290 300 0 0 0.2 0.2 {}
@@ -31,12 +32,12 @@ C {devices/lab_pin.sym} 260 -70 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l2 lab=VBK}
 C {devices/lab_pin.sym} 260 -10 0 1 {name=l3 lab=KT}
 C {devices/lab_pin.sym} 260 -40 0 1 {name=l4 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 100 0 0 {name=M2 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 100 0 0 {name=M2 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 70 0 1 {name=l5 lab=KT}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l6 lab=VREF}
 C {devices/lab_pin.sym} 260 130 0 1 {name=l7 lab=IN}
 C {devices/lab_pin.sym} 260 100 0 1 {name=l8 lab=KT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 100 0 0 {name=M3 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 100 0 0 {name=M3 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 70 0 1 {name=l9 lab=KT}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l10 lab=VCSA}
 C {devices/lab_pin.sym} 460 130 0 1 {name=l11 lab=K}
