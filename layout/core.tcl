@@ -7,20 +7,20 @@ set csa_input {5.0 0.5}          ;# M1, nf=2
 set csa_cascode {2.0 0.5}        ;# M2
 set csa_source {1.0 4.0}         ;# M3 (nf=4) and M4
 set csa_load_cascode {2.0 0.5}   ;# M5
-set csa_follower {2.0 0.5}       ;# M6
+set csa_follower {4.0 1.0}       ;# M6
 set csa_sink {1.0 4.0}           ;# M7
 set cf_side 2.1                  ;# XC1
 set vsf_cap_side 10.0            ;# XC5
 
 # krummenacher
 set krum_tail {0.42 20.0}        ;# M1 and M5
-set krum_pair_finger {0.5 2.0}   ;# M2 and M3, two fingers each
+set krum_pair_finger {1.0 4.0}   ;# M2 and M3, two fingers each
 set krum_leak {0.42 8.0}         ;# M4
 set krum_mirror {0.45 20.0}      ;# M6, M7 and M8
 set cl_side 24.0                 ;# XC1
 
 # disc_input
-set replica {2.0 0.5}            ;# M1
+set replica {4.0 1.0}            ;# M1
 set replica_sink {1.0 4.0}       ;# M2
 set disc_tail_finger {1.0 4.0}   ;# M3, nf=4
 set disc_pair_finger {2.0 2.0}   ;# M4 and M5, two fingers each
