@@ -23,11 +23,11 @@ keeps unrelated metal3 1.34 um away from a MIM (capm.11).
      - Arrangement
    * - CSA input device M1 (W = 10, L = 0.5, nf = 2)
      - source, gate, drain, gate, source in one diffusion, with a dummy gate at each end on the shared VSSA diffusion
-   * - Krummenacher pair M2, M3 (W = 1, L = 2)
-     - two 0.5 um fingers each, A B B A around two shared KT sources, a shorted dummy on each side, own n-well on KT
+   * - Krummenacher pair M2, M3 (W = 2, L = 4)
+     - two 1 um fingers each, A B B A around two shared KT sources, a shorted dummy on each side, own n-well on KT
    * - Discriminator pair M4, M5 (W = 4, L = 2)
      - two 2 um fingers each, A B B A around two shared DT sources, a shorted dummy on each side, own n-well on DT
-   * - Followers M6 (csa) and M1 (disc_input)
+   * - Followers M6 (csa) and M1 (disc_input) (W = 4, L = 1)
      - side by side under the discriminator pair, with their sinks next to them
    * - Long devices (tails, Krummenacher mirror)
      - at the right end of both rows
@@ -67,28 +67,30 @@ of KT. ``signoff run signoff/leopix_core.toml`` reports it caught by LVS, which 
 Results
 -------
 
-``make pex`` on commit 38f7e44 (Cf of 2.1 um), run on 2026-12-23, extracted the core and ran the noise bench of
-``signoff/leopix_core.toml`` at each corner twice, on the schematic core (``--schematic``, no wire loads) and on the
-extracted core. Every other block is the schematic in both runs. The charge gain is the bench's own 2 fC transient
-at VSF, and the ENC is the integrated .noise output at the discriminator input over that gain.
+``make pex`` on commit 151c507 (the sizes of 42e59a1, Cf of 2.1 um), run on 2026-12-23, extracted the core and ran
+the noise bench of ``signoff/leopix_core.toml`` at each corner twice, on the schematic core (``--schematic``, no wire
+loads) and on the extracted core. Every other block is the schematic in both runs. The charge gain is the bench's
+own 2 fC transient at VSF, and the ENC is the integrated .noise output at the discriminator input over that gain.
 
 +--------------+----------------+----------------+--------------------------+--------------------------+
 | Corner       | ENC, schematic | ENC, extracted | Gain, schematic (mV/fC)  | Gain, extracted (mV/fC)  |
 |              | (e rms)        | (e rms)        |                          |                          |
 +==============+================+================+==========================+==========================+
-| tt_1v80_27c  | 170.66         | 180.30         | 67.14                    | 65.50                    |
+| tt_1v80_27c  | 149.58         | 161.48         | 68.09                    | 63.99                    |
 +--------------+----------------+----------------+--------------------------+--------------------------+
-| ss_1v62_0c   | 164.48         | 175.07         | 59.03                    | 56.53                    |
+| ss_1v62_0c   | 146.30         | 156.60         | 58.06                    | 55.26                    |
 +--------------+----------------+----------------+--------------------------+--------------------------+
-| ff_1v98_70c  | 179.83         | 193.79         | 80.83                    | 77.14                    |
+| ff_1v98_70c  | 157.97         | 172.79         | 82.60                    | 74.81                    |
 +--------------+----------------+----------------+--------------------------+--------------------------+
 
-The extracted core costs 10 to 14 e of ENC and 2 to 4 mV/fC of gain. The worst ENC, 193.8 e at ff_1v98_70c, meets
-the specification's 200 e by 6.2 e, so the wiring on IN (8.1 fF from Magic) is the first thing to cut if the
-margin must grow. The same commit passed ``signoff run signoff/leopix_core.toml`` (DRC, LVS, the ENC row at all
-three corners and the planted fault).
+The extracted core costs 10 to 15 e of ENC and 3 to 8 mV/fC of gain. The worst ENC, 172.8 e at ff_1v98_70c, meets
+the specification's 200 e by 27.2 e. The longer Krummenacher pair widens the PMOS row, and Magic now finds 9.4 fF
+of wiring on IN, against 8.1 fF with the earlier sizes. IN to VCSA stays at 0.7 fF. The gain lost at ff_1v98_70c
+grew from 3.7 to 7.8 mV/fC with the new sizes, and its cause has not been looked into. Commit 7303353, with the same
+layout script, passed ``signoff run signoff/leopix_core.toml`` (DRC, LVS, the ENC row at all three corners and the
+planted fault).
 
-The pixel bench of ``signoff/leopix.toml``, which holds the charge gain row, was run with ``signoff sim`` on the
-extracted core of the same commit at two corners. It gave one hit and 65.65 mV/fC at tt_1v80_27c and one hit and
-56.73 mV/fC at ss_1v62_0c, and the deck of each run holds Magic's netlist of the core. The pixel bench at
-ff_1v98_70c and the whole ``signoff run signoff/leopix.toml`` were not run on the extracted core.
+The pixel bench of ``signoff/leopix.toml``, which holds the charge gain row, has not been run on this extraction.
+Its last figures on the extracted core are from commit 38f7e44 with the earlier sizes (65.65 mV/fC at tt_1v80_27c
+and 56.73 mV/fC at ss_1v62_0c), and neither the pixel bench at any corner nor the whole
+``signoff run signoff/leopix.toml`` has run on the present layout.
