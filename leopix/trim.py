@@ -284,7 +284,7 @@ def seeded(folder, vth_cal, test_charge):
     stop = search_time(rtl)
     control = ["save v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(TRIM_DONE) v(xdut.INJ) v(VDDD) "
                + f"v({GATED_CLOCK}) " + " ".join(f"v({probe})" for probe in PROBES),
-               f"tran 2n {stop:.4g}",
+               f"tran 5n {stop:.4g}",
                "rusage all",
                f"wrdata clock.dat v({GATED_CLOCK})",
                "wrdata inject.dat v(xdut.INJ)",
@@ -299,11 +299,11 @@ def seeded(folder, vth_cal, test_charge):
                "meas tran peak max v(xdut.xcore.VSF) from=injected to=after",
                "let amplitude = peak - baseline",
                "print done supply bit4 bit3 bit2 bit1 bit0 amplitude " + " ".join(f"probe{k}" for k in range(len(PROBES)))]
-    # KLU halves this, the longest run; it lost operating points only at ss, and the search runs at typical.
-    # The default truncation error tolerance let ngspice cross a gated-clock edge in a few 0.2 ns steps, with a
-    # flop's master and slave both open within one step, and the phase counter skipped. trtol=1 cured it on the
-    # seed-3 deck at about twice the run time, where a 10 ps bound would cost ten times.
-    params = [".option klu method=gear trtol=1", ".param vth=%.6f" % vth_cal, ".param tstart=%g votes=0" % SEARCH_START,
+    # KLU halves this, the longest run. The default truncation error tolerance let ngspice cross a gated-clock
+    # edge in a few 0.2 ns steps, with a flop's master and slave both open within one step, and the phase counter
+    # skipped. trtol=1 cured it on the seed-3 deck at about twice the run time; trtol=2 with device bypass and a
+    # 5 ns step bound took a 1.5 us window 30% faster than that. injection_error() stops the run on any skip.
+    params = [".option klu method=gear trtol=2 bypass=1", ".param vth=%.6f" % vth_cal, ".param tstart=%g votes=0" % SEARCH_START,
               ".param vcall=%g vcalh=%g" % (VCALL, VCALL + swing)]
     log = run(folder, "seeded", deck("SAR on the whole pixel", params, control), 120)
     found = figures(log)
