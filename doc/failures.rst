@@ -200,8 +200,14 @@ LVT PMOS of 1 um by 2 um give about 7.7 mV sigma with a mismatch coefficient of 
 of the 9.0 mV. The followers (LVT NMOS of 2 um by 0.5 um) and the discriminator's diode loads (1 um by 1 um) are
 small too.
 
-No fix has gone in yet. Each of these devices cuts its share as the root of its gate area, at the price of
-capacitance on VCSA, VSF or the first-stage outputs, and ``make mc`` measures the result.
+Each of these devices cuts its share as the root of its gate area, at the price of capacitance on VCSA, VSF or
+the first-stage outputs. We made the Krummenacher pair 2 um by 4 um (four times the area) and both followers 4 um
+by 1 um, and ``make mc SEEDS=20`` on those schematics (with the smaller Cf) gave 10.9 mV sigma at the pair (0.162
+fC), VCSA 7.1 mV, VTHF 2.8 mV and 8.0 mV left at the pair, the discriminator and the DAC, so 108% of the trim
+range. VCSA moved less than the pair's area promised, because the Krummenacher sink mirror's error lands there
+too. The discriminator's diode loads were left small, because they set the first-stage pole. The DAC reference
+now carries 60 nA instead of 54 nA (bias M11 at L = 14 um), which makes the LSB 3.5 mV at tt. The README gives the
+``make mc`` run on the final netlists.
 
 Core GDS cell named after its folder
 ------------------------------------
