@@ -68,3 +68,9 @@ check: netlists test
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the ranges, outside CI; LANES simulations at once
+.PHONY: crossings
+LANES ?= 2
+crossings: netlists
+	python3 -m leopix.crossings --lanes $(LANES)

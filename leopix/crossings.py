@@ -1,0 +1,306 @@
+"""Crossing runs: each block's shortest bench at the corners that the locked ones leave out, and their table."""
+
+import argparse
+import re
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/crossings.toml"
+LIMITS = ROOT / "signoff" / "leopix.limits.toml"
+RTL = ROOT / "rtl" / "trim_sar.sv"
+OUT = ROOT / "build" / "crossings"
+CLOCK_PERIOD_NS = 25.0
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+CASES = {
+    "ss_1v98_0c": "slow and cold, high supply",
+    "ff_1v62_70c": "fast and hot, low supply",
+    "ss_1v62_0c_rc_low": "slow transistors, low passives",
+    "ff_1v98_70c_rc_high": "fast transistors, high passives",
+}
+
+# Longest first, so that the two lanes end together.
+BENCHES = ["pixel", "ripple", "tot", "startup", "leakage", "trial_timing", "discriminator", "noise", "stability"]
+
+
+class CrossingError(Exception):
+    pass
+
+
+@dataclass
+class Check:
+    block: str
+    bench: str
+    figure: str
+    row: str = ""
+    rule: str = ""
+
+
+# Checks with a row are judged by signoff against the locked limits. The others are judged here: the charge
+# gain that the noise bench measures on its own 2 fC transient, the trial times of the trim logic, and the
+# discriminator's calibration and code order. Figures with no rule are printed only.
+CHECKS = [
+    Check("csa", "stability", "phase_margin_deg", row="stability"),
+    Check("csa", "noise", "enc_e", row="enc"),
+    Check("csa", "noise", "charge_gain_mv_fc", rule="charge_gain"),
+    Check("krummenacher", "leakage", "baseline_shift_mv", row="baseline_shift"),
+    Check("krummenacher", "tot", "monotonic", row="tot_monotonic"),
+    Check("krummenacher", "tot", "tot_8fc_us", row="tot_8fc"),
+    Check("bias", "startup", "settle_us", row="startup"),
+    Check("bias", "startup", "tail_headroom_v"),
+    Check("disc_input, discriminator", "discriminator", "vth_v", rule="fires"),
+    Check("dac5", "discriminator", "codes_in_order", rule="in_order"),
+    Check("dac5", "discriminator", "lsb_mv"),
+    Check("discriminator", "discriminator", "pulse_minus_dc_lsb"),
+    Check("inject", "trial_timing", "code_settle_ns", rule="wait"),
+    Check("inject", "trial_timing", "hit_delay_code16_ns", rule="inject"),
+    Check("inject", "trial_timing", "recover_ns", rule="recover"),
+    Check("trim_sar", "ripple", "false_hits", row="no_false_hit"),
+    Check("pixel", "pixel", "hits", row="function"),
+    Check("pixel", "pixel", "charge_gain_mv_fc", row="charge_gain"),
+]
+
+
+# reading signoff's output
+
+def figure_lines(text, bench):
+    """Figures of the bench's line in 'signoff sim' output; a printed 'none' is left out."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(rf"{bench} \S+( \S+=\S+)*: (.*)$", line)
+        if not match:
+            continue
+        for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", match.group(2)):
+            if re.fullmatch(NUMBER, value):
+                found[name] = float(value)
+    return found
+
+
+def row_results(text):
+    """Result of every 'row NAME, ...' line: met, missed or failed to run."""
+    results = {}
+    for line in text.splitlines():
+        match = re.match(r"row (\w+), ([a-z ]+?)(?: on the \w+)?:", line)
+        if not match:
+            continue
+        status = match.group(2)
+        results[match.group(1)] = status if status in ("met", "missed") else "failed to run"
+    return results
+
+
+def log_values(text, name):
+    """Every value that ngspice printed as 'name = number', in order."""
+    return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})\b", text)]
+
+
+# limits
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"exactly {low:g}" if low == high else f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return ""
+
+
+def within(value, low, high):
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def spec_limits(path=LIMITS):
+    rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+
+
+def trial_cycles(path=RTL):
+    text = Path(path).read_text()
+    cycles = {}
+    for name in ("WAIT_CYCLES", "INJECT_CYCLES", "RECOVER_CYCLES"):
+        match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if not match:
+            raise CrossingError(f"{path}: no localparam {name}")
+        cycles[name] = int(match.group(1))
+    return cycles
+
+
+def rule_limits(limits, cycles):
+    """Bounds of the checks judged here: (low, high) in the figure's unit."""
+    return {
+        "charge_gain": limits["charge_gain"],
+        "fires": (None, None),
+        "in_order": (1, 1),
+        # the code steps at the last phase, and INJ rises WAIT_CYCLES later
+        "wait": (None, cycles["WAIT_CYCLES"] * CLOCK_PERIOD_NS),
+        # the flag passes two synchroniser flops before the sample at the end of INJ
+        "inject": (None, (cycles["INJECT_CYCLES"] - 2) * CLOCK_PERIOD_NS),
+        # INJ falls, then the rest of the trial and the next wait pass before INJ rises again
+        "recover": (None, (cycles["RECOVER_CYCLES"] + cycles["WAIT_CYCLES"]) * CLOCK_PERIOD_NS),
+    }
+
+
+# figures derived from a bench's output
+
+def codes_in_order(followers):
+    """1 if codes 15, 16 and 17 flip at rising VTHF, so that each higher code lowers the threshold."""
+    if len(followers) != 3:
+        raise CrossingError(f"{len(followers)} code flips in the discriminator log, expected 3")
+    return 1.0 if followers[0] < followers[1] < followers[2] else 0.0
+
+
+def derived(bench, figures, log):
+    figures = dict(figures)
+    if bench == "noise" and "peak" in figures and "baseline" in figures:
+        # volts over the bench's 2 fC hit, in mV/fC
+        figures["charge_gain_mv_fc"] = (figures["peak"] - figures["baseline"]) * 1e3 / 2.0
+    if bench == "discriminator" and log is not None:
+        # the coarse sweep prints follower_cal first, then one follower a code
+        figures["codes_in_order"] = codes_in_order(log_values(log, "follower"))
+    return figures
+
+
+def judge(check, figures, rows, rules):
+    """(value, limit text, result) of one check at one case."""
+    value = figures.get(check.figure)
+    if check.row:
+        low, high = rules["rows"][check.row]
+        result = rows.get(check.row, "failed to run")
+        if value is None:
+            result = "failed to run"
+        return value, limit_text(low, high), result
+    if check.rule:
+        low, high = rules[check.rule]
+        if value is None:
+            return None, limit_text(low, high) or "fires", "failed to run"
+        if check.rule == "fires":
+            return value, "fires", "met"
+        if check.rule == "in_order":
+            return value, "15, 16, 17 in order", "met" if value == 1 else "missed"
+        return value, limit_text(low, high), "met" if within(value, low, high) else "missed"
+    return value, "", "printed" if value is not None else "failed to run"
+
+
+# runs
+
+def simulate(bench, case):
+    OUT.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", case], cwd=ROOT,
+                          capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    text = done.stdout + done.stderr
+    (OUT / f"{bench}.{case}.log").write_text(text)
+
+    # signoff empties a bench's folder at its next run, so the log is read now
+    log = None
+    if bench == "discriminator":
+        run_log = ROOT / "build" / "signoff" / "crossings.sim.discriminator" / "spec" / bench / case / "run.log"
+        log = run_log.read_text() if run_log.exists() else ""
+    return text, log, seconds
+
+
+def run_all(jobs, lanes):
+    """Run (bench, case) jobs on a number of lanes; one bench never runs twice at once."""
+    pending = list(jobs)
+    busy = set()
+    results = {}
+    lock = threading.Lock()
+
+    def lane():
+        while True:
+            with lock:
+                job = next((job for job in pending if job[0] not in busy), None)
+                if job is None and not pending:
+                    return
+                if job is not None:
+                    pending.remove(job)
+                    busy.add(job[0])
+            if job is None:
+                time.sleep(1)
+                continue
+            bench, case = job
+            text, log, seconds = simulate(bench, case)
+            print(f"{bench} at {case}: {seconds:.0f} s", flush=True)
+            with lock:
+                results[job] = (text, log, seconds)
+                busy.discard(bench)
+
+    threads = [threading.Thread(target=lane) for _ in range(lanes)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    return results
+
+
+def table(checks, cases, results, rules):
+    lines = []
+    header = ("Block", "Case", "Bench", "Figure", "Value", "Limit", "Result")
+    rows = []
+    for check in checks:
+        for case in cases:
+            if (check.bench, case) not in results:
+                continue
+            text, log, _ = results[(check.bench, case)]
+            try:
+                figures = derived(check.bench, figure_lines(text, check.bench), log)
+            except CrossingError as error:
+                print(f"{check.bench} at {case}: {error}", file=sys.stderr)
+                figures = {}
+            value, limit, result = judge(check, figures, row_results(text), rules)
+            shown = "none" if value is None else f"{value:.4g}"
+            rows.append((check.block, case, check.bench, check.figure, shown, limit, result))
+    widths = [max(len(str(row[k])) for row in rows + [header]) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines.append(rule)
+    lines.append("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
+    lines.append(rule)
+    for row in rows:
+        lines.append("  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return lines, rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", default=",".join(CASES), help="comma-separated corners of the crossings")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="comma-separated benches")
+    parser.add_argument("--lanes", type=int, default=2, help="simulations at once")
+    args = parser.parse_args(argv)
+
+    cases = [case for case in args.cases.split(",") if case]
+    benches = [bench for bench in args.benches.split(",") if bench]
+    unknown = [name for name in cases if name not in CASES] + [name for name in benches if name not in BENCHES]
+    if unknown:
+        parser.error(f"unknown case or bench: {', '.join(unknown)}")
+
+    limits = spec_limits()
+    rules = rule_limits(limits, trial_cycles())
+    rules["rows"] = limits
+
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    start = time.monotonic()
+    jobs = [(bench, case) for bench in BENCHES if bench in benches for case in cases]
+    results = run_all(jobs, args.lanes)
+    minutes = (time.monotonic() - start) / 60
+
+    checks = [check for check in CHECKS if check.bench in benches]
+    lines, rows = table(checks, cases, results, rules)
+    lines = [f"Crossings on {commit}, schematic netlists, {minutes:.1f} min on {args.lanes} lanes", ""] + lines
+    (OUT / "table.rst").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+    bad = [row for row in rows if row[6] in ("missed", "failed to run")]
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+import pytest
+
+from leopix import crossings
+
+OUTPUT = """\
+leakage ss_1v98_0c temp=70: baseline_0na=0.39326, baseline_2na=0.39337, baseline_shift_mv=0.1074, flip=0.89..0.90, gone=none
+row baseline_shift, met on the schematic: 0.1074027 mV (at most 25) at ss_1v98_0c temp=70
+row tot_8fc, missed on the schematic: 2.4 us (at most 2) at ss_1v98_0c
+row stability, not measured: 1 of 1 runs gave no value: at ss_1v98_0c, no line 'phase_margin_deg = number' was printed
+"""
+
+
+def test_figures_skip_ranges_and_none():
+    figures = crossings.figure_lines(OUTPUT, "leakage")
+    assert figures == {"baseline_0na": 0.39326, "baseline_2na": 0.39337, "baseline_shift_mv": 0.1074}
+    assert crossings.figure_lines(OUTPUT, "tot") == {}
+
+
+def test_rows_met_missed_and_not_measured():
+    assert crossings.row_results(OUTPUT) == {
+        "baseline_shift": "met", "tot_8fc": "missed", "stability": "failed to run"}
+
+
+def test_codes_in_order_both_ways_and_garbled():
+    assert crossings.codes_in_order([0.367, 0.370, 0.374]) == 1
+    assert crossings.codes_in_order([0.374, 0.370, 0.367]) == 0
+    assert crossings.codes_in_order([0.367, 0.375, 0.374]) == 0
+    with pytest.raises(crossings.CrossingError):
+        crossings.codes_in_order([0.367, 0.370])
+
+
+def test_log_values_keep_order_and_skip_longer_names():
+    log = "follower_cal = 4.0e-01\nfollower = 3.674e-01\nfollower            =  3.705e-01 at= 1e-9\n"
+    assert crossings.log_values(log, "follower") == pytest.approx([0.3674, 0.3705])
+
+
+def test_noise_gain_from_its_own_transient():
+    figures = crossings.derived("noise", {"peak": 0.49089, "baseline": 0.36754}, None)
+    assert figures["charge_gain_mv_fc"] == pytest.approx(61.675)
+
+
+def test_trial_limits_from_the_logic(tmp_path):
+    rtl = tmp_path / "trim_sar.sv"
+    rtl.write_text("localparam int WAIT_CYCLES    = 8;\nlocalparam int INJECT_CYCLES  = 10;\n"
+                   "localparam int RECOVER_CYCLES = 26;\n")
+    rules = crossings.rule_limits({"charge_gain": (50, 90)}, crossings.trial_cycles(rtl))
+    assert rules["wait"] == (None, 200)
+    assert rules["inject"] == (None, 200)
+    assert rules["recover"] == (None, 850)
+    rtl.write_text("localparam int WAIT_CYCLES = 8;\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.trial_cycles(rtl)
+
+
+def test_judge_missing_figure_fails_and_bounds_hold_both_sides():
+    rules = {"rows": {"enc": (None, 200)}, "charge_gain": (50, 90)}
+    enc = crossings.Check("csa", "noise", "enc_e", row="enc")
+    assert crossings.judge(enc, {}, {"enc": "met"}, rules)[2] == "failed to run"
+    assert crossings.judge(enc, {"enc_e": 150}, {}, rules)[2] == "failed to run"
+    assert crossings.judge(enc, {"enc_e": 150}, {"enc": "met"}, rules) == (150, "at most 200", "met")
+    gain = crossings.Check("csa", "noise", "charge_gain_mv_fc", rule="charge_gain")
+    assert crossings.judge(gain, {"charge_gain_mv_fc": 49.9}, {}, rules)[2] == "missed"
+    assert crossings.judge(gain, {"charge_gain_mv_fc": 90.1}, {}, rules)[2] == "missed"
+    assert crossings.judge(gain, {"charge_gain_mv_fc": 70}, {}, rules)[2] == "met"
+    assert crossings.judge(gain, {}, {}, rules)[2] == "failed to run"
