@@ -69,8 +69,9 @@ check: netlists test
 clean:
 	rm -rf build
 
-# each block's shortest bench at the crossings of the ranges, outside CI; LANES simulations at once
+# each block's shortest bench at the crossings of the ranges, outside CI; LANES simulations at once,
+# and WHOLE=1 adds the whole pixel and ToT benches
 .PHONY: crossings
 LANES ?= 2
 crossings: netlists
-	python3 -m leopix.crossings --lanes $(LANES)
+	python3 -m leopix.crossings --lanes $(LANES) $(if $(WHOLE),--whole)
