@@ -27,7 +27,7 @@ CASES = {
 
 # Longest first, so that the lanes end together. The whole pixel and the ToT sweep take five to ten minutes
 # a run, so they run only with --whole.
-BENCHES = ["pixel", "tot", "startup", "ripple", "leakage", "trial_timing", "discriminator", "noise", "stability"]
+BENCHES = ["pixel", "tot", "startup", "ripple", "discriminator", "leakage", "trial_timing", "noise", "stability"]
 WHOLE = ["pixel", "tot"]
 
 
@@ -101,6 +101,18 @@ def log_values(text, name):
     return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})\b", text)]
 
 
+def fallbacks(log):
+    """ngspice's operating-point fallbacks in a run log, counted by message."""
+    counts = {}
+    for line in re.findall(r"(?im)^.*(?:stepping failed|transient op).*$", log):
+        counts[line.strip()] = counts.get(line.strip(), 0) + 1
+    return counts
+
+
+def lost_operating_point(log):
+    return any("transient op" in line.lower() for line in fallbacks(log))
+
+
 # limits
 
 def limit_text(low, high):
@@ -162,7 +174,7 @@ def derived(bench, figures, log):
     if bench == "noise" and "peak" in figures and "baseline" in figures:
         # volts over the bench's 2 fC hit, in mV/fC
         figures["charge_gain_mv_fc"] = (figures["peak"] - figures["baseline"]) * 1e3 / 2.0
-    if bench == "discriminator" and log is not None:
+    if bench == "discriminator" and log:
         # the coarse sweep prints follower_cal first, then one follower a code
         figures["codes_in_order"] = codes_in_order(log_values(log, "follower"))
     return figures
@@ -200,11 +212,10 @@ def simulate(bench, case):
     text = done.stdout + done.stderr
     (OUT / f"{bench}.{case}.log").write_text(text)
 
-    # signoff empties a bench's folder at its next run, so the log is read now
-    log = None
-    if bench == "discriminator":
-        run_log = ROOT / "build" / "signoff" / "crossings.sim.discriminator" / "spec" / bench / case / "run.log"
-        log = run_log.read_text() if run_log.exists() else ""
+    # signoff empties a bench's folder at its next run, so the log is read and kept now
+    run_log = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / case / "run.log"
+    log = run_log.read_text() if run_log.exists() else ""
+    (OUT / f"{bench}.{case}.run.log").write_text(log)
     return text, log, seconds
 
 
@@ -257,6 +268,9 @@ def table(checks, cases, results, rules):
                 print(f"{check.bench} at {case}: {error}", file=sys.stderr)
                 figures = {}
             value, limit, result = judge(check, figures, row_results(text), rules)
+            # ngspice goes on from a transient operating point when every stepping method fails
+            if lost_operating_point(log):
+                result = "failed to run"
             shown = "none" if value is None else f"{value:.4g}"
             rows.append((check.block, case, check.bench, check.figure, shown, limit, result))
     widths = [max(len(str(row[k])) for row in rows + [header]) for k in range(len(header))]
@@ -267,6 +281,13 @@ def table(checks, cases, results, rules):
     for row in rows:
         lines.append("  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip())
     lines.append(rule)
+
+    notes = []
+    for (bench, case), (_, log, _) in sorted(results.items()):
+        for message, count in fallbacks(log).items():
+            notes.append(f"{bench} at {case}: {message} ({count} times)")
+    if notes:
+        lines += ["", "Operating-point fallbacks in the run logs:", ""] + [f"- {note}" for note in notes]
     return lines, rows
 
 

@@ -63,3 +63,11 @@ def test_judge_missing_figure_fails_and_bounds_hold_both_sides():
     assert crossings.judge(gain, {"charge_gain_mv_fc": 90.1}, {}, rules)[2] == "missed"
     assert crossings.judge(gain, {"charge_gain_mv_fc": 70}, {}, rules)[2] == "met"
     assert crossings.judge(gain, {}, {}, rules)[2] == "failed to run"
+
+
+def test_fallbacks_counted_and_transient_op_fails():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: True gmin stepping completed\nWarning: Dynamic gmin stepping failed\n")
+    assert crossings.fallbacks(log) == {"Warning: Dynamic gmin stepping failed": 2}
+    assert not crossings.lost_operating_point(log)
+    assert crossings.lost_operating_point(log + "Warning: source stepping failed\nNote: Transient op started\n")
