@@ -148,3 +148,20 @@ operating point with the settled transient before the hit and stops with an erro
 2 mV, so a bad operating point fails the row instead of passing it. With both changes, ``signoff sim
 signoff/leopix.toml noise`` gives 178.3 e at tt_1v80_27c, 171.5 e at ss_1v62_0c and 188.1 e at ff_1v98_70c,
 with the operating point and the transient agreeing to better than 0.1 mV.
+
+ENC above 200 e with fast transistors and high passives
+-------------------------------------------------------
+The first ``make crossings`` run (commit 6211d33) gave 207.7 e rms at ff_1v98_70c_rc_high, where the fast
+transistors at 1.98 V and 70 C meet the high resistor and capacitor corner. Against ff_1v98_70c, which has the low
+capacitor corner, the larger MIM Cf lowers the charge gain from 73.9 to 50.6 mV/fC, while the noise at the
+discriminator input falls only from 2.23 to 1.68 mV rms. A hand-run copy of the noise deck with a per-device summary
+put 30% of the noise power in the Krummenacher M4, 20% in the CSA input device and 17% in M2 of the bias at that
+case, against 26%, 25% and 18% at ff_1v98_70c. The circuit is not mended yet, and the case stands in the pending
+list.
+
+Test pulse against DC threshold at the crossings
+------------------------------------------------
+In the same run the discriminator bench gave a pulse-minus-DC offset of 1.35 LSB at ss_1v62_0c_rc_low and
+-0.80 LSB at ff_1v98_70c_rc_high, against 0.48 and -0.03 LSB at the locked ss and ff corners. With low passives the
+CSA's gain is higher, so the 0.6 fC pulse is taller and shorter for the same VTH, and with high passives the other
+way round. No row holds this offset, and the circuit is not changed for it. It stands in the pending list as a find.
