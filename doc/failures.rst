@@ -162,6 +162,6 @@ list.
 Test pulse against DC threshold at the crossings
 ------------------------------------------------
 In the same run the discriminator bench gave a pulse-minus-DC offset of 1.35 LSB at ss_1v62_0c_rc_low and
--0.80 LSB at ff_1v98_70c_rc_high, against 0.48 and -0.03 LSB at the locked ss and ff corners. With low passives the
-CSA's gain is higher, so the 0.6 fC pulse is taller and shorter for the same VTH, and with high passives the other
-way round. No row holds this offset, and the circuit is not changed for it. It stands in the pending list as a find.
+-0.80 LSB at ff_1v98_70c_rc_high, against 0.48 and -0.03 LSB at the locked ss and ff corners. We have not looked
+into the cause yet. No row holds this offset, and the circuit is not changed for it. It stands in the pending list
+as a find.

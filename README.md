@@ -87,6 +87,7 @@ on the pending list.
 | `make trim CODE_TARGET=0.6fC` | the transistor trim search on two mismatch seeds; prints `sar_code` and the DC best code |
 | `make test` | the Python unit tests and the trim logic's own RTL test in Icarus |
 | `make check` | everything CI runs |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`); `WHOLE=1` adds the whole pixel and ToT |
 
 ## Layout of the repository
 
