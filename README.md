@@ -87,7 +87,7 @@ on the pending list.
 | `make trim CODE_TARGET=0.6fC` | the transistor trim search on two mismatch seeds; prints `sar_code` and the DC best code |
 | `make test` | the Python unit tests and the trim logic's own RTL test in Icarus |
 | `make check` | everything CI runs |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`); `WHOLE=1` adds the whole pixel and ToT |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (see the Crossings document); `WHOLE=1` adds the whole pixel and ToT |
 
 ## Layout of the repository
 
@@ -98,9 +98,10 @@ on the pending list.
 | `rtl/` | the trim logic and its synthesis script |
 | `tools/` | the gate-netlist to SPICE converter |
 | `benches/` | ngspice decks, one for each transistor row, the discriminator and trial timing decks, and the shared pixel drive |
-| `leopix/` | the trim command, which the trim bench runs |
+| `leopix/` | the trim command, which the trim bench runs, and the crossing runs' script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design failures |
+| `crossings/` | the configuration of the crossing runs, which CI does not run |
+| `doc/` | the design review, the design failures and the crossings |
 
 ## Notes on the benches
 
