@@ -149,6 +149,59 @@ operating point with the settled transient before the hit and stops with an erro
 signoff/leopix.toml noise`` gives 178.3 e at tt_1v80_27c, 171.5 e at ss_1v62_0c and 188.1 e at ff_1v98_70c,
 with the operating point and the transient agreeing to better than 0.1 mV.
 
+Bias-line noise in the ENC
+--------------------------
+With the noise bench's per-device summary at ff_1v98_70c, the bias cell made a third of the noise power at the
+pair: its VBP pull-down (bias M2) 0.95 mV, the IREF diode (bias M1) 0.61 mV and the VBP diode (bias M3) 0.46 mV,
+against 2.23 mV in total and 188 e. VBP sets the CSA's split source and load source and the pair's tail, and the
+VBP diode's impedance (about 1/gm at 0.5 uA) let the noise of all three through up to the CSA's band. A bench-only
+sweep of ideal capacitors gave 159 e with 1 pF from VBP to VDDA, 156 e with 5 pF, and 180 e with 5 pF on IREF
+alone, so the IREF line needs no filter of its own once VBP is filtered. VBP now has a 22 um MIM square (about
+1 pF) to VDDA in the bias cell. The two largest contributors are now the CSA input device and Krummenacher M4,
+about a third of the noise power each (``signoff sim signoff/leopix.toml noise``, ``post.log`` of each corner).
+M4's share is the parallel noise of Ik/2 = 10 nA into IN. Lowering it needs a smaller Ik, which lengthens the time
+over threshold and takes margin off the leakage compensation, so M4 was left as it is. VBK has no filter, because
+its 42 nA charges a filter slowly at start-up. Start-up at ss_1v62_0c with the VBP filter in is 77.1 us.
+
+Charge gain at ss_1v62_0c too close to the limit for extraction
+---------------------------------------------------------------
+The charge gain at ss_1v62_0c was 54.1 mV/fC on the schematic, against a floor of 50 and a target of 55 before the
+core is drawn, because extraction adds capacitance across Cf. Cf is now a 2.1 um MIM square (about 10.1 fF instead
+of 11.0 fF). The noise bench then gives 66.6, 58.9 and 79.8 mV/fC at tt, ss and ff, with ENC 149.9, 144.7 and
+156.3 e. The smaller Cf makes the Krummenacher discharge (Ik/2 over Cf) steeper in volts, so the 0.6 fC test pulse
+stays near its peak for less time: pulse_minus_dc_lsb in the discriminator bench went from 0.35 to 0.50 at tt and
+from 0.48 to 0.60 at ss_1v62_0c.
+
+Bench run time with the logic as transistors
+--------------------------------------------
+``make typ`` took 3 min 50 s: the VTH bisection ran eight transients of 300 ns on the whole pixel, each with its own
+operating point, before the 1.2 us run itself. The trouble recorded above with KLU at ss_1v62_0c came from the kit's
+ss model at W = 0.42 um and L = 20 um, which the start-up repair removed, and on the present netlists the pixel and
+ripple benches converge with KLU at ss_1v62_0c with gmin stepping alone. With KLU the operating point of the whole
+pixel takes 1.8 s instead of 8.6 s and the same bench gave the same VTH, gain and edge to all printed digits. The
+benches with logic (pixel, ripple, power) now use KLU, and the bisection starts from a 160 mV window with the hit at
+40 ns and a 200 ns transient, seven steps to 1.25 mV. ``make typ`` then takes 1 min 38 s. The tot, leakage and
+start-up benches, where the logic neither acts nor loads anything but HIT, run the pixel without it
+(``spice/pixel_analog.spice``), which carries the two flip-flop pins that HIT drives in the logic. The tot bench
+then takes 16 to 27 s a corner.
+
+Untrimmed spread wider than the trim range
+------------------------------------------
+The first ``make mc SEEDS=20`` at tt_1v80_27c, with VTH calibrated on the pixel without mismatch and held, gave an
+untrimmed threshold at code 16 of 0.482 fC mean and 0.207 fC sigma (12.6 mV at the pair). The trim range was sized
+for 8 mV (0.12 fC), and plus and minus 4.8 sigma now take 126% of its 31 LSB (1.574 fC). All 20 seeds still lie
+within reach of code 16, the farthest (seed 7) 8.2 LSB below the threshold without mismatch.
+
+The same run shows where the spread enters. The CSA baseline VCSA moves by 9.0 mV sigma and VSF with it by 9.4 mV,
+the replica follower's VTHF at the held VTH by 5.6 mV, and what is left at the pair, the discriminator and the DAC
+by 10.8 mV. The Krummenacher pair sets VCSA against VREF, so its offset lands on the baseline directly. By hand, its
+LVT PMOS of 1 um by 2 um give about 7.7 mV sigma with a mismatch coefficient of 10.9 mV um, which accounts for most
+of the 9.0 mV. The followers (LVT NMOS of 2 um by 0.5 um) and the discriminator's diode loads (1 um by 1 um) are
+small too.
+
+No fix has gone in yet. Each of these devices cuts its share as the root of its gate area, at the price of
+capacitance on VCSA, VSF or the first-stage outputs, and ``make mc`` measures the result.
+
 ENC above 200 e with fast transistors and high passives
 -------------------------------------------------------
 The first ``make crossings`` run (commit 6211d33) gave 207.7 e rms at ff_1v98_70c_rc_high, where the fast
