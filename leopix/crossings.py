@@ -4,9 +4,9 @@ import argparse
 import re
 import subprocess
 import sys
-import threading
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,9 +25,8 @@ CASES = {
     "ff_1v98_70c_rc_high": "fast transistors, high passives",
 }
 
-# Longest first, so that the lanes end together. The whole pixel and the ToT sweep take five to ten minutes
-# a run, so they run only with --whole.
-BENCHES = ["pixel", "tot", "startup", "ripple", "discriminator", "leakage", "trial_timing", "noise", "stability"]
+# Longest first, so that the lanes end together. The whole pixel and the ToT sweep run only with --whole.
+BENCHES = ["discriminator", "startup", "ripple", "pixel", "tot", "leakage", "trial_timing", "noise", "stability"]
 WHOLE = ["pixel", "tot"]
 
 
@@ -46,7 +45,7 @@ class Check:
 
 # Checks with a row are judged by signoff against the locked limits. The others are judged here: the charge
 # gain that the noise bench measures on its own 2 fC transient, the trial times of the trim logic, and the
-# discriminator's calibration and code order. Figures with no rule are printed only.
+# discriminator's calibration and its DC sweep of all 32 codes. Figures with no rule are printed only.
 CHECKS = [
     Check("csa", "stability", "phase_margin_deg", row="stability"),
     Check("csa", "noise", "enc_e", row="enc"),
@@ -57,7 +56,9 @@ CHECKS = [
     Check("bias", "startup", "settle_us", row="startup"),
     Check("bias", "startup", "tail_headroom_v"),
     Check("disc_input, discriminator", "discriminator", "vth_v", rule="fires"),
-    Check("dac5", "discriminator", "codes_in_order", rule="in_order"),
+    Check("dac5", "discriminator", "codes_missing", rule="none_missing"),
+    Check("dac5", "discriminator", "code_step_min_lsb", rule="in_order"),
+    Check("dac5", "discriminator", "code_step_max_lsb"),
     Check("dac5", "discriminator", "lsb_mv"),
     Check("discriminator", "discriminator", "pulse_minus_dc_lsb"),
     Check("inject", "trial_timing", "code_settle_ns", rule="wait"),
@@ -94,11 +95,6 @@ def row_results(text):
         status = match.group(2)
         results[match.group(1)] = status if status in ("met", "missed") else "failed to run"
     return results
-
-
-def log_values(text, name):
-    """Every value that ngspice printed as 'name = number', in order."""
-    return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})\b", text)]
 
 
 def fallbacks(log):
@@ -150,7 +146,9 @@ def rule_limits(limits, cycles):
     return {
         "charge_gain": limits["charge_gain"],
         "fires": (None, None),
-        "in_order": (1, 1),
+        "none_missing": (0, 0),
+        # every code step lowers the threshold, so the smallest step must stay above zero
+        "in_order": (0, None),
         # the code steps at the last phase, and INJ rises WAIT_CYCLES later
         "wait": (None, cycles["WAIT_CYCLES"] * CLOCK_PERIOD_NS),
         # the flag passes two synchroniser flops before the sample at the end of INJ
@@ -162,21 +160,11 @@ def rule_limits(limits, cycles):
 
 # figures derived from a bench's output
 
-def codes_in_order(followers):
-    """1 if codes 15, 16 and 17 flip at rising VTHF, so that each higher code lowers the threshold."""
-    if len(followers) != 3:
-        raise CrossingError(f"{len(followers)} code flips in the discriminator log, expected 3")
-    return 1.0 if followers[0] < followers[1] < followers[2] else 0.0
-
-
-def derived(bench, figures, log):
+def derived(bench, figures):
     figures = dict(figures)
     if bench == "noise" and "peak" in figures and "baseline" in figures:
         # volts over the bench's 2 fC hit, in mV/fC
         figures["charge_gain_mv_fc"] = (figures["peak"] - figures["baseline"]) * 1e3 / 2.0
-    if bench == "discriminator" and log:
-        # the coarse sweep prints follower_cal first, then one follower a code
-        figures["codes_in_order"] = codes_in_order(log_values(log, "follower"))
     return figures
 
 
@@ -196,7 +184,7 @@ def judge(check, figures, rows, rules):
         if check.rule == "fires":
             return value, "fires", "met"
         if check.rule == "in_order":
-            return value, "15, 16, 17 in order", "met" if value == 1 else "missed"
+            return value, "above 0", "met" if value > 0 else "missed"
         return value, limit_text(low, high), "met" if within(value, low, high) else "missed"
     return value, "", "printed" if value is not None else "failed to run"
 
@@ -204,53 +192,29 @@ def judge(check, figures, rows, rules):
 # runs
 
 def simulate(bench, case):
-    OUT.mkdir(parents=True, exist_ok=True)
+    """One bench at one case, in a folder of its own, so that any two runs can go side by side."""
+    folder = OUT / f"{bench}.{case}"
     start = time.monotonic()
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", case], cwd=ROOT,
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", case, "--out", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
     seconds = time.monotonic() - start
     text = done.stdout + done.stderr
-    (OUT / f"{bench}.{case}.log").write_text(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.log").write_text(text)
 
-    # signoff empties a bench's folder at its next run, so the log is read and kept now
-    run_log = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / case / "run.log"
+    run_log = folder / "spec" / bench / case / "run.log"
     log = run_log.read_text() if run_log.exists() else ""
-    (OUT / f"{bench}.{case}.run.log").write_text(log)
     return text, log, seconds
 
 
 def run_all(jobs, lanes):
-    """Run (bench, case) jobs on a number of lanes; one bench never runs twice at once."""
-    pending = list(jobs)
-    busy = set()
-    results = {}
-    lock = threading.Lock()
+    def run(job):
+        text, log, seconds = simulate(*job)
+        print(f"{job[0]} at {job[1]}: {seconds:.0f} s", flush=True)
+        return text, log, seconds
 
-    def lane():
-        while True:
-            with lock:
-                job = next((job for job in pending if job[0] not in busy), None)
-                if job is None and not pending:
-                    return
-                if job is not None:
-                    pending.remove(job)
-                    busy.add(job[0])
-            if job is None:
-                time.sleep(1)
-                continue
-            bench, case = job
-            text, log, seconds = simulate(bench, case)
-            print(f"{bench} at {case}: {seconds:.0f} s", flush=True)
-            with lock:
-                results[job] = (text, log, seconds)
-                busy.discard(bench)
-
-    threads = [threading.Thread(target=lane) for _ in range(lanes)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    return results
+    with ThreadPoolExecutor(max_workers=lanes) as pool:
+        return dict(zip(jobs, pool.map(run, jobs)))
 
 
 def table(checks, cases, results, rules):
@@ -262,11 +226,7 @@ def table(checks, cases, results, rules):
             if (check.bench, case) not in results:
                 continue
             text, log, _ = results[(check.bench, case)]
-            try:
-                figures = derived(check.bench, figure_lines(text, check.bench), log)
-            except CrossingError as error:
-                print(f"{check.bench} at {case}: {error}", file=sys.stderr)
-                figures = {}
+            figures = derived(check.bench, figure_lines(text, check.bench))
             value, limit, result = judge(check, figures, row_results(text), rules)
             # ngspice goes on from a transient operating point when every stepping method fails
             if lost_operating_point(log):
@@ -322,6 +282,7 @@ def main(argv=None):
     checks = [check for check in CHECKS if check.bench in benches]
     lines, rows = table(checks, cases, results, rules)
     lines = [f"Crossings on {commit}, schematic netlists, {minutes:.1f} min on {args.lanes} lanes", ""] + lines
+    OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "table.rst").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -21,21 +21,8 @@ def test_rows_met_missed_and_not_measured():
         "baseline_shift": "met", "tot_8fc": "missed", "stability": "failed to run"}
 
 
-def test_codes_in_order_both_ways_and_garbled():
-    assert crossings.codes_in_order([0.367, 0.370, 0.374]) == 1
-    assert crossings.codes_in_order([0.374, 0.370, 0.367]) == 0
-    assert crossings.codes_in_order([0.367, 0.375, 0.374]) == 0
-    with pytest.raises(crossings.CrossingError):
-        crossings.codes_in_order([0.367, 0.370])
-
-
-def test_log_values_keep_order_and_skip_longer_names():
-    log = "follower_cal = 4.0e-01\nfollower = 3.674e-01\nfollower            =  3.705e-01 at= 1e-9\n"
-    assert crossings.log_values(log, "follower") == pytest.approx([0.3674, 0.3705])
-
-
 def test_noise_gain_from_its_own_transient():
-    figures = crossings.derived("noise", {"peak": 0.49089, "baseline": 0.36754}, None)
+    figures = crossings.derived("noise", {"peak": 0.49089, "baseline": 0.36754})
     assert figures["charge_gain_mv_fc"] == pytest.approx(61.675)
 
 
@@ -71,3 +58,15 @@ def test_fallbacks_counted_and_transient_op_fails():
     assert crossings.fallbacks(log) == {"Warning: Dynamic gmin stepping failed": 2}
     assert not crossings.lost_operating_point(log)
     assert crossings.lost_operating_point(log + "Warning: source stepping failed\nNote: Transient op started\n")
+
+
+def test_code_steps_judged_strictly_and_missing_codes_fail():
+    rules = {"none_missing": (0, 0), "in_order": (0, None)}
+    steps = crossings.Check("dac5", "discriminator", "code_step_min_lsb", rule="in_order")
+    assert crossings.judge(steps, {"code_step_min_lsb": 0.4}, {}, rules)[2] == "met"
+    assert crossings.judge(steps, {"code_step_min_lsb": 0.0}, {}, rules)[2] == "missed"
+    assert crossings.judge(steps, {"code_step_min_lsb": -0.7}, {}, rules)[2] == "missed"
+    missing = crossings.Check("dac5", "discriminator", "codes_missing", rule="none_missing")
+    assert crossings.judge(missing, {"codes_missing": 0}, {}, rules)[2] == "met"
+    assert crossings.judge(missing, {"codes_missing": 2}, {}, rules)[2] == "missed"
+    assert crossings.judge(missing, {}, {}, rules)[2] == "failed to run"
