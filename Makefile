@@ -81,8 +81,8 @@ clean:
 	rm -rf build
 
 # each block's shortest bench at the crossings of the ranges, outside CI; LANES simulations at once,
-# and WHOLE=1 adds the whole pixel and ToT benches
+# and BENCHES=noise,stability runs some of them
 .PHONY: crossings
 LANES ?= 2
 crossings: netlists
-	python3 -m leopix.crossings --lanes $(LANES) $(if $(WHOLE),--whole)
+	python3 -m leopix.crossings --lanes $(LANES) $(if $(BENCHES),--benches $(BENCHES))

@@ -60,15 +60,16 @@ the locked corners.
      - rows stability and enc, and the charge gain of the noise bench's own 2 fC transient against the charge
        gain row's limits
    * - krummenacher
-     - leakage (tot with ``WHOLE=1``)
-     - row baseline_shift (rows tot_monotonic and tot_8fc)
+     - leakage, tot
+     - rows baseline_shift, tot_monotonic and tot_8fc
    * - bias
      - startup
      - row startup; the Krummenacher tail headroom is printed
    * - disc_input, discriminator, dac5
      - discriminator
-     - VTH calibrates (the 0.6 fC hit at code 16 fires), and the DC thresholds of codes 15, 16 and 17 fall in
-       that order; the LSB and the pulse minus DC threshold are printed
+     - VTH calibrates (the 0.6 fC hit at code 16 fires), every one of the 32 codes flips in the DC sweep, and
+       each code step lowers the threshold (smallest step above zero); the LSB, the largest step and the pulse
+       minus DC threshold are printed
    * - inject
      - trial_timing
      - the trim logic's trial times: the code step settles within the wait (8 cycles, 200 ns), HIT comes within
@@ -78,7 +79,7 @@ the locked corners.
      - ripple
      - row no_false_hit, with the trim logic as transistors
    * - pixel
-     - pixel (with ``WHOLE=1``)
+     - pixel
      - rows function and charge_gain
 
 The trial times are read from the trim logic's source, so they follow it when it changes. The noise bench runs the
@@ -89,102 +90,135 @@ Running them
 ------------
 
 ``make crossings`` builds the netlists and runs the benches above at the four cases, two simulations at a time
-(``LANES=1`` runs them one by one), and prints the table below. ``make crossings WHOLE=1`` adds the whole pixel and
-the ToT sweep, which take five to ten minutes a run. The script exits non-zero when any figure is missed or missing.
-A run that fails, prints no figure, or whose operating point came from ngspice's transient fallback is reported as
-failed to run. Each run's output and ngspice log are kept in ``build/crossings``.
+(``LANES=1`` runs them one by one, and ``BENCHES=noise,stability`` runs some of them), and prints the table below.
+The script exits non-zero when any figure is missed or missing. A run that fails, prints no figure, or whose
+operating point came from ngspice's transient fallback is reported as failed to run. Each run has its own folder
+under ``build/crossings``, with signoff's output in ``sim.log`` beside the deck and ngspice's log.
+
+The discriminator bench sets the run time. Its DC sweep of all 32 codes takes 11 to 13 minutes a case, and
+26 minutes at ss_1v98_0c, where every DC point needs true gmin stepping. The whole pixel takes 3 to 4.5 minutes a
+case, the ripple bench 2.4 to 3.7, and every other bench under half a minute.
 
 Results
 -------
 
-The table below is the output of ``make crossings`` on commit 6211d33, run on 2026-12-23 on two cores in
-23.0 minutes. Every figure comes from the schematic netlists (junction areas and estimated wire loads, no
+The table below is the output of ``make crossings WHOLE=1`` on commit 6e3701c, run on 2026-12-23 on two cores in
+46.1 minutes. That option has since become the default, so ``make crossings`` now runs the same benches. Every figure comes from the schematic netlists (junction areas and estimated wire loads, no
 extraction).
 
 .. code-block:: text
 
-   =========================  ===================  =============  ===================  =======  ===================  =======
-   Block                      Case                 Bench          Figure               Value    Limit                Result
-   =========================  ===================  =============  ===================  =======  ===================  =======
-   csa                        ss_1v98_0c           stability      phase_margin_deg     73.6     at least 60          met
-   csa                        ff_1v62_70c          stability      phase_margin_deg     72.7     at least 60          met
-   csa                        ss_1v62_0c_rc_low    stability      phase_margin_deg     73.51    at least 60          met
-   csa                        ff_1v98_70c_rc_high  stability      phase_margin_deg     74.59    at least 60          met
-   csa                        ss_1v98_0c           noise          enc_e                174.9    at most 200          met
-   csa                        ff_1v62_70c          noise          enc_e                188.5    at most 200          met
-   csa                        ss_1v62_0c_rc_low    noise          enc_e                155.2    at most 200          met
-   csa                        ff_1v98_70c_rc_high  noise          enc_e                207.7    at most 200          missed
-   csa                        ss_1v98_0c           noise          charge_gain_mv_fc    51.38    50 to 90             met
-   csa                        ff_1v62_70c          noise          charge_gain_mv_fc    73.94    50 to 90             met
-   csa                        ss_1v62_0c_rc_low    noise          charge_gain_mv_fc    80.06    50 to 90             met
-   csa                        ff_1v98_70c_rc_high  noise          charge_gain_mv_fc    50.62    50 to 90             met
-   krummenacher               ss_1v98_0c           leakage        baseline_shift_mv    0.1164   at most 25           met
-   krummenacher               ff_1v62_70c          leakage        baseline_shift_mv    0.09975  at most 25           met
-   krummenacher               ss_1v62_0c_rc_low    leakage        baseline_shift_mv    0.1185   at most 25           met
-   krummenacher               ff_1v98_70c_rc_high  leakage        baseline_shift_mv    0.09858  at most 25           met
-   bias                       ss_1v98_0c           startup        settle_us            76.1     at most 100          met
-   bias                       ff_1v62_70c          startup        settle_us            49.55    at most 100          met
-   bias                       ss_1v62_0c_rc_low    startup        settle_us            61.92    at most 100          met
-   bias                       ff_1v98_70c_rc_high  startup        settle_us            61.03    at most 100          met
-   bias                       ss_1v98_0c           startup        tail_headroom_v      0.5793                        printed
-   bias                       ff_1v62_70c          startup        tail_headroom_v      0.5328                        printed
-   bias                       ss_1v62_0c_rc_low    startup        tail_headroom_v      0.2219                        printed
-   bias                       ff_1v98_70c_rc_high  startup        tail_headroom_v      0.8921                        printed
-   disc_input, discriminator  ss_1v98_0c           discriminator  vth_v                0.9338   fires                met
-   disc_input, discriminator  ff_1v62_70c          discriminator  vth_v                0.9523   fires                met
-   disc_input, discriminator  ss_1v62_0c_rc_low    discriminator  vth_v                0.9498   fires                met
-   disc_input, discriminator  ff_1v98_70c_rc_high  discriminator  vth_v                0.9376   fires                met
-   dac5                       ss_1v98_0c           discriminator  codes_in_order       1        15, 16, 17 in order  met
-   dac5                       ff_1v62_70c          discriminator  codes_in_order       1        15, 16, 17 in order  met
-   dac5                       ss_1v62_0c_rc_low    discriminator  codes_in_order       1        15, 16, 17 in order  met
-   dac5                       ff_1v98_70c_rc_high  discriminator  codes_in_order       1        15, 16, 17 in order  met
-   dac5                       ss_1v98_0c           discriminator  lsb_mv               2.659                         printed
-   dac5                       ff_1v62_70c          discriminator  lsb_mv               3.722                         printed
-   dac5                       ss_1v62_0c_rc_low    discriminator  lsb_mv               2.678                         printed
-   dac5                       ff_1v98_70c_rc_high  discriminator  lsb_mv               3.71                          printed
-   discriminator              ss_1v98_0c           discriminator  pulse_minus_dc_lsb   0.333                         printed
-   discriminator              ff_1v62_70c          discriminator  pulse_minus_dc_lsb   0.0418                        printed
-   discriminator              ss_1v62_0c_rc_low    discriminator  pulse_minus_dc_lsb   1.346                         printed
-   discriminator              ff_1v98_70c_rc_high  discriminator  pulse_minus_dc_lsb   -0.8003                       printed
-   inject                     ss_1v98_0c           trial_timing   code_settle_ns       15.25    at most 200          met
-   inject                     ff_1v62_70c          trial_timing   code_settle_ns       30.25    at most 200          met
-   inject                     ss_1v62_0c_rc_low    trial_timing   code_settle_ns       17.75    at most 200          met
-   inject                     ff_1v98_70c_rc_high  trial_timing   code_settle_ns       19.75    at most 200          met
-   inject                     ss_1v98_0c           trial_timing   hit_delay_code16_ns  74.49    at most 200          met
-   inject                     ff_1v62_70c          trial_timing   hit_delay_code16_ns  64.93    at most 200          met
-   inject                     ss_1v62_0c_rc_low    trial_timing   hit_delay_code16_ns  66.67    at most 200          met
-   inject                     ff_1v98_70c_rc_high  trial_timing   hit_delay_code16_ns  78.01    at most 200          met
-   inject                     ss_1v98_0c           trial_timing   recover_ns           549.8    at most 850          met
-   inject                     ff_1v62_70c          trial_timing   recover_ns           362.8    at most 850          met
-   inject                     ss_1v62_0c_rc_low    trial_timing   recover_ns           312.2    at most 850          met
-   inject                     ff_1v98_70c_rc_high  trial_timing   recover_ns           553.8    at most 850          met
-   trim_sar                   ss_1v98_0c           ripple         false_hits           0        at most 0            met
-   trim_sar                   ff_1v62_70c          ripple         false_hits           0        at most 0            met
-   trim_sar                   ss_1v62_0c_rc_low    ripple         false_hits           0        at most 0            met
-   trim_sar                   ff_1v98_70c_rc_high  ripple         false_hits           0        at most 0            met
-   =========================  ===================  =============  ===================  =======  ===================  =======
+   =========================  ===================  =============  ===================  =======  ===========  =======
+   Block                      Case                 Bench          Figure               Value    Limit        Result
+   =========================  ===================  =============  ===================  =======  ===========  =======
+   csa                        ss_1v98_0c           stability      phase_margin_deg     73.58    at least 60  met
+   csa                        ff_1v62_70c          stability      phase_margin_deg     72.16    at least 60  met
+   csa                        ss_1v62_0c_rc_low    stability      phase_margin_deg     73.35    at least 60  met
+   csa                        ff_1v98_70c_rc_high  stability      phase_margin_deg     74.47    at least 60  met
+   csa                        ss_1v98_0c           noise          enc_e                148.3    at most 200  met
+   csa                        ff_1v62_70c          noise          enc_e                156.9    at most 200  met
+   csa                        ss_1v62_0c_rc_low    noise          enc_e                131.2    at most 200  met
+   csa                        ff_1v98_70c_rc_high  noise          enc_e                172.4    at most 200  met
+   csa                        ss_1v98_0c           noise          charge_gain_mv_fc    55.36    50 to 90     met
+   csa                        ff_1v62_70c          noise          charge_gain_mv_fc    79.82    50 to 90     met
+   csa                        ss_1v62_0c_rc_low    noise          charge_gain_mv_fc    87.16    50 to 90     met
+   csa                        ff_1v98_70c_rc_high  noise          charge_gain_mv_fc    54.41    50 to 90     met
+   krummenacher               ss_1v98_0c           leakage        baseline_shift_mv    0.1164   at most 25   met
+   krummenacher               ff_1v62_70c          leakage        baseline_shift_mv    0.09975  at most 25   met
+   krummenacher               ss_1v62_0c_rc_low    leakage        baseline_shift_mv    0.1185   at most 25   met
+   krummenacher               ff_1v98_70c_rc_high  leakage        baseline_shift_mv    0.09858  at most 25   met
+   krummenacher               ss_1v98_0c           tot            monotonic            1        at least 1   met
+   krummenacher               ff_1v62_70c          tot            monotonic            1        at least 1   met
+   krummenacher               ss_1v62_0c_rc_low    tot            monotonic            1        at least 1   met
+   krummenacher               ff_1v98_70c_rc_high  tot            monotonic            1        at least 1   met
+   krummenacher               ss_1v98_0c           tot            tot_8fc_us           0.6623   at most 2    met
+   krummenacher               ff_1v62_70c          tot            tot_8fc_us           0.5904   at most 2    met
+   krummenacher               ss_1v62_0c_rc_low    tot            tot_8fc_us           0.6458   at most 2    met
+   krummenacher               ff_1v98_70c_rc_high  tot            tot_8fc_us           0.6438   at most 2    met
+   bias                       ss_1v98_0c           startup        settle_us            76.23    at most 100  met
+   bias                       ff_1v62_70c          startup        settle_us            49.59    at most 100  met
+   bias                       ss_1v62_0c_rc_low    startup        settle_us            61.95    at most 100  met
+   bias                       ff_1v98_70c_rc_high  startup        settle_us            61.13    at most 100  met
+   bias                       ss_1v98_0c           startup        tail_headroom_v      0.5793                printed
+   bias                       ff_1v62_70c          startup        tail_headroom_v      0.5328                printed
+   bias                       ss_1v62_0c_rc_low    startup        tail_headroom_v      0.2219                printed
+   bias                       ff_1v98_70c_rc_high  startup        tail_headroom_v      0.8921                printed
+   disc_input, discriminator  ss_1v98_0c           discriminator  vth_v                0.9359   fires        met
+   disc_input, discriminator  ff_1v62_70c          discriminator  vth_v                0.9556   fires        met
+   disc_input, discriminator  ss_1v62_0c_rc_low    discriminator  vth_v                0.9537   fires        met
+   disc_input, discriminator  ff_1v98_70c_rc_high  discriminator  vth_v                0.9396   fires        met
+   dac5                       ss_1v98_0c           discriminator  codes_missing        0        exactly 0    met
+   dac5                       ff_1v62_70c          discriminator  codes_missing        0        exactly 0    met
+   dac5                       ss_1v62_0c_rc_low    discriminator  codes_missing        0        exactly 0    met
+   dac5                       ff_1v98_70c_rc_high  discriminator  codes_missing        0        exactly 0    met
+   dac5                       ss_1v98_0c           discriminator  code_step_min_lsb    0.9999   above 0      met
+   dac5                       ff_1v62_70c          discriminator  code_step_min_lsb    0.9981   above 0      met
+   dac5                       ss_1v62_0c_rc_low    discriminator  code_step_min_lsb    0.9988   above 0      met
+   dac5                       ff_1v98_70c_rc_high  discriminator  code_step_min_lsb    0.9973   above 0      met
+   dac5                       ss_1v98_0c           discriminator  code_step_max_lsb    1.042                 printed
+   dac5                       ff_1v62_70c          discriminator  code_step_max_lsb    1.08                  printed
+   dac5                       ss_1v62_0c_rc_low    discriminator  code_step_max_lsb    1.042                 printed
+   dac5                       ff_1v98_70c_rc_high  discriminator  code_step_max_lsb    1.084                 printed
+   dac5                       ss_1v98_0c           discriminator  lsb_mv               2.659                 printed
+   dac5                       ff_1v62_70c          discriminator  lsb_mv               3.722                 printed
+   dac5                       ss_1v62_0c_rc_low    discriminator  lsb_mv               2.678                 printed
+   dac5                       ff_1v98_70c_rc_high  discriminator  lsb_mv               3.71                  printed
+   discriminator              ss_1v98_0c           discriminator  pulse_minus_dc_lsb   0.4759                printed
+   discriminator              ff_1v62_70c          discriminator  pulse_minus_dc_lsb   0.1984                printed
+   discriminator              ss_1v62_0c_rc_low    discriminator  pulse_minus_dc_lsb   1.55                  printed
+   discriminator              ff_1v98_70c_rc_high  discriminator  pulse_minus_dc_lsb   -0.6957               printed
+   inject                     ss_1v98_0c           trial_timing   code_settle_ns       14.75    at most 200  met
+   inject                     ff_1v62_70c          trial_timing   code_settle_ns       23.25    at most 200  met
+   inject                     ss_1v62_0c_rc_low    trial_timing   code_settle_ns       17.25    at most 200  met
+   inject                     ff_1v98_70c_rc_high  trial_timing   code_settle_ns       16.25    at most 200  met
+   inject                     ss_1v98_0c           trial_timing   hit_delay_code16_ns  68.68    at most 200  met
+   inject                     ff_1v62_70c          trial_timing   hit_delay_code16_ns  62.91    at most 200  met
+   inject                     ss_1v62_0c_rc_low    trial_timing   hit_delay_code16_ns  63.27    at most 200  met
+   inject                     ff_1v98_70c_rc_high  trial_timing   hit_delay_code16_ns  75.86    at most 200  met
+   inject                     ss_1v98_0c           trial_timing   recover_ns           512.8    at most 850  met
+   inject                     ff_1v62_70c          trial_timing   recover_ns           331.8    at most 850  met
+   inject                     ss_1v62_0c_rc_low    trial_timing   recover_ns           274.8    at most 850  met
+   inject                     ff_1v98_70c_rc_high  trial_timing   recover_ns           516.2    at most 850  met
+   trim_sar                   ss_1v98_0c           ripple         false_hits           0        at most 0    met
+   trim_sar                   ff_1v62_70c          ripple         false_hits           0        at most 0    met
+   trim_sar                   ss_1v62_0c_rc_low    ripple         false_hits           0        at most 0    met
+   trim_sar                   ff_1v98_70c_rc_high  ripple         false_hits           0        at most 0    met
+   pixel                      ss_1v98_0c           pixel          hits                 1        exactly 1    met
+   pixel                      ff_1v62_70c          pixel          hits                 1        exactly 1    met
+   pixel                      ss_1v62_0c_rc_low    pixel          hits                 1        exactly 1    met
+   pixel                      ff_1v98_70c_rc_high  pixel          hits                 1        exactly 1    met
+   pixel                      ss_1v98_0c           pixel          charge_gain_mv_fc    54.99    50 to 90     met
+   pixel                      ff_1v62_70c          pixel          charge_gain_mv_fc    79.4     50 to 90     met
+   pixel                      ss_1v62_0c_rc_low    pixel          charge_gain_mv_fc    86.81    50 to 90     met
+   pixel                      ff_1v98_70c_rc_high  pixel          charge_gain_mv_fc    54.14    50 to 90     met
+   =========================  ===================  =============  ===================  =======  ===========  =======
 
-Every block works at every crossing. One row is missed and two figures without a row stand out.
+Every block works at every crossing, and every judged figure is met.
 
-The ENC at ff_1v98_70c_rc_high is 207.7 e rms against 200 e, 7.7 e over. The high capacitor corner makes the MIM
-feedback capacitor larger, so the charge gain falls to 50.6 mV/fC from the 73.9 mV/fC of ff_1v98_70c (the noise
-bench at that locked corner, run on the same netlists), while the integrated noise at the discriminator input falls
-only from 2.23 to 1.68 mV rms. The case is listed in the pending
-list until the circuit is mended. The same case and ss_1v98_0c also hold the charge gain only 0.6 and 1.4 mV/fC
-above its lower limit of 50 mV/fC.
+The charge gain has the least margin. With the high passives the MIM Cf is at its largest, and the gain at the
+discriminator input is 54.1 mV/fC at ff_1v98_70c_rc_high and 55.0 mV/fC at ss_1v98_0c on the whole pixel, against a
+floor of 50 mV/fC that extraction will move closer. With the low passives at ss_1v62_0c_rc_low it is 86.8 mV/fC,
+against a ceiling of 90 mV/fC. The noise bench's own transient agrees with the pixel bench to within 0.4 mV/fC in
+every case.
 
-The 0.6 fC test pulse needs 1.35 LSB more than the DC threshold at ss_1v62_0c_rc_low, against 0.48 LSB at
-ss_1v62_0c and half an LSB in the plan, and at ff_1v98_70c_rc_high it fires 0.80 LSB below the DC threshold. No row
-holds this figure, because the trim search is judged at the typical corner alone, but it is the offset by which the
-trim search would miss the DC best code at those cases.
+The 0.6 fC test pulse needs 1.55 LSB more than the DC threshold at code 16 at ss_1v62_0c_rc_low, and fires
+0.70 LSB below it at ff_1v98_70c_rc_high. The plan budgets half an LSB. No row holds this figure, because the trim
+search is judged at the typical corner alone, but it is the offset by which a trim search at those cases would land
+away from the DC best code. All 32 codes flip at DC in order at every crossing, with steps of 1.00 to 1.08 LSB.
 
-At ss_1v98_0c each DC point of the discriminator bench reached its operating point only after dynamic gmin stepping
-failed and true gmin stepping completed (203 times in a rerun of that case on commit 6dae58f with the same netlists),
-so the bench took 108 s there against 45 s in the other cases. This run kept the ngspice log of the last case of
-each bench only, and none of those fell back to a transient operating point.
+At ss_1v98_0c the operating points of the discriminator, noise, pixel, ripple and ToT benches needed true gmin
+stepping after dynamic gmin stepping failed, and every one of them completed (1562 times in the discriminator bench,
+whose 32-code sweep solves an operating point at each DC point). None fell back to a transient operating point.
 
 What was not run
 ----------------
 
-The whole pixel and the ToT sweep (``WHOLE=1``) were not part of this run. No bench ran with mismatch, and nothing
-here comes from an extracted layout or the model.
+No bench ran with mismatch, and nothing here comes from an extracted layout or the model. The trim search itself
+was not run at the crossings, because one seed takes about 20 minutes at typical.
+
+History
+-------
+
+The first run of ``make crossings`` (commit 6211d33, before Cf went from 11.0 to 10.1 fF and VBP got its filter)
+missed the ENC row at ff_1v98_70c_rc_high with 207.7 e rms, which the design failures describe. On the present
+netlists the same case gives 172.4 e.

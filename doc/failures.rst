@@ -209,12 +209,16 @@ transistors at 1.98 V and 70 C meet the high resistor and capacitor corner. Agai
 capacitor corner, the larger MIM Cf lowers the charge gain from 73.9 to 50.6 mV/fC, while the noise at the
 discriminator input falls only from 2.23 to 1.68 mV rms. A hand-run copy of the noise deck with a per-device summary
 put 30% of the noise power in the Krummenacher M4, 20% in the CSA input device and 17% in M2 of the bias at that
-case, against 26%, 25% and 18% at ff_1v98_70c. The circuit is not mended yet, and the case stands in the pending
-list.
+case, against 26%, 25% and 18% at ff_1v98_70c.
+
+The filter on VBP and the smaller Cf of 10.1 fF, both under the headings above, took the bias cell's share out and
+raised the gain. The run of ``make crossings`` on commit 6e3701c gives 172.4 e at the same case, with 54.4 mV/fC,
+and Krummenacher M4 and the CSA input device now carry 41% and 28% of the noise power there (the noise
+bench's contributor list).
 
 Test pulse against DC threshold at the crossings
 ------------------------------------------------
 In the same run the discriminator bench gave a pulse-minus-DC offset of 1.35 LSB at ss_1v62_0c_rc_low and
--0.80 LSB at ff_1v98_70c_rc_high, against 0.48 and -0.03 LSB at the locked ss and ff corners. We have not looked
-into the cause yet. No row holds this offset, and the circuit is not changed for it. It stands in the pending list
-as a find.
+-0.80 LSB at ff_1v98_70c_rc_high, against 0.48 and -0.03 LSB at the locked ss and ff corners on those netlists. With
+Cf at 10.1 fF (commit 6e3701c) the two crossings give 1.55 and -0.70 LSB. We have not looked into the cause yet. No
+row holds this offset, and the circuit is not changed for it. It stands in the pending list as a find.

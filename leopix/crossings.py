@@ -25,9 +25,8 @@ CASES = {
     "ff_1v98_70c_rc_high": "fast transistors, high passives",
 }
 
-# Longest first, so that the lanes end together. The whole pixel and the ToT sweep run only with --whole.
-BENCHES = ["discriminator", "startup", "ripple", "pixel", "tot", "leakage", "trial_timing", "noise", "stability"]
-WHOLE = ["pixel", "tot"]
+# longest first, so that the lanes end together
+BENCHES = ["discriminator", "pixel", "ripple", "tot", "trial_timing", "startup", "noise", "leakage", "stability"]
 
 
 class CrossingError(Exception):
@@ -254,16 +253,12 @@ def table(checks, cases, results, rules):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cases", default=",".join(CASES), help="comma-separated corners of the crossings")
-    parser.add_argument("--benches", help="comma-separated benches (default: all but the whole pixel and ToT)")
-    parser.add_argument("--whole", action="store_true", help="add the whole pixel and ToT benches")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="comma-separated benches")
     parser.add_argument("--lanes", type=int, default=2, help="simulations at once")
     args = parser.parse_args(argv)
 
     cases = [case for case in args.cases.split(",") if case]
-    if args.benches:
-        benches = [bench for bench in args.benches.split(",") if bench]
-    else:
-        benches = [bench for bench in BENCHES if args.whole or bench not in WHOLE]
+    benches = [bench for bench in args.benches.split(",") if bench]
     unknown = [name for name in cases if name not in CASES] + [name for name in benches if name not in BENCHES]
     if unknown:
         parser.error(f"unknown case or bench: {', '.join(unknown)}")

@@ -148,7 +148,7 @@ on the pending list.
 | `make mc SEEDS=20` | the pixel at tt_1v80_27c over fixed mismatch seeds: untrimmed threshold, charge gain and baselines per seed, and their spread |
 | `make test` | the Python unit tests and the trim logic's own RTL test in Icarus |
 | `make check` | everything CI runs |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (see the Crossings document); `WHOLE=1` adds the whole pixel and ToT |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (see the Crossings document), about 45 minutes on two cores |
 
 ## Layout of the repository
 
