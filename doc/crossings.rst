@@ -198,7 +198,7 @@ Every block works at every crossing, and every judged figure is met.
 The charge gain has the least margin. With the high passives the MIM Cf is at its largest, and the gain at the
 discriminator input is 54.1 mV/fC at ff_1v98_70c_rc_high and 55.0 mV/fC at ss_1v98_0c on the whole pixel, against a
 floor of 50 mV/fC that extraction will move closer. With the low passives at ss_1v62_0c_rc_low it is 86.8 mV/fC,
-against a ceiling of 90 mV/fC. The noise bench's own transient agrees with the pixel bench to within 0.4 mV/fC in
+against a ceiling of 90 mV/fC. The noise bench's own transient agrees with the pixel bench to within 0.5 mV/fC in
 every case.
 
 The 0.6 fC test pulse needs 1.55 LSB more than the DC threshold at code 16 at ss_1v62_0c_rc_low, and fires
