@@ -109,3 +109,10 @@ layout-png: build/layout/core.mag
 pex: netlists layout
 	signoff extract $(CORE_CONFIG) core
 	python3 tools/pex_compare.py --corners "$(PEX_CORNERS)"
+
+# each block's shortest bench at the crossings of the ranges, outside CI; LANES simulations at once,
+# and BENCHES=noise,stability runs some of them
+.PHONY: crossings
+LANES ?= 2
+crossings: netlists
+	python3 -m leopix.crossings --lanes $(LANES) $(if $(BENCHES),--benches $(BENCHES))

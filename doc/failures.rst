@@ -243,3 +243,26 @@ noise bench had them. signoff then failed the ENC row because those cells had no
 schematic"), although the row is about the core alone. They are no longer listed, and the bench takes them from its own
 includes as schematics, and signoff notes that the deck has kit devices that are in no layout.
 
+No fix has gone in yet. Each of these devices cuts its share as the root of its gate area, at the price of
+capacitance on VCSA, VSF or the first-stage outputs, and ``make mc`` measures the result.
+
+ENC above 200 e with fast transistors and high passives
+-------------------------------------------------------
+The first ``make crossings`` run (commit 6211d33) gave 207.7 e rms at ff_1v98_70c_rc_high, where the fast
+transistors at 1.98 V and 70 C meet the high resistor and capacitor corner. Against ff_1v98_70c, which has the low
+capacitor corner, the larger MIM Cf lowers the charge gain from 73.9 to 50.6 mV/fC, while the noise at the
+discriminator input falls only from 2.23 to 1.68 mV rms. A hand-run copy of the noise deck with a per-device summary
+put 30% of the noise power in the Krummenacher M4, 20% in the CSA input device and 17% in M2 of the bias at that
+case, against 26%, 25% and 18% at ff_1v98_70c.
+
+The filter on VBP and the smaller Cf of 10.1 fF, both under the headings above, took the bias cell's share out and
+raised the gain. The run of ``make crossings`` on commit 6e3701c gives 172.4 e at the same case, with 54.4 mV/fC,
+and Krummenacher M4 and the CSA input device now carry 41% and 28% of the noise power there (the noise
+bench's contributor list).
+
+Test pulse against DC threshold at the crossings
+------------------------------------------------
+In the same run the discriminator bench gave a pulse-minus-DC offset of 1.35 LSB at ss_1v62_0c_rc_low and
+-0.80 LSB at ff_1v98_70c_rc_high, against 0.48 and -0.03 LSB at the locked ss and ff corners on those netlists. With
+Cf at 10.1 fF (commit 6e3701c) the two crossings give 1.55 and -0.70 LSB. We have not looked into the cause yet. No
+row holds this offset, and the circuit is not changed for it. It stands in the pending list as a find.

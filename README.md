@@ -148,6 +148,7 @@ on the pending list.
 | `make mc SEEDS=20` | the pixel at tt_1v80_27c over fixed mismatch seeds: untrimmed threshold, charge gain and baselines per seed, and their spread |
 | `make test` | the Python unit tests and the trim logic's own RTL test in Icarus |
 | `make check` | everything CI runs |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (see the Crossings document), about 45 minutes on two cores |
 
 ## Layout of the repository
 
@@ -158,9 +159,10 @@ on the pending list.
 | `rtl/` | the trim logic and its synthesis script |
 | `tools/` | the gate-netlist to SPICE converter |
 | `benches/` | ngspice decks, one for each transistor row, the discriminator and trial timing decks, and the shared pixel drive |
-| `leopix/` | the trim command, which the trim bench runs, and the mismatch command and summary behind `make mc` |
+| `leopix/` | the trim command, which the trim bench runs, the mismatch command and summary behind `make mc`, and the crossing runs' script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design failures |
+| `crossings/` | the configuration of the crossing runs, which CI does not run |
+| `doc/` | the design review, the design failures and the crossings |
 
 ## Notes on the benches
 
