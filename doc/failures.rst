@@ -183,8 +183,19 @@ pixel takes 1.8 s instead of 8.6 s and the same bench gave the same VTH, gain an
 benches with logic (pixel, ripple, power) now use KLU, and the bisection starts from a 160 mV window with the hit at
 40 ns and a 200 ns transient, seven steps to 1.25 mV. ``make typ`` then takes 1 min 38 s. The tot, leakage and
 start-up benches, where the logic neither acts nor loads anything but HIT, run the pixel without it
-(``spice/pixel_analog.spice``), which carries the two flip-flop pins that HIT drives in the logic. The tot bench
-then takes 16 to 27 s a corner.
+(``spice/pixel_analog.spice``). The tot bench then takes 16 to 27 s a corner.
+
+A different mismatch draw without the logic
+-------------------------------------------
+For a while the pixel without its logic carried two flip-flops on HIT, as the load that HIT sees in the logic.
+The next five trim seeds then stopped in the trim command's own check: VSF and OUTB at the operating point of the
+analog blocks differed from the whole pixel by 4 mV and 20 mV, so the DC sweeps would have run on a different draw
+from the SAR. With the two flip-flops taken out of the deck of seed 2, its values matched the whole pixel to all
+printed digits. So the flip-flops moved ngspice's sequence of mismatch draws for the analog blocks, although they come last
+in the netlist. We have not found out how. HIT in the pixel without its logic is loaded by the bench's
+inverter alone again. The same trim runs also used ngspice's device bypass, which left OUTB of seed 1 0.13 mV
+away from the analog run and took the whole-pixel operating point of seeds 2 and 3 through true gmin stepping.
+The SAR transient runs without bypass.
 
 Untrimmed spread wider than the trim range
 ------------------------------------------

@@ -1,4 +1,4 @@
-* leopix pixel without its trim logic: INJ held low, CODE from the pins, HIT into the logic's two flip-flops
+* leopix pixel without its trim logic: INJ held low, CODE from the pins, HIT loaded by the bench
 .include ../build/netlist/core.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/dac5.spice
@@ -13,8 +13,4 @@ xdac VDDA VSSA VDDD VSSD VBD CODE4 CODE3 CODE2 CODE1 CODE0 OUTA OUTB dac5
 xdisc VDDA VSSA VDDD VSSD OUTA OUTB IREF HIT discriminator
 xinj VDDD VSSD IN INJ VCALH VCALL inject
 Vinj_low INJ VSSD 0
-
-* HIT load of the logic: the hit flag's clock pin and the level synchroniser's D pin, both held in reset
-xhit_flag HIT VDDD VSSD VSSD VSSD VDDD VDDD hit_flag sky130_fd_sc_hd__dfrtp_1
-xlevel_sync VSSD HIT VSSD VSSD VSSD VDDD VDDD level_sync sky130_fd_sc_hd__dfrtp_1
 .ends

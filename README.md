@@ -14,8 +14,10 @@ standard-cell transistors in every bench of the whole pixel.
  IREF ──[bias]── every bias voltage
 ```
 
-This is the first whole pixel: every block is a first-cut schematic, and the core is not drawn yet, so every
-figure below comes from the schematic netlists (junction areas and estimated wire loads, no extraction).
+The core (the CSA, its Krummenacher network and the discriminator input pair) is drawn in Magic
+(`layout/core.tcl`) and extracted, and every pixel bench simulates that extracted core with the other blocks as
+schematics (junction areas and estimated wire loads). The stability bench alone wires the leaf schematics of the
+core itself, because it breaks the loop at VCSA.
 
 ## Results
 
@@ -149,6 +151,8 @@ on the pending list.
 | `make test` | the Python unit tests and the trim logic's own RTL test in Icarus |
 | `make check` | everything CI runs |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (see the Crossings document), about 45 minutes on two cores |
+| `make layout` | draws the core with Magic into `build/layout` (`make layout-png` remakes `doc/core_layout.png`) |
+| `make pex` | extracts the core and runs its noise bench at every corner, schematic and extracted side by side |
 
 ## Layout of the repository
 
@@ -157,29 +161,37 @@ on the pending list.
 | `xschem/` | leaf cells: csa, krummenacher, disc_input, discriminator, dac5, inject, bias |
 | `spice/` | the levels above them: core (CSA, Krummenacher, discriminator input), pixel, and the pixel without its trim logic |
 | `rtl/` | the trim logic and its synthesis script |
-| `tools/` | the gate-netlist to SPICE converter |
+| `layout/` | the Magic script that draws the core |
+| `tools/` | the gate-netlist to SPICE converter, the core flattener, the layout picture and the extraction comparison |
 | `benches/` | ngspice decks, one for each transistor row, the discriminator and trial timing decks, and the shared pixel drive |
 | `leopix/` | the trim command, which the trim bench runs, the mismatch command and summary behind `make mc`, and the crossing runs' script |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the pixel and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
-| `doc/` | the design review, the design failures and the crossings |
+| `doc/` | the design review, the design failures, the crossings, the extraction results and the core's layout picture |
 
 ## Notes on the benches
 
 Every pixel bench drives each pin through a source impedance (1 kOhm on signal pins, 1 Ohm on supplies), loads
 HIT with a `sky130_fd_sc_hd__inv_1`, and runs the 40 MHz clock into the trim logic, which stays clock-gated unless it
-searches. The noise and discriminator decks use the pixel without its trim logic (`spice/pixel_analog.spice`),
-and the trial timing deck wires the analog blocks alone, because the logic neither acts nor is loaded there. They
-set CODE through the pins' source impedance. Benches that need a threshold first bisect VTH until a 0.6 fC hit at
-code 16 just fires
-(`benches/calibrate.spice`), as a tester sets the global threshold. The start-up bench holds the clock low, because
-the logic sits in reset through the ramp.
+searches. The logic stays as transistors where it acts or is loaded (pixel, ripple, power and the trim search).
+The noise, tot, leakage, start-up, discriminator and mismatch decks use the pixel without its trim logic
+(`spice/pixel_analog.spice`), which takes CODE from the pins' source impedance, and the trial timing deck wires the
+analog blocks alone. Benches that need a threshold first
+bisect VTH in seven steps until a 0.6 fC hit at code 16 just fires (`benches/calibrate.spice`), as a tester sets
+the global threshold. The start-up bench holds the clock low, because the logic sits in reset through the ramp.
+
+The noise bench checks its operating point against its own transient before the hit (VCSA, VSF, IN and the
+input device's current) and stops with an error when they differ. From zero the operating point needs gmin
+stepping. A first guess on VCSA and IN lets it converge directly at tt_1v80_27c and ff_1v98_70c, but not at
+ss_1v62_0c, where it still comes from gmin stepping. Its report (`post.log` of each run) names the five largest
+noise contributors.
 
 The trim command (`leopix/trim.py`) calibrates VTH once on the pixel without mismatch and holds it for the seeded
 run, so each seed keeps its own offset. The SAR then runs on the whole pixel with the logic as transistors under
-Gear integration with a truncation error tolerance of 1, for as long as the trial timing in `rtl/trim_sar.sv`
-needs (6.0 us today), and the command prints the worst 20 to 80% edge of the gated clock at the flops
-(`clock_slew_ns`). The DC sweeps of all 32 codes run on the same seed with the logic's instance left out
+Gear integration with a truncation error tolerance of 2, device bypass and a 5 ns step bound, for as long as the
+trial timing in `rtl/trim_sar.sv` needs (5.8 us today). The command prints the worst 20 to 80% edge of the gated
+clock at the flops (`clock_slew_ns`), and stops with an error unless every INJ pulse sits within 2 ns of the RTL's
+trial timing (`injection_error_ns`), so a phase counter that skips a count fails the seed. The DC sweeps of all 32 codes run on the same seed with the logic's instance left out
 and its outputs held by sources. That instance is the last in the pixel, so the analog blocks draw the same mismatch,
 which the command checks on three operating-point voltages before it sweeps. The best code is the one whose DC
 threshold lies nearest the height of the SAR's own test pulse.
@@ -200,5 +212,6 @@ VTHF is back within 0.25 mV of its baseline, and the settling of an 8-LSB code s
 The trial counts were chosen on the netlists before the discriminator change, which gave a slower code step at
 ff_1v98_70c (103 ns) and a recovery of 543 ns at ss_1v62_0c. The figures above are from the present netlists.
 
-The decks use ngspice's default sparse solver, because KLU lost the operating point at ss_1v62_0c. Only the SAR
-transient, which runs at typical alone, uses KLU, which halves its run time.
+The benches with the logic (pixel, ripple, power and the SAR transient) use ngspice's KLU solver, which takes the
+whole pixel's operating point in 1.8 s instead of 8.6 s. KLU had lost that operating point at ss_1v62_0c before
+the start-up repair (see the design failures), and converges there now.
