@@ -75,8 +75,11 @@ test: netlists
 check: netlists layout test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	@# the core's short run goes beside the pixel's long one, and its report follows
+	@mkdir -p build; signoff run $(CORE_CONFIG) > build/core_signoff.log 2>&1 & core=$$!; \
+	echo "signoff run $(CONFIG)"; signoff run $(CONFIG); pixel=$$?; \
+	wait $$core; core_status=$$?; echo "signoff run $(CORE_CONFIG)"; cat build/core_signoff.log; \
+	test $$pixel -eq 0 && test $$core_status -eq 0
 
 clean:
 	rm -rf build
