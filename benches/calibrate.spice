@@ -6,10 +6,10 @@ alterparam q=0.6f
 alterparam thit=40n
 reset
 setplot const
-let low = 0.86
-let high = 1.02
+let low = 0.90
+let high = 1.00
 let vth_cal = 0
-repeat 7
+repeat 6
   let mid = (low + high) / 2
   alter vth dc = mid
   tran 1n 200n
@@ -22,8 +22,8 @@ end
 let const.vth_cal = (low + high) / 2
 
 * a threshold outside the window leaves one end untouched
-if low eq 0.86 or high eq 1.02
-  echo "Error: VTH calibration ran into the end of its window (0.86 to 1.02 V)"
+if low eq 0.90 or high eq 1.00
+  echo "Error: VTH calibration ran into the end of its window (0.90 to 1.00 V)"
   quit
 end
 

@@ -2,6 +2,7 @@ leopix discriminator: pulse against DC threshold, on the analog pixel with the t
 .include ../spice/pixel_analog.spice
 
 .include drive.spice
+.include guess.spice
 
 .include code_pins.spice
 

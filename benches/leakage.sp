@@ -1,6 +1,7 @@
 leopix leakage: discriminator-input baseline with 2 nA of sensor leakage against none, pixel without its idle trim logic
 .include ../spice/pixel_analog.spice
 .include drive.spice
+.include guess.spice
 .include code_pins.spice
 .param vth=0.95
 

@@ -1,13 +1,13 @@
 leopix noise: ENC from .noise at the discriminator input over the charge gain, on the pixel without its trim logic
 .include ../spice/pixel_analog.spice
 .include drive.spice
+.include guess.spice
 .include code_pins.spice
 .param vth=1.2
 * every device current, so that the report can find the input device in a schematic or extracted core
 .options savecurrents
-* From zero the operating point needs gmin stepping. This first guess lets it converge directly at tt and ff,
-* not at ss_1v62_0c, so the check against the transient below is what guards it.
-.nodeset v(xdut.xcore.VCSA)={vref} v(IN)=0.6
+* The first guess lets the operating point converge directly at tt and ff, not at ss_1v62_0c, so the
+* check against the transient below is what guards it.
 
 .control
 * The .noise result is only as good as its operating point, so the bench fails unless the operating point

@@ -1,6 +1,7 @@
 leopix power: average supply power, idle with the clock running
 .include ../spice/pixel.spice
 .include drive.spice
+.include guess.spice
 .param vth=0.95
 * KLU solves the pixel's 10,895 equations about twice as fast as the default solver
 .option klu

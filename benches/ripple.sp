@@ -1,6 +1,7 @@
 leopix ripple: no false hit at a 0.6 fC threshold with 30 mV, 40 MHz ripple on VDDD and VSSD
 .include ../spice/pixel.spice
 .include drive.spice
+.include guess.spice
 .param vth=0.95
 * KLU solves the pixel's 10,895 equations about twice as fast as the default solver
 .option klu

@@ -1,6 +1,7 @@
 leopix tot: time over threshold from 1 to 8 fC and time walk from 1.5 to 8 fC, pixel without its idle trim logic
 .include ../spice/pixel_analog.spice
 .include drive.spice
+.include guess.spice
 .include code_pins.spice
 .param vth=0.95
 .include calibrate.spice

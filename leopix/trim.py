@@ -195,6 +195,7 @@ def deck(title, params, control, logic=True):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     lines = [f"leopix trim: {title}", f'.include "{header}"', f'.include "{netlist}"', levels_text(logic),
              f'.include "{ROOT / "benches" / "drive.spice"}"',
+             f'.include "{ROOT / "benches" / "guess.spice"}"',
              *([] if logic else [f'.include "{ROOT / "benches" / "code_pins.spice"}"']), *params,
              ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

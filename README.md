@@ -69,61 +69,59 @@ is not part of `signoff run`, because no row uses its figures.
 
 `make mc SEEDS=20` runs the pixel without its trim logic at tt_1v80_27c on 20 fixed mismatch seeds
 (`signoff sim signoff/leopix.toml mc --samples 20`, then `leopix/mc_summary.py` over the runs). VTH is calibrated
-once on the pixel without mismatch, until a 0.6 fC hit at code 16 just fires (0.9412 V), and held for every seed, so
-each seed keeps its own offset. A seed's threshold is the DC level at the discriminator input, above the VSF
-baseline, at which its discriminator flips at code 16 with VTH held, divided by that seed's charge gain (the VSF
-peak over its baseline for a 2 fC hit, as the pixel bench measures it). The trim range is 31 LSB of the pixel
-without mismatch, with the LSB taken from its flips at codes 15, 16 and 17 and converted by its charge gain.
+once on the pixel without mismatch, until a 0.6 fC hit at code 16 just fires, and held for every seed, so each
+seed keeps its own offset. A seed's threshold is the DC level at the discriminator input, above the VSF baseline,
+at which its discriminator flips at code 16 with VTH held, divided by that seed's charge gain (the VSF peak over
+its baseline for a 2 fC hit, as the pixel bench measures it). The trim range is 31 LSB of the pixel without
+mismatch, with the LSB taken from its flips at codes 15, 16 and 17 and converted by its charge gain.
 
-The figures below come from the schematic netlists, in one run of `make mc SEEDS=20` on commit 9771f3a on
-2026-12-23. The 20 seeds took 833 s on two cores (55 to 99 s each). An earlier run on e5a8777, which did not yet
-print VTHF, gave the same figures for every seed.
+The figures below come from one run of `make mc SEEDS=20` on commit 8d84d29, with the extracted core and the
+other blocks as schematics. The 20 seeds took 982 s on four cores.
 
 | Seed | Threshold at code 16 (fC) | Charge gain (mV/fC) | VSF baseline (mV) | VCSA baseline (mV) |
 |---|---|---|---|---|
-| 1 | 0.2075 | 61.84 | 370.75 | 901.13 |
-| 2 | 0.7049 | 60.64 | 357.48 | 898.69 |
-| 3 | 0.4616 | 61.15 | 358.69 | 891.55 |
-| 4 | 0.6212 | 61.17 | 376.64 | 896.55 |
-| 5 | 0.4094 | 61.00 | 378.39 | 903.94 |
-| 6 | 0.5199 | 61.56 | 372.59 | 907.64 |
-| 7 | 0.1287 | 61.36 | 373.65 | 911.51 |
-| 8 | 0.4602 | 60.80 | 356.35 | 885.31 |
-| 9 | 0.7771 | 61.25 | 369.04 | 904.81 |
-| 10 | 0.7534 | 61.45 | 355.74 | 885.28 |
-| 11 | 0.4974 | 61.94 | 376.46 | 899.81 |
-| 12 | 0.8699 | 61.00 | 373.75 | 912.93 |
-| 13 | 0.4160 | 61.28 | 380.99 | 904.43 |
-| 14 | 0.4557 | 62.13 | 372.02 | 904.24 |
-| 15 | 0.2088 | 60.85 | 368.92 | 908.05 |
-| 16 | 0.2358 | 61.60 | 377.87 | 910.91 |
-| 17 | 0.2647 | 61.72 | 372.25 | 906.83 |
-| 18 | 0.4441 | 61.04 | 385.06 | 913.24 |
-| 19 | 0.6528 | 60.78 | 350.63 | 885.48 |
-| 20 | 0.5581 | 60.79 | 371.62 | 906.96 |
+| 1 | 0.6344 | 64.28 | 397.24 | 894.18 |
+| 2 | 0.3407 | 63.72 | 409.11 | 906.13 |
+| 3 | 0.5791 | 63.95 | 394.02 | 892.38 |
+| 4 | 0.7422 | 63.66 | 395.04 | 890.55 |
+| 5 | 0.3755 | 63.28 | 406.03 | 908.58 |
+| 6 | 1.0675 | 64.07 | 395.47 | 896.90 |
+| 7 | 0.2303 | 63.22 | 404.98 | 901.22 |
+| 8 | 0.3752 | 63.85 | 401.42 | 899.89 |
+| 9 | 0.5064 | 64.02 | 396.30 | 893.26 |
+| 10 | 0.3678 | 63.96 | 400.24 | 897.05 |
+| 11 | 0.7887 | 63.74 | 399.43 | 901.83 |
+| 12 | 0.6346 | 63.85 | 406.08 | 907.63 |
+| 13 | 0.9609 | 63.76 | 401.99 | 902.46 |
+| 14 | 0.4392 | 63.87 | 391.06 | 895.62 |
+| 15 | 0.6426 | 63.03 | 397.67 | 902.00 |
+| 16 | 0.5033 | 63.49 | 399.30 | 898.81 |
+| 17 | 0.5413 | 63.80 | 404.12 | 901.04 |
+| 18 | 0.7759 | 63.33 | 397.59 | 896.01 |
+| 19 | 0.4368 | 65.01 | 394.51 | 892.66 |
+| 20 | 0.5035 | 63.36 | 406.71 | 903.81 |
 
 | Figure | Value |
 |---|---|
-| threshold at code 16 without mismatch (fC) | 0.547 |
-| untrimmed threshold, mean of the seeds (fC) | 0.482 |
-| untrimmed threshold, sigma (fC) | 0.207 (12.6 mV at the pair) |
-| farthest seed from the threshold without mismatch | seed 7, 0.129 fC, 8.2 LSB below |
-| highest seed | seed 12, 0.870 fC |
-| charge gain, mean and sigma (mV/fC) | 61.27, 0.43 |
-| VSF baseline, mean and sigma (mV) | 369.9, 9.36 |
-| VCSA baseline, mean and sigma (mV) | 902.0, 9.01 |
-| LSB without mismatch | 3.105 mV, 0.0508 fC |
-| trim range, 31 LSB (fC) | 1.574 |
-| plus and minus 4.8 sigma over the trim range | 126% |
+| VTH calibrated without mismatch (V) | 0.9469 |
+| threshold at code 16 without mismatch (fC) | 0.595 |
+| untrimmed threshold, mean of the seeds (fC) | 0.572 |
+| untrimmed threshold, sigma (fC) | 0.214 (13.6 mV at the pair) |
+| lowest and highest seed (fC) | 0.230 (seed 7), 1.068 (seed 6, 8.6 LSB above the nominal threshold) |
+| charge gain, mean and sigma (mV/fC) | 63.76, 0.43 |
+| VSF baseline, mean and sigma (mV) | 399.9, 5.0 |
+| VCSA baseline, mean and sigma (mV) | 899.1, 5.2 |
+| VTHF at the held VTH, sigma (mV) | 2.6 |
+| left at the pair, the discriminator and the DAC, sigma (mV) | 12.2 |
+| LSB without mismatch | 3.516 mV, 0.0551 fC |
+| trim range, 31 LSB (fC) | 1.708 |
+| plus and minus 4.8 sigma over the trim range | 120% |
 
-Sigma is the sample standard deviation over the 20 seeds. With the LSB of the pixel without mismatch, every seed
-still lies within reach of code 16, which can lower the threshold by 15 LSB and raise it by 16. The spread is well
-above the 8 mV at the pair (0.12 fC) that the trim range was sized for, so the range does not cover plus and minus
-4.8 sigma (see the design failures). The threshold without mismatch reads 0.547 fC rather than 0.6 fC, because the
-gain at 0.6 fC is lower than at 2 fC (58.2 against 61.2 mV/fC in the same run's calibration) and the 0.6 fC pulse
-stands 0.47 LSB above the DC threshold. The summary also splits the spread by where it enters. VSF moves with the
-CSA baseline (9.4 and 9.0 mV sigma), VTHF at the held VTH moves by 5.6 mV, and what is left at the pair, the
-discriminator and the DAC once both follower outputs are known moves by 10.8 mV.
+Every seed lies within reach of the trim range, but plus and minus 4.8 sigma do not fit it, so this stays open in
+`signoff/pending`. A first run on the schematic core (commit 9771f3a) gave 0.207 fC sigma and 126%. Four times the
+gate area in the Krummenacher pair and both followers took VCSA from 9.0 to 5.2 mV sigma and VTHF from 5.6 to
+2.6 mV, and a 14% larger DAC current widened the range, but the spread left at the pair, the discriminator's diode
+loads and the DAC is now the largest term (see the design failures).
 
 ## Use
 
@@ -137,9 +135,10 @@ bash .ci/run
 ```
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem,
-Yosys, Icarus Verilog and the SKY130 kit under `PDK_ROOT`. `make check` ends with `signoff run signoff/leopix.toml`,
-whose last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list.
+Magic, Yosys, Icarus Verilog and the SKY130 kit under `PDK_ROOT`. `make check` ends with `signoff run` on
+`signoff/leopix.toml` (the whole pixel) and on `signoff/leopix_core.toml` (the drawn core: DRC, LVS and the ENC row
+on its extraction). The last line of each is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 | Target | What it does |
 |---|---|
