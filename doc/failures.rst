@@ -277,3 +277,14 @@ In the same run the discriminator bench gave a pulse-minus-DC offset of 1.35 LSB
 -0.80 LSB at ff_1v98_70c_rc_high, against 0.48 and -0.03 LSB at the locked ss and ff corners on those netlists. With
 Cf at 10.1 fF (commit 6e3701c) the two crossings give 1.55 and -0.70 LSB. We have not looked into the cause yet. No
 row holds this offset, and the circuit is not changed for it. It stands in the pending list as a find.
+
+Slower pixel with the extracted core
+------------------------------------
+With the extracted core in the pixel, the HIT edge after a 2 fC hit moved from 20.6 to 31.7 ns at tt_1v80_27c and
+the time walk from 5.7 to 8.4 ns (9.3 ns at ff_1v98_70c against the stretch row's 10 ns). The trial timing bench at
+ss_1v62_0c gives a recovery of 801 ns after INJ falls, against 520 ns on the schematic core and 850 ns in the trial.
+Every operating point of the whole pixel also needed gmin stepping from zero, 1,576 iterations and 12.8 s with KLU
+at tt_1v80_27c, so ``make typ`` went from 1 min 38 s to about 4 minutes. A first guess on VCSA and IN
+(``benches/guess.spice``) brings that operating point to 64 iterations and 1.1 s, and every pixel bench except
+start-up now includes it. ``make typ`` still takes 2 min 22 s. We have not yet found which extracted capacitance
+slows the edge most.

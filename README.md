@@ -21,49 +21,61 @@ core itself, because it breaks the loop at VCSA.
 
 ## Results
 
-Figures from one whole `signoff run signoff/leopix.toml` in a fresh clone (the CI script, `bash .ci/run`, on commit
-29ae779), on the schematic netlists. The limits are the specification's. Rows
-that are still open are listed in `signoff/pending`.
+Figures from one whole CI run in a fresh clone with an empty HOME (`bash .ci/run` on commit 4845e3e), which ran
+`signoff run` on `signoff/leopix.toml` (SIGNOFF OPEN, every failing item on the pending list) and on
+`signoff/leopix_core.toml` (SIGNOFF PASS) side by side. It took 27 min 17 s on 8 cores, within the 30 minutes we aim
+for. The five trim seeds run side by side and set that time. The limits are the specification's.
+Rows marked extracted come from benches that simulate the extracted core with the other blocks as schematics.
+The phase margin comes from the leaf schematics of the core.
 
-| Row | Limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
-|---|---|---|---|---|
-| 2 fC hit gives one HIT edge | 1 | 1 | 1 | 1 |
-| HIT edge after a 2 fC hit (ns) | | 20.9 | 21.9 | 21.1 |
-| charge gain at 2 fC (mV/fC) | 50 to 90 | 61.2 | 54.1 | 73.3 |
-| ENC, no leakage (e rms) | 200 (stretch 120) | 178.3 | 171.5 | 188.1 |
-| ToT monotonic, 1 to 8 fC | yes | yes | yes | yes |
-| ToT at 8 fC (us) | 2 | 0.63 | 0.70 | 0.60 |
-| time walk 1.5 to 8 fC (ns) | stretch 10 | 5.8 | 6.1 | 6.1 |
-| baseline shift, 2 nA at 70 C (mV) | 25 | 0.11 | 0.12 | 0.10 |
-| false hits with 30 mV supply ripple | 0 | 0 | 0 | 0 |
-| power, idle with the clock running (uW) | 30 | 22.8 | | |
-| phase margin of the CSA loop (deg) | 60 | 73.5 | 74.4 | 72.8 |
-| start-up settling (us) | 100 | 61.9 | 77.0 | 49.1 |
-| Krummenacher tail headroom after start-up (V) | | 0.54 | 0.22 | 0.89 |
-| VTH calibrated for 0.6 fC at code 16 (V) | | 0.941 | 0.935 | 0.949 |
-| trim search against the DC best code (LSB), five seeds | 1 | 1, 1, 0, 1, 1 | | |
-| pulse minus DC threshold at code 16, no mismatch (LSB) | | 0.47 | | |
+| Row | Limit | Netlist | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|---|---|
+| 2 fC hit gives one HIT edge | 1 | extracted | 1 | 1 | 1 |
+| HIT edge after a 2 fC hit (ns) | | extracted | 31.5 | 31.8 | 32.9 |
+| charge gain at 2 fC (mV/fC) | 50 to 90 | extracted | 63.8 | 55.1 | 74.7 |
+| ENC, no leakage (e rms) | 200 (stretch 120) | extracted | 161.5 | 156.6 | 172.8 |
+| ToT monotonic, 1 to 8 fC | yes | extracted | yes | yes | yes |
+| ToT at 8 fC (us) | 2 | extracted | 0.63 | 0.71 | 0.58 |
+| time walk 1.5 to 8 fC (ns) | stretch 10 | extracted | 8.4 | 8.3 | 9.3 |
+| baseline shift, 2 nA at 70 C (mV) | 25 | extracted | 0.065 | 0.069 | 0.060 |
+| false hits with 30 mV supply ripple | 0 | extracted | 0 | 0 | 0 |
+| power, idle with the clock running (uW) | 30 | extracted | 23.4 | | |
+| phase margin of the CSA loop (deg) | 60 | schematic | 68.4 | 71.9 | 64.0 |
+| start-up settling (us) | 100 | extracted | 64.0 | 79.5 | 50.8 |
+| Krummenacher tail headroom after start-up (V) | | extracted | 0.54 | 0.22 | 0.89 |
+| input device current, operating point and transient (uA) | | extracted | 2.49 | 2.38 | 2.60 |
+| VTH calibrated for 0.6 fC at code 16 (V) | | extracted | 0.946 | 0.938 | 0.955 |
+| trim search against the DC best code (LSB), five seeds | 1 | extracted | 1, 0, 1, 1, 1 | | |
+| pulse minus DC threshold at code 16, no mismatch (LSB) | | extracted | 0.17 | | |
 
-In the CI run before that one (commit 1f413ea) the noise bench still ran on the whole pixel, and at ff_1v98_70c its
-.noise operating point failed every stepping method and came from ngspice's fallback, which gave a wrong 24.5 e. The
-bench now runs the pixel without its logic, converges directly at every corner and stops with an error unless its
-operating point matches its own transient (see the design failures). Every other figure of the two runs agrees. The
-ENC stretch row is missed at every corner.
+The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 16, 11, 14, 18 and 11 against DC
+best codes of 17, 11, 15, 19 and 12, so the row is met. Each seed took 1232 to 1536 s in that run, against an aim of 12 minutes. Every
+INJ pulse sat within 0.03 ns of the RTL's trial timing, and the worst gated-clock edge at the flops was
+0.31 ns (20 to 80%), coarser than the 0.085 ns measured with a 2 ns step bound because the SAR transient now
+takes longer steps. `make typ` takes 2 min 22 s on a quiet machine (1 min 38 s before the core was extracted),
+which misses its 2-minute aim. Both run-time misses are on the pending list.
 
-The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 8, 18, 14, 16
-and 12 against DC best codes of 9, 19, 14, 17 and 13, so the row is met, with the worst gated-clock edge at the flops
-at 0.085 ns (20 to 80%). Each seed took 1292 to 1338 s, most of it the 6.0 us SAR transient, which is still above an
-aim of 12 minutes a seed. The seeds run side by side, and the whole CI run took 33 minutes on 8 cores.
+The core's own configuration gives DRC clean in Magic and KLayout, an LVS match of 24 devices and 12 ports, a core
+area of 8398.5 um2, and the planted layout fault (the Krummenacher well on VDDA) caught by LVS. `doc/pex.rst`
+compares the noise bench on the schematic and the extracted core.
 
-The discriminator bench (`signoff sim signoff/leopix.toml discriminator --corner C`, the pixel without its logic)
-gives the offset of the 0.6 fC test pulse against the DC threshold at code 16, the LSB and the first-stage pole. It
-is not part of `signoff run`, because no row uses its figures.
+The discriminator bench (`signoff sim signoff/leopix.toml discriminator --corner C`, the pixel without its logic,
+extracted core) gives the offset of the 0.6 fC test pulse against the DC threshold at code 16, the LSB, the
+first-stage pole and the DC thresholds of all 32 codes. It is not part of `signoff run`, because no row uses its
+figures. The tt run is from commit 8d84d29, and the ss and ff runs from 63650de, which also loaded HIT with two
+flip-flops.
 
 | Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|
-| pulse minus DC threshold (LSB) | 0.35 | 0.48 | -0.03 |
-| LSB at the pair (mV) | 3.11 | 2.68 | 3.71 |
-| first-stage pole (ns) | 3.9 | 4.6 | 3.4 |
+| pulse minus DC threshold (LSB) | 0.01 | 0.31 | -0.54 |
+| LSB at the pair (mV) | 3.52 | 3.04 | 4.18 |
+| first-stage pole (ns) | 4.8 | 5.3 | 4.6 |
+| codes missing, of 32 | 0 | 0 | 0 |
+| smallest and largest code step (LSB) | 1.00, 1.06 | 1.00, 1.05 | 1.00, 1.10 |
+
+The crossings of the ranges (`make crossings`, outside CI, on the schematic core) are in `doc/crossings.rst`.
+Every block works there and every row is met. The pulse offset reaches 1.55 LSB with slow transistors and low
+passives, which is on the pending list.
 
 ## Mismatch
 
@@ -209,7 +221,10 @@ VTHF is back within 0.25 mV of its baseline, and the settling of an 8-LSB code s
 | back within 0.25 mV after INJ falls (ns) | 449 | 520 | 362 | recover and wait, 34 |
 
 The trial counts were chosen on the netlists before the discriminator change, which gave a slower code step at
-ff_1v98_70c (103 ns) and a recovery of 543 ns at ss_1v62_0c. The figures above are from the present netlists.
+ff_1v98_70c (103 ns) and a recovery of 543 ns at ss_1v62_0c. The figures above are from the schematic core. With the
+extracted core and the larger followers (commit 63650de) the same bench at ss_1v62_0c gives a code step of 17 ns,
+HIT 88 ns after INJ at threshold (70 ns with 3 mV more) and a recovery of 801 ns, inside the 850 ns of the trial
+but with little to spare.
 
 The benches with the logic (pixel, ripple, power and the SAR transient) use ngspice's KLU solver, which takes the
 whole pixel's operating point in 1.8 s instead of 8.6 s. KLU had lost that operating point at ss_1v62_0c before
