@@ -302,8 +302,9 @@ def seeded(folder, vth_cal, test_charge):
                "print done supply bit4 bit3 bit2 bit1 bit0 amplitude " + " ".join(f"probe{k}" for k in range(len(PROBES)))]
     # KLU halves this, the longest run. The default truncation error tolerance let ngspice cross a gated-clock
     # edge in a few 0.2 ns steps, with a flop's master and slave both open within one step, and the phase counter
-    # skipped. trtol=1 cured it on the seed-3 deck at about twice the run time; trtol=2 with a
-    # 5 ns step bound took a 1.5 us window 30% faster than that. injection_error() stops the run on any skip.
+    # skipped. trtol=1 cured it on the seed-3 deck at about twice the run time. We now run trtol=2 with a 5 ns
+    # step bound, which takes fewer points; its speed-up alone was not measured, since the 30% we saw on a 1.5 us
+    # window also had device bypass, which we dropped. injection_error() stops the run on any skip.
     params = [".option klu method=gear trtol=2", ".param vth=%.6f" % vth_cal, ".param tstart=%g votes=0" % SEARCH_START,
               ".param vcall=%g vcalh=%g" % (VCALL, VCALL + swing)]
     log = run(folder, "seeded", deck("SAR on the whole pixel", params, control), 120)
