@@ -199,7 +199,7 @@ noise contributors.
 
 The trim command (`leopix/trim.py`) calibrates VTH once on the pixel without mismatch and holds it for the seeded
 run, so each seed keeps its own offset. The SAR then runs on the whole pixel with the logic as transistors under
-Gear integration with a truncation error tolerance of 2, device bypass and a 5 ns step bound, for as long as the
+Gear integration with a truncation error tolerance of 2 and a 5 ns step bound, for as long as the
 trial timing in `rtl/trim_sar.sv` needs (5.8 us today). The command prints the worst 20 to 80% edge of the gated
 clock at the flops (`clock_slew_ns`), and stops with an error unless every INJ pulse sits within 2 ns of the RTL's
 trial timing (`injection_error_ns`), so a phase counter that skips a count fails the seed. The DC sweeps of all 32 codes run on the same seed with the logic's instance left out
