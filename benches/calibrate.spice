@@ -12,7 +12,7 @@ let vth_cal = 0
 repeat 6
   let mid = (low + high) / 2
   alter vth dc = mid
-  tran 1n 200n
+  tran 2n 200n
   if vecmax(v(HIT)) gt 0.9
     let const.low = mid
   else

@@ -12,7 +12,7 @@ save v(HIT) v(xdut.xcore.VSF) v(VDDD)
 alterparam q=2f
 alterparam thit=40n
 reset
-tran 0.5n 500n
+tran 2n 500n
 let above = v(HIT) gt v(VDDD) / 2
 let points = length(above)
 let rising = above[1,points-1] - above[0,points-2]

@@ -254,9 +254,6 @@ noise bench had them. signoff then failed the ENC row because those cells had no
 schematic"), although the row is about the core alone. They are no longer listed, and the bench takes them from its own
 includes as schematics, and signoff notes that the deck has kit devices that are in no layout.
 
-No fix has gone in yet. Each of these devices cuts its share as the root of its gate area, at the price of
-capacitance on VCSA, VSF or the first-stage outputs, and ``make mc`` measures the result.
-
 ENC above 200 e with fast transistors and high passives
 -------------------------------------------------------
 The first ``make crossings`` run (commit 6211d33) gave 207.7 e rms at ff_1v98_70c_rc_high, where the fast
@@ -286,5 +283,11 @@ ss_1v62_0c gives a recovery of 801 ns after INJ falls, against 520 ns on the sch
 Every operating point of the whole pixel also needed gmin stepping from zero, 1,576 iterations and 12.8 s with KLU
 at tt_1v80_27c, so ``make typ`` went from 1 min 38 s to about 4 minutes. A first guess on VCSA and IN
 (``benches/guess.spice``) brings that operating point to 64 iterations and 1.1 s, and every pixel bench except
-start-up now includes it. ``make typ`` still takes 2 min 22 s. We have not yet found which extracted capacitance
+start-up now includes it. ``make typ`` still took 2 min 22 s. We have not yet found which extracted capacitance
 slows the edge most.
+
+A hand-run copy of the pixel deck with ``rusage`` showed where the rest went: each of the six bisection transients
+took about 8 s and the 500 ns run 27 s of analysis for 1,267 time points, because a time step of 0.5 ns on the
+``tran`` line also bounds the step. With ``tran 2n`` in the bisection and the pixel run the same 500 ns take 605
+points and 14 s, the calibrated VTH is the same (0.94609 V), the charge gain moves from 63.83 to 63.94 mV/fC and
+the edge from 31.5 to 31.3 ns at tt_1v80_27c. ``make typ`` now takes 1 min 13 s.
