@@ -1,22 +1,38 @@
 leopix noise: ENC from .noise at the discriminator input over the charge gain, on the pixel without its trim logic
 .include ../spice/pixel_analog.spice
 .include drive.spice
-.include guess.spice
 .include code_pins.spice
 .param vth=1.2
 * every device current, so that the report can find the input device in a schematic or extracted core
 .options savecurrents
-* The first guess lets the operating point converge directly at tt and ff, not at ss_1v62_0c, so the
-* check against the transient below is what guards it.
+* At ss_1v62_0c the operating point converges directly only from a guess within a few millivolts on IN and on the
+* Krummenacher node K, which move by tens of millivolts over the corners, so the guess comes from the settled
+* transient. The first values are those of benches/guess.spice.
+.param inguess=0.6 kguess=0.57
+.nodeset v(xdut.xcore.VCSA)={vref} v(IN)={inguess} v(xdut.xcore.xkrum_K)={kguess}
 
 .control
+* every current at the last point of a transient that stops before the hit
+alterparam q = 2f
+alterparam thit = 100n
+reset
+tran 0.5n 95n
+set filetype=ascii
+write noise_tran.raw
+let settled = v(IN)
+let in_last = settled[length(settled) - 1]
+let settled = v(xdut.xcore.xkrum_K)
+let k_last = settled[length(settled) - 1]
+alterparam inguess = $&in_last
+alterparam kguess = $&k_last
+reset
+
 * The .noise result is only as good as its operating point, so the bench fails unless the operating point
 * agrees with the settled transient before the hit.
 op
 let vcsa_op = v(xdut.xcore.VCSA)
 let vsf_op = v(xdut.xcore.VSF)
 let in_op = v(IN)
-set filetype=ascii
 write noise_op.raw
 
 setplot const
@@ -25,13 +41,6 @@ noise v(xdut.xcore.VSF, xdut.xcore.xdin_VTHF) vref dec 20 1k 1g 1
 setplot noise2
 let const.noise_v = onoise_total
 print all > noise_devices.txt
-
-* every current at the last point of a transient that stops before the hit
-alterparam q = 2f
-alterparam thit = 100n
-reset
-tran 0.5n 95n
-write noise_tran.raw
 
 reset
 tran 0.5n 600n

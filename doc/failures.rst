@@ -150,6 +150,22 @@ operating point with the settled transient before the hit and stops with an erro
 signoff/leopix.toml noise`` gives 178.3 e at tt_1v80_27c, 171.5 e at ss_1v62_0c and 188.1 e at ff_1v98_70c,
 with the operating point and the transient agreeing to better than 0.1 mV.
 
+Noise operating point at ss_1v62_0c through gmin stepping
+---------------------------------------------------------
+With the first guess of ``benches/guess.spice`` (VCSA at VREF, IN at 0.6 V), the noise bench's operating point
+converged directly at tt_1v80_27c and ff_1v98_70c, but at ss_1v62_0c it still went through gmin stepping. Guesses on
+the bias lines, the discriminator's outputs or the pair's tail did not help there. A guess on all nodes did, and so
+did one on IN (within about 10 mV of its 0.618 V) together with the Krummenacher node K (within a few millivolts of
+its 0.592 V). Both move by tens of millivolts over the corners (IN is 0.581 V at tt_1v80_27c and 0.534 V at
+ff_1v98_70c), so a fixed guess cannot serve every corner.
+
+The noise bench now runs its 95 ns transient first, takes IN and K from its last point as the guess, and then runs
+the operating point and .noise. The bench's report (``benches/noise_report.py``) fails when ngspice's log shows gmin
+or source stepping, or the transient fallback, between that transient and the transient of the hit. At all three
+corners the operating point now converges directly, with the same ENC as before (161.5, 156.6 and 172.8 e,
+``signoff sim signoff/leopix.toml noise`` on the extracted core). Only the first transient's own operating point
+still steps at ss_1v62_0c, and nothing is taken from it but the guess.
+
 Bias-line noise in the ENC
 --------------------------
 With the noise bench's per-device summary at ff_1v98_70c, the bias cell made a third of the noise power at the
