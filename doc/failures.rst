@@ -121,6 +121,28 @@ seeds 1 to 3 finished on schedule (223 gated clock edges on seed 3, the last at 
 landed 1 LSB above the DC best code. A seed-3 run with trtol=2 also finished on schedule at code 15, in 872 s of
 SAR transient against 1040 s with trtol=1, but we have not checked its margin against the skip.
 
+Trim seed longer than 12 minutes
+--------------------------------
+A trim seed took 1232 to 1536 s in the CI run of 4845e3e, against an aim of 12 minutes. Three changes had gone in
+before that run: trials of 44 instead of 120 clock cycles (a 6 us instead of a 17 us SAR transient), KLU, and a
+truncation error tolerance of trtol=2 with a 5 ns step bound instead of trtol=1.
+
+On a 1.5 us window of seed 1's SAR deck at tt_1v80_27c (the start and the first trial), the time points lie within
+2 ns of the clock edges: about 32 accepted points at each rising edge and 24 at each falling edge, with a median
+step of 48 ps, and 23% of the points are rejected. Each point takes about six Newton iterations, and each iteration
+about 5 ms of device evaluation, most of it the 1,900 transistors of the trim logic. We ran the same window with
+other settings, one at a time. A Newton limit of 40 per point, a 10 ns step bound and trtol=3 each came within 7%
+of the reference time, on a machine shared with the other runs. A relative tolerance of 2e-3 cut the time by 17%,
+but the phase counter skipped and INJ fell 49 ns late. Device bypass left VSF at 1.19 V instead of 0.42 V. None
+was kept.
+
+The rest of a seed is the 32 DC sweeps of its analog blocks. With mismatch, nearly every point of those sweeps goes
+through gmin stepping (226 of 228 points in the three coarse sweeps of seed 1), while the same sweeps without
+mismatch converge directly. A Newton limit of 200 per point, KLU, node shunts of 1 TOhm and leaving out the first
+guess did not change that, and we have not found the cause. In a run of two seeds beside these experiments
+(commit 7240d43) a seed took 1119 and 1388 s, of which the SAR transient was about 1090 s and the DC sweeps about
+285 s. The aim stays on the pending list.
+
 Code steps near code 16 at ss_1v62_0c
 -------------------------------------
 In a variant of the trial timing bench at ss_1v62_0c (no mismatch), VTH was bisected until the 0.6 fC test
@@ -235,6 +257,35 @@ range. VCSA moved less than the pair's area promised, because the Krummenacher s
 too. The discriminator's diode loads were left small, because they set the first-stage pole. The DAC reference
 now carries 60 nA instead of 54 nA (bias M11 at L = 14 um), which makes the LSB 3.5 mV at tt. The README gives the
 ``make mc`` run on the final netlists.
+
+On the drawn core, ``make mc SEEDS=20`` (commit 8d84d29) gave 0.214 fC sigma (13.6 mV) and 120%. To see where the
+rest sits, we shifted each transistor's threshold by 5 mV in turn (``delvto``) in the pixel without mismatch and
+read the DC threshold at code 16 again, then weighted each shift by that device's threshold spread over the same
+20 seeds. This puts 12.2 mV sigma on threshold mismatch alone, 9.2 mV of it in the discriminator and 7.9 mV in the
+core. The largest terms are the second stage's PMOS mirror (M7 and M8, 1 um by 0.5 um, 4.8 and 4.5 mV), the
+first-stage diodes (M1 and M2, 3.7 and 3.3 mV), the second stage's NMOS mirrors (M5 and M6, 3.0 and 2.1 mV) and
+the Krummenacher sink mirror in the core (2.6 mV). The DAC adds 0.4 mV.
+
+We then tried three ways to close the gap, with the discriminator bench for the pulse response and ``make mc`` for
+the spread, both at tt_1v80_27c on the extracted core.
+
+- A larger second-stage PMOS mirror slows node Y, and the 0.6 fC pulse then needs more overdrive than the DC
+  threshold: 0.70 LSB at 4 um by 1 um, 0.47 LSB at 1 um by 2 um and 0.43 LSB at 1 um by 1 um, against 0.015 LSB
+  as drawn. With the whole first stage and its mirrors also twice as wide it was 0.83 LSB, with a first-stage pole
+  of 7.1 ns instead of 4.8 ns. The 1 um by 1 um mirror, the least costly of these, lowers the mismatch estimate only
+  from 12.2 to 11.0 mV. None was kept, because the pulse response is what the trim relies on.
+- A larger LSB, through more DAC reference current (bias M11 at L = 10.5 um instead of 14 um), gave an LSB of
+  4.52 mV and 0.2285 fC sigma (14.6 mV), so plus and minus 4.8 sigma take 100.0%. The spread grows with the LSB,
+  because the DAC's share of current in both diodes raises their gm and with it the weight of every mismatch after
+  the pair.
+- At L = 9.5 um the LSB is 4.91 mV (0.077 fC), the spread 0.2343 fC (15.0 mV) and the share 94.3%. That LSB alone
+  leaves 0.022 fC sigma of rounding after trim, most of the specification's 0.03 fC for the threshold spread after
+  trim, before the decision noise of about 160 e (0.026 fC) is counted. We kept the 3.5 mV LSB, because the spread
+  after trim is a binding row and the share of the trim range is the plan's margin.
+
+The share stays at 120% and is on the pending list. A pixel further than 4 sigma from the mean cannot be trimmed,
+which at this spread is about one pixel in 16,000. Lowering it further needs a discriminator whose mismatch after
+the pair is divided by a larger first-stage gain without a slower first stage, or larger devices in the drawn core.
 
 Core GDS cell named after its folder
 ------------------------------------
