@@ -33,7 +33,18 @@ xinj VDDD 0 IN 0 VDDA VDDA inject
 Vprobe VCSA VFB dc 0 ac {vac}
 Iprobe 0 VCSA dc 0 ac {iac}
 
+* Without a guess within a few millivolts on IN and on the Krummenacher node K, the operating point of the .ac
+* runs needs gmin stepping at tt_1v80_27c and ff_1v98_70c, and both nodes move with the corner. The guess comes
+* from a first operating point.
+.param inguess=0.58 kguess=0.55
+.nodeset v(VCSA)=0.9 v(VFB)=0.9 v(IN)={inguess} v(xkrum.K)={kguess}
+
 .control
+op
+let in_op = v(IN)
+let k_op = v(xkrum.K)
+alterparam inguess = $&in_op
+alterparam kguess = $&k_op
 alterparam vac = 1
 reset
 ac dec 20 1k 10g

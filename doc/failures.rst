@@ -172,8 +172,8 @@ operating point with the settled transient before the hit and stops with an erro
 signoff/leopix.toml noise`` gives 178.3 e at tt_1v80_27c, 171.5 e at ss_1v62_0c and 188.1 e at ff_1v98_70c,
 with the operating point and the transient agreeing to better than 0.1 mV.
 
-Noise operating point at ss_1v62_0c through gmin stepping
----------------------------------------------------------
+Noise and loop-gain operating points through gmin stepping
+----------------------------------------------------------
 With the first guess of ``benches/guess.spice`` (VCSA at VREF, IN at 0.6 V), the noise bench's operating point
 converged directly at tt_1v80_27c and ff_1v98_70c, but at ss_1v62_0c it still went through gmin stepping. Guesses on
 the bias lines, the discriminator's outputs or the pair's tail did not help there. A guess on all nodes did, and so
@@ -187,6 +187,12 @@ or source stepping, or the transient fallback, between that transient and the tr
 corners the operating point now converges directly, with the same ENC as before (161.5, 156.6 and 172.8 e,
 ``signoff sim signoff/leopix.toml noise`` on the extracted core). Only the first transient's own operating point
 still steps at ss_1v62_0c, and nothing is taken from it but the guess.
+
+The stability bench's two .ac runs had the same trouble the other way round: their operating point needed gmin
+stepping at tt_1v80_27c and ff_1v98_70c and converged directly at ss_1v62_0c. A guess on VCSA and IN did not help,
+and one that also held K did. The bench now takes IN and K from a first operating point as the guess for the .ac
+runs, which then converge directly at all three corners with the same phase margins (68.4, 71.9 and 64.0 degrees,
+``signoff sim signoff/leopix.toml stability``).
 
 Bias-line noise in the ENC
 --------------------------

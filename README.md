@@ -188,14 +188,14 @@ searches. The logic stays as transistors where it acts or is loaded (pixel, ripp
 The noise, tot, leakage, start-up, discriminator and mismatch decks use the pixel without its trim logic
 (`spice/pixel_analog.spice`), which takes CODE from the pins' source impedance, and the trial timing deck wires the
 analog blocks alone. Benches that need a threshold first
-bisect VTH in seven steps until a 0.6 fC hit at code 16 just fires (`benches/calibrate.spice`), as a tester sets
-the global threshold. The start-up bench holds the clock low, because the logic sits in reset through the ramp.
+bisect VTH in six steps from 0.90 to 1.00 V until a 0.6 fC hit at code 16 just fires (`benches/calibrate.spice`),
+as a tester sets the global threshold. The start-up bench holds the clock low, because the logic sits in reset through the ramp.
 
 The noise bench checks its operating point against its own transient before the hit (VCSA, VSF, IN and the
-input device's current) and stops with an error when they differ. From zero the operating point needs gmin
-stepping. A first guess on VCSA and IN lets it converge directly at tt_1v80_27c and ff_1v98_70c, but not at
-ss_1v62_0c, where it still comes from gmin stepping. Its report (`post.log` of each run) names the five largest
-noise contributors.
+input device's current) and stops with an error when they differ. It first runs 95 ns of transient and takes IN
+and the Krummenacher node K from its last point as the guess for the operating point, which then converges
+directly at every corner. Its report (`benches/noise_report.py`, `post.log` of each run) fails when ngspice
+needed gmin or source stepping for the .noise operating point, and names the five largest noise contributors.
 
 The trim command (`leopix/trim.py`) calibrates VTH once on the pixel without mismatch and holds it for the seeded
 run, so each seed keeps its own offset. The SAR then runs on the whole pixel with the logic as transistors under
