@@ -161,3 +161,23 @@ or the benches, and no limit was eased.
      - The kit's ss nfet_01v8 model has no solution near zero bias at W = 0.42 um and L = 20 um. The four such
        devices are now 0.45 um wide.
      - row startup at every corner
+   * - 22
+     - With the drawn core, the noise bench's operating point at ss_1v62_0c and the stability bench's .ac
+       operating points at tt_1v80_27c and ff_1v98_70c still came through gmin stepping.
+     - medium
+     - Both benches take the guess for IN and the Krummenacher node K from a settled run of the same deck. The
+       noise report fails on any stepping note for the .noise operating point.
+     - the noise bench's report at every corner; the stability bench's log
+   * - 23
+     - The untrimmed threshold spread on the drawn core is 13.6 mV (0.214 fC), well above the 8 mV budget, so
+       plus and minus 4.8 sigma take 120% of the trim range.
+     - medium
+     - None kept. Larger or slower discriminator mirrors cost 0.4 to 0.8 LSB of pulse response, and a larger LSB
+       raises the spread with it and takes rounding after trim towards the 0.03 fC limit (design failures).
+     - ``make mc SEEDS=20``; pending row ``trim_range_share``
+   * - 24
+     - With the extracted core, ``make typ`` took 2 min 22 s and a trim seed 20 to 26 minutes.
+     - low
+     - ``tran 2n`` in the VTH bisection and the pixel run (``make typ`` 1 min 13 s). The trim seed is unchanged,
+       since its time is the SAR transient's clock edges on the transistor logic.
+     - the run time of ``make typ`` in the README; the trim bench's ``seconds``; pending row ``trim_seed_time``
