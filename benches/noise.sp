@@ -5,11 +5,11 @@ leopix noise: ENC from .noise at the discriminator input over the charge gain, o
 .param vth=1.2
 * every device current, so that the report can find the input device in a schematic or extracted core
 .options savecurrents
-* At ss_1v62_0c the operating point converges directly only from a guess within a few millivolts on IN and on the
-* Krummenacher node K, which move by tens of millivolts over the corners, so the guess comes from the settled
-* transient. The first values are those of benches/guess.spice.
-.param inguess=0.6 kguess=0.57
-.nodeset v(xdut.xcore.VCSA)={vref} v(IN)={inguess} v(xdut.xcore.xkrum_K)={kguess}
+* The operating point converges directly at every corner only from a close guess on VCSA, IN and the Krummenacher
+* node K, and IN and K move by tens of millivolts over the corners, so the guess comes from the settled transient.
+* The first values are those of benches/guess.spice.
+.param vcsaguess={vref} inguess=0.6 kguess=0.57
+.nodeset v(xdut.xcore.VCSA)={vcsaguess} v(IN)={inguess} v(xdut.xcore.xkrum_K)={kguess}
 
 .control
 * every current at the last point of a transient that stops before the hit
@@ -19,10 +19,13 @@ reset
 tran 0.5n 95n
 set filetype=ascii
 write noise_tran.raw
+let settled = v(xdut.xcore.VCSA)
+let vcsa_last = settled[length(settled) - 1]
 let settled = v(IN)
 let in_last = settled[length(settled) - 1]
 let settled = v(xdut.xcore.xkrum_K)
 let k_last = settled[length(settled) - 1]
+alterparam vcsaguess = $&vcsa_last
 alterparam inguess = $&in_last
 alterparam kguess = $&k_last
 reset
