@@ -181,8 +181,10 @@ did one on IN (within about 10 mV of its 0.618 V) together with the Krummenacher
 its 0.592 V). Both move by tens of millivolts over the corners (IN is 0.581 V at tt_1v80_27c and 0.534 V at
 ff_1v98_70c), so a fixed guess cannot serve every corner.
 
-The noise bench now runs its 95 ns transient first, takes IN and K from its last point as the guess, and then runs
-the operating point and .noise. The bench's report (``benches/noise_report.py``) fails when ngspice's log shows gmin
+The noise bench now runs its 95 ns transient first, takes VCSA, IN and K from its last point as the guess, and then
+runs the operating point and .noise. A first version took only IN and K, and ``make pex`` then failed on the
+schematic core at ff_1v98_70c, where the report found gmin stepping. There a guess 30 uV off on IN still stepped,
+while with VCSA guessed as well a guess 4 mV off on IN converged directly. The bench's report (``benches/noise_report.py``) fails when ngspice's log shows gmin
 or source stepping, or the transient fallback, between that transient and the transient of the hit. At all three
 corners the operating point now converges directly, with the same ENC as before (161.5, 156.6 and 172.8 e,
 ``signoff sim signoff/leopix.toml noise`` on the extracted core). Only the first transient's own operating point

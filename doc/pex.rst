@@ -90,6 +90,6 @@ grew from 3.7 to 7.8 mV/fC with the new sizes, and its cause has not been looked
 layout script, passed ``signoff run signoff/leopix_core.toml`` (DRC, LVS, the ENC row at all three corners and the
 planted fault).
 
-A second ``make pex``, on commit e3d69d9 with the DAC reference of 60 nA and the noise bench's new first guess,
+A second ``make pex``, on commit 69faa4b with the DAC reference of 60 nA and the noise bench's new first guess,
 gave the same figures to every printed digit. The pixel bench of ``signoff/leopix.toml``, which holds the charge
 gain row, runs on the same extraction in CI, and the README gives its figures.

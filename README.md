@@ -195,8 +195,8 @@ bisect VTH in six steps from 0.90 to 1.00 V until a 0.6 fC hit at code 16 just f
 as a tester sets the global threshold. The start-up bench holds the clock low, because the logic sits in reset through the ramp.
 
 The noise bench checks its operating point against its own transient before the hit (VCSA, VSF, IN and the
-input device's current) and stops with an error when they differ. It first runs 95 ns of transient and takes IN
-and the Krummenacher node K from its last point as the guess for the operating point, which then converges
+input device's current) and stops with an error when they differ. It first runs 95 ns of transient and takes VCSA,
+IN and the Krummenacher node K from its last point as the guess for the operating point, which then converges
 directly at every corner. Its report (`benches/noise_report.py`, `post.log` of each run) fails when ngspice
 needed gmin or source stepping for the .noise operating point, and names the five largest noise contributors. The
 stability bench likewise takes IN and K from a first operating point as the guess for its two .ac runs, which then
