@@ -33,16 +33,18 @@ xinj VDDD 0 IN 0 VDDA VDDA inject
 Vprobe VCSA VFB dc 0 ac {vac}
 Iprobe 0 VCSA dc 0 ac {iac}
 
-* Without a guess within a few millivolts on IN and on the Krummenacher node K, the operating point of the .ac
-* runs needs gmin stepping at tt_1v80_27c and ff_1v98_70c, and both nodes move with the corner. The guess comes
+* Without a guess within a few millivolts on VCSA, IN and the Krummenacher node K, the operating point of the .ac
+* runs needs gmin stepping at tt_1v80_27c and ff_1v98_70c, and IN and K move with the corner. The guess comes
 * from a first operating point.
-.param inguess=0.58 kguess=0.55
-.nodeset v(VCSA)=0.9 v(VFB)=0.9 v(IN)={inguess} v(xkrum.K)={kguess}
+.param vcsaguess=0.9 inguess=0.58 kguess=0.55
+.nodeset v(VCSA)={vcsaguess} v(VFB)={vcsaguess} v(IN)={inguess} v(xkrum.K)={kguess}
 
 .control
 op
+let vcsa_op = v(VCSA)
 let in_op = v(IN)
 let k_op = v(xkrum.K)
+alterparam vcsaguess = $&vcsa_op
 alterparam inguess = $&in_op
 alterparam kguess = $&k_op
 alterparam vac = 1

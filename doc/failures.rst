@@ -192,7 +192,7 @@ still steps at ss_1v62_0c, and nothing is taken from it but the guess.
 
 The stability bench's two .ac runs had the same trouble the other way round: their operating point needed gmin
 stepping at tt_1v80_27c and ff_1v98_70c and converged directly at ss_1v62_0c. A guess on VCSA and IN did not help,
-and one that also held K did. The bench now takes IN and K from a first operating point as the guess for the .ac
+and one that also held K did. The bench now takes VCSA, IN and K from a first operating point as the guess for the .ac
 runs, which then converge directly at all three corners with the same phase margins (68.4, 71.9 and 64.0 degrees,
 ``signoff sim signoff/leopix.toml stability``).
 

@@ -199,7 +199,7 @@ input device's current) and stops with an error when they differ. It first runs 
 IN and the Krummenacher node K from its last point as the guess for the operating point, which then converges
 directly at every corner. Its report (`benches/noise_report.py`, `post.log` of each run) fails when ngspice
 needed gmin or source stepping for the .noise operating point, and names the five largest noise contributors. The
-stability bench likewise takes IN and K from a first operating point as the guess for its two .ac runs, which then
+stability bench likewise takes VCSA, IN and K from a first operating point as the guess for its two .ac runs, which then
 converge directly at every corner.
 
 The trim command (`leopix/trim.py`) calibrates VTH once on the pixel without mismatch and holds it for the seeded
