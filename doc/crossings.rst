@@ -95,90 +95,93 @@ The script exits non-zero when any figure is missed or missing. A run that fails
 operating point came from ngspice's transient fallback is reported as failed to run. Each run has its own folder
 under ``build/crossings``, with signoff's output in ``sim.log`` beside the deck and ngspice's log.
 
-The discriminator bench sets the run time. Its DC sweep of all 32 codes takes 11 to 13 minutes a case, and
-26 minutes at ss_1v98_0c, where every DC point needs true gmin stepping. The whole pixel takes 3 to 4.5 minutes a
-case, the ripple bench 2.4 to 3.7, and every other bench under half a minute.
+The discriminator bench sets the run time at the slow crossings. Its DC sweep of all 32 codes took 9 and 12
+minutes at ss_1v62_0c_rc_low and ss_1v98_0c in the run below, where most DC points need gmin stepping, and under half
+a minute at the fast ones. The whole pixel takes 1.6 to 2.6 minutes a case, the ripple bench 1.6 to 2.9, and every
+other bench under 40 s.
 
 Results
 -------
 
-The table below is the output of ``make crossings WHOLE=1`` on commit 6e3701c, run on 2026-12-23 on two cores in
-46.1 minutes. That option has since become the default, so ``make crossings`` now runs the same benches. Every figure comes from the schematic netlists (junction areas and estimated wire loads, no
-extraction).
+The table below is the output of ``make crossings LANES=3`` on commit 1062c42 with the configuration of 8af4680,
+run on 2026-12-23 on three cores in 14.7 minutes. The core is the extracted layout, as in the project's own
+configuration, and the other blocks are schematics with junction areas and estimated wire loads. The stability
+bench alone wires the leaf schematics of the core, because it breaks the loop at VCSA. The first run on the
+schematic core, on commit 6e3701c, is under History below.
 
 .. code-block:: text
 
    =========================  ===================  =============  ===================  =======  ===========  =======
    Block                      Case                 Bench          Figure               Value    Limit        Result
    =========================  ===================  =============  ===================  =======  ===========  =======
-   csa                        ss_1v98_0c           stability      phase_margin_deg     73.58    at least 60  met
-   csa                        ff_1v62_70c          stability      phase_margin_deg     72.16    at least 60  met
-   csa                        ss_1v62_0c_rc_low    stability      phase_margin_deg     73.35    at least 60  met
-   csa                        ff_1v98_70c_rc_high  stability      phase_margin_deg     74.47    at least 60  met
-   csa                        ss_1v98_0c           noise          enc_e                148.3    at most 200  met
-   csa                        ff_1v62_70c          noise          enc_e                156.9    at most 200  met
-   csa                        ss_1v62_0c_rc_low    noise          enc_e                131.2    at most 200  met
-   csa                        ff_1v98_70c_rc_high  noise          enc_e                172.4    at most 200  met
-   csa                        ss_1v98_0c           noise          charge_gain_mv_fc    55.36    50 to 90     met
-   csa                        ff_1v62_70c          noise          charge_gain_mv_fc    79.82    50 to 90     met
-   csa                        ss_1v62_0c_rc_low    noise          charge_gain_mv_fc    87.16    50 to 90     met
-   csa                        ff_1v98_70c_rc_high  noise          charge_gain_mv_fc    54.41    50 to 90     met
-   krummenacher               ss_1v98_0c           leakage        baseline_shift_mv    0.1164   at most 25   met
-   krummenacher               ff_1v62_70c          leakage        baseline_shift_mv    0.09975  at most 25   met
-   krummenacher               ss_1v62_0c_rc_low    leakage        baseline_shift_mv    0.1185   at most 25   met
-   krummenacher               ff_1v98_70c_rc_high  leakage        baseline_shift_mv    0.09858  at most 25   met
+   csa                        ss_1v98_0c           stability      phase_margin_deg     71.14    at least 60  met
+   csa                        ff_1v62_70c          stability      phase_margin_deg     63.83    at least 60  met
+   csa                        ss_1v62_0c_rc_low    stability      phase_margin_deg     66.82    at least 60  met
+   csa                        ff_1v98_70c_rc_high  stability      phase_margin_deg     70.97    at least 60  met
+   csa                        ss_1v98_0c           noise          enc_e                156.6    at most 200  met
+   csa                        ff_1v62_70c          noise          enc_e                173.4    at most 200  met
+   csa                        ss_1v62_0c_rc_low    noise          enc_e                147.9    at most 200  met
+   csa                        ff_1v98_70c_rc_high  noise          enc_e                181.9    at most 200  met
+   csa                        ss_1v98_0c           noise          charge_gain_mv_fc    54.46    50 to 90     met
+   csa                        ff_1v62_70c          noise          charge_gain_mv_fc    74.6     50 to 90     met
+   csa                        ss_1v62_0c_rc_low    noise          charge_gain_mv_fc    75.76    50 to 90     met
+   csa                        ff_1v98_70c_rc_high  noise          charge_gain_mv_fc    54.46    50 to 90     met
+   krummenacher               ss_1v98_0c           leakage        baseline_shift_mv    0.06819  at most 25   met
+   krummenacher               ff_1v62_70c          leakage        baseline_shift_mv    0.06119  at most 25   met
+   krummenacher               ss_1v62_0c_rc_low    leakage        baseline_shift_mv    0.06943  at most 25   met
+   krummenacher               ff_1v98_70c_rc_high  leakage        baseline_shift_mv    0.06045  at most 25   met
    krummenacher               ss_1v98_0c           tot            monotonic            1        at least 1   met
    krummenacher               ff_1v62_70c          tot            monotonic            1        at least 1   met
    krummenacher               ss_1v62_0c_rc_low    tot            monotonic            1        at least 1   met
    krummenacher               ff_1v98_70c_rc_high  tot            monotonic            1        at least 1   met
-   krummenacher               ss_1v98_0c           tot            tot_8fc_us           0.6623   at most 2    met
-   krummenacher               ff_1v62_70c          tot            tot_8fc_us           0.5904   at most 2    met
-   krummenacher               ss_1v62_0c_rc_low    tot            tot_8fc_us           0.6458   at most 2    met
-   krummenacher               ff_1v98_70c_rc_high  tot            tot_8fc_us           0.6438   at most 2    met
-   bias                       ss_1v98_0c           startup        settle_us            76.23    at most 100  met
-   bias                       ff_1v62_70c          startup        settle_us            49.59    at most 100  met
-   bias                       ss_1v62_0c_rc_low    startup        settle_us            61.95    at most 100  met
-   bias                       ff_1v98_70c_rc_high  startup        settle_us            61.13    at most 100  met
-   bias                       ss_1v98_0c           startup        tail_headroom_v      0.5793                printed
-   bias                       ff_1v62_70c          startup        tail_headroom_v      0.5328                printed
-   bias                       ss_1v62_0c_rc_low    startup        tail_headroom_v      0.2219                printed
-   bias                       ff_1v98_70c_rc_high  startup        tail_headroom_v      0.8921                printed
-   disc_input, discriminator  ss_1v98_0c           discriminator  vth_v                0.9359   fires        met
-   disc_input, discriminator  ff_1v62_70c          discriminator  vth_v                0.9556   fires        met
-   disc_input, discriminator  ss_1v62_0c_rc_low    discriminator  vth_v                0.9537   fires        met
-   disc_input, discriminator  ff_1v98_70c_rc_high  discriminator  vth_v                0.9396   fires        met
+   krummenacher               ss_1v98_0c           tot            tot_8fc_us           0.6699   at most 2    met
+   krummenacher               ff_1v62_70c          tot            tot_8fc_us           0.5826   at most 2    met
+   krummenacher               ss_1v62_0c_rc_low    tot            tot_8fc_us           0.6441   at most 2    met
+   krummenacher               ff_1v98_70c_rc_high  tot            tot_8fc_us           0.6512   at most 2    met
+   bias                       ss_1v98_0c           startup        settle_us            78.56    at most 100  met
+   bias                       ff_1v62_70c          startup        settle_us            51.38    at most 100  met
+   bias                       ss_1v62_0c_rc_low    startup        settle_us            64.51    at most 100  met
+   bias                       ff_1v98_70c_rc_high  startup        settle_us            62.76    at most 100  met
+   bias                       ss_1v98_0c           startup        tail_headroom_v      0.5769                printed
+   bias                       ff_1v62_70c          startup        tail_headroom_v      0.5266                printed
+   bias                       ss_1v62_0c_rc_low    startup        tail_headroom_v      0.2196                printed
+   bias                       ff_1v98_70c_rc_high  startup        tail_headroom_v      0.886                 printed
+   disc_input, discriminator  ss_1v98_0c           discriminator  vth_v                0.9378   fires        met
+   disc_input, discriminator  ff_1v62_70c          discriminator  vth_v                0.9581   fires        met
+   disc_input, discriminator  ss_1v62_0c_rc_low    discriminator  vth_v                0.9515   fires        met
+   disc_input, discriminator  ff_1v98_70c_rc_high  discriminator  vth_v                0.9428   fires        met
    dac5                       ss_1v98_0c           discriminator  codes_missing        0        exactly 0    met
    dac5                       ff_1v62_70c          discriminator  codes_missing        0        exactly 0    met
    dac5                       ss_1v62_0c_rc_low    discriminator  codes_missing        0        exactly 0    met
    dac5                       ff_1v98_70c_rc_high  discriminator  codes_missing        0        exactly 0    met
    dac5                       ss_1v98_0c           discriminator  code_step_min_lsb    0.9999   above 0      met
-   dac5                       ff_1v62_70c          discriminator  code_step_min_lsb    0.9981   above 0      met
-   dac5                       ss_1v62_0c_rc_low    discriminator  code_step_min_lsb    0.9988   above 0      met
-   dac5                       ff_1v98_70c_rc_high  discriminator  code_step_min_lsb    0.9973   above 0      met
-   dac5                       ss_1v98_0c           discriminator  code_step_max_lsb    1.042                 printed
-   dac5                       ff_1v62_70c          discriminator  code_step_max_lsb    1.08                  printed
-   dac5                       ss_1v62_0c_rc_low    discriminator  code_step_max_lsb    1.042                 printed
-   dac5                       ff_1v98_70c_rc_high  discriminator  code_step_max_lsb    1.084                 printed
-   dac5                       ss_1v98_0c           discriminator  lsb_mv               2.659                 printed
-   dac5                       ff_1v62_70c          discriminator  lsb_mv               3.722                 printed
-   dac5                       ss_1v62_0c_rc_low    discriminator  lsb_mv               2.678                 printed
-   dac5                       ff_1v98_70c_rc_high  discriminator  lsb_mv               3.71                  printed
-   discriminator              ss_1v98_0c           discriminator  pulse_minus_dc_lsb   0.4759                printed
-   discriminator              ff_1v62_70c          discriminator  pulse_minus_dc_lsb   0.1984                printed
-   discriminator              ss_1v62_0c_rc_low    discriminator  pulse_minus_dc_lsb   1.55                  printed
-   discriminator              ff_1v98_70c_rc_high  discriminator  pulse_minus_dc_lsb   -0.6957               printed
+   dac5                       ff_1v62_70c          discriminator  code_step_min_lsb    0.9983   above 0      met
+   dac5                       ss_1v62_0c_rc_low    discriminator  code_step_min_lsb    0.9985   above 0      met
+   dac5                       ff_1v98_70c_rc_high  discriminator  code_step_min_lsb    0.9975   above 0      met
+   dac5                       ss_1v98_0c           discriminator  code_step_max_lsb    1.053                 printed
+   dac5                       ff_1v62_70c          discriminator  code_step_max_lsb    1.097                 printed
+   dac5                       ss_1v62_0c_rc_low    discriminator  code_step_max_lsb    1.054                 printed
+   dac5                       ff_1v98_70c_rc_high  discriminator  code_step_max_lsb    1.101                 printed
+   dac5                       ss_1v98_0c           discriminator  lsb_mv               3.026                 printed
+   dac5                       ff_1v62_70c          discriminator  lsb_mv               4.191                 printed
+   dac5                       ss_1v62_0c_rc_low    discriminator  lsb_mv               3.044                 printed
+   dac5                       ff_1v98_70c_rc_high  discriminator  lsb_mv               4.178                 printed
+   discriminator              ss_1v98_0c           discriminator  pulse_minus_dc_lsb   0.1741                printed
+   discriminator              ff_1v62_70c          discriminator  pulse_minus_dc_lsb   -0.4489               printed
+   discriminator              ss_1v62_0c_rc_low    discriminator  pulse_minus_dc_lsb   0.759                 printed
+   discriminator              ff_1v98_70c_rc_high  discriminator  pulse_minus_dc_lsb   -0.914                printed
    inject                     ss_1v98_0c           trial_timing   code_settle_ns       14.75    at most 200  met
-   inject                     ff_1v62_70c          trial_timing   code_settle_ns       23.25    at most 200  met
-   inject                     ss_1v62_0c_rc_low    trial_timing   code_settle_ns       17.25    at most 200  met
-   inject                     ff_1v98_70c_rc_high  trial_timing   code_settle_ns       16.25    at most 200  met
-   inject                     ss_1v98_0c           trial_timing   hit_delay_code16_ns  68.68    at most 200  met
-   inject                     ff_1v62_70c          trial_timing   hit_delay_code16_ns  62.91    at most 200  met
-   inject                     ss_1v62_0c_rc_low    trial_timing   hit_delay_code16_ns  63.27    at most 200  met
-   inject                     ff_1v98_70c_rc_high  trial_timing   hit_delay_code16_ns  75.86    at most 200  met
-   inject                     ss_1v98_0c           trial_timing   recover_ns           512.8    at most 850  met
-   inject                     ff_1v62_70c          trial_timing   recover_ns           331.8    at most 850  met
-   inject                     ss_1v62_0c_rc_low    trial_timing   recover_ns           274.8    at most 850  met
-   inject                     ff_1v98_70c_rc_high  trial_timing   recover_ns           516.2    at most 850  met
+   inject                     ff_1v62_70c          trial_timing   code_settle_ns       29.25    at most 200  met
+   inject                     ss_1v62_0c_rc_low    trial_timing   code_settle_ns       18.75    at most 200  met
+   inject                     ff_1v98_70c_rc_high  trial_timing   code_settle_ns       17.75    at most 200  met
+   inject                     ss_1v98_0c           trial_timing   hit_delay_code16_ns  88.35    at most 200  met
+   inject                     ff_1v62_70c          trial_timing   hit_delay_code16_ns  90.18    at most 200  met
+   inject                     ss_1v62_0c_rc_low    trial_timing   hit_delay_code16_ns  86.3     at most 200  met
+   inject                     ff_1v98_70c_rc_high  trial_timing   hit_delay_code16_ns  94.71    at most 200  met
+   inject                     ss_1v98_0c           trial_timing   recover_ns           742.8    at most 850  met
+   inject                     ff_1v62_70c          trial_timing   recover_ns           591.8    at most 850  met
+   inject                     ss_1v62_0c_rc_low    trial_timing   recover_ns           622.8    at most 850  met
+   inject                     ff_1v98_70c_rc_high  trial_timing   recover_ns           755.8    at most 850  met
    trim_sar                   ss_1v98_0c           ripple         false_hits           0        at most 0    met
    trim_sar                   ff_1v62_70c          ripple         false_hits           0        at most 0    met
    trim_sar                   ss_1v62_0c_rc_low    ripple         false_hits           0        at most 0    met
@@ -187,38 +190,39 @@ extraction).
    pixel                      ff_1v62_70c          pixel          hits                 1        exactly 1    met
    pixel                      ss_1v62_0c_rc_low    pixel          hits                 1        exactly 1    met
    pixel                      ff_1v98_70c_rc_high  pixel          hits                 1        exactly 1    met
-   pixel                      ss_1v98_0c           pixel          charge_gain_mv_fc    54.99    50 to 90     met
-   pixel                      ff_1v62_70c          pixel          charge_gain_mv_fc    79.4     50 to 90     met
-   pixel                      ss_1v62_0c_rc_low    pixel          charge_gain_mv_fc    86.81    50 to 90     met
-   pixel                      ff_1v98_70c_rc_high  pixel          charge_gain_mv_fc    54.14    50 to 90     met
+   pixel                      ss_1v98_0c           pixel          charge_gain_mv_fc    54.35    50 to 90     met
+   pixel                      ff_1v62_70c          pixel          charge_gain_mv_fc    74.68    50 to 90     met
+   pixel                      ss_1v62_0c_rc_low    pixel          charge_gain_mv_fc    75.81    50 to 90     met
+   pixel                      ff_1v98_70c_rc_high  pixel          charge_gain_mv_fc    54.43    50 to 90     met
    =========================  ===================  =============  ===================  =======  ===========  =======
 
 Every block works at every crossing, and every judged figure is met.
 
 The charge gain has the least margin. With the high passives the MIM Cf is at its largest, and the gain at the
-discriminator input is 54.1 mV/fC at ff_1v98_70c_rc_high and 55.0 mV/fC at ss_1v98_0c on the whole pixel, against a
-floor of 50 mV/fC that extraction will move closer. With the low passives at ss_1v62_0c_rc_low it is 86.8 mV/fC,
-against a ceiling of 90 mV/fC. The noise bench's own transient agrees with the pixel bench to within 0.5 mV/fC in
-every case.
+discriminator input is 54.4 mV/fC at ff_1v98_70c_rc_high and ss_1v98_0c on the whole pixel, against a floor of
+50 mV/fC. With the low passives at ss_1v62_0c_rc_low it is 75.8 mV/fC. The noise bench's own transient agrees with
+the pixel bench to within 0.2 mV/fC in every case. The worst ENC is 181.9 e at ff_1v98_70c_rc_high.
 
-The 0.6 fC test pulse needs 1.55 LSB more than the DC threshold at code 16 at ss_1v62_0c_rc_low, and fires
-0.70 LSB below it at ff_1v98_70c_rc_high. The plan budgets half an LSB. No row holds this figure, because the trim
+The 0.6 fC test pulse needs 0.76 LSB more than the DC threshold at code 16 at ss_1v62_0c_rc_low, and fires
+0.91 LSB below it at ff_1v98_70c_rc_high. The plan budgets half an LSB. No row holds this figure, because the trim
 search is judged at the typical corner alone, but it is the offset by which a trim search at those cases would land
-away from the DC best code. All 32 codes flip at DC in order at every crossing, with steps of 1.00 to 1.08 LSB.
+away from the DC best code. All 32 codes flip at DC in order at every crossing, with steps of 1.00 to 1.10 LSB.
+The recovery after INJ falls is longest at ff_1v98_70c_rc_high, 756 ns of the trial's 850 ns.
 
-At ss_1v98_0c the operating points of the discriminator, noise, pixel, ripple and ToT benches needed true gmin
-stepping after dynamic gmin stepping failed, and every one of them completed (1562 times in the discriminator bench,
-whose 32-code sweep solves an operating point at each DC point). None fell back to a transient operating point.
+At ss_1v98_0c dynamic gmin stepping failed 15 times in the discriminator bench and 14 times in the trial timing
+bench, and true gmin stepping then completed every time. None fell back to a transient operating point.
 
 What was not run
 ----------------
 
-No bench ran with mismatch, and nothing here comes from an extracted layout or the model. The trim search itself
-was not run at the crossings, because one seed takes about 20 minutes at typical.
+No bench ran with mismatch, and nothing here comes from the model. The trim search itself was not run at the
+crossings, because one seed takes about 20 minutes at typical.
 
 History
 -------
 
 The first run of ``make crossings`` (commit 6211d33, before Cf went from 11.0 to 10.1 fF and VBP got its filter)
-missed the ENC row at ff_1v98_70c_rc_high with 207.7 e rms, which the design failures describe. On the present
-netlists the same case gives 172.4 e.
+missed the ENC row at ff_1v98_70c_rc_high with 207.7 e rms, which the design failures describe. The run on commit
+6e3701c, on the schematic core with those repairs, met every row, with 172.4 e at that case, a charge gain of
+54.1 to 86.8 mV/fC, and a test pulse 1.55 LSB above the DC threshold at ss_1v62_0c_rc_low and 0.70 LSB below it
+at ff_1v98_70c_rc_high. It took 46.1 minutes on two cores, most of it the discriminator bench's DC sweeps.

@@ -276,7 +276,7 @@ def main(argv=None):
 
     checks = [check for check in CHECKS if check.bench in benches]
     lines, rows = table(checks, cases, results, rules)
-    lines = [f"Crossings on {commit}, schematic netlists, {minutes:.1f} min on {args.lanes} lanes", ""] + lines
+    lines = [f"Crossings on {commit}, extracted core with schematic blocks, {minutes:.1f} min on {args.lanes} lanes", ""] + lines
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "table.rst").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

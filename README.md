@@ -73,9 +73,9 @@ flip-flops.
 | codes missing, of 32 | 0 | 0 | 0 |
 | smallest and largest code step (LSB) | 1.00, 1.06 | 1.00, 1.05 | 1.00, 1.10 |
 
-The crossings of the ranges (`make crossings`, outside CI, on the schematic core) are in `doc/crossings.rst`.
-Every block works there and every row is met. The pulse offset reaches 1.55 LSB with slow transistors and low
-passives, which is on the pending list.
+The crossings of the ranges (`make crossings`, outside CI, on the extracted core, commit 1062c42) are in
+`doc/crossings.rst`. Every block works there and every row is met. The pulse offset reaches 0.76 LSB with slow
+transistors and low passives and -0.91 LSB with fast transistors and high passives, which is on the pending list.
 
 ## Mismatch
 
@@ -164,7 +164,7 @@ everything that failed is on the pending list.
 | `make mc SEEDS=20` | the pixel at tt_1v80_27c over fixed mismatch seeds: untrimmed threshold, charge gain and baselines per seed, and their spread |
 | `make test` | the Python unit tests and the trim logic's own RTL test in Icarus |
 | `make check` | everything CI runs |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (see the Crossings document), about 45 minutes on two cores |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (see the Crossings document), about 15 minutes on three cores (`LANES=3`) |
 | `make layout` | draws the core with Magic into `build/layout` (`make layout-png` remakes `doc/core_layout.png`) |
 | `make pex` | extracts the core and runs its noise bench at every corner, schematic and extracted side by side |
 
