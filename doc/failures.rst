@@ -269,7 +269,7 @@ now carries 60 nA instead of 54 nA (bias M11 at L = 14 um), which makes the LSB 
 On the drawn core, ``make mc SEEDS=20`` (commit 8d84d29) gave 0.214 fC sigma (13.6 mV) and 120%. To see where the
 rest sits, we shifted each transistor's threshold by 5 mV in turn (``delvto``) in the pixel without mismatch and
 read the DC threshold at code 16 again, then weighted each shift by that device's threshold spread over the same
-20 seeds. This puts 12.2 mV sigma on threshold mismatch alone, 9.2 mV of it in the discriminator and 7.9 mV in the
+20 seeds. This was a one-off script on the netlists of commit 7240d43, which the project does not keep. This puts 12.2 mV sigma on threshold mismatch alone, 9.2 mV of it in the discriminator and 7.9 mV in the
 core. The largest terms are the second stage's PMOS mirror (M7 and M8, 1 um by 0.5 um, 4.8 and 4.5 mV), the
 first-stage diodes (M1 and M2, 3.7 and 3.3 mV), the second stage's NMOS mirrors (M5 and M6, 3.0 and 2.1 mV) and
 the Krummenacher sink mirror in the core (2.6 mV). The DAC adds 0.4 mV.
