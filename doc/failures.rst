@@ -138,10 +138,11 @@ was kept.
 
 The rest of a seed is the 32 DC sweeps of its analog blocks. With mismatch, nearly every point of those sweeps goes
 through gmin stepping (226 of 228 points in the three coarse sweeps of seed 1), while the same sweeps without
-mismatch converge directly. A Newton limit of 200 per point, KLU, node shunts of 1 TOhm and leaving out the first
-guess did not change that, and we have not found the cause. In a run of two seeds beside these experiments
+mismatch converge directly. It depends on the seed: in ``make mc SEEDS=20`` on commit 8af4680, which sweeps three
+codes a seed, six seeds took 99 to 143 s and the other fourteen 18 to 25 s. A Newton limit of 200 per point, KLU,
+node shunts of 1 TOhm and leaving out the first guess did not change it on seed 1, and we have not found the cause. In a run of two seeds beside these experiments
 (commit 7240d43) a seed took 1119 and 1388 s, of which the SAR transient was about 1090 s and the DC sweeps about
-285 s. The aim stays on the pending list.
+285 s. In the CI run of 2648b04 the five seeds took 1162 to 1518 s. The aim stays on the pending list.
 
 Code steps near code 16 at ss_1v62_0c
 -------------------------------------

@@ -21,9 +21,9 @@ core itself, because it breaks the loop at VCSA.
 
 ## Results
 
-Figures from one whole CI run in a fresh clone with an empty HOME (`bash .ci/run` on commit 4845e3e), which ran
+Figures from one whole CI run in a fresh clone with an empty HOME (`bash .ci/run` on commit 2648b04), which ran
 `signoff run` on `signoff/leopix.toml` (SIGNOFF OPEN, every failing item on the pending list) and on
-`signoff/leopix_core.toml` (SIGNOFF PASS) side by side. It took 27 min 17 s on 8 cores, within the 30 minutes we aim
+`signoff/leopix_core.toml` (SIGNOFF PASS) side by side. It took 27 min 2 s on 8 cores, within the 30 minutes we aim
 for. The five trim seeds run side by side and set that time. The limits are the specification's.
 Rows marked extracted come from benches that simulate the extracted core with the other blocks as schematics.
 The phase margin comes from the leaf schematics of the core.
@@ -31,8 +31,8 @@ The phase margin comes from the leaf schematics of the core.
 | Row | Limit | Netlist | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|---|
 | 2 fC hit gives one HIT edge | 1 | extracted | 1 | 1 | 1 |
-| HIT edge after a 2 fC hit (ns) | | extracted | 31.5 | 31.8 | 32.9 |
-| charge gain at 2 fC (mV/fC) | 50 to 90 | extracted | 63.8 | 55.1 | 74.7 |
+| HIT edge after a 2 fC hit (ns) | | extracted | 31.3 | 31.9 | 32.4 |
+| charge gain at 2 fC (mV/fC) | 50 to 90 | extracted | 63.9 | 55.2 | 74.9 |
 | ENC, no leakage (e rms) | 200 (stretch 120) | extracted | 161.5 | 156.6 | 172.8 |
 | ToT monotonic, 1 to 8 fC | yes | extracted | yes | yes | yes |
 | ToT at 8 fC (us) | 2 | extracted | 0.63 | 0.71 | 0.58 |
@@ -49,11 +49,11 @@ The phase margin comes from the leaf schematics of the core.
 | pulse minus DC threshold at code 16, no mismatch (LSB) | | extracted | 0.17 | | |
 
 The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 16, 11, 14, 18 and 11 against DC
-best codes of 17, 11, 15, 19 and 12, so the row is met. Each seed took 1232 to 1536 s in that run, against an aim of 12 minutes. Every
-INJ pulse sat within 0.03 ns of the RTL's trial timing, and the worst gated-clock edge at the flops was
-0.31 ns (20 to 80%), coarser than the 0.085 ns measured with a 2 ns step bound because the SAR transient now
-takes longer steps. `make typ` takes 2 min 22 s on a quiet machine (1 min 38 s before the core was extracted),
-which misses its 2-minute aim. Both run-time misses are on the pending list.
+best codes of 17, 11, 15, 19 and 12, so the row is met. Each seed took 1162 to 1518 s in that run, against an aim
+of 12 minutes, which is on the pending list. Every INJ pulse sat within 0.03 ns of the RTL's trial timing, and the
+worst gated-clock edge at the flops was 0.10 to 0.31 ns (20 to 80%), coarser than the 0.085 ns measured with a 2 ns
+step bound because the SAR transient takes longer steps. `make typ` took 1 min 13 s on a quiet machine
+(commit 7240d43).
 
 The core's own configuration gives DRC clean in Magic and KLayout, an LVS match of 24 devices and 12 ports, a core
 area of 8398.5 um2, and the planted layout fault (the Krummenacher well on VDDA) caught by LVS. `doc/pex.rst`
