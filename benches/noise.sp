@@ -19,12 +19,9 @@ reset
 tran 0.5n 95n
 set filetype=ascii
 write noise_tran.raw
-let settled = v(xdut.xcore.VCSA)
-let vcsa_last = settled[length(settled) - 1]
-let settled = v(IN)
-let in_last = settled[length(settled) - 1]
-let settled = v(xdut.xcore.xkrum_K)
-let k_last = settled[length(settled) - 1]
+meas tran vcsa_last find v(xdut.xcore.VCSA) at=95n
+meas tran in_last find v(IN) at=95n
+meas tran k_last find v(xdut.xcore.xkrum_K) at=95n
 alterparam vcsaguess = $&vcsa_last
 alterparam inguess = $&in_last
 alterparam kguess = $&k_last
