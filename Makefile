@@ -14,9 +14,9 @@ export TMPDIR := /tmp
 LOGIC_PORTS := CLK RST_N TRIM_START TRIM_VOTES CFG_LOAD CFG_CODE4 CFG_CODE3 CFG_CODE2 CFG_CODE1 CFG_CODE0 HIT INJ TRIM_DONE CODE4 CODE3 CODE2 CODE1 CODE0
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_sar.spice
 
-.PHONY: all netlists symbols logic typ corners trim mc test check help clean
+.PHONY: all netlists symbols logic model typ corners trim mc timewalk dispersion logic-bench test check help clean
 
-all: netlists layout
+all: netlists layout model
 
 help:
 	@echo "make symbols       the leaf cells' xschem symbols, remade from their schematics"
@@ -25,6 +25,10 @@ help:
 	@echo "make corners       the same at every corner"
 	@echo "make trim CODE_TARGET=0.6fC   the transistor trim search and its code, two mismatch seeds"
 	@echo "make mc SEEDS=20   the pixel over fixed mismatch seeds at typical: untrimmed threshold, charge gain, baseline"
+	@echo "make model         the Verilog-A pixel model, built with OpenVAF"
+	@echo "make timewalk      discriminator edge and ToT from 1 to 10 fC on the model at every corner"
+	@echo "make dispersion    threshold before and after trim of 1000 model pixels at every corner"
+	@echo "make logic-bench   the trim logic in d_cosim around model pixels: failures and checks"
 	@echo "make test          the Python and RTL unit tests"
 	@echo "make check         everything CI runs"
 
@@ -45,6 +49,13 @@ build/netlist/trim_sar.spice: build/logic/trim_sar.v tools/gates2spice.py
 	python3 tools/gates2spice.py $< -o $@ --top trim_sar --ports "$(LOGIC_PORTS)"
 
 logic: build/netlist/trim_sar.spice
+
+# the Verilog-A model, built from source by OpenVAF
+build/model/pixel.osdi: model/pixel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+model: build/model/pixel.osdi
 
 # the cells' symbols are xschem's own make_symbol of each schematic, committed beside it
 symbols:
@@ -69,10 +80,30 @@ mc: netlists
 	python3 -m leopix.mc_summary $(MC_OUT) --corner $(TYPICAL) --seeds $(SEEDS) || status=1; \
 	echo "make mc: $$(( $$(date +%s) - start )) s on $(MC_CORES) cores"; exit $$status
 
-test: netlists
+# edge and ToT from 1 to 10 fC on the model at every corner, with its parameters from that corner's transistors;
+# the tables go together into build/timewalk.csv
+TIMEWALK_CORES ?= 2
+TIMEWALK_OUT := build/signoff/timewalk
+
+timewalk: netlists model
+	signoff sim $(CONFIG) timewalk --corner $(CORNERS) -j $(TIMEWALK_CORES) --out $(TIMEWALK_OUT)
+	python3 -m leopix.timewalk --collect $(TIMEWALK_OUT) -o build/timewalk.csv
+
+# the spread bench on 1000 model pixels at every corner; each corner's pixels go to its spread.csv
+DISPERSION_PIXELS ?= 1000
+DISPERSION_CORES ?= 3
+DISPERSION_OUT := build/signoff/dispersion
+
+dispersion: netlists model
+	SPREAD_PIXELS=$(DISPERSION_PIXELS) signoff sim $(CONFIG) spread --corner $(CORNERS) -j $(DISPERSION_CORES) --out $(DISPERSION_OUT)
+
+logic-bench: model
+	signoff sim $(CONFIG) logic
+
+test: netlists model
 	python3 -m pytest -q tests
 
-check: netlists layout test
+check: netlists layout model test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@# the core's short run goes beside the pixel's long one, and its report follows

@@ -150,6 +150,9 @@ let codes_missing = missing
 
 * first-stage response at code 16 with VTH at its DC flip
 alter vcode_dc4 dc = logic_high
+alter vcode_dc3 dc = 0
+alter vcode_dc2 dc = 0
+alter vcode_dc1 dc = 0
 alter vcode_dc0 dc = 0
 alter vth dc = flip16
 alter @vref[acmag] = 0

@@ -1,0 +1,651 @@
+"""Verilog-A model of the pixel: parameters from block runs of the transistors, and its 2 fC peak against theirs."""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+from leopix.trim import TrimError, crossing, figures, interpolate, levels_text, run
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "pixel.va"
+OSDI = ROOT / "build" / "model" / "pixel.osdi"
+WRAPPER = ROOT / "model" / "pixel_analog.spice"
+CARD = "pixel_model.spice"
+MODEL_NAME = "pixmod"
+FALLBACK = "Transient op started"
+
+HIT_CHARGE = 2e-15
+LARGE_CHARGE = 5e-15
+HIT_TIME = 100e-9
+BASELINE_TIME = 95e-9
+HIT_STOP = 1e-6
+
+# transistor probes, and the model's
+VCSA = "xdut.xcore.VCSA"
+VSF = "xdut.xcore.VSF"
+TAIL = "xdut.xcore.xkrum_KT"
+K = "xdut.xcore.xkrum_K"
+VTHF = "xdut.xcore.xdin_VTHF"
+MODEL_VSF = "xdut.VSF"
+
+# Fit bands in Hz. The rise is fitted below the CSA's closed-loop bandwidth, where a cubic in s holds it, and K
+# where its capacitor alone carries the right branch.
+RISE_BAND = (1e5, 1e7)
+TAIL_BAND = (1e5, 3e7)
+K_BAND = (1e4, 1e5)
+FOLLOWER_BAND = (1e5, 3e6)
+INJECTION_BAND = (1e5, 1e6)
+SECOND_BAND = (1e5, 1e7)
+
+# DC sweeps, kept short because at ss_1v62_0c every point of the pixel takes a gmin-stepped operating point
+FOLLOWER_SPAN = 0.2
+THRESHOLD_FOLLOWER_SPAN = (0.85, 1.05)
+# leakage up to past the tail current, where the left branch carries it all
+LEAKAGE_SWEEP = (0, 40e-9, 1e-9)
+# VTH windows around the flip at code 16: predicted, found, and a step of one code further
+COARSE_WINDOW = (30e-3, 2e-3)
+FINE_WINDOW = (3e-3, 0.2e-3)
+NEIGHBOUR_WINDOW = (5e-3, 0.5e-3)
+
+# every parameter of the card, with the unit and scale it is printed in
+UNITS = {"cf": ("ff", 1e15), "tau_rise": ("ns", 1e9), "tau_rise2": ("ns", 1e9), "slew_rate": ("v_per_us", 1e-6),
+         "vin": ("v", 1), "ik": ("na", 1e9), "n_ut": ("mv", 1e3), "c_tail": ("ff", 1e15), "c_gate": ("ff", 1e15),
+         "sink_error": ("pct", 1e2), "cl": ("pf", 1e12), "n_ut_sink": ("mv", 1e3), "a_sf": ("v_per_v", 1),
+         "vsf0": ("v", 1), "tau_sf": ("ns", 1e9), "n_ut_sf": ("mv", 1e3), "a_vth": ("v_per_v", 1),
+         "vthf0": ("v", 1), "vt16": ("mv", 1e3), "lsb": ("mv", 1e3), "tau_disc": ("ns", 1e9),
+         "tau_second": ("ns", 1e9), "second_width": ("mv", 1e3), "second_trip": ("half_swings", 1),
+         "hit_width": ("mv", 1e3), "cinj": ("ff", 1e15)}
+
+
+class ModelError(Exception):
+    pass
+
+
+# reading ngspice output
+
+def need(found, *names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"ngspice printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def table(path, width):
+    """The rows of a wrdata file, each of width numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise ModelError(f"{path.name}: a row that is not numbers, '{line.strip()}'")
+        if len(row) != width:
+            raise ModelError(f"{path.name}: a row of {len(row)} numbers, expected {width}")
+        rows.append(row)
+    if len(rows) < 3:
+        raise ModelError(f"{path.name}: {len(rows)} rows, too few")
+    return rows
+
+
+def real_columns(path, count):
+    """The x column and count y columns of a wrdata file of real vectors."""
+    rows = table(path, 2 * count)
+    return [row[0] for row in rows], [[row[2 * k + 1] for row in rows] for k in range(count)]
+
+
+def complex_columns(path, count):
+    """The frequencies and count complex responses of a wrdata file of an AC analysis."""
+    rows = table(path, 3 * count)
+    responses = [[complex(row[3 * k + 1], row[3 * k + 2]) for row in rows] for k in range(count)]
+    return [row[0] for row in rows], responses
+
+
+# fits
+
+def least_squares(rows, rhs):
+    """Least-squares solution of rows x = rhs by the normal equations, each column scaled to one."""
+    count = len(rows[0])
+    if len(rows) < count:
+        raise ModelError(f"{len(rows)} equations for {count} unknowns")
+    scales = [max(abs(row[j]) for row in rows) or 1.0 for j in range(count)]
+    scaled = [[row[j] / scales[j] for j in range(count)] for row in rows]
+    matrix = [[sum(row[i] * row[j] for row in scaled) for j in range(count)]
+              + [sum(row[i] * value for row, value in zip(scaled, rhs))] for i in range(count)]
+    for i in range(count):
+        pivot = max(range(i, count), key=lambda k: abs(matrix[k][i]))
+        if abs(matrix[pivot][i]) < 1e-12 * max(1.0, max(abs(value) for value in matrix[pivot][:count])):
+            raise ModelError("the fit is singular: the data do not fix every unknown")
+        matrix[i], matrix[pivot] = matrix[pivot], matrix[i]
+        for k in range(count):
+            if k != i:
+                factor = matrix[k][i] / matrix[i][i]
+                matrix[k] = [a - factor * b for a, b in zip(matrix[k], matrix[i])]
+    return [matrix[i][count] / matrix[i][i] / scales[i] for i in range(count)]
+
+
+def line(xs, ys):
+    """Slope and intercept of the least-squares line."""
+    if len(xs) != len(ys) or len(set(xs)) < 2:
+        raise ModelError(f"a line through {len(set(xs))} distinct points")
+    slope, intercept = least_squares([[x, 1.0] for x in xs], ys)
+    return slope, intercept
+
+
+def within(xs, ys, low, high):
+    pairs = [(x, y) for x, y in zip(xs, ys) if low <= x <= high]
+    if len(pairs) < 3:
+        raise ModelError(f"{len(pairs)} points between {low:g} and {high:g}")
+    return [x for x, _ in pairs], [y for _, y in pairs]
+
+
+def golden(cost, low, high, steps=60):
+    """Minimum of a unimodal cost between low and high."""
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = low, high
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    cost_c, cost_d = cost(c), cost(d)
+    for _ in range(steps):
+        if cost_c < cost_d:
+            b, d, cost_d = d, c, cost_c
+            c = b - ratio * (b - a)
+            cost_c = cost(c)
+        else:
+            a, c, cost_c = c, d, cost_d
+            d = a + ratio * (b - a)
+            cost_d = cost(d)
+    return (a + b) / 2
+
+
+def pair_law(currents, vcsa, origin):
+    """The Krummenacher pair past compensation: M4 is off, the left branch carries the leakage I and the right one
+    ik - I, so VCSA = V0 + n ln(I / (ik - I)). Takes the points from 20 to 250 mV above origin and returns ik and n."""
+    points = [(current, voltage) for current, voltage in zip(currents, vcsa) if 0.02 < voltage - origin < 0.25]
+    if len(points) < 4:
+        raise ModelError(f"{len(points)} points of the leakage sweep past compensation, too few for the pair")
+    top = max(current for current, _ in points)
+
+    def fit(log_tail):
+        tail = math.exp(log_tail)
+        logs = [math.log(current / (tail - current)) for current, _ in points]
+        slope, intercept = line(logs, [voltage for _, voltage in points])
+        return slope, sum((voltage - intercept - slope * u) ** 2 for u, (_, voltage) in zip(logs, points))
+
+    best = golden(lambda value: fit(value)[1], math.log(top * 1.0001), math.log(top * 4))
+    slope, residue = fit(best)
+    if slope <= 0 or math.sqrt(residue / len(points)) > 2e-3 or best > math.log(top * 3.9):
+        raise ModelError("VCSA past compensation does not follow the pair's law n ln(I / (ik - I))")
+    return math.exp(best), slope
+
+
+def sink_law(currents, voltages, m4_current):
+    """M4 under leakage up to half its current: K moves by n ln(1 - I/I0), with I0 its current without leakage.
+    Returns n."""
+    points = [(current, voltage) for current, voltage in zip(currents, voltages) if 0 <= current <= 0.5 * m4_current]
+    if len(points) < 4 or points[0][0] != 0:
+        raise ModelError(f"{len(points)} points of the leakage sweep from zero to half of M4's current")
+    origin = points[0][1]
+    logs = [math.log(1 - current / m4_current) for current, _ in points]
+    shifts = [voltage - origin for _, voltage in points]
+    slope = sum(u * v for u, v in zip(logs, shifts)) / sum(u * u for u in logs)
+    residue = math.sqrt(sum((v - slope * u) ** 2 for u, v in zip(logs, shifts)) / len(points))
+    if slope <= 0 or residue > 0.05 * (max(shifts) - min(shifts)):
+        raise ModelError(f"K does not follow M4's exponential law under leakage (n = {slope * 1e3:.3g} mV)")
+    return slope
+
+
+def band_points(frequencies, low, high, *responses):
+    points = [(frequency, *values) for frequency, *values in zip(frequencies, *responses) if low <= frequency <= high]
+    if len(points) < 4:
+        raise ModelError(f"{len(points)} AC points between {low:g} and {high:g} Hz")
+    return points
+
+
+def rise_fit(frequencies, impedance, tail_gain, k_gain, gm4, band=RISE_BAND):
+    """The CSA's admittance I/VCSA less the Krummenacher network, as s cf (1 + s tau_rise + s^2 tau_rise tau_rise2).
+
+    The left branch adds g VT and M4 takes gm4 VK, with VT and VK the tail and K over VCSA. Returns g, the left
+    device's source transconductance, with cf, tau_rise and tau_rise2.
+    """
+    rows, rhs = [], []
+    for frequency, z, tail, k in band_points(frequencies, *band, impedance, tail_gain, k_gain):
+        omega = 2 * math.pi * frequency
+        admittance = 1 / z
+        weight = 1 / abs(admittance)
+        target = admittance + gm4 * k
+        rows.append([tail.real * weight, 0.0, -omega ** 2 * weight, 0.0])
+        rhs.append(target.real * weight)
+        rows.append([tail.imag * weight, omega * weight, 0.0, -omega ** 3 * weight])
+        rhs.append(target.imag * weight)
+    g, cf, first, second = least_squares(rows, rhs)
+    if g <= 0 or cf <= 0 or first <= 0 or second < 0:
+        raise ModelError(f"the CSA fit gave g = {g:.3g} S, cf = {cf:.3g} F, cf tau_rise = {first:.3g}, "
+                         f"cf tau_rise tau_rise2 = {second:.3g}")
+    return g, cf, first / cf, second / first
+
+
+def tail_fit(frequencies, tail_gain, g_left, g_right, band=TAIL_BAND):
+    """Tail capacitance and right-gate coupling from VT/VCSA = (g_right + s c_gate) / (g_left + g_right + s C)."""
+    rows, rhs = [], []
+    for frequency, tail in band_points(frequencies, *band, tail_gain):
+        s = 2j * math.pi * frequency
+        weight = 1 / abs(s * tail)
+        left, right = s * tail * weight, -s * weight
+        target = (g_right - (g_left + g_right) * tail) * weight
+        rows += [[left.real, right.real], [left.imag, right.imag]]
+        rhs += [target.real, target.imag]
+    total, gate = least_squares(rows, rhs)
+    if gate <= 0 or total <= gate:
+        raise ModelError(f"the tail fit gave {total * 1e15:.3g} fF in all, {gate * 1e15:.3g} fF from the gate")
+    return total - gate, gate
+
+
+def k_capacitance(frequencies, tail_gain, k_gain, g_right, band=K_BAND):
+    """Capacitance on K, which alone carries the right branch's signal current there."""
+    values = [(g_right * (tail - 1) / (2j * math.pi * frequency * k)).real
+              for frequency, tail, k in band_points(frequencies, *band, tail_gain, k_gain)]
+    capacitance = sum(values) / len(values)
+    if capacitance <= 0 or max(abs(value / capacitance - 1) for value in values) > 0.05:
+        raise ModelError(f"K is not a plain capacitor between {band[0]:g} and {band[1]:g} Hz")
+    return capacitance
+
+
+def single_pole(frequencies, response, band=FOLLOWER_BAND):
+    """Gain and time constant of a / (1 + s tau), fitted as 1/H = 1/a + s tau/a."""
+    rows, rhs = [], []
+    for frequency, value in band_points(frequencies, *band, response):
+        inverse = 1 / value
+        rows += [[1.0, 0.0], [0.0, 2 * math.pi * frequency]]
+        rhs += [inverse.real, inverse.imag]
+    inverse_gain, ratio = least_squares(rows, rhs)
+    if inverse_gain <= 0 or ratio <= 0:
+        raise ModelError(f"no single pole in the response (1/a = {inverse_gain:.3g}, tau/a = {ratio:.3g} s)")
+    return 1 / inverse_gain, ratio / inverse_gain
+
+
+def corner_frequency(frequencies, magnitudes):
+    """First frequency where the magnitude falls to 1/sqrt(2) of its first value, interpolated in log f."""
+    level = magnitudes[0] / math.sqrt(2)
+    for k in range(1, len(frequencies)):
+        if magnitudes[k - 1] >= level > magnitudes[k]:
+            share = (magnitudes[k - 1] - level) / (magnitudes[k - 1] - magnitudes[k])
+            return math.exp(math.log(frequencies[k - 1]) + share * math.log(frequencies[k] / frequencies[k - 1]))
+    raise ModelError("the response has no corner")
+
+
+def follower_response(times, drive, tau, slope_voltage):
+    """Output of tau dy/dt = n (exp((x - y)/n) - 1) for the drive x, from zero; x is linear between samples."""
+    output, value = [0.0], 0.0
+    for k in range(1, len(times)):
+        step = times[k] - times[k - 1]
+        start, end = drive[k - 1], drive[k]
+        elapsed = 0.0
+        while elapsed < step:
+            x = start + (end - start) * elapsed / step
+            speed = math.exp(min((x - value) / slope_voltage, 50.0))
+            part = min(step - elapsed, 0.05 * tau / max(1.0, speed))
+            value += part * slope_voltage / tau * (speed - 1)
+            elapsed += part
+        output.append(value)
+    return output
+
+
+def follower_slope(times, vcsa, vsf, a_sf, tau_sf, start=HIT_TIME):
+    """The follower's n_ut_sf that best carries a large hit's VCSA to its VSF, both measured from start on."""
+    points = [(t, c, f) for t, c, f in zip(times, vcsa, vsf) if t >= start]
+    if len(points) < 10:
+        raise ModelError(f"{len(points)} points of the large hit after {start:g} s")
+    base_time = [t for t in times if t < start]
+    if not base_time:
+        raise ModelError("the large hit has no point before it")
+    base_c, base_f = interpolate(times, vcsa, base_time[-1]), interpolate(times, vsf, base_time[-1])
+    ts = [t for t, _, _ in points]
+    drive = [a_sf * (c - base_c) for _, c, _ in points]
+    target = [f - base_f for _, _, f in points]
+    weights = [0.5 * (ts[min(k + 1, len(ts) - 1)] - ts[max(k - 1, 0)]) for k in range(len(ts))]
+
+    def cost(log_slope):
+        output = follower_response(ts, drive, tau_sf, math.exp(log_slope))
+        return sum(w * (y - x) ** 2 for w, y, x in zip(weights, output, target))
+
+    low, high = math.log(5e-3), math.log(1.0)
+    best = golden(cost, low, high, steps=40)
+    if best < low + 0.01:
+        raise ModelError("the follower's slope voltage ran to the bottom of its range")
+    return math.exp(best)
+
+
+def fastest_rise(times, values, span=2e-9):
+    """Steepest rise of values over any span of time, the far end interpolated."""
+    if len(times) != len(values) or len(times) < 3 or times[-1] - times[0] <= span:
+        raise ModelError(f"a waveform of {len(times)} times and {len(values)} values is too short for its slope")
+    steepest, far = -math.inf, 1
+    for start, value in zip(times, values):
+        end = start + span
+        if end > times[-1]:
+            break
+        while times[far] < end:
+            far += 1
+        share = (end - times[far - 1]) / (times[far] - times[far - 1])
+        reached = values[far - 1] + share * (values[far] - values[far - 1])
+        steepest = max(steepest, (reached - value) / span)
+    if steepest <= 0:
+        raise ModelError("the waveform never rises")
+    return steepest
+
+
+def flip(path):
+    """VTH where HIT crosses half its supply, with VTHF and VSF there, the overdrive that takes HIT from 12%
+    to 88%, and the second stage there in half swings from its middle, rising with the overdrive."""
+    vth, (hit, vthf, vsf, digital, second, analog) = real_columns(path, 6)
+    rail = sum(digital) / len(digital)
+    try:
+        at = crossing(vth, [value - rail / 2 for value in hit], 0.0)
+        low = crossing(vth, [value - 0.12 * rail for value in hit], 0.0)
+        high = crossing(vth, [value - 0.88 * rail for value in hit], 0.0)
+    except TrimError as error:
+        raise ModelError(f"{Path(path).name}: {error}")
+    follower = interpolate(vth, vthf, at)
+    width = abs(interpolate(vth, vthf, low) - interpolate(vth, vthf, high))
+    trip = 1 - 2 * interpolate(vth, second, at) / interpolate(vth, analog, at)
+    return at, follower, interpolate(vth, vsf, at), width, trip
+
+
+def second_stage_flip(path):
+    """VTH where the discriminator's second stage crosses half the analog supply."""
+    vth, (_, _, _, _, second, analog) = real_columns(path, 6)
+    try:
+        return crossing(vth, [value - supply / 2 for value, supply in zip(second, analog)], 0.0)
+    except TrimError as error:
+        raise ModelError(f"{Path(path).name}: {error}")
+
+
+def peak_error(model_peak, transistor_peak):
+    """Model peak against the transistors', in percent of theirs, as a size."""
+    if transistor_peak <= 0:
+        raise ModelError(f"the transistor pixel's peak is {transistor_peak * 1e3:.3g} mV")
+    return abs(model_peak - transistor_peak) / transistor_peak * 100
+
+
+# decks
+
+def environment():
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run it through signoff sim")
+    return header, netlist
+
+
+def transistor_deck(title, params, control):
+    """The pixel without its trim logic on the sign-off netlist, from the pixel benches' drive."""
+    header, netlist = environment()
+    lines = [f"leopix model: {title}", f'.include "{header}"', f'.include "{netlist}"', levels_text(logic=False),
+             *[f'.include "{ROOT / "benches" / name}"' for name in ("drive.spice", "guess.spice", "code_pins.spice")],
+             *params, ".control", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def osdi():
+    """The compiled model; it must be newer than its source."""
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI.relative_to(ROOT)} is missing: build it with make model")
+    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise ModelError(f"{OSDI.relative_to(ROOT)} is older than {SOURCE.relative_to(ROOT)}: "
+                         "rebuild it with make model")
+    return OSDI
+
+
+def model_deck(title, card, params, control):
+    """The model pixel with the pixel benches' drive; the sign-off netlist gives HIT its gate load."""
+    header, netlist = environment()
+    lines = [f"leopix model: {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{WRAPPER}"',
+             f'.include "{card}"',
+             *[f'.include "{ROOT / "benches" / name}"' for name in ("drive.spice", "code_pins.spice")],
+             *params, ".control", f"pre_osdi {osdi()}", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, outputs=(), minutes=10):
+    """Run one deck; fails on any ngspice error, on an operating point from the transient fallback and on a
+    missing output file."""
+    for output in outputs:
+        Path(folder, output).unlink(missing_ok=True)
+    try:
+        log = run(folder, name, text, minutes)
+    except TrimError as error:
+        raise ModelError(str(error))
+    if FALLBACK in log:
+        raise ModelError(f"{name}: an operating point came from ngspice's transient fallback")
+    for output in outputs:
+        if not Path(folder, output).is_file():
+            raise ModelError(f"{name}: ngspice wrote no {output}")
+    return log
+
+
+def block_control():
+    """Operating point, the CSA's AC response to a current at IN and to VCALH, and DC sweeps of the leakage,
+    VREF and VTH. The drive's own AC source on VREF is switched off."""
+    probes = f"v({VCSA}) v({VSF}) v({TAIL}) v({K})"
+    low, high, step = LEAKAGE_SWEEP
+    return ["setplot const", "let start = 0", "let stop = 0",
+            "alter @vref[acmag] = 0",
+            "op",
+            f"let vcsa_op = v({VCSA})", f"let vsf_op = v({VSF})", "let in_op = v(IN)", "let vref_op = v(VREF)",
+            "print vcsa_op vsf_op in_op vref_op",
+            "let const.start = vref_op - 0.05",
+            f"let const.stop = vref_op + {FOLLOWER_SPAN + 0.05:g}",
+            f"save {probes}",
+            "ac dec 20 1k 1g",
+            f"wrdata model_small_signal.dat {probes}",
+            "alter @iac[acmag] = 0",
+            "alter @vcalh[acmag] = 1",
+            f"save v({VCSA})",
+            "ac dec 20 1k 1g",
+            f"wrdata model_injection.dat v({VCSA})",
+            f"save v({K}) v({VCSA})",
+            f"dc ileak {low:g} {high:g} {step:g}",
+            f"wrdata model_leakage.dat v({K}) v({VCSA})",
+            f"save v({VTHF})",
+            f"dc vth {THRESHOLD_FOLLOWER_SPAN[0]:g} {THRESHOLD_FOLLOWER_SPAN[1]:g} 20m",
+            f"wrdata model_threshold_follower.dat v({VTHF})",
+            f"save v({VCSA}) v({VSF})",
+            "dc vref $&start $&stop 20m",
+            f"wrdata model_follower.dat v({VCSA}) v({VSF})"]
+
+
+def flip_probes():
+    return f"v(HIT) v({VTHF}) v({VSF}) v(VDDD) v(xdut.xdisc.X) v(VDDA)"
+
+
+def code_params(code):
+    return [f"alterparam c{bit} = {code >> bit & 1}" for bit in range(5)]
+
+
+def large_hit_control():
+    return [f"alterparam q = {LARGE_CHARGE:g}", f"alterparam thit = {HIT_TIME:g}", "reset",
+            f"save v({VCSA}) v({VSF})",
+            f"tran 0.5n {HIT_STOP:g}",
+            f"wrdata model_large_hit.dat v({VCSA}) v({VSF})"]
+
+
+def peak_control(probe):
+    return [f"alterparam q = {HIT_CHARGE:g}", f"alterparam thit = {HIT_TIME:g}", "reset",
+            f"save v({probe})",
+            f"tran 0.5n {HIT_STOP:g}",
+            f"meas tran baseline find v({probe}) at={BASELINE_TIME:g}",
+            f"meas tran peak max v({probe}) from={HIT_TIME:g} to={HIT_STOP:g}",
+            "print baseline peak"]
+
+
+# extraction
+
+def blocks(folder):
+    """CSA, Krummenacher network, followers and injection from the operating point, AC and DC runs."""
+    outputs = ["model_small_signal.dat", "model_injection.dat", "model_leakage.dat", "model_follower.dat",
+               "model_threshold_follower.dat"]
+    log = simulate(folder, "model_blocks", transistor_deck("blocks", [".param vth=0.95", "Iac IN VSSA dc 0 ac 1"],
+                                                           block_control()), outputs)
+    vcsa_op, vsf_op, in_op, vref_op = need(figures(log), "vcsa_op", "vsf_op", "in_op", "vref_op")
+
+    # Krummenacher tail and M4
+    currents, (k_dc, vcsa_dc) = real_columns(Path(folder, "model_leakage.dat"), 2)
+    ik, n_ut_pair = pair_law(currents, vcsa_dc, vcsa_op)
+    sink_error = math.tanh((vref_op - vcsa_op) / (2 * n_ut_pair))
+    m4_current = ik * (1 - sink_error) / 2
+    n_ut_sink = sink_law(currents, k_dc, m4_current)
+
+    # CSA and pair, small signal
+    frequencies, (vcsa, vsf, tail, k) = complex_columns(Path(folder, "model_small_signal.dat"), 4)
+    tail_gain = [t / c for t, c in zip(tail, vcsa)]
+    k_gain = [v / c for v, c in zip(k, vcsa)]
+    g_left, cf, tau_rise, tau_rise2 = rise_fit(frequencies, vcsa, tail_gain, k_gain, m4_current / n_ut_sink)
+    g_right = g_left * (1 + sink_error) / (1 - sink_error)
+
+    # The pair's slope from its small-signal transconductance, which the rise was fitted with, must agree with
+    # the one past compensation.
+    n_ut = m4_current / g_left
+    if abs(n_ut / n_ut_pair - 1) > 0.1:
+        raise ModelError(f"the pair's n UT is {n_ut * 1e3:.3g} mV in small signal but {n_ut_pair * 1e3:.3g} mV "
+                         "past compensation")
+    c_tail, c_gate = tail_fit(frequencies, tail_gain, g_left, g_right)
+    cl = k_capacitance(frequencies, tail_gain, k_gain, g_right)
+    _, tau_sf = single_pole(frequencies, [f / c for f, c in zip(vsf, vcsa)])
+
+    # test capacitor
+    injected_frequencies, (injected,) = complex_columns(Path(folder, "model_injection.dat"), 1)
+    if injected_frequencies != frequencies:
+        raise ModelError("the two AC runs have different frequencies")
+    charges = [(-value / (2j * math.pi * frequency * z)).real
+               for frequency, value, z in band_points(frequencies, *INJECTION_BAND, injected, vcsa)]
+    cinj = sum(charges) / len(charges)
+
+    # follower gains
+    _, (vcsa_dc, vsf_dc) = real_columns(Path(folder, "model_follower.dat"), 2)
+    a_sf, _ = line(*within(vcsa_dc, vsf_dc, vcsa_op, vcsa_op + FOLLOWER_SPAN))
+    vth, (vthf,) = real_columns(Path(folder, "model_threshold_follower.dat"), 1)
+    a_vth, vthf0 = line(*within(vth, vthf, *THRESHOLD_FOLLOWER_SPAN))
+
+    return {"cf": cf, "tau_rise": tau_rise, "tau_rise2": tau_rise2, "vin": in_op,
+            "ik": ik, "n_ut": n_ut, "c_tail": c_tail, "c_gate": c_gate,
+            "sink_error": sink_error, "cl": cl, "n_ut_sink": n_ut_sink,
+            "a_sf": a_sf, "vsf0": vsf_op + a_sf * (vref_op - vcsa_op), "tau_sf": tau_sf,
+            "a_vth": a_vth, "vthf0": vthf0, "cinj": cinj}
+
+
+def sweep(code, centre, window, output):
+    half, step = window
+    return [*code_params(code), "reset", "save " + flip_probes(),
+            f"dc vth {centre - half:.6f} {centre + half:.6f} {step:g}",
+            f"wrdata {output} {flip_probes()}"]
+
+
+def discriminator(folder, vsf0, a_vth, vthf0):
+    """DC threshold at code 16, the LSB from codes 15 and 17, HIT's transition and the first stage's pole.
+
+    The coarse sweep is centred where VTHF meets the VSF baseline; the threshold at code 16 lies within a few
+    millivolts of that.
+    """
+    predicted = (vsf0 - vthf0) / a_vth
+    coarse = [*sweep(16, predicted, COARSE_WINDOW, "model_flip_coarse.dat"),
+              *sweep(15, predicted, COARSE_WINDOW, "model_flip_coarse_15.dat"),
+              *sweep(17, predicted, COARSE_WINDOW, "model_flip_coarse_17.dat")]
+    simulate(folder, "model_flip_coarse", transistor_deck("coarse DC sweeps at codes 15 to 17", [".param vth=0.95"],
+                                                          coarse),
+             ["model_flip_coarse.dat", "model_flip_coarse_15.dat", "model_flip_coarse_17.dat"])
+    rough = flip(Path(folder, "model_flip_coarse.dat"))[0]
+    neighbours = {code: flip(Path(folder, f"model_flip_coarse_{code}.dat"))[0] for code in (15, 17)}
+    second_stage = second_stage_flip(Path(folder, "model_flip_coarse.dat"))
+
+    # The first stage is measured at code 16 with the second stage at half supply, as the discriminator bench takes
+    # it. At HIT's flip its pole is up to 8% faster (ss_1v62_0c).
+    control = ["alter @vref[acmag] = 0", "alter @vth[acmag] = 1",
+               f"save v(xdut.OUTA) v(xdut.OUTB) v({VSF}) v({VTHF}) v(xdut.xdisc.X) v(VDDA)",
+               "ac dec 40 100k 10g",
+               f"wrdata model_first_stage.dat v(xdut.OUTA) v(xdut.OUTB) v({VSF}) v({VTHF}) v(xdut.xdisc.X)",
+               *sweep(16, rough, FINE_WINDOW, "model_flip_16.dat"),
+               *sweep(15, neighbours[15], NEIGHBOUR_WINDOW, "model_flip_15.dat"),
+               *sweep(17, neighbours[17], NEIGHBOUR_WINDOW, "model_flip_17.dat")]
+    simulate(folder, "model_flip_fine", transistor_deck("first stage and fine DC sweeps",
+                                                       [f".param vth={second_stage:.6f}"], control),
+             ["model_first_stage.dat", "model_flip_15.dat", "model_flip_16.dat", "model_flip_17.dat"])
+    flips = {code: flip(Path(folder, f"model_flip_{code}.dat")) for code in (15, 16, 17)}
+    thresholds = {code: vsf - vthf for code, (_, vthf, vsf, _, _) in flips.items()}
+    lsb = (thresholds[15] - thresholds[17]) / 2
+    if lsb <= 0:
+        raise ModelError(f"a higher code raised the threshold ({lsb * 1e3:.3g} mV per code)")
+
+    # second stage
+    frequencies, (outa, outb, vsf, vthf, second) = complex_columns(Path(folder, "model_first_stage.dat"), 5)
+    gains = [abs((b - a) / (t - f)) for a, b, f, t in zip(outa, outb, vsf, vthf)]
+    _, tau_second = single_pole(frequencies, [x / (a - b) for x, a, b in zip(second, outa, outb)], SECOND_BAND)
+    analog = real_columns(Path(folder, "model_flip_16.dat"), 6)[1][5]
+    second_gain = abs(second[0] / (vthf[0] - vsf[0]))
+    return {"vt16": thresholds[16], "lsb": lsb, "tau_disc": 1 / (2 * math.pi * corner_frequency(frequencies, gains)),
+            "tau_second": tau_second, "second_width": sum(analog) / len(analog) / 2 / second_gain,
+            "second_trip": flips[16][4], "hit_width": flips[16][3]}
+
+
+def parameters(folder):
+    """Every parameter of the model card from block runs of the transistors at the sign-off corner, run in folder.
+
+    The command's cells must be core, discriminator, dac5, inject, bias and sky130_fd_sc_hd__inv_1, which loads HIT.
+    """
+    found = blocks(folder)
+    found.update(discriminator(folder, found["vsf0"], found["a_vth"], found["vthf0"]))
+    simulate(folder, "model_large_hit", transistor_deck("large hit", [".param vth=0.95"], large_hit_control()),
+             ["model_large_hit.dat"])
+    times, (vcsa, vsf) = real_columns(Path(folder, "model_large_hit.dat"), 2)
+    found["slew_rate"] = fastest_rise(times, vcsa)
+    found["n_ut_sf"] = follower_slope(times, vcsa, vsf, found["a_sf"], found["tau_sf"])
+    return {name: found[name] for name in UNITS}
+
+
+def write_card(path, found, name=MODEL_NAME):
+    """The .model card of the Verilog-A pixel, one parameter a line."""
+    lines = [f".model {name} leopix_pixel"] + [f"+ {key}={value:.6e}" for key, value in found.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def transistor_peak(folder):
+    """Baseline and peak of VSF for the 2 fC hit on the transistors."""
+    log = simulate(folder, "model_transistor_hit", transistor_deck("2 fC hit", [".param vth=0.95"], peak_control(VSF)))
+    return need(figures(log), "baseline", "peak")
+
+
+def model_peak(folder, card):
+    """The same on the model."""
+    log = simulate(folder, "model_hit", model_deck("2 fC hit", card, [".param vth=0.95"], peak_control(MODEL_VSF)))
+    return need(figures(log), "baseline", "peak")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or sys.exit("model: SIGNOFF_DIR is not set")
+    start = time.monotonic()
+    try:
+        osdi()
+        found = parameters(folder)
+        card = Path(folder, CARD)
+        write_card(card, found)
+        transistor_base, transistor_top = transistor_peak(folder)
+        model_base, model_top = model_peak(folder, card)
+        error = peak_error(model_top - model_base, transistor_top - transistor_base)
+    except ModelError as error:
+        sys.exit(f"model: {error}")
+    for name, value in found.items():
+        unit, scale = UNITS[name]
+        print(f"{name}_{unit} = {value * scale:.5g}")
+    print(f"transistor_peak_mv = {(transistor_top - transistor_base) * 1e3:.4f}")
+    print(f"model_peak_mv = {(model_top - model_base) * 1e3:.4f}")
+    print(f"model_baseline_error_mv = {(model_base - transistor_base) * 1e3:.4f}")
+    print(f"peak_error_pct = {error:.3f}")
+    print(f"seconds = {time.monotonic() - start:.1f}")
+
+
+if __name__ == "__main__":
+    main()

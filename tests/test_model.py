@@ -1,0 +1,280 @@
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from leopix import model
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# reading ngspice output
+
+def test_real_columns_reads_pairs(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" 0.1 1.0 0.1 5.0\n 0.2 2.0 0.2 6.0\n 0.3 3.0 0.3 7.0\n")
+    xs, (first, second) = model.real_columns(path, 2)
+    assert xs == [0.1, 0.2, 0.3]
+    assert first == [1.0, 2.0, 3.0]
+    assert second == [5.0, 6.0, 7.0]
+
+
+def test_complex_columns_reads_triplets(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(" 1e3 1.0 -2.0\n 1e4 0.5 -1.0\n 1e5 0.1 -0.2\n")
+    frequencies, (response,) = model.complex_columns(path, 1)
+    assert frequencies == [1e3, 1e4, 1e5]
+    assert response == [complex(1.0, -2.0), complex(0.5, -1.0), complex(0.1, -0.2)]
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_columns_refuse_garbled_missing_and_short(tmp_path, count):
+    with pytest.raises(model.ModelError):
+        model.real_columns(CASES / "model_garbled.dat", count)
+    with pytest.raises(model.ModelError):
+        model.real_columns(tmp_path / "absent.dat", count)
+    short = tmp_path / "short.dat"
+    short.write_text(" 0.1 1.0 0.1 5.0\n 0.2 2.0 0.2 6.0\n")
+    with pytest.raises(model.ModelError):
+        model.real_columns(short, 2)
+
+
+def test_need_names_what_is_missing():
+    assert model.need({"peak": 0.5, "baseline": 0.4}, "baseline", "peak") == [0.4, 0.5]
+    with pytest.raises(model.ModelError, match="peak"):
+        model.need({"baseline": 0.4}, "baseline", "peak")
+
+
+# fits
+
+def test_least_squares_solves_an_exact_system():
+    rows = [[1.0, 2.0], [3.0, -1.0], [1.0, 1.0]]
+    truth = [0.5, -2.0]
+    rhs = [sum(a * b for a, b in zip(row, truth)) for row in rows]
+    assert model.least_squares(rows, rhs) == pytest.approx(truth)
+
+
+def test_least_squares_refuses_a_singular_system():
+    with pytest.raises(model.ModelError):
+        model.least_squares([[1.0, 2.0], [2.0, 4.0], [3.0, 6.0]], [1.0, 2.0, 3.0])
+
+
+def test_line_keeps_the_sign_of_the_slope():
+    assert model.line([0.0, 1.0, 2.0], [1.0, -1.0, -3.0]) == pytest.approx((-2.0, 1.0))
+    with pytest.raises(model.ModelError):
+        model.line([1.0, 1.0], [0.0, 1.0])
+
+
+def test_golden_finds_the_minimum_inside_and_at_an_end():
+    assert model.golden(lambda x: (x - 2.0) ** 2, 0.0, 5.0) == pytest.approx(2.0, abs=1e-6)
+    assert model.golden(lambda x: x, 1.0, 3.0) == pytest.approx(1.0, abs=1e-6)
+
+
+def pair_sweep(tail=28e-9, slope=0.055, m4_current=13.9e-9, origin=0.9):
+    """VCSA over a leakage sweep: flat while M4 compensates, then n ln(I / (ik - I)) above the balance."""
+    currents = [k * 0.5e-9 for k in range(80)]
+    balance = origin - slope * math.log(m4_current / (tail - m4_current))
+    vcsa = [origin if current <= m4_current else
+            balance + slope * math.log(current / (tail - current)) if current < tail else 1.8
+            for current in currents]
+    return currents, vcsa
+
+
+def test_pair_law_finds_tail_and_slope():
+    currents, vcsa = pair_sweep()
+    tail, slope = model.pair_law(currents, vcsa, 0.9)
+    assert tail == pytest.approx(28e-9, rel=1e-3)
+    assert slope == pytest.approx(0.055, rel=1e-3)
+
+
+def test_pair_law_refuses_a_straight_line_and_a_flat_sweep():
+    currents = [k * 1e-9 for k in range(40)]
+    with pytest.raises(model.ModelError):
+        model.pair_law(currents, [0.9 + 5e6 * current for current in currents], 0.9)
+    with pytest.raises(model.ModelError):
+        model.pair_law(currents, [0.9] * len(currents), 0.9)
+
+
+def test_sink_law_finds_the_slope_voltage():
+    currents = [k * 1e-9 for k in range(12)]
+    voltages = [0.55 + 0.048 * math.log(1 - current / 13.9e-9) if current < 13.9e-9 else 0.0
+                for current in currents]
+    assert model.sink_law(currents, voltages, 13.9e-9) == pytest.approx(0.048, rel=1e-6)
+
+
+def test_sink_law_refuses_a_rising_k_and_a_sweep_without_zero():
+    currents = [k * 1e-9 for k in range(8)]
+    with pytest.raises(model.ModelError):
+        model.sink_law(currents, [0.55 - 0.048 * math.log(1 - current / 13.9e-9) for current in currents], 13.9e-9)
+    with pytest.raises(model.ModelError):
+        model.sink_law(currents[1:], [0.55] * 7, 13.9e-9)
+
+
+# a small-signal CSA with the Krummenacher tail, as the model has it
+CSA = {"g": 2.5e-7, "cf": 10.8e-15, "tau_rise": 15.6e-9, "tau_rise2": 4.9e-9, "total": 54e-15, "gate": 16.8e-15,
+       "cl": 1.2e-12, "gm4": 2.9e-7, "error": 0.011}
+
+
+def csa_response(frequencies, csa=CSA):
+    g_left = csa["g"]
+    g_right = g_left * (1 + csa["error"]) / (1 - csa["error"])
+    impedances, tails, ks = [], [], []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        tail = (g_right + s * csa["gate"]) / (g_left + g_right + s * csa["total"])
+        k = g_right * (tail - 1) / (s * csa["cl"])
+        admittance = (g_left * tail - csa["gm4"] * k
+                      + s * csa["cf"] * (1 + s * csa["tau_rise"] + s * s * csa["tau_rise"] * csa["tau_rise2"]))
+        impedances.append(1 / admittance)
+        tails.append(tail)
+        ks.append(k)
+    return impedances, tails, ks, g_left, g_right
+
+
+FREQUENCIES = [10 ** (3 + k / 20) for k in range(121)]
+
+
+def test_rise_fit_recovers_the_csa():
+    impedances, tails, ks, g_left, _ = csa_response(FREQUENCIES)
+    g, cf, tau_rise, tau_rise2 = model.rise_fit(FREQUENCIES, impedances, tails, ks, CSA["gm4"])
+    assert g == pytest.approx(g_left, rel=1e-6)
+    assert cf == pytest.approx(CSA["cf"], rel=1e-6)
+    assert tau_rise == pytest.approx(CSA["tau_rise"], rel=1e-6)
+    assert tau_rise2 == pytest.approx(CSA["tau_rise2"], rel=1e-6)
+
+
+def test_rise_fit_refuses_an_inverted_response():
+    impedances, tails, ks, _, _ = csa_response(FREQUENCIES)
+    with pytest.raises(model.ModelError):
+        model.rise_fit(FREQUENCIES, [-z for z in impedances], tails, ks, CSA["gm4"])
+
+
+def test_tail_fit_recovers_both_capacitances():
+    _, tails, _, g_left, g_right = csa_response(FREQUENCIES)
+    c_tail, c_gate = model.tail_fit(FREQUENCIES, tails, g_left, g_right)
+    assert c_tail == pytest.approx(CSA["total"] - CSA["gate"], rel=1e-6)
+    assert c_gate == pytest.approx(CSA["gate"], rel=1e-6)
+
+
+def test_k_capacitance_recovers_cl_and_refuses_a_resistor():
+    _, tails, ks, _, g_right = csa_response(FREQUENCIES)
+    assert model.k_capacitance(FREQUENCIES, tails, ks, g_right) == pytest.approx(CSA["cl"], rel=1e-6)
+    resistive = [g_right * (tail - 1) / 1e-6 for tail in tails]
+    with pytest.raises(model.ModelError):
+        model.k_capacitance(FREQUENCIES, tails, resistive, g_right)
+
+
+def test_single_pole_gain_and_time_constant():
+    response = [0.86 / (1 + 2j * math.pi * frequency * 17e-9) for frequency in FREQUENCIES]
+    gain, tau = model.single_pole(FREQUENCIES, response)
+    assert gain == pytest.approx(0.86, rel=1e-9)
+    assert tau == pytest.approx(17e-9, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.single_pole(FREQUENCIES, [0.86 / (1 - 2j * math.pi * frequency * 17e-9) for frequency in FREQUENCIES])
+
+
+def test_corner_frequency_of_a_pole_and_the_first_of_two_falls():
+    magnitudes = [abs(1 / (1 + 1j * frequency / 45e6)) for frequency in FREQUENCIES]
+    assert model.corner_frequency(FREQUENCIES, magnitudes) == pytest.approx(45e6, rel=0.01)
+    dips = [1.0, 0.9, 0.6, 0.9, 0.5, 0.2]
+    assert model.corner_frequency([1.0, 2.0, 3.0, 4.0, 5.0, 6.0], dips) < 3.0
+    with pytest.raises(model.ModelError):
+        model.corner_frequency([1.0, 2.0, 3.0], [1.0, 0.9, 0.8])
+
+
+def test_follower_response_is_a_pole_when_small_and_slews_when_falling():
+    times = [k * 0.1e-9 for k in range(2001)]
+    small = model.follower_response(times, [1e-3] * len(times), 17e-9, 0.04)
+    assert small[170] == pytest.approx(1e-3 * (1 - math.exp(-1)), rel=0.01)
+    falling = model.follower_response(times, [-0.5] * len(times), 17e-9, 0.04)
+    assert falling[100] == pytest.approx(-0.04 / 17e-9 * 10e-9, rel=0.01)
+
+
+def test_follower_slope_recovers_the_slope_voltage():
+    times = [k * 0.5e-9 for k in range(800)]
+    vcsa = [0.9 + (0.3 * (1 - math.exp(-(t - 100e-9) / 10e-9)) * math.exp(-(t - 100e-9) / 200e-9) if t > 100e-9 else 0)
+            for t in times]
+    drive = [0.86 * (value - 0.9) for value in vcsa]
+    start = next(k for k, t in enumerate(times) if t >= 100e-9)
+    vsf = [0.4] * start + [0.4 + value for value in model.follower_response(times[start:], drive[start:], 17e-9, 0.042)]
+    assert model.follower_slope(times, vcsa, vsf, 0.86, 17e-9) == pytest.approx(0.042, rel=0.02)
+
+
+def test_fastest_rise_in_either_order():
+    times = [k * 0.1e-9 for k in range(400)]
+    early = [min(max(3e6 * (t - 5e-9), 0.0), 0.01) + min(max(1e6 * (t - 30e-9), 0.0), 0.002) for t in times]
+    late = [min(max(1e6 * (t - 5e-9), 0.0), 0.002) + min(max(3e6 * (t - 30e-9), 0.0), 0.01) for t in times]
+    assert model.fastest_rise(times, early) == pytest.approx(3e6, rel=1e-6)
+    assert model.fastest_rise(times, late) == pytest.approx(3e6, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.fastest_rise(times, [-value for value in early])
+
+
+def test_flip_on_a_known_sweep():
+    at, follower, vsf, width, trip = model.flip(CASES / "model_flip.dat")
+    assert at == pytest.approx(0.905, abs=1e-7)
+    assert follower == pytest.approx(-0.372 + 0.859 * 0.905, abs=1e-7)
+    assert vsf == pytest.approx(0.39976)
+    assert width == pytest.approx(2 * 0.0008 * math.atanh(0.76) * 0.859, rel=0.01)
+    assert trip == pytest.approx(-math.tanh(0.002 / 0.006), rel=1e-3)
+    assert model.second_stage_flip(CASES / "model_flip.dat") == pytest.approx(0.903, abs=2e-6)
+
+
+def test_flip_without_a_crossing_fails(tmp_path):
+    rows = [" ".join(f"{value:g}" for value in (vth, 1.8, vth, 0.4, vth, 0.4, vth, 1.8, vth, 0.9, vth, 1.8))
+            for vth in (0.90, 0.91, 0.92)]
+    path = tmp_path / "flat.dat"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(model.ModelError):
+        model.flip(path)
+
+
+def test_peak_error_is_a_size_in_percent():
+    assert model.peak_error(0.1313, 0.125) == pytest.approx(5.04)
+    assert model.peak_error(0.1187, 0.125) == pytest.approx(5.04)
+    with pytest.raises(model.ModelError):
+        model.peak_error(0.1, 0.0)
+
+
+# card and build
+
+def test_write_card_lists_every_parameter(tmp_path):
+    path = tmp_path / "card.spice"
+    model.write_card(path, {"cf": 1.08e-14, "vt16": -8.0e-3})
+    lines = path.read_text().split("\n")
+    assert lines[0] == ".model pixmod leopix_pixel"
+    assert lines[1:3] == ["+ cf=1.080000e-14", "+ vt16=-8.000000e-03"]
+
+
+def test_osdi_must_exist_and_be_newer_than_its_source(tmp_path, monkeypatch):
+    source, binary = tmp_path / "pixel.va", tmp_path / "pixel.osdi"
+    source.write_text("module\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    monkeypatch.setattr(model, "SOURCE", source)
+    monkeypatch.setattr(model, "OSDI", binary)
+    with pytest.raises(model.ModelError, match="make model"):
+        model.osdi()
+    binary.write_bytes(b"\0")
+    os.utime(binary, (source.stat().st_mtime - 10, source.stat().st_mtime - 10))
+    with pytest.raises(model.ModelError, match="older"):
+        model.osdi()
+    os.utime(binary, (source.stat().st_mtime + 10, source.stat().st_mtime + 10))
+    assert model.osdi() == binary
+
+
+def test_simulate_refuses_the_transient_fallback_and_a_missing_output(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "run", lambda folder, name, text, minutes: "Note: Transient op started\n")
+    with pytest.raises(model.ModelError, match="fallback"):
+        model.simulate(tmp_path, "deck", "title\n")
+    monkeypatch.setattr(model, "run", lambda folder, name, text, minutes: "peak = 1\n")
+    (tmp_path / "stale.dat").write_text("1 2\n")
+    with pytest.raises(model.ModelError, match="stale.dat"):
+        model.simulate(tmp_path, "deck", "title\n", ["stale.dat"])
+
+
+def test_decks_need_the_signoff_netlist(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(model.ModelError):
+        model.transistor_deck("title", [], [])
