@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 LOGIC_PORTS := CLK RST_N TRIM_START TRIM_VOTES CFG_LOAD CFG_CODE4 CFG_CODE3 CFG_CODE2 CFG_CODE1 CFG_CODE0 HIT INJ TRIM_DONE CODE4 CODE3 CODE2 CODE1 CODE0
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_sar.spice
 
-.PHONY: all netlists symbols logic model typ corners trim mc timewalk dispersion logic-bench test check help clean
+.PHONY: all netlists symbols logic model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
 
 all: netlists layout model
 
@@ -28,7 +28,10 @@ help:
 	@echo "make model         the Verilog-A pixel model, built with OpenVAF"
 	@echo "make timewalk      discriminator edge and ToT from 1 to 10 fC on the model at every corner"
 	@echo "make dispersion    threshold before and after trim of 1000 model pixels at every corner"
+	@echo "make plots         the datasheet's curves into doc/, after make timewalk and make dispersion"
 	@echo "make logic-bench   the trim logic in d_cosim around model pixels: failures and checks"
+	@echo "make reset         the trim logic's reset test in Icarus, on the RTL and the gates"
+	@echo "make flow          the trim logic through the stock OpenROAD flow in build/flow"
 	@echo "make test          the Python and RTL unit tests"
 	@echo "make check         everything CI runs"
 
@@ -97,8 +100,22 @@ DISPERSION_OUT := build/signoff/dispersion
 dispersion: netlists model
 	SPREAD_PIXELS=$(DISPERSION_PIXELS) signoff sim $(CONFIG) spread --corner $(CORNERS) -j $(DISPERSION_CORES) --out $(DISPERSION_OUT)
 
+# the datasheet's curves: the tot bench at every corner, then the plots from it and the two sweeps above
+PLOTS_OUT := build/signoff/plots
+
+plots: netlists
+	signoff sim $(CONFIG) tot --corner $(CORNERS) -j 3 --out $(PLOTS_OUT)
+	python3 tools/datasheet_plots.py --tot $(PLOTS_OUT)/spec/tot --timewalk build/timewalk.csv \
+	  --dispersion $(DISPERSION_OUT)/spec/spread --out doc
+
 logic-bench: model
 	signoff sim $(CONFIG) logic
+
+reset:
+	python3 -m leopix.reset
+
+flow:
+	python3 flow/flow.py
 
 test: netlists model
 	python3 -m pytest -q tests

@@ -204,7 +204,7 @@ module clock_gate (
     .GCLK(gate_output)
   );
 
-  // The gate alone drives the 38 flop clock pins with a 1.0 ns rise at ss_1v62_0c, so a buffer takes the load
+  // The gate alone drives the 36 flop clock pins with a 1.0 ns rise at ss_1v62_0c, so a buffer takes the load
   // (0.13 ns rise, 0.08 ns fall there). Synthesis builds no clock tree for us.
   sky130_fd_sc_hd__clkbuf_8 clock_buffer (
     .A(gate_output),
