@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and
 worked each case by hand. Rows 9 and 10 came in later from a reading of the plan. Rows 11 to 15 are the cases of
-a second review, held by hand on the repairs of the first whole pixel, and rows 16 to 21 are those repairs. Every fix below is in the circuit, the logic
-or the benches, and no limit was eased.
+a second review, held by hand on the repairs of the first whole pixel, and rows 16 to 21 are those repairs. Rows 25
+and 26 come from a third review of the model, the spread and logic benches, the reset test and the flow, by a
+reviewer who read them with the specification and the plan and ran short simulations of the rows' benches, Icarus
+runs of the RTL and a numpy emulation of the search. Every fix below is in the circuit, the logic or the benches,
+and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +184,23 @@ or the benches, and no limit was eased.
      - ``tran 2n`` in the VTH bisection and the pixel run (``make typ`` 1 min 13 s). The trim seed is unchanged,
        since its time is the SAR transient's clock edges on the transistor logic.
      - the run time of ``make typ`` in the README; the trim bench's ``seconds``; pending row ``trim_seed_time``
+   * - 25
+     - The plan has the falling edge of CFG_LOAD store the code. The RTL loads it on gated clock edges while
+       CFG_LOAD is high, so in Icarus a write with CLK stopped left code 16, an 8 ns CFG_LOAD pulse stored
+       nothing, a CFG_CODE change 5 ns before the fall was lost, and an 8 ns TRIM_START started no search. The
+       logic bench held CFG_LOAD for six cycles with the clock running and could not see this.
+     - medium
+     - The datasheet's procedure now asks for CLK running, CFG_LOAD high for at least two cycles with CFG_CODE
+       settled one cycle before its fall, and TRIM_START high for two cycles. The RTL is unchanged, since a
+       store on the fall of CFG_LOAD would add a clock domain to the code register.
+     - the logic bench's checks of a two-cycle write and a two-cycle TRIM_START
+   * - 26
+     - The spread bench built the nominal model's DAC from single-bit weights measured from code 0, which do not add
+       up to the transistor DAC's steps: the model's step from code 15 to 16 was 0.66, 0.72 and 0.47 of an LSB at
+       tt, ss and ff, against 1.00 to 1.10 in the transistors' sweep of all 32 codes, and with the planted DAC fault
+       the model stepped back by 0.28 LSB there.
+     - low
+     - The nominal model keeps one LSB for every code, and only the mismatch of each bit, taken against the mean
+       over the seeds, goes into the drawn pixels.
+     - row threshold_spread at every corner
+

@@ -367,3 +367,56 @@ took about 8 s and the 500 ns run 27 s of analysis for 1,267 time points, becaus
 ``tran`` line also bounds the step. With ``tran 2n`` in the bisection and the pixel run the same 500 ns take 605
 points and 14 s, the calibrated VTH is the same (0.94609 V), the charge gain moves from 63.83 to 63.94 mV/fC and
 the edge from 31.5 to 31.3 ns at tt_1v80_27c. ``make typ`` now takes 1 min 13 s.
+
+Model peak 8% off with a one-pole rise
+--------------------------------------
+The first Verilog-A model had a one-pole closed-loop rise and a linear follower, and its 2 fC peak at the
+discriminator input missed the extracted pixel by up to 8%. Taking each part out of the final model in turn at
+tt_1v80_27c (model bench runs made while writing the model of commit 229388c) shows where it went: without the second-order rise the peak moves by
+-8.1%, without the exponential source follower by -6.3%, without the tail and gate capacitance of the Krummenacher
+pair by +2.5%. The model now has all three, with every parameter from block runs of the transistors, and agrees
+within 0.3% at every corner. OpenVAF takes ``slew`` as a reserved word, so that parameter is ``slew_rate``.
+
+Model extraction stopped on a larger LSB
+----------------------------------------
+The model bench found the DC flips at codes 15 and 17 in windows of 5 mV around a guess 4.2 mV from code 16. With
+the DAC reference mirror at half its length (the planted circuit fault) the LSB roughly doubles, the flip at code 17
+fell outside its window, and the bench stopped with an error instead of printing a figure. A crash is no catch. The
+bench now takes coarse sweeps at codes 15 and 17 as well and centres each fine sweep on its own coarse flip. With
+the fault the spread bench then ran through and gave 0.040 fC after trim at tt_1v80_27c.
+
+Seed of the mismatch draws
+--------------------------
+The spread bench runs 20 seeded draws of the transistor pixel inside one command. A ``.option seed`` after the
+header's own seed line changed nothing: seeds 3 and 5 drew the same pixel, because ngspice keeps the first seed
+option it reads. The seed line now goes ahead of the header, and two seeds give two draws.
+
+Time step stalled on the noise of the model pixels
+--------------------------------------------------
+With the extracted model card, the spread bench's first 40-pixel trim stopped with "Timestep too small" at 300 or
+400 ns, but each of its pixels ran alone, and the deck ran without the noise sources. The seeded noise on VTH
+changed every 100 ns, on the same time points as rising clock edges, and a step that met a clock edge and the
+logic's events in d_cosim stalled the step. An RC filter on the noise did not help, and another seed passed by
+chance. The draws now change 7 ns after a rising edge, and all five decks of 40 pixels run through.
+
+Limits of d_cosim in this ngspice
+---------------------------------
+The logic bench first put all its pixels behind one d_cosim instance and one bridge. The Icarus link carries one
+32-bit word a port, and a wider port stalls the run with no message. An XSPICE instance with about 390 connections
+crashed ngspice ("realloc: can't allocate"), at 47 pixels for d_cosim and with a 196-port dac_bridge. Two Icarus
+instances in one ngspice run fail too. A deck now holds at most 40 pixels, each with bridges of its own, and larger
+arrays run as several decks.
+
+First-stage pole measured at code 30
+------------------------------------
+The discriminator bench measured the first-stage response after its sweep of all 32 codes, setting bits 4 and 0
+for code 16 but leaving bits 1 to 3 high from code 31, so the pole it printed was that of code 30. With all five
+bits set, the pole at code 16 is 3.54 ns at tt_1v80_27c and 3.01 ns at ff_1v98_70c (discriminator bench, extracted
+core, commit 229388c), against 4.8 and 4.6 ns printed before.
+
+Flow timing and the clock tree on HIT
+-------------------------------------
+The stock flow took the SDC's period of 25 ns for 25 ps in synthesis, so ``ABC_CLOCK_PERIOD_IN_PS`` is set. Its clock
+tree builder also treated HIT, which clocks the hit flag, as a clock to buffer and put two clkbuf_16 inputs on it,
+16 to 18 fF against the 3.5 fF of the pixel's netlist. The tree is now built on the gated clock alone, and HIT sees
+4.7 fF in the routed block.

@@ -15,12 +15,12 @@ ELECTRON = 1.602177e-19
 FALLBACK = "Transient op started"
 
 
-def seeded_deck(seed, title, params, control, mismatch=True):
+def seeded_deck(seed, title, params, control):
     """A deck of the pixel without its logic whose mismatch is drawn with this seed.
 
     ngspice keeps the first seed option it reads, so ours goes ahead of the header's.
     """
-    text = deck(title, [f".param mc_mm_switch={int(mismatch)}", *params], control, logic=False)
+    text = deck(title, [".param mc_mm_switch=1", *params], control, logic=False)
     first, rest = text.split("\n", 1)
     return f"{first}\n.option seed={seed}\n{rest}"
 
@@ -52,13 +52,13 @@ def draw_control(logic_high):
     return control
 
 
-def draw(folder, seed, vth, logic_high, mismatch=True):
+def draw(folder, seed, vth, logic_high):
     """Thresholds at the pair (V over the VSF baseline) at the servo codes and the charge gain (V/C) of one seed."""
     params = [f".param vth={vth:.6f} q={HIT_CHARGE:g} thit=40n",
               "Vservo servo 0 0",
               f"Bservo VTH 0 V = {vth:.6f} - v(servo) * (v(xdut.xdisc.X) - v(VDDA) / 2)"]
-    name = f"draw_{seed}" if mismatch else "nominal"
-    log = run(folder, name, seeded_deck(seed, f"mismatch draw {seed}", params, draw_control(logic_high), mismatch), 10)
+    name = f"draw_{seed}"
+    log = run(folder, name, seeded_deck(seed, f"mismatch draw {seed}", params, draw_control(logic_high)), 10)
     if FALLBACK in log:
         raise TrimError(f"{name}: the transient started from ngspice's fallback operating point")
     found = figures(log)

@@ -249,7 +249,8 @@ def check_searches(tally, run, cases, result, tolerances=None):
 
 
 def control_sequence(rtl):
-    """Two searches stopped midway, one by CFG_LOAD and one by reset, then a whole search.
+    """Two searches stopped midway, one by CFG_LOAD and one by reset, a whole search, the shortest write and then
+    a search from the shortest TRIM_START.
 
     Each stop falls in the middle of an INJ pulse, the hardest moment for it. Returns the sequence, the sample
     cycles by name, the activity windows by name and the start of the last search.
@@ -268,11 +269,23 @@ def control_sequence(rtl):
 
     third = second_end + 30
     sequence.add("TRIM_START", third, 1).add("TRIM_START", third + sar_array.START_CYCLES, 0)
+    third_end = third + sar_array.search_cycles(Path(rtl).read_text(), False)
+
+    # The code register loads on clock edges while CFG_LOAD is high, so the shortest write the datasheet allows
+    # is two cycles, with CFG_CODE settled one cycle before CFG_LOAD falls. TRIM_START likewise takes two cycles.
+    write = third_end + 10
+    sequence.add("CFG_CODE", write - 2, 11).add("CFG_LOAD", write, 1).add("CFG_CODE", write + 1, 19)
+    sequence.add("CFG_LOAD", write + 2, 0).add("CFG_CODE", write + 4, 0)
+    fourth = write + 20
+    sequence.add("TRIM_START", fourth, 1).add("TRIM_START", fourth + 2, 0)
+
     samples = {"before load": load - 1, "load, CFG_CODE 5": load + 2, "load, CFG_CODE 27": load + 5,
                "after load": load + 20, "after first end": first_end + 20, "before reset": reset - 1,
-               "in reset": reset + 2, "after reset": reset + 20, "after second end": second_end + 20}
-    windows = {"after load": (load + 7, first_end + 20), "after reset": (reset + 5, second_end + 20)}
-    return sequence, samples, windows, third
+               "in reset": reset + 2, "after reset": reset + 20, "after second end": second_end + 20,
+               "after short write": write + 10, "before short start": fourth - 1}
+    windows = {"after load": (load + 7, first_end + 20), "after reset": (reset + 5, second_end + 20),
+               "after short start": (fourth + 2, fourth + 100)}
+    return sequence, samples, windows, fourth
 
 
 def check_control(tally, cases, result, samples, windows):
@@ -305,7 +318,15 @@ def check_control(tally, cases, result, samples, windows):
                     f"{outputs_text(reset[1])}, at the search's end {outputs_text(reset[2])}, after the release INJ "
                     f"{'was high' if active['after reset'][i].inject else 'stayed low'} and TRIM_DONE "
                     f"{'was high' if active['after reset'][i].done else 'stayed low'}")
-    check_searches(tally, "control, search after reset", cases, result)
+
+        written = [at[key] for key in ("after short write", "before short start")]
+        tally.check(f"{name}: two cycles of CFG_LOAD store CFG_CODE as it stood one cycle before the fall",
+                    all(outputs.code == 19 and not outputs.inject for outputs in written),
+                    f"after the write {outputs_text(written[0])}, before the next search {outputs_text(written[1])}")
+        tally.check(f"{name}: two cycles of TRIM_START start a search",
+                    active["after short start"][i].inject,
+                    f"INJ {'rose' if active['after short start'][i].inject else 'stayed low'} after TRIM_START")
+    check_searches(tally, "control, search from a two-cycle TRIM_START", cases, result)
 
 
 # bench
@@ -348,9 +369,9 @@ def main():
         seconds += result.seconds
 
         # CFG_LOAD and reset during searches
-        sequence, samples, windows, third = control_sequence(rtl)
+        sequence, samples, windows, last = control_sequence(rtl)
         result = sar_array.simulate(folder, "control", [case.pixel for case in control], vth_cal, sequence,
-                                    search_stop(False, third), osdi,
+                                    search_stop(False, last), osdi,
                                     samples=[cycle_time(cycle) for cycle in samples.values()],
                                     windows=[(cycle_time(start), cycle_time(end)) for start, end in windows.values()],
                                     seed=SEED, require_done=False)

@@ -37,11 +37,6 @@ def pixel_count():
 
 # model pixels
 
-def nominal_steps(thresholds, lsb):
-    """Step error of each bit of the pixel without mismatch against the model's LSB, bit 0 first."""
-    return [weight / (lsb * (1 << bit)) - 1 for bit, weight in enumerate(blocks.bit_weights(thresholds))]
-
-
 def drawn_cards(card, sigmas, count, seed=SEED):
     """count model cards around the nominal one, each with its own offset, LSB, bit steps and charge gain."""
     generator = numpy.random.default_rng(seed)
@@ -129,7 +124,6 @@ def main():
 
         # transistor mismatch and noise at this corner
         logic_high = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.8")))
-        nominal_draw, _ = blocks.draw(folder, 0, vth, logic_high, mismatch=False)
         draws = [blocks.draw(folder, seed, vth, logic_high) for seed in blocks.SEEDS]
         sigmas = blocks.spread(draws)
         enc_e, _ = blocks.enc(folder)
@@ -138,8 +132,8 @@ def main():
         slope = (heights[0.8e-15] - heights[0.4e-15]) / 0.4e-15
         noise = enc_e * blocks.ELECTRON * slope
 
-        card = dict(card, **{f"step_error{bit}": error
-                             for bit, error in enumerate(nominal_steps(nominal_draw, card["lsb"]))})
+        # The nominal model keeps one LSB for every code: the transistor DAC's 32 DC steps lie within 10% of it,
+        # while single bits measured from code 0 do not add up to its steps around code 16.
         cards = drawn_cards(card, sigmas, count)
         pixels = [Pixel(drawn, TEST_CHARGE, noise) for drawn in cards]
         result = sar_array.simulate(folder, "search", pixels, vth, Sequence.search(True), search_stop(True), osdi,

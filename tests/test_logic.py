@@ -81,10 +81,23 @@ def test_a_claimed_high_pixel_that_is_not_high_fails():
 
 
 def test_control_stops_fall_inside_injections():
-    sequence, samples, windows, third = logic.control_sequence(logic.sar_array.RTL)
-    load = dict(sequence.steps["CFG_LOAD"])
+    sequence, samples, windows, last = logic.control_sequence(logic.sar_array.RTL)
+    steps = sequence.steps["CFG_LOAD"]
+    assert [level for _, level in steps] == [1, 0, 1, 0]
+    load = dict(steps[:2])
     reset = [cycle for cycle, level in sequence.steps["RST_N"] if level == 0]
-    assert list(load.values()) == [1, 0] and len(reset) == 1
+    assert len(reset) == 1
     assert samples["before load"] < min(load) < samples["load, CFG_CODE 5"] < max(load) < samples["after load"]
-    assert samples["before reset"] < reset[0] < samples["in reset"] < samples["after reset"] < third
+    assert samples["before reset"] < reset[0] < samples["in reset"] < samples["after reset"] < last
     assert windows["after load"][0] > max(load) and windows["after reset"][0] > reset[0]
+
+
+def test_shortest_write_and_start_are_two_cycles():
+    sequence, samples, windows, last = logic.control_sequence(logic.sar_array.RTL)
+    (rise, _), (fall, _) = sequence.steps["CFG_LOAD"][2:]
+    codes = dict(sequence.steps["CFG_CODE"])
+    assert fall - rise == 2 and codes[fall - 1] == 19 and codes[fall + 2] == 0
+    starts = sequence.steps["TRIM_START"][-2:]
+    assert starts == [(last, 1), (last + 2, 0)]
+    assert fall < samples["after short write"] < samples["before short start"] < last
+

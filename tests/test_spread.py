@@ -58,11 +58,6 @@ def test_noise_deck_parts_come_from_the_noise_bench():
     assert not any(".include" in line for line in params + control)
 
 
-def test_nominal_steps_against_the_model_lsb():
-    steps = spread.nominal_steps(scaled(EXACT, bit_error=(4, -0.05)), 0.003)
-    assert steps == pytest.approx([0, 0, 0, 0, -0.05])
-
-
 def test_dac_code_counts_from_code_16():
     card = {"step_error4": 0.1, "step_error0": -0.5}
     assert spread.dac_code(card, 16) == pytest.approx(0.0)

@@ -150,7 +150,9 @@ bash .ci/run
 ```
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem,
-Magic, Yosys, Icarus Verilog and the SKY130 kit under `PDK_ROOT`. `make check` ends with `signoff run` on
+Magic, Yosys, Icarus Verilog, OpenVAF, OpenROAD with the stock flow under `FLOW_HOME`, and the SKY130 kit under
+`PDK_ROOT`. The Python commands need numpy, which `.ci/run` installs, and `make plots` needs matplotlib.
+`make check` ends with `signoff run` on
 `signoff/leopix.toml` (the whole pixel) and on `signoff/leopix_core.toml` (the drawn core: DRC, LVS and the ENC row
 on its extraction). The last line of each is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -167,6 +169,13 @@ everything that failed is on the pending list.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (see the Crossings document), about 15 minutes on three cores (`LANES=3`) |
 | `make layout` | draws the core with Magic into `build/layout` (`make layout-png` remakes `doc/core_layout.png`) |
 | `make pex` | extracts the core and runs its noise bench at every corner, schematic and extracted side by side |
+| `make model` | builds the Verilog-A pixel model `model/pixel.va` with OpenVAF into `build/model/pixel.osdi` |
+| `make timewalk` | the discriminator edge and ToT from 1 to 10 fC on the model at every corner, with its parameters from that corner's transistors, into `build/timewalk.csv` |
+| `make dispersion` | the spread bench on 1000 model pixels at every corner (`DISPERSION_PIXELS`), each corner's thresholds before and after trim in its `spread.csv` under `build/signoff/dispersion` |
+| `make plots` | the tot bench at every corner, then the datasheet's curves into `doc/` from it, `make timewalk` and `make dispersion` (needs matplotlib) |
+| `make logic-bench` | the trim logic in d_cosim around model pixels |
+| `make reset` | the trim logic's reset test in Icarus, on the RTL and on the gates |
+| `make flow` | the trim logic through the stock OpenROAD flow in `build/flow` |
 
 ## Layout of the repository
 
@@ -175,13 +184,15 @@ everything that failed is on the pending list.
 | `xschem/` | leaf cells: csa, krummenacher, disc_input, discriminator, dac5, inject, bias |
 | `spice/` | the levels above them: core (CSA, Krummenacher, discriminator input), pixel, and the pixel without its trim logic |
 | `rtl/` | the trim logic and its synthesis script |
+| `model/` | the Verilog-A pixel model and its wrapper in the pixel's pins |
+| `flow/` | the OpenROAD flow's configuration, constraints and hooks for the trim logic, and the script that runs it |
 | `layout/` | the Magic script that draws the core |
-| `tools/` | the gate-netlist to SPICE converter, the core flattener, the layout picture and the extraction comparison |
+| `tools/` | the gate-netlist to SPICE converter, the core flattener, the layout picture, the extraction comparison, the ENC budget and the datasheet's plots |
 | `benches/` | ngspice decks, one for each transistor row, the discriminator and trial timing decks, and the shared pixel drive |
-| `leopix/` | the trim command, which the trim bench runs, the mismatch command and summary behind `make mc`, and the crossing runs' script |
+| `leopix/` | the command benches: trim search, mismatch (`make mc`), model, spread, time walk, logic and reset, with the model-pixel array in d_cosim and the crossing runs' script |
 | `signoff/` | the sign-off configurations of the pixel and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
-| `doc/` | the design review, the design failures, the crossings, the extraction results and the core's layout picture |
+| `doc/` | the datasheet and its plots, the design review, the design failures, the crossings, the extraction results and the core's layout picture |
 
 ## Notes on the benches
 
