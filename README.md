@@ -62,14 +62,14 @@ compares the noise bench on the schematic and the extracted core.
 The discriminator bench (`signoff sim signoff/leopix.toml discriminator --corner C`, the pixel without its logic,
 extracted core) gives the offset of the 0.6 fC test pulse against the DC threshold at code 16, the LSB, the
 first-stage pole and the DC thresholds of all 32 codes. It is not part of `signoff run`, because no row uses its
-figures. The tt run is from commit 8d84d29, and the ss and ff runs from 63650de, which also loaded HIT with two
-flip-flops.
+figures. All three runs are from commit 229388c, which measures the first stage at code 16 (before it, at code
+30).
 
 | Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|
 | pulse minus DC threshold (LSB) | 0.01 | 0.31 | -0.54 |
 | LSB at the pair (mV) | 3.52 | 3.04 | 4.18 |
-| first-stage pole (ns) | 4.8 | 5.3 | 4.6 |
+| first-stage pole (ns) | 3.54 | 4.42 | 3.01 |
 | codes missing, of 32 | 0 | 0 | 0 |
 | smallest and largest code step (LSB) | 1.00, 1.06 | 1.00, 1.05 | 1.00, 1.10 |
 
