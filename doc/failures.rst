@@ -382,8 +382,12 @@ Model extraction stopped on a larger LSB
 The model bench found the DC flips at codes 15 and 17 in windows of 5 mV around a guess 4.2 mV from code 16. With
 the DAC reference mirror at half its length (the planted circuit fault) the LSB roughly doubles, the flip at code 17
 fell outside its window, and the bench stopped with an error instead of printing a figure. A crash is no catch. The
-bench now takes coarse sweeps at codes 15 and 17 as well and centres each fine sweep on its own coarse flip. With
-the fault the spread bench then ran through and gave 0.040 fC after trim at tt_1v80_27c.
+bench now takes coarse sweeps at codes 15 and 17 as well and centres each fine sweep on its own coarse flip. The
+first CI run with the fault (commit fa8976c) still stopped at ff_1v98_70c: the coarse sweeps of 30 mV either side
+missed code 17, and with the doubled DAC current HIT's transition from 12% to 88% of the supply is about 5 mV wide,
+wider than the fine window of 3 mV either side. The coarse sweeps now span 60 mV either side and the fine ones 6 mV.
+With the fault the spread bench then runs through and gives 0.033 fC after trim at tt_1v80_27c and 0.035 fC at
+ss_1v62_0c, against the 0.03 fC limit.
 
 Seed of the mismatch draws
 --------------------------

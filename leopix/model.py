@@ -45,9 +45,9 @@ THRESHOLD_FOLLOWER_SPAN = (0.85, 1.05)
 # leakage up to past the tail current, where the left branch carries it all
 LEAKAGE_SWEEP = (0, 40e-9, 1e-9)
 # VTH windows around the flip at code 16: predicted, found, and a step of one code further
-COARSE_WINDOW = (30e-3, 2e-3)
-FINE_WINDOW = (3e-3, 0.2e-3)
-NEIGHBOUR_WINDOW = (5e-3, 0.5e-3)
+COARSE_WINDOW = (60e-3, 2e-3)
+FINE_WINDOW = (6e-3, 0.2e-3)
+NEIGHBOUR_WINDOW = (6e-3, 0.5e-3)
 
 # every parameter of the card, with the unit and scale it is printed in
 UNITS = {"cf": ("ff", 1e15), "tau_rise": ("ns", 1e9), "tau_rise2": ("ns", 1e9), "slew_rate": ("v_per_us", 1e-6),
