@@ -1,0 +1,599 @@
+leopix datasheet
+================
+
+leopix is one pixel of a hybrid pixel-detector readout chip in SKY130 at 1.8 V. A charge-sensitive amplifier with
+Krummenacher feedback integrates the charge that a 100 fF sensor collects, and returns to its baseline at a
+constant current, so the time over threshold grows with the charge. A two-stage leading-edge discriminator compares
+the amplifier's output with a global threshold VTH, and a 5-bit current DAC moves that threshold pixel by pixel. A
+small block of standard-cell logic trims the DAC code on the tester by a successive-approximation search with the
+pixel's own test-pulse injection, and holds the code afterwards.
+
+::
+
+    IN ──┬──────────[csa]── VCSA ──[SF]── VSF ─┐
+         │  Cf            │                    ├─[disc_input]─[discriminator]── HIT ──┐
+         ├──[krummenacher]┘ VREF      VTH ─[SF]┘        ▲ steered current           │
+         └──[inject]◄── VCALH, VCALL, INJ          [dac5]◄── CODE[4:0] ──[trim_sar]◄┘
+    IREF ──[bias]── every bias voltage
+
+The sensor collects electrons, so the hit current leaves IN and VCSA rises. The Krummenacher network supplies the
+sensor's leakage current as well, up to about half its tail current, and the baseline stays where VREF sets it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Use
+   * - IN
+     - in
+     - sensor bump; the sensor returns to VSSA
+   * - VDDA, VSSA
+     - supply
+     - analog supply and ground
+   * - VDDD, VSSD
+     - supply
+     - digital supply and ground: the discriminator's output inverter, the injection switches and the trim logic
+   * - IREF
+     - in
+     - 1 uA reference current into the bias
+   * - VREF
+     - in
+     - CSA baseline, 0.9 V
+   * - VTH
+     - in
+     - global threshold, set once per chip on the tester (about 0.95 V at typical)
+   * - VCALH, VCALL
+     - in
+     - test-pulse levels; the test charge is Cinj (VCALH - VCALL), with Cinj about 5.1 fF
+   * - CLK
+     - in
+     - 40 MHz clock; the logic gates it off while idle
+   * - RST_N
+     - in
+     - asynchronous reset, active low; release it with TRIM_START and CFG_LOAD low
+   * - TRIM_START
+     - in
+     - a rising edge starts a trim search
+   * - TRIM_VOTES
+     - in
+     - high: eight injections decide each bit; low: one
+   * - CFG_CODE[4:0], CFG_LOAD
+     - in
+     - while CFG_LOAD is high the DAC follows CFG_CODE, and the last rising CLK edge before CFG_LOAD falls stores
+       the code
+   * - HIT
+     - out
+     - discriminator output on VDDD, high while the signal is above threshold
+   * - TRIM_DONE
+     - out
+     - high when a search has finished, until the next search or reset
+   * - CODE[4:0]
+     - out
+     - the stored code (CFG_CODE while CFG_LOAD is high)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - supplies VDDA and VDDD
+     - 1.62 to 1.98 V, 1.8 V typical
+   * - temperature
+     - 0 to 70 C
+   * - sensor capacitance
+     - 100 fF to VSSA
+   * - signal charge
+     - 1 to 10 fC, electrons collected
+   * - sensor leakage
+     - up to 2 nA out of IN
+   * - IREF
+     - 1 uA
+   * - VREF
+     - 0.9 V
+   * - clock
+     - 40 MHz
+
+The corners named below are tt_1v80_27c (typical), ss_1v62_0c (slow devices, high resistors and capacitors, 1.62 V,
+0 C) and ff_1v98_70c (fast devices, low resistors and capacitors, 1.98 V, 70 C).
+
+Performance
+-----------
+
+The figures come from the CI run on commit 91e8c14 (``bash .ci/run`` in a fresh clone), except the LSB and the
+test pulse against DC, which come from the discriminator bench on commit 229388c. Extracted means the bench
+simulated the extracted core with the other blocks as schematics with junction areas and estimated wire loads.
+Schematic means the leaf schematics of the core. Model means the Verilog-A model with its parameters taken at the
+same corner from block runs of the extracted pixel. The limits are the specification's, and the ENC figure of 120 e
+and the time walk of 10 ns are its stretch figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - Source
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - charge gain at 2 fC (mV/fC)
+     - 50 to 90
+     - extracted
+     - 63.9
+     - 55.2
+     - 74.9
+   * - ENC, no sensor leakage (e rms)
+     - 200
+     - extracted
+     - 161.5
+     - 156.6
+     - 172.8
+   * - time over threshold at 8 fC (us)
+     - 2
+     - extracted
+     - 0.63
+     - 0.71
+     - 0.58
+   * - time over threshold rises from 1 to 8 fC
+     - yes
+     - extracted
+     - yes
+     - yes
+     - yes
+   * - baseline shift with 2 nA of leakage at 70 C (mV)
+     - 25
+     - extracted
+     - 0.065
+     - 0.069
+     - 0.060
+   * - false hits at a 0.6 fC threshold with 30 mV ripple on VDDD and VSSD
+     - 0
+     - extracted
+     - 0
+     - 0
+     - 0
+   * - power, idle with the clock running (uW)
+     - 30
+     - extracted
+     - 23.4
+     -
+     -
+   * - 2 fC hit gives one HIT edge
+     - 1
+     - extracted
+     - 1
+     - 1
+     - 1
+   * - HIT edge after a 2 fC hit (ns)
+     -
+     - extracted
+     - 31.3
+     - 31.9
+     - 32.4
+   * - time walk from 1.5 to 8 fC (ns)
+     - 10 (stretch)
+     - extracted
+     - 8.4
+     - 8.3
+     - 9.3
+   * - phase margin of the CSA loop (deg)
+     - 60
+     - schematic
+     - 68.4
+     - 71.9
+     - 64.0
+   * - start-up settling after a supply ramp (us)
+     - 100
+     - extracted
+     - 64.0
+     - 79.5
+     - 50.8
+   * - VTH calibrated for 0.6 fC at code 16 (V)
+     -
+     - extracted
+     - 0.946
+     - 0.938
+     - 0.955
+   * - LSB at the discriminator input (mV)
+     -
+     - extracted
+     - 3.52
+     - 3.04
+     - 4.18
+   * - test pulse against DC threshold at code 16 (LSB)
+     -
+     - extracted
+     - 0.01
+     - 0.31
+     - -0.54
+   * - model peak at 2 fC against the transistors (%)
+     - 5
+     - model
+     - 0.27
+     - 0.25
+     - 0.31
+   * - threshold sigma before trim (fC)
+     -
+     - model
+     - 0.211
+     - 0.233
+     - 0.194
+   * - threshold sigma after trim (fC)
+     - 0.03
+     - model
+     - 0.0180
+     - 0.0210
+     - 0.0207
+   * - transistor trim search against the DC best code, five seeds (LSB)
+     - 1
+     - extracted
+     - 1, 0, 1, 1, 1
+     -
+     -
+
+The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) were run
+once outside CI on the extracted core (``make crossings`` on commit 1062c42). Every block worked there and every
+row was met. They are listed in the
+crossings document.
+
+Noise
+-----
+
+The ENC is the integrated output noise of ``.noise`` at the discriminator input (VSF against VTHF) over the charge
+gain of a 2 fC hit, with no sensor leakage and the trim logic idle. ngspice has no periodic noise analysis, so
+this is an estimate for a pixel whose logic is clock-gated. The table gives the largest contributors, from the noise
+bench on the schematic core (``signoff sim signoff/leopix.toml noise --corner C --schematic`` on commit 229388c,
+read by ``tools/enc_budget.py``). On the extracted core the totals are higher, as the performance table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - tt_1v80_27c (e rms)
+     - ss_1v62_0c (e rms)
+     - ff_1v98_70c (e rms)
+   * - krummenacher M4
+     - returns the left branch's current from IN to VSSA
+     - 95.5
+     - 98.3
+     - 95.7
+   * - csa M1
+     - input device
+     - 83.1
+     - 76.3
+     - 92.4
+   * - krummenacher M2
+     - left device of the pair, gate on VREF
+     - 38.8
+     - 38.1
+     - 43.0
+   * - csa M3
+     - split current source into the input drain
+     - 32.3
+     - 28.9
+     - 37.0
+   * - krummenacher M1
+     - tail current source
+     - 26.5
+     - 24.4
+     - 26.5
+   * - krummenacher M3
+     - right device of the pair, gate on VCSA
+     - 21.6
+     - 21.2
+     - 21.6
+   * - bias M2 and M9 together
+     - mirrors of IREF into VBP and the Krummenacher reference
+     - 27.7
+     - 26.6
+     - 29.6
+   * - all others together
+     -
+     - 43.2
+     - 43.3
+     - 44.6
+   * - total, schematic core
+     -
+     - 149.6
+     - 146.3
+     - 158.0
+
+The Krummenacher device M4, which returns the left branch's current to VSSA, and the CSA input device M1 carry
+about three quarters of the noise power. The 120 e stretch figure needs a smaller Cf, which the charge gain window
+at ff_1v98_70c does not allow.
+
+Threshold trim on the tester
+----------------------------
+
+Each pixel's threshold differs from its neighbours' by the mismatch of its Krummenacher pair, followers,
+discriminator and DAC. The trim logic finds, for each pixel, the lowest DAC threshold that still lies above a test
+charge injected into its own input. A higher code lowers the threshold by one LSB (about 3.5 mV at the
+discriminator input, 0.055 fC, at typical).
+
+The search runs in all pixels at once. It starts at code 16 and decides bits 4 down to 0. For each bit it sets
+the bit, waits 8 clock cycles, arms the hit flag, raises INJ for 10 cycles, and keeps the bit when the pixel did not
+fire (with TRIM_VOTES high, when at most four of eight injections fired). It then waits 26 cycles for the amplifier
+to recover from the opposite step when INJ falls. One trial takes 44 cycles (1.1 us). A search takes 223 cycles
+(5.6 us) with one injection per bit and 1763 cycles (44.1 us) with votes.
+
+Production procedure:
+
+#. Power VDDA and VDDD, drive 1 uA into IREF and set VREF to 0.9 V. Run CLK at 40 MHz.
+#. Hold RST_N low with TRIM_START and CFG_LOAD low, then release it. Every pixel now holds code 16.
+#. Set VCALL and VCALH so that Cinj (VCALH - VCALL) is the trim charge, 0.6 fC (about 117 mV with the nominal
+   5.12 fF; the test capacitor varies with the capacitor corner, see below).
+#. Set TRIM_VOTES high. Electronic noise of about 0.026 fC rms would otherwise decide the last bits.
+#. Calibrate the global threshold. For a trial VTH, raise TRIM_START for at least two clock cycles, wait for
+   TRIM_DONE in every pixel (at least 1763 cycles), and read CODE[4:0] of every pixel. Raise VTH when the median
+   code lies below 16 and lower it when above, and repeat until the median is 16. This centres the trim range on
+   the matrix, as the benches do on the pixel without mismatch.
+#. Run the final search at the calibrated VTH, wait for TRIM_DONE and read CODE[4:0] of every pixel. Store the
+   codes on the tester. A pixel that ends at code 0 or 31 lies outside the trim range.
+#. At every later power-up, write the stored code of each pixel with CLK running: raise CFG_LOAD for at least two
+   clock cycles, with CFG_CODE settled at least one cycle before CFG_LOAD falls and held for one cycle after. The
+   code register loads on the rising clock edges while CFG_LOAD is high, so the last of them stores the code, and
+   CODE reads it back. With CLK stopped nothing is stored. A search started later overwrites the code.
+
+CFG_LOAD high aborts a search that is running, releases INJ and masks TRIM_START. RST_N low also aborts it and
+returns the code to 16. The test capacitor is a MIM capacitor, about 4.0 fF at ff_1v98_70c and 6.4 fF at
+ss_1v62_0c against 5.1 fF typical, so the trim equalises the thresholds in units of the test charge. Its absolute
+value in electrons comes from a calibration of the chip against a known source.
+
+The spread bench draws model pixels at each corner from the transistors' mismatch: 20 seeded runs of the transistor
+pixel without its logic give the sigma of the threshold at code 16, of the LSB as a whole, of each bit's step beyond
+that, and of the charge gain. Each model pixel gets its own draw of these, and the corner's ENC from the noise
+bench as decision noise. VTH is calibrated once on the model pixel without mismatch and held, as on the tester.
+The RTL then trims the pixels in d_cosim with TRIM_VOTES high, and each pixel's threshold before trim (code 16) and
+after (its final code) comes from its DC threshold and the model's pulse height per charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - threshold sigma before trim (fC)
+     - ``make dispersion``, 1000 model pixels
+     - 0.224
+     - 0.247
+     - 0.206
+   * - threshold sigma after trim (fC), row threshold_spread at most 0.03
+     - ``make dispersion``, 1000 model pixels
+     - 0.0195
+     - 0.0212
+     - 0.0199
+   * - mean threshold after trim (fC)
+     - ``make dispersion``, 1000 model pixels
+     - 0.629
+     - 0.631
+     - 0.630
+   * - lowest and highest threshold after trim (fC)
+     - ``make dispersion``, 1000 model pixels
+     - 0.576, 0.692
+     - 0.578, 0.731
+     - 0.570, 0.680
+   * - pixels at code 0 or 31
+     - ``make dispersion``, 1000 model pixels
+     - 1
+     - 1
+     - 0
+   * - decision noise, the corner's ENC (e rms)
+     - noise bench inside the spread bench, extracted core
+     - 161.5
+     - 156.6
+     - 172.8
+
+In the CI run on commit 91e8c14 the same bench on 200 model pixels gave a sigma after trim of 0.0180, 0.0210 and
+0.0207 fC at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c (0.211, 0.233 and 0.194 fC before), with no pixel at the ends
+of the range. The transistor trim search on five mismatch seeds at tt_1v80_27c, with the whole pixel and its logic
+as transistors and one injection per bit, ended within one code of the best code of a DC sweep of all 32 codes in
+every seed.
+
+The figures of ``make dispersion`` come from its run on commit ca7b3ea, which took 11 to 12 minutes a corner on one
+core each. The mean lies about half an LSB above the 0.6 fC test charge, because the search keeps the lowest
+threshold that still lies above it. The one pixel at code 31 at tt_1v80_27c and ss_1v62_0c lies 3.9 sigma above the
+mean before trim, beyond the reach of the trim range, which covers 3.3 to 4.3 sigma of the untrimmed spread on
+either side of it (see the open items).
+
+.. image:: dispersion.png
+
+Pulses, time over threshold and time walk
+-----------------------------------------
+
+.. image:: pulses.png
+
+The pulses above come from the tot bench on the extracted core at tt_1v80_27c with VTH calibrated for 0.6 fC at code
+16 (the dashed line is VTHF). The amplifier peaks 50 to 70 ns after the hit and returns at the constant current of
+the Krummenacher pair, so the time over threshold rises almost linearly with the charge.
+
+.. image:: tot_walk.png
+
+The lines are the model's (``make timewalk`` on commit e53043b), with each corner's parameters from its own
+transistor blocks, and the dots are the extracted pixel's tot bench (``make plots`` on commit fa8976c). Both have VTH
+calibrated for 0.6 fC at code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - time over threshold at 1 fC (us)
+     - extracted
+     - 0.138
+     - 0.155
+     - 0.130
+   * - time over threshold at 8 fC (us)
+     - extracted
+     - 0.627
+     - 0.709
+     - 0.584
+   * - time over threshold at 8 fC (us)
+     - model
+     - 0.618
+     - 0.681
+     - 0.573
+   * - time over threshold at 10 fC (us)
+     - model
+     - 0.739
+     - 0.813
+     - 0.687
+   * - HIT edge after a 2 fC hit (ns)
+     - extracted
+     - 31.4
+     - 31.6
+     - 32.6
+   * - time walk from 1.5 to 8 fC (ns)
+     - extracted
+     - 8.35
+     - 8.29
+     - 9.29
+   * - time walk from 1.5 to 8 fC (ns)
+     - model
+     - 9.44
+     - 9.49
+     - 10.16
+
+The model's HIT comes 3 to 4 ns earlier than the transistors', and its walk is about 1 ns longer, because the
+transistor CSA starts about 2 ns late on large hits and the model does not. The stretch row on time walk is judged
+on the transistors, where it is met at every corner.
+
+Model
+-----
+
+The Verilog-A model (``model/pixel.va``, built by OpenVAF) stands in for the pixel where a transistor run would be too
+long: the threshold dispersion of many pixels, the time walk over the whole charge range and the logic bench. Its
+equations follow the circuit. The CSA integrates on Cf with a second-order closed-loop rise and a slew limit. The
+Krummenacher pair splits its tail current exponentially between the input and node K, whose capacitor and M4 form
+the slow leakage loop. The follower is a source follower in weak inversion, and the threshold moves by the DAC code
+times the LSB from its value at code 16, with an offset and an error for each bit. The discriminator is one pole
+followed by a saturating second stage. The model bench (``leopix/model.py``) takes every parameter from block runs of
+the transistors at the same corner, never from the pulse it is compared on. Its 2 fC peak at the discriminator input
+agrees with the extracted pixel within the row model_agreement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (model bench, CI run on commit 91e8c14)
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - Cf as the loop sees it (fF)
+     - 10.82
+     - 13.12
+     - 8.73
+   * - closed-loop rise, tau_rise and tau_rise2 (ns)
+     - 15.6, 4.92
+     - 13.4, 4.98
+     - 19.7, 4.85
+   * - Krummenacher tail current (nA)
+     - 27.8
+     - 25.1
+     - 29.5
+   * - slope factor times UT of the pair (mV)
+     - 55.4
+     - 51.2
+     - 59.7
+   * - follower gain, signal and threshold
+     - 0.861, 0.859
+     - 0.859, 0.857
+     - 0.861, 0.860
+   * - LSB at the discriminator input (mV)
+     - 3.52
+     - 3.04
+     - 4.16
+   * - first-stage pole (ns)
+     - 3.54
+     - 4.43
+     - 3.01
+   * - test capacitor (fF)
+     - 5.12
+     - 6.41
+     - 4.03
+   * - 2 fC peak at the discriminator input, extracted (mV)
+     - 127.65
+     - 110.20
+     - 149.45
+   * - 2 fC peak at the discriminator input, model (mV)
+     - 128.00
+     - 109.93
+     - 148.99
+   * - model against the extracted pixel (%)
+     - 0.27
+     - 0.25
+     - 0.31
+
+Trim logic
+----------
+
+The trim logic is synthesised to ``sky130_fd_sc_hd`` and simulated as transistors in every bench of the whole pixel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Run
+     - Result
+   * - self-checking bench around the model: 52 model pixels in d_cosim, with targets over codes 0 to 31 and beyond,
+       a pixel that fires at code 16 without a hit, noisy pixels with votes, CFG_LOAD and reset in the middle of an
+       injection, and the shortest write and start
+     - logic bench in the CI run on commit 91e8c14
+     - 76 checks, 0 failures
+   * - outputs unknown after reset, 200 seeded input histories with X and Z before each reset, RTL and gates in
+       Icarus
+     - reset test in the CI run on commit 91e8c14
+     - 0 of 76,438 checks
+   * - worst setup slack, slow and fast Liberty corners, 5% derate (ns)
+     - flow script in the CI run on commit 91e8c14
+     - 12.37 (slow, CFG_LOAD to CODE[2])
+   * - worst hold slack (ns)
+     - flow script in the CI run on commit 91e8c14
+     - 0.129 (fast, TRIM_VOTES into the vote flag)
+   * - detailed-route violations
+     - flow script in the CI run on commit 91e8c14
+     - 0
+
+The pixel benches simulate the logic as synthesised by Yosys (160 cells, 1,873 transistors), with one clkbuf_8
+after the clock gate. The routed block from the stock flow has its own synthesis, 15 port buffers and a clock tree
+of a clkbuf_16 root and four clkbuf_16 (197 cells, 2,544 transistors). Its clock reaches the flops 0.3 to 0.4 ns later at
+the slow corner, with 0.1 ns of skew, and INJ leaves 0.6 to 0.9 ns later. Against the 25 ns cycle and trial windows
+of at least 200 ns this moves no figure of the pixel, and HIT sees the same two gate pins plus 1.2 fF of wire. We
+keep the synthesised netlist in the pixel benches until the logic's layout is final.
+
+Core layout
+-----------
+
+.. image:: core_layout.png
+
+The drawn core holds the CSA, the Krummenacher network and the discriminator input pair, with the pairs in common
+centroid. It is DRC clean in Magic and KLayout, matches its schematic in LVS, and covers 8398.5 um2. The other blocks
+are schematics in every bench, with junction areas and estimated wire loads.
+
+Open items
+----------
+
+These stand in the project's pending list and are printed by every CI run.
+
+- ENC stretch figure: 172.8 e rms at ff_1v98_70c on the extracted core, against the stretch figure of 120 e. It needs a
+  smaller Cf, which the charge gain window at ff_1v98_70c does not allow.
+- Trim range: plus and minus 4.8 sigma of the untrimmed threshold take 120% of the 31-LSB range (``make mc SEEDS=20``
+  on the extracted core). In ``make dispersion`` one model pixel of 1000 ends at code 31 at tt_1v80_27c and
+  ss_1v62_0c, with a threshold after trim of 0.69 and 0.73 fC. Three attempts on the discriminator's mirrors and the
+  LSB are recorded in the design failures.
+- Test pulse against DC threshold at the crossings: the 0.6 fC pulse needs 0.76 LSB more than the DC threshold at
+  ss_1v62_0c with low passives, and fires 0.91 LSB below it at ff_1v98_70c with high passives. No row holds it.
+- Run time of the transistor trim search: one seed takes about 20 minutes against an aim of 12, most of it in the
+  clock edges of the logic as transistors.

@@ -21,14 +21,16 @@ core itself, because it breaks the loop at VCSA.
 
 ## Results
 
-Figures from one whole CI run in a fresh clone with an empty HOME (`bash .ci/run` on commit 2648b04), which ran
-`signoff run` on `signoff/leopix.toml` (SIGNOFF OPEN, every failing item on the pending list) and on
-`signoff/leopix_core.toml` (SIGNOFF PASS) side by side. It took 27 min 2 s on 8 cores, within the 30 minutes we aim
+Figures from one whole CI run in a fresh clone with an empty HOME (`bash .ci/run` on commit 91e8c14), which ran
+`signoff run` on `signoff/leopix.toml` and on `signoff/leopix_core.toml` side by side, both ending SIGNOFF PASS.
+What stays open is on the project's own part of the pending list: the ENC stretch figure, the trim range, the test
+pulse at the crossings and the trim seeds' run time. It took 36 min 7 s on 8 cores, against the 30 minutes we aim
 for. The five trim seeds run side by side and set that time. The limits are the specification's.
 Rows marked extracted come from benches that simulate the extracted core with the other blocks as schematics.
-The phase margin comes from the leaf schematics of the core.
+The phase margin comes from the leaf schematics of the core. Rows marked model come from the Verilog-A model with its
+parameters taken at the same corner from block runs of the extracted pixel.
 
-| Row | Limit | Netlist | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+| Row | Limit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|---|
 | 2 fC hit gives one HIT edge | 1 | extracted | 1 | 1 | 1 |
 | HIT edge after a 2 fC hit (ns) | | extracted | 31.3 | 31.9 | 32.4 |
@@ -47,13 +49,23 @@ The phase margin comes from the leaf schematics of the core.
 | VTH calibrated for 0.6 fC at code 16 (V) | | extracted | 0.946 | 0.938 | 0.955 |
 | trim search against the DC best code (LSB), five seeds | 1 | extracted | 1, 0, 1, 1, 1 | | |
 | pulse minus DC threshold at code 16, no mismatch (LSB) | | extracted | 0.17 | | |
+| model peak at 2 fC against the transistors (%) | 5 | model | 0.27 | 0.25 | 0.31 |
+| threshold sigma before trim, 200 pixels (fC) | | model | 0.211 | 0.233 | 0.194 |
+| threshold sigma after trim, 200 pixels (fC) | 0.03 | model | 0.0180 | 0.0210 | 0.0207 |
+| logic bench around the model: failures, of checks | 0, at least 32 | RTL and model | 0 of 76 | | |
+| outputs unknown after reset | 0 | RTL and gates | 0 of 76,438 samples | | |
+| setup and hold slack at the slow and fast corners, 5% derate (ns) | 0 | routed | 12.37 (slow), 0.129 (fast) | | |
+| detailed-route violations | 0 | routed | 0 | | |
 
-The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 16, 11, 14, 18 and 11 against DC
-best codes of 17, 11, 15, 19 and 12, so the row is met. Each seed took 1162 to 1518 s in that run, against an aim
-of 12 minutes, which is on the pending list. Every INJ pulse sat within 0.03 ns of the RTL's trial timing, and the
-worst gated-clock edge at the flops was 0.10 to 0.31 ns (20 to 80%), coarser than the 0.085 ns measured with a 2 ns
-step bound because the SAR transient takes longer steps. `make typ` took 1 min 13 s on a quiet machine
-(commit 7240d43).
+The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 16, 11, 14, 18
+and 11 against DC best codes of 17, 11, 15, 19 and 12, so the row is met. Each seed took 1228 to 1574 s in that run,
+against an aim of 12 minutes, which is on the pending list. Every INJ pulse sat within 0.03 ns of the RTL's trial
+timing, and the worst gated-clock edge at the flops was 0.10 to 0.31 ns (20 to 80%). The spread bench took 176 to
+279 s a corner and the model bench 17 to 102 s. `make typ` took 1 min 13 s on a quiet machine (commit 7240d43).
+
+The pixel configuration's planted faults were each caught in that run: the IREF diode with one finger by the power
+row (43.7 uW), the DAC reference mirror at half its length by the threshold spread (0.033 to 0.037 fC at the three
+corners), and CFG_LOAD leaving INJ high by the logic bench (4 failures). The fault runs took 417 s.
 
 The core's own configuration gives DRC clean in Magic and KLayout, an LVS match of 24 devices and 12 ports, a core
 area of 8398.5 um2, and the planted layout fault (the Krummenacher well on VDDA) caught by LVS. `doc/pex.rst`
@@ -137,6 +149,60 @@ DAC is now the largest term. Shifting each device's threshold in turn puts 9.2 m
 mirrors and diodes and 7.9 mV in the core. Larger or slower mirrors there cost 0.4 to 0.8 LSB of pulse response,
 and a larger LSB raises the spread with it and leaves more rounding after trim, so neither was kept (see the design
 failures).
+
+## Model and threshold spread
+
+The Verilog-A model (`model/pixel.va`, built by OpenVAF) stands in for the pixel in the spread, the logic bench and
+the long sweeps. `model/pixel_analog.spice` gives it the pins of the pixel without its trim logic, so the pixel
+benches' drive runs it unchanged. The model bench (`leopix/model.py`) takes every parameter from block runs of the
+transistors at the corner it runs at, with the extracted core and the other blocks as schematics, and none from the
+2 fC pulse that it is judged on. The Krummenacher tail current and the pair's slope come from a DC sweep of the
+sensor leakage past compensation, where M4 is off and the left branch carries the leakage, and M4's slope from the
+same sweep below it. Cf, the closed-loop rise and the Krummenacher tail capacitance come from the AC response to a
+current at IN, and the followers from DC sweeps of VREF and VTH and one pole in AC. The follower's large-signal slope
+and the CSA's slew rate come from a 5 fC hit. The DC threshold, LSB and HIT's transition come from DC flips at codes
+15, 16 and 17, and both discriminator stages from AC at code 16. The bench then runs the model and the transistors
+on the same 2 fC hit and prints the model's peak at the discriminator input against theirs. It stops with an error
+if an operating point came from ngspice's transient fallback, or if `build/model/pixel.osdi` is missing or older than
+its source. The second-order closed-loop rise and the source follower's exponential rise carry most of the
+agreement (doc/failures.rst). On the model HIT comes 3 to 4 ns earlier than on the transistors and the time walk is
+about 1 ns longer, because the transistor CSA starts about 2 ns late on large hits.
+
+The spread bench (`leopix/spread.py`, row threshold_spread) runs at every corner. It takes the model card as the
+model bench does, calibrates VTH on the model pixel without mismatch until 0.6 fC at code 16 just fires, and holds
+it. It then runs 20 seeded draws of the transistor pixel without its logic (`leopix/blocks.py`). A bench source
+servoes VTH in each until the discriminator's second-stage node sits at mid-supply, which gives the DC flip at codes
+16, 0, 1, 2, 4 and 8 in one operating point each, and a 2 fC transient gives the charge gain. From these come the
+sigmas of the threshold at code 16, of the LSB as a whole, of each bit's step beyond it, and of the charge gain. The
+corner's ENC comes from the noise bench's own deck. The bench draws 200 model pixels (fixed seed) from these sigmas,
+adds the ENC to each as seeded noise on its VTH, and lets the RTL trim them with TRIM_VOTES high in ngspice's
+d_cosim (`leopix/sar_array.py`, 40 pixels a deck). Each pixel's threshold before trim (code 16) and after (its final
+code) is its DC flip set against the model's pulse height per charge. `make dispersion` runs the same bench on 1000
+pixels a corner, and the datasheet gives its figures.
+
+## Trim logic
+
+The logic bench (`leopix/logic.py`) runs `rtl/trim_sar.sv` in Icarus inside d_cosim around 52 model pixels with one
+typical card. Each pixel's offset sets the code it should trim to, and the expected code comes from the model's own
+DC thresholds of all 32 codes, never from the RTL. Among the cases are targets across the whole range and beyond it,
+a pixel that fires at code 16 without a hit, noisy pixels with votes (which may miss by one code, since a miss of two
+needs a wrong vote 1.5 LSB from the threshold), CFG_LOAD and reset in the middle of an injection, and the shortest
+write and start that the datasheet allows. The Icarus link carries 32 bits a port and an XSPICE instance with about
+390 connections crashes ngspice, so the harness splits larger arrays into decks of 40 pixels.
+
+The reset test (`leopix/reset.py`) drives 200 seeded input histories before each reset, with X and Z on the inputs,
+searches cut short, CFG_LOAD held high, HIT toggling and the clock running or stopped, on the RTL and on the gate
+netlist with the kit's functional cell models, and counts every output that is X or Z from 5 ns after RST_N falls.
+
+`flow/flow.py` runs the stock OpenROAD flow on the logic at 40 MHz with the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty corners, a 5% derate and HIT as a clock of its own, whose paths into the CLK domain keep one
+period as a bound and no hold check. The pixel benches simulate the logic as `rtl/synth.tcl` synthesises it, with
+one clkbuf_8 after the clock gate, not the routed block, which has its own synthesis, 15 port buffers and a tree of a
+clkbuf_16 root and four clkbuf_16. In the routed block the clock reaches the flops 0.3 to 0.4 ns later at the slow
+corner, with 0.1 ns of skew, and INJ leaves 0.6 to 0.9 ns later. Against the 25 ns cycle and trial windows of at least
+200 ns this moves no figure of the pixel, and HIT sees the same two gate pins plus 1.2 fF of wire. Simulating the
+routed block would add 36% more transistors to the trim seeds, so we keep the synthesised netlist until the logic's
+layout is final.
 
 ## Use
 
