@@ -1,8 +1,8 @@
 """Mismatch and noise of the transistor pixel at one corner, as the model pixels of the spread draw them."""
 
-import math
 import re
 
+from leopix import mc_summary
 from leopix.trim import ROOT, TrimError, deck, figures, need, run
 
 SEEDS = range(1, 21)
@@ -81,19 +81,15 @@ def bit_weights(thresholds):
 
 
 def sample_sigma(values):
-    values = list(values)
-    if len(values) < 2:
-        raise ValueError(f"a sigma of {len(values)} values")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mc_summary.spread(list(values))[1]
 
 
 def spread(draws):
     """Sigmas of the model's mismatch parameters from the seeds' draws, as shares or in volts at the pair.
 
     The DAC's reference sets every unit, so a seed's LSB moves as a whole; what each bit adds beyond that is its
-    step error. Both are taken against the mean over the seeds, so the DAC's own nonlinearity stays in the
-    nominal model. The offset is the threshold at code 16, whose bit 4 error the model holds apart.
+    step error. Both are taken against the mean over the seeds, so what every seed shares, such as the DAC's own
+    nonlinearity, is left out. The offset is the threshold at code 16, whose bit 4 error the model holds apart.
     """
     if len(draws) < 2:
         raise ValueError(f"{len(draws)} draws")

@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from leopix import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "trim_sar.sv"
 MODEL = ROOT / "model" / "pixel.va"
@@ -91,14 +93,12 @@ def cycle_time(cycle):
 
 
 def trial_phases(rtl_text):
-    """WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES of the RTL."""
-    phases = []
-    for name in ("WAIT_CYCLES", "INJECT_CYCLES", "RECOVER_CYCLES"):
-        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", rtl_text)
-        if len(found) != 1:
-            raise ArrayError(f"the trim logic sets {name} {len(found)} times, expected once")
-        phases.append(int(found[0]))
-    return phases
+    """WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES of the RTL, as the trim command reads them."""
+    try:
+        phases = trim.trial_phases(rtl_text)
+    except trim.TrimError as error:
+        raise ArrayError(str(error))
+    return [phases[name] for name in ("WAIT_CYCLES", "INJECT_CYCLES", "RECOVER_CYCLES")]
 
 
 def search_cycles(rtl_text, votes):

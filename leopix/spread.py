@@ -1,6 +1,5 @@
 """Threshold spread before and after trim, on model pixels with the transistors' mismatch, noise and DAC steps."""
 
-import math
 import os
 import sys
 import time
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from leopix import blocks, logic, model, sar_array
+from leopix.mc_summary import worst
 from leopix.sar_array import ArrayError, Pixel, Sequence, search_stop
 from leopix.trim import TrimError
 
@@ -76,15 +76,6 @@ def threshold(heights, vth, flip, card, nominal_cf):
     return charge_at(heights, (vth - flip) * card["cf"] / nominal_cf)
 
 
-def sigma(values):
-    return float(numpy.std(values, ddof=1))
-
-
-def worst(values, reference):
-    """Index of the value farthest from reference; the first one on a tie."""
-    return max(range(len(values)), key=lambda k: (abs(values[k] - reference), -k))
-
-
 def dac_code(card, code):
     """The model's DAC code with the card's bit steps, counted from code 16 as the model counts it."""
     weights = [(1 << bit) * (1 + card.get(f"step_error{bit}", 0.0)) for bit in range(blocks.BITS)]
@@ -123,7 +114,7 @@ def main():
         heights = {charge: limit - nominal_flips[START_CODE] for charge, limit in limits.items()}
 
         # transistor mismatch and noise at this corner
-        logic_high = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.8")))
+        logic_high = float(os.environ.get("SIGNOFF_VDDD") or sys.exit("spread: SIGNOFF_VDDD is not set"))
         draws = [blocks.draw(folder, seed, vth, logic_high) for seed in blocks.SEEDS]
         sigmas = blocks.spread(draws)
         enc_e, _ = blocks.enc(folder)
@@ -161,9 +152,9 @@ def main():
     for name, value in sigmas.items():
         print(f"sigma_{name} = {value:.6g}")
     print(f"pixels = {count}")
-    print(f"sigma_before_fc = {sigma(untrimmed) * 1e15:.5f}")
+    print(f"sigma_before_fc = {blocks.sample_sigma(untrimmed) * 1e15:.5f}")
     print(f"mean_before_fc = {sum(untrimmed) / count * 1e15:.5f}")
-    print(f"sigma_after_trim_fc = {sigma(trimmed) * 1e15:.5f}")
+    print(f"sigma_after_trim_fc = {blocks.sample_sigma(trimmed) * 1e15:.5f}")
     print(f"mean_after_fc = {mean_after * 1e15:.5f}")
     print(f"worst_pixel = {index}")
     print(f"worst_after_fc = {trimmed[index] * 1e15:.5f}")
