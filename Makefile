@@ -14,6 +14,7 @@ export TMPDIR := /tmp
 LOGIC_PORTS := CLK RST_N TRIM_START TRIM_VOTES CFG_LOAD CFG_CODE4 CFG_CODE3 CFG_CODE2 CFG_CODE1 CFG_CODE0 HIT INJ TRIM_DONE CODE4 CODE3 CODE2 CODE1 CODE0
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_sar.spice
 
+# Every bench of the pixel simulates the core from its layout, so each target that runs one draws it first.
 .PHONY: all netlists symbols logic model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
 
 all: netlists layout model
@@ -67,17 +68,17 @@ symbols:
 	  xschem -q -x -n --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow' $$cell.sch || exit 1; \
 	done
 
-typ: netlists
+typ: netlists layout
 	signoff sim $(CONFIG) pixel --corner $(TYPICAL)
 
-corners: netlists
+corners: netlists layout
 	signoff sim $(CONFIG) pixel --corner $(CORNERS)
 
-trim: netlists
+trim: netlists layout
 	TRIM_CHARGE=$(CODE_TARGET) signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 2
 
 # the summary runs even when a seed failed, so that it is listed; either failure fails the target
-mc: netlists
+mc: netlists layout
 	@start=$$(date +%s); \
 	signoff sim $(CONFIG) mc --corner $(TYPICAL) --samples $(SEEDS) -j $(MC_CORES) --out $(MC_OUT); status=$$?; \
 	python3 -m leopix.mc_summary $(MC_OUT) --corner $(TYPICAL) --seeds $(SEEDS) || status=1; \
@@ -88,7 +89,7 @@ mc: netlists
 TIMEWALK_CORES ?= 2
 TIMEWALK_OUT := build/signoff/timewalk
 
-timewalk: netlists model
+timewalk: netlists layout model
 	signoff sim $(CONFIG) timewalk --corner $(CORNERS) -j $(TIMEWALK_CORES) --out $(TIMEWALK_OUT)
 	python3 -m leopix.timewalk --collect $(TIMEWALK_OUT) -o build/timewalk.csv
 
@@ -97,13 +98,13 @@ DISPERSION_PIXELS ?= 1000
 DISPERSION_CORES ?= 3
 DISPERSION_OUT := build/signoff/dispersion
 
-dispersion: netlists model
+dispersion: netlists layout model
 	SPREAD_PIXELS=$(DISPERSION_PIXELS) signoff sim $(CONFIG) spread --corner $(CORNERS) -j $(DISPERSION_CORES) --out $(DISPERSION_OUT)
 
 # the datasheet's curves: the tot bench at every corner, then the plots from it and the two sweeps above
 PLOTS_OUT := build/signoff/plots
 
-plots: netlists
+plots: netlists layout
 	signoff sim $(CONFIG) tot --corner $(CORNERS) -j 3 --out $(PLOTS_OUT)
 	python3 tools/datasheet_plots.py --tot $(PLOTS_OUT)/spec/tot --timewalk build/timewalk.csv \
 	  --dispersion $(DISPERSION_OUT)/spec/spread --out doc
@@ -165,5 +166,5 @@ pex: netlists layout
 # and BENCHES=noise,stability runs some of them
 .PHONY: crossings
 LANES ?= 2
-crossings: netlists
+crossings: netlists layout
 	python3 -m leopix.crossings --lanes $(LANES) $(if $(BENCHES),--benches $(BENCHES))

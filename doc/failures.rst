@@ -424,3 +424,11 @@ The stock flow took the SDC's period of 25 ns for 25 ps in synthesis, so ``ABC_C
 tree builder also treated HIT, which clocks the hit flag, as a clock to buffer and put two clkbuf_16 inputs on it,
 16 to 18 fF against the 3.5 fF of the pixel's netlist. The tree is now built on the gated clock alone, and HIT sees
 4.7 fF in the routed block.
+
+make typ in a fresh clone
+-------------------------
+Run as the first command in a fresh clone with an empty HOME, ``make typ`` stopped with "there is no file
+build/layout/core.mag": since the core was drawn, every pixel bench simulates its extraction, but ``typ`` and the
+other targets that run benches built only the netlists, and CI never noticed because ``make check`` draws the layout
+first. Those targets (typ, corners, trim, mc, timewalk, dispersion, plots and crossings) now draw the layout too. In
+a fresh clone, on commit 929b6e0 with that Makefile, ``make typ`` then ran through in 1 min 56 s beside a CI run.
