@@ -316,8 +316,8 @@ Threshold trim on the tester
 
 Each pixel's threshold differs from its neighbours' by the mismatch of its Krummenacher pair, followers,
 discriminator and DAC. The trim logic finds, for each pixel, the lowest DAC threshold that still lies above a test
-charge injected into its own input. A higher code lowers the threshold by one LSB (about 3.5 mV at the
-discriminator input, 0.055 fC, at typical).
+charge injected into its own input. A higher code lowers the threshold by one LSB (3.52 mV at the discriminator
+input, 0.055 fC, at tt_1v80_27c, from the discriminator bench on the extracted core, commit 229388c).
 
 The search runs in all pixels at once. It starts at code 16 and decides bits 4 down to 0. For each bit it sets
 the bit, waits 8 clock cycles, arms the hit flag, raises INJ for 10 cycles, and keeps the bit when the pixel did not
@@ -331,7 +331,8 @@ Production procedure:
 #. Hold RST_N low with TRIM_START and CFG_LOAD low, then release it. Every pixel now holds code 16.
 #. Set VCALL and VCALH so that Cinj (VCALH - VCALL) is the trim charge, 0.6 fC (about 117 mV with the nominal
    5.12 fF; the test capacitor varies with the capacitor corner, see below).
-#. Set TRIM_VOTES high. Electronic noise of about 0.026 fC rms would otherwise decide the last bits.
+#. Set TRIM_VOTES high. Electronic noise of 0.026 fC rms (the ENC of the extracted pixel at tt_1v80_27c) would
+   otherwise decide the last bits.
 #. Calibrate the global threshold. For a trial VTH, raise TRIM_START for at least two clock cycles, wait for
    TRIM_DONE in every pixel (at least 1763 cycles), and read CODE[4:0] of every pixel. Raise VTH when the median
    code lies below 16 and lower it when above, and repeat until the median is 16. This centres the trim range on
@@ -344,8 +345,8 @@ Production procedure:
    CODE reads it back. With CLK stopped nothing is stored. A search started later overwrites the code.
 
 CFG_LOAD high aborts a search that is running, releases INJ and masks TRIM_START. RST_N low also aborts it and
-returns the code to 16. The test capacitor is a MIM capacitor, about 4.0 fF at ff_1v98_70c and 6.4 fF at
-ss_1v62_0c against 5.1 fF typical, so the trim equalises the thresholds in units of the test charge. Its absolute
+returns the code to 16. The test capacitor is a MIM capacitor of 4.03 fF at ff_1v98_70c and 6.41 fF at
+ss_1v62_0c against 5.12 fF at tt_1v80_27c (model bench, CI run on commit 91e8c14), so the trim equalises the thresholds in units of the test charge. Its absolute
 value in electrons comes from a calibration of the chip against a known source.
 
 The spread bench draws model pixels at each corner from the transistors' mismatch: 20 seeded runs of the transistor
@@ -568,8 +569,9 @@ The trim logic is synthesised to ``sky130_fd_sc_hd`` and simulated as transistor
 
 The pixel benches simulate the logic as synthesised by Yosys (160 cells, 1,873 transistors), with one clkbuf_8
 after the clock gate. The routed block from the stock flow has its own synthesis, 15 port buffers and a clock tree
-of a clkbuf_16 root and four clkbuf_16 (197 cells, 2,544 transistors). Its clock reaches the flops 0.3 to 0.4 ns later at
-the slow corner, with 0.1 ns of skew, and INJ leaves 0.6 to 0.9 ns later. Against the 25 ns cycle and trial windows
+of a clkbuf_16 root and four clkbuf_16 (197 cells, 2,544 transistors). A one-off OpenSTA comparison of the two at the
+slow and fast Liberty corners, not kept, put the routed block's clock at the flops 0.3 to 0.4 ns later at the slow
+corner, with 0.1 ns of skew, and INJ 0.6 to 0.9 ns later. Against the 25 ns cycle and trial windows
 of at least 200 ns this moves no figure of the pixel, and HIT sees the same two gate pins plus 1.2 fF of wire. We
 keep the synthesised netlist in the pixel benches until the logic's layout is final.
 

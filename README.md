@@ -165,8 +165,9 @@ and the CSA's slew rate come from a 5 fC hit. The DC threshold, LSB and HIT's tr
 on the same 2 fC hit and prints the model's peak at the discriminator input against theirs. It stops with an error
 if an operating point came from ngspice's transient fallback, or if `build/model/pixel.osdi` is missing or older than
 its source. The second-order closed-loop rise and the source follower's exponential rise carry most of the
-agreement (doc/failures.rst). On the model HIT comes 3 to 4 ns earlier than on the transistors and the time walk is
-about 1 ns longer, because the transistor CSA starts about 2 ns late on large hits.
+agreement (doc/failures.rst). On the model (`make timewalk` on commit e53043b) HIT comes 3 to 4 ns earlier than on
+the extracted pixel (tot bench, `make plots` on commit fa8976c) and the time walk is about 1 ns longer, because the
+transistor CSA starts about 2 ns late on large hits.
 
 The spread bench (`leopix/spread.py`, row threshold_spread) runs at every corner. It takes the model card as the
 model bench does, calibrates VTH on the model pixel without mismatch until 0.6 fC at code 16 just fires, and holds
@@ -198,8 +199,9 @@ netlist with the kit's functional cell models, and counts every output that is X
 (ff_n40C_1v95) Liberty corners, a 5% derate and HIT as a clock of its own, whose paths into the CLK domain keep one
 period as a bound and no hold check. The pixel benches simulate the logic as `rtl/synth.tcl` synthesises it, with
 one clkbuf_8 after the clock gate, not the routed block, which has its own synthesis, 15 port buffers and a tree of a
-clkbuf_16 root and four clkbuf_16. In the routed block the clock reaches the flops 0.3 to 0.4 ns later at the slow
-corner, with 0.1 ns of skew, and INJ leaves 0.6 to 0.9 ns later. Against the 25 ns cycle and trial windows of at least
+clkbuf_16 root and four clkbuf_16. A one-off OpenSTA comparison of the two netlists at the slow and fast Liberty
+corners (made while writing the flow script, not kept) put the routed block's clock at the flops 0.3 to 0.4 ns later
+at the slow corner, with 0.1 ns of skew, and INJ 0.6 to 0.9 ns later. Against the 25 ns cycle and trial windows of at least
 200 ns this moves no figure of the pixel, and HIT sees the same two gate pins plus 1.2 fF of wire. Simulating the
 routed block would add 36% more transistors to the trim seeds, so we keep the synthesised netlist until the logic's
 layout is final.
