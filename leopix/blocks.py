@@ -3,7 +3,8 @@
 import re
 
 from leopix import mc_summary
-from leopix.trim import ROOT, TrimError, deck, figures, need, run
+from leopix.spice import FALLBACK, figures, need, run
+from leopix.trim import ROOT, TrimError, deck
 
 SEEDS = range(1, 21)
 # codes whose DC flip is found: code 16, then code 0 and each bit alone for the bit weights
@@ -12,7 +13,6 @@ BITS = 5
 SERVO_GAIN = 1000
 HIT_CHARGE = 2e-15
 ELECTRON = 1.602177e-19
-FALLBACK = "Transient op started"
 
 
 def seeded_deck(seed, title, params, control):

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leopix import sar_array
-from leopix.sar_array import ArrayError, Pixel, Sequence, cycle_time, figures, injection_cycle, search_stop
+from leopix.sar_array import Pixel, Sequence, cycle_time, injection_cycle, search_stop
+from leopix.spice import SpiceError, figures, need, run
 
 # typical pixel, fixed here because this bench has no corners
 CARD = {"cf": 10.1e-15, "a_sf": 0.82, "a_vth": 0.82, "lsb": 3.5e-3, "tau_disc": 5e-9}
@@ -31,7 +32,7 @@ VOTES = 8
 KEPT_AT_MOST = 4
 
 
-class BenchError(Exception):
+class BenchError(SpiceError):
     pass
 
 
@@ -105,13 +106,6 @@ def model_deck(title, cards, sources, instances, analysis, measures, osdi):
     return "\n".join([*lines, ".control", *control, ".endc", ".end"]) + "\n"
 
 
-def need(found, names):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing[:5])}")
-    return [found[name] for name in names]
-
-
 def fire_limits(folder, osdi, charges, card=CARD):
     """Highest VTH at which each test charge still fires the pixel at code 16, as a tester calibrates.
 
@@ -133,8 +127,8 @@ def fire_limits(folder, osdi, charges, card=CARD):
         measures = [f"meas tran peak{n} max v(hit{n}) from=100n to=350n" for n in range(len(instances))]
         text = model_deck(f"VTH calibration, round {k + 1}", [card], lines, instances, "tran 1n 400n", measures,
                           osdi)
-        log, _ = sar_array.run_spice(folder, f"calibration{k + 1}", text)
-        peaks = need(figures(log), [f"peak{n}" for n in range(len(instances))])
+        log = run(folder, f"calibration{k + 1}", text)
+        peaks = need(figures(log), *[f"peak{n}" for n in range(len(instances))])
 
         for c, charge in enumerate(charges):
             fired = [peak > half for peak in peaks[c * BISECTION_POINTS:(c + 1) * BISECTION_POINTS]]
@@ -152,8 +146,8 @@ def dc_flips(folder, osdi, cards):
     measures = [f"meas dc flip{k} when v(hit{k})={sar_array.SUPPLY / 2} fall=1" for k in range(len(instances))]
     text = model_deck("coarse DC threshold", cards, ["vvth vth 0 0"], instances,
                       f"dc vvth 0 {sar_array.SUPPLY} {COARSE_STEP}", measures, osdi)
-    log, _ = sar_array.run_spice(folder, "dc_coarse", text)
-    coarse = need(figures(log), [f"flip{k}" for k in range(len(instances))])
+    log = run(folder, "dc_coarse", text)
+    coarse = need(figures(log), *[f"flip{k}" for k in range(len(instances))])
 
     # fine sweeps around a line through the coarse flips
     guesses, instances, lines = [], [], ["vvth vth 0 0"]
@@ -169,8 +163,8 @@ def dc_flips(folder, osdi, cards):
     measures = [f"meas dc flip{k} when v(hit{k})={sar_array.SUPPLY / 2} fall=1" for k in range(len(instances))]
     text = model_deck("fine DC threshold", cards, lines, instances, f"dc vvth 0 {FINE_WINDOW} {FINE_STEP}", measures,
                       osdi)
-    log, _ = sar_array.run_spice(folder, "dc_fine", text)
-    fine = need(figures(log), [f"flip{k}" for k in range(len(instances))])
+    log = run(folder, "dc_fine", text)
+    fine = need(figures(log), *[f"flip{k}" for k in range(len(instances))])
     flips = [base + offset for base, offset in zip(guesses, fine)]
     return [flips[j * CODES:(j + 1) * CODES] for j in range(len(cards))]
 
@@ -377,7 +371,7 @@ def main():
                                     seed=SEED, require_done=False)
         check_control(tally, control, result, samples, windows)
         seconds += result.seconds
-    except (ArrayError, BenchError) as error:
+    except SpiceError as error:
         sys.exit(f"logic: {error}")
 
     print(f"vth_cal_v = {vth_cal:.6f}")

@@ -5,12 +5,11 @@ import sys
 import time
 from pathlib import Path
 
-from leopix.trim import TrimError, calibrated, deck, dc_flips, figures, flip, lsb, need, run
+from leopix.spice import FALLBACK, SpiceError, figures, need, run
+from leopix.trim import TrimError, calibrated, deck, dc_flips, flip, lsb
 
 HIT_CHARGE_FC = 2.0
 CODE = 16
-# a transient that ngspice had to start from its own fallback has no trustworthy baseline
-FALLBACK = "Transient op started"
 OP_TOLERANCE = 2e-3
 
 
@@ -71,7 +70,7 @@ def main():
         held = [".param vth=%.6f" % vth_cal]
         gain, baseline, vcsa = hit(folder, "seed", held)
         seed_levels, vthf = levels(folder, "seed", held, vth_cal)
-    except TrimError as error:
+    except SpiceError as error:
         sys.exit(f"mc: {error}")
 
     # a seed that draws exactly the nominal pixel ran without mismatch

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from leopix.trim import figures
+from leopix.spice import figures
 
 SEED_FIGURES = ("threshold_fc", "threshold_mv", "charge_gain_mv_fc", "baseline_mv", "vcsa_baseline_mv", "vthf_mv",
                 "seconds")

@@ -6,7 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from leopix.trim import TrimError, crossing, figures, interpolate, levels_text, run
+from leopix.spice import FALLBACK, SpiceError, complex_columns, figures, need, real_columns, run
+from leopix.trim import TrimError, crossing, interpolate, levels_text
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "pixel.va"
@@ -14,7 +15,6 @@ OSDI = ROOT / "build" / "model" / "pixel.osdi"
 WRAPPER = ROOT / "model" / "pixel_analog.spice"
 CARD = "pixel_model.spice"
 MODEL_NAME = "pixmod"
-FALLBACK = "Transient op started"
 
 HIT_CHARGE = 2e-15
 LARGE_CHARGE = 5e-15
@@ -59,52 +59,8 @@ UNITS = {"cf": ("ff", 1e15), "tau_rise": ("ns", 1e9), "tau_rise2": ("ns", 1e9), 
          "hit_width": ("mv", 1e3), "cinj": ("ff", 1e15)}
 
 
-class ModelError(Exception):
+class ModelError(SpiceError):
     pass
-
-
-# reading ngspice output
-
-def need(found, *names):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError(f"ngspice printed no {', '.join(missing)}")
-    return [found[name] for name in names]
-
-
-def table(path, width):
-    """The rows of a wrdata file, each of width numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path.name} was not written")
-    rows = []
-    for line in path.read_text().split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise ModelError(f"{path.name}: a row that is not numbers, '{line.strip()}'")
-        if len(row) != width:
-            raise ModelError(f"{path.name}: a row of {len(row)} numbers, expected {width}")
-        rows.append(row)
-    if len(rows) < 3:
-        raise ModelError(f"{path.name}: {len(rows)} rows, too few")
-    return rows
-
-
-def real_columns(path, count):
-    """The x column and count y columns of a wrdata file of real vectors."""
-    rows = table(path, 2 * count)
-    return [row[0] for row in rows], [[row[2 * k + 1] for row in rows] for k in range(count)]
-
-
-def complex_columns(path, count):
-    """The frequencies and count complex responses of a wrdata file of an AC analysis."""
-    rows = table(path, 3 * count)
-    responses = [[complex(row[3 * k + 1], row[3 * k + 2]) for row in rows] for k in range(count)]
-    return [row[0] for row in rows], responses
 
 
 # fits
@@ -418,7 +374,7 @@ def simulate(folder, name, text, outputs=(), minutes=10):
         Path(folder, output).unlink(missing_ok=True)
     try:
         log = run(folder, name, text, minutes)
-    except TrimError as error:
+    except SpiceError as error:
         raise ModelError(str(error))
     if FALLBACK in log:
         raise ModelError(f"{name}: an operating point came from ngspice's transient fallback")
@@ -635,7 +591,7 @@ def main():
         transistor_base, transistor_top = transistor_peak(folder)
         model_base, model_top = model_peak(folder, card)
         error = peak_error(model_top - model_base, transistor_top - transistor_base)
-    except ModelError as error:
+    except SpiceError as error:
         sys.exit(f"model: {error}")
     for name, value in found.items():
         unit, scale = UNITS[name]

@@ -1,7 +1,5 @@
 """Model pixels around their trim_sar logic in ngspice, with Icarus running the SARs through d_cosim."""
 
-import re
-import shutil
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from leopix import trim
+from leopix.spice import SpiceError, figures, require, run
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "trim_sar.sv"
@@ -28,18 +27,12 @@ VOTES_PER_BIT = 8
 PORT_BITS = 32
 PIXELS_PER_PORT = 4
 DECK_PIXELS = 40
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # output bits of one pixel in the wrapper's vector, lowest first
 OUTPUT_BITS = ["inj", "done", "code0", "code1", "code2", "code3", "code4"]
 CONTROLS = ["clk", "rst_n", "start", "votes", "load", "cfg0", "cfg1", "cfg2", "cfg3", "cfg4"]
 
-ERRORS = re.compile(r"(?i)^\s*(error\b|.*\berror:)|simulation\(s\) aborted|timestep too small|\bfatal\b|"
-                    r"can't find|cannot open|could not|no such file|unknown (?:model|subckt|device)|"
-                    r"icarus shim failed|can not be reused|mismatched xspice|event is in the past|impossible delay")
-
-
-class ArrayError(Exception):
+class ArrayError(SpiceError):
     pass
 
 
@@ -94,10 +87,7 @@ def cycle_time(cycle):
 
 def trial_phases(rtl_text):
     """WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES of the RTL, as the trim command reads them."""
-    try:
-        phases = trim.trial_phases(rtl_text)
-    except trim.TrimError as error:
-        raise ArrayError(str(error))
+    phases = trim.trial_phases(rtl_text)
     return [phases[name] for name in ("WAIT_CYCLES", "INJECT_CYCLES", "RECOVER_CYCLES")]
 
 
@@ -233,12 +223,6 @@ def deck(pixels, vth, sequence, stop, vvp, osdi, samples=(), windows=(), seed=1)
 
 # results
 
-def figures(text):
-    """Every 'name = number' line, the last value of each name."""
-    return {name.lower(): float(value)
-            for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s+at\s*=.*)?\s*$", text)}
-
-
 def logic_level(found, name, supply=SUPPLY):
     if name not in found:
         raise ArrayError(f"ngspice printed no {name}")
@@ -263,20 +247,7 @@ def read_activity(found, count, index):
             for i in range(count)]
 
 
-def check_log(log, returncode, path):
-    errors = [line.strip() for line in log.split("\n") if ERRORS.search(line)]
-    if returncode or errors:
-        raise ArrayError(f"ngspice failed ({errors[0] if errors else f'exit {returncode}'}); see {path}")
-
-
 # runs
-
-def require(tool):
-    path = shutil.which(tool)
-    if not path:
-        raise ArrayError(f"{tool} is not on PATH")
-    return path
-
 
 def build_model(folder, source=MODEL):
     output = Path(folder) / "pixel.osdi"
@@ -306,27 +277,12 @@ class Result:
     seconds: float
 
 
-def run_spice(folder, name, text, minutes=30):
-    """Run a deck in folder with ngspice; returns its log and the seconds it took."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    began = time.monotonic()
-    try:
-        done = subprocess.run([require("ngspice"), "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise ArrayError(f"{name}: ngspice ran past {minutes} minutes")
-    seconds = time.monotonic() - began
-    log = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(log)
-    check_log(log, done.returncode, path.with_suffix(".log"))
-    return log, seconds
-
-
 def run_deck(folder, name, pixels, vth, sequence, stop, osdi, samples, windows, seed, rtl, minutes):
     vvp = build_logic(folder, name, len(pixels), rtl)
     text = deck(pixels, vth, sequence, stop, vvp.name, Path(osdi).resolve(), samples, windows, seed)
-    log, seconds = run_spice(folder, name, text, minutes)
+    began = time.monotonic()
+    log = run(folder, name, text, minutes)
+    seconds = time.monotonic() - began
     found = figures(log)
     count = len(pixels)
     taken = [read_outputs(found, count, k) for k in range(len(samples) + 1)]
@@ -337,7 +293,7 @@ def simulate(folder, name, pixels, vth, sequence, stop, osdi, samples=(), window
              rtl=RTL, jobs=1, minutes=30):
     """Outputs of every pixel at stop and at each sample time, and their activity in each window.
 
-    Raises ArrayError on any tool error, a missing or undecided output, and, with require_done, on a pixel
+    Raises SpiceError on any tool error, a missing or undecided output, and, with require_done, on a pixel
     whose TRIM_DONE is still low at stop. A deck holds at most DECK_PIXELS pixels, because an XSPICE instance
     with about 390 connections or more crashes ngspice and two Icarus instances can't share one ngspice run.
     The decks of a larger array run jobs at a time, each on one thread, with seed, seed + 1 and so on.

@@ -9,8 +9,8 @@ import numpy
 
 from leopix import blocks, logic, model, sar_array
 from leopix.mc_summary import worst
-from leopix.sar_array import ArrayError, Pixel, Sequence, search_stop
-from leopix.trim import TrimError
+from leopix.sar_array import Pixel, Sequence, search_stop
+from leopix.spice import SpiceError, figures, need, run
 
 PIXELS = 200
 SEED = 1
@@ -24,7 +24,7 @@ FLIP_WINDOW = 6e-3
 FLIP_STEP = 2e-5
 
 
-class SpreadError(Exception):
+class SpreadError(SpiceError):
     pass
 
 
@@ -94,8 +94,8 @@ def code_flips(folder, osdi, nominal, flip16, cards, codes, name):
     measures = [f"meas dc flip{k} when v(hit{k})={sar_array.SUPPLY / 2} fall=1" for k in range(len(instances))]
     text = logic.model_deck(f"DC thresholds, {name}", cards, lines, instances,
                             f"dc vvth 0 {FLIP_WINDOW} {FLIP_STEP}", measures, osdi)
-    log, _ = sar_array.run_spice(folder, f"flips_{name}", text)
-    found = logic.need(sar_array.figures(log), [f"flip{k}" for k in range(len(instances))])
+    log = run(folder, f"flips_{name}", text)
+    found = need(figures(log), *[f"flip{k}" for k in range(len(instances))])
     return [guess + offset for guess, offset in zip(guesses, found)]
 
 
@@ -136,7 +136,7 @@ def main():
         after = code_flips(folder, osdi, card, flip16, cards, codes, "after")
         untrimmed = [threshold(heights, vth, flip, drawn, card["cf"]) for flip, drawn in zip(before, cards)]
         trimmed = [threshold(heights, vth, flip, drawn, card["cf"]) for flip, drawn in zip(after, cards)]
-    except (ArrayError, TrimError, SpreadError, model.ModelError, logic.BenchError) as error:
+    except SpiceError as error:
         sys.exit(f"spread: {error}")
 
     rows = ["pixel,code,threshold_before_fc,threshold_after_fc"]

@@ -7,9 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from leopix.model import (CARD, ModelError, model_deck, need, osdi, parameters, real_columns, simulate,
-                          write_card)
-from leopix.trim import edge_times, figures
+from leopix.model import CARD, ModelError, model_deck, osdi, parameters, simulate, write_card
+from leopix.spice import SpiceError, figures, need, real_columns
+from leopix.trim import edge_times
 
 CHARGES_FC = (1, 1.5, 2, 3, 4, 5, 6, 7, 8, 9, 10)
 WALK_FROM_FC, WALK_TO_FC = 1.5, 8
@@ -168,7 +168,7 @@ def main():
     try:
         vth, rows = sweep_charges(folder, corner, supply)
         spread = walk(rows)
-    except ModelError as error:
+    except SpiceError as error:
         sys.exit(f"timewalk: {error}")
     print("charge (fC)  edge (ns)  ToT (us)")
     for charge, edge, tot in rows:

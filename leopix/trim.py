@@ -2,10 +2,11 @@
 
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+from leopix.spice import NUMBER, SpiceError, figures, need, real_columns, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(32)
@@ -16,46 +17,13 @@ CLOCK_PERIOD = 25e-9
 SEARCH_START = 200e-9
 CODE_BITS = 5
 GATED_CLOCK = "xdut.xlogic.gate_GATED_CLK"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class TrimError(Exception):
+class TrimError(SpiceError):
     pass
 
 
-# reading ngspice output
-
-def figures(text):
-    """Every 'name = number' line, the last value of each name."""
-    found = {}
-    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text):
-        found[name.lower()] = float(value)
-    return found
-
-
-def need(found, *names):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise TrimError(f"ngspice printed no {', '.join(missing)}")
-    return [found[name] for name in names]
-
-
-def read_columns(path, count):
-    """wrdata output: rows of (x, y) pairs, one pair per vector; returns count columns of y and the x column."""
-    rows = []
-    for line in Path(path).read_text().split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * count:
-            raise TrimError(f"{path}: a row of {len(words)} numbers, expected {2 * count}")
-        rows.append([float(word) for word in words])
-    if len(rows) < 3:
-        raise TrimError(f"{path}: {len(rows)} rows, too few for a sweep")
-    return [row[0] for row in rows], [[row[2 * k + 1] for row in rows] for k in range(count)]
-
-
-# sweep analysis
+# reading sweeps
 
 def crossing(xs, ys, level):
     """x where y first crosses level, linearly interpolated; TrimError if it never does."""
@@ -201,21 +169,6 @@ def deck(title, params, control, logic=True):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, text, minutes):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise TrimError(f"{name}: ngspice ran past {minutes} minutes")
-    log = done.stdout + done.stderr
-    Path(folder, f"{name}.log").write_text(log)
-    errors = [line for line in log.split("\n") if re.search(r"^\s*(Error|error:)|simulation\(s\) aborted|Timestep too small", line)]
-    if done.returncode or errors:
-        raise TrimError(f"{name}: ngspice failed ({errors[0].strip() if errors else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
-    return log
-
-
 def calibration_control():
     """The bisection of benches/calibrate.spice, then the height of the 0.6 fC pulse it calibrated on."""
     control = (ROOT / "benches" / "calibrate.spice").read_text()
@@ -239,7 +192,7 @@ def sweeps(windows, tag, step):
 
 def flip(folder, tag, code, vth_cal=None):
     """VTH where the second stage output crosses mid-supply, VTHF there, and VTHF at VTH_cal when it is given."""
-    xs, (second, follower, supply) = read_columns(Path(folder) / f"{tag}_{code}.dat", 3)
+    xs, (second, follower, supply) = real_columns(Path(folder) / f"{tag}_{code}.dat", 3)
     mid = [value - rail / 2 for value, rail in zip(second, supply)]
     at = crossing(xs, mid, 0.0)
     return at, interpolate(xs, follower, at), None if vth_cal is None else interpolate(xs, follower, vth_cal)
@@ -312,9 +265,9 @@ def seeded(folder, vth_cal, test_charge):
     done, supply, amplitude = need(found, "done", "supply", "amplitude")
     if done < supply / 2:
         raise TrimError(f"TRIM_DONE never rose: the search did not finish in {stop * 1e6:.3g} us")
-    times, (clock,) = read_columns(Path(folder) / "clock.dat", 1)
+    times, (clock,) = real_columns(Path(folder) / "clock.dat", 1)
     slew = worst_slew(times, clock, supply)
-    times, (inject,) = read_columns(Path(folder) / "inject.dat", 1)
+    times, (inject,) = real_columns(Path(folder) / "inject.dat", 1)
     inject_error = injection_error(times, inject, supply, trial_phases(rtl))
     if inject_error > 2e-9:
         raise TrimError(f"an INJ pulse is {inject_error * 1e9:.1f} ns off the trial timing: the phase counter skipped")
@@ -350,7 +303,7 @@ def main():
         test_charge = charge(os.environ.get("TRIM_CHARGE", "0.6fC"))
         vth_cal, pulse_minus_dc = nominal(folder)
         sar, best, amplitude, step, slew, inject_error = seeded(folder, vth_cal, test_charge)
-    except TrimError as error:
+    except SpiceError as error:
         sys.exit(f"trim: {error}")
     print(f"vth_cal_v = {vth_cal:.6f}")
     print(f"test_amplitude_mv = {amplitude * 1e3:.4f}")

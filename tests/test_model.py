@@ -9,45 +9,6 @@ from leopix import model
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-# reading ngspice output
-
-def test_real_columns_reads_pairs(tmp_path):
-    path = tmp_path / "sweep.dat"
-    path.write_text(" 0.1 1.0 0.1 5.0\n 0.2 2.0 0.2 6.0\n 0.3 3.0 0.3 7.0\n")
-    xs, (first, second) = model.real_columns(path, 2)
-    assert xs == [0.1, 0.2, 0.3]
-    assert first == [1.0, 2.0, 3.0]
-    assert second == [5.0, 6.0, 7.0]
-
-
-def test_complex_columns_reads_triplets(tmp_path):
-    path = tmp_path / "ac.dat"
-    path.write_text(" 1e3 1.0 -2.0\n 1e4 0.5 -1.0\n 1e5 0.1 -0.2\n")
-    frequencies, (response,) = model.complex_columns(path, 1)
-    assert frequencies == [1e3, 1e4, 1e5]
-    assert response == [complex(1.0, -2.0), complex(0.5, -1.0), complex(0.1, -0.2)]
-
-
-@pytest.mark.parametrize("count", [1, 2])
-def test_columns_refuse_garbled_missing_and_short(tmp_path, count):
-    with pytest.raises(model.ModelError):
-        model.real_columns(CASES / "model_garbled.dat", count)
-    with pytest.raises(model.ModelError):
-        model.real_columns(tmp_path / "absent.dat", count)
-    short = tmp_path / "short.dat"
-    short.write_text(" 0.1 1.0 0.1 5.0\n 0.2 2.0 0.2 6.0\n")
-    with pytest.raises(model.ModelError):
-        model.real_columns(short, 2)
-
-
-def test_need_names_what_is_missing():
-    assert model.need({"peak": 0.5, "baseline": 0.4}, "baseline", "peak") == [0.4, 0.5]
-    with pytest.raises(model.ModelError, match="peak"):
-        model.need({"baseline": 0.4}, "baseline", "peak")
-
-
-# fits
-
 def test_least_squares_solves_an_exact_system():
     rows = [[1.0, 2.0], [3.0, -1.0], [1.0, 1.0]]
     truth = [0.5, -2.0]

@@ -5,6 +5,7 @@ import pytest
 
 from leopix import logic, sar_array
 from leopix.logic import CARD
+from leopix.spice import SpiceError, figures
 
 CASE = Path(__file__).resolve().parent / "cases" / "sar_array_two_pixels.log"
 
@@ -14,7 +15,7 @@ def case_log():
 
 
 def test_reads_every_pixel_of_a_log():
-    found = sar_array.figures(case_log())
+    found = figures(case_log())
     sample, final = (sar_array.read_outputs(found, 2, k) for k in range(2))
     assert [outputs.code for outputs in final] == [21, 6]
     assert all(outputs.done and not outputs.inject for outputs in final)
@@ -27,29 +28,14 @@ def test_reads_every_pixel_of_a_log():
 def test_a_missing_output_fails():
     text = "\n".join(line for line in case_log().split("\n") if not line.startswith("s1_1_code3"))
     with pytest.raises(sar_array.ArrayError, match="s1_1_code3"):
-        sar_array.read_outputs(sar_array.figures(text), 2, 1)
+        sar_array.read_outputs(figures(text), 2, 1)
 
 
 @pytest.mark.parametrize("value", ["9.000000e-01", "2.500000e+00", "-4.000000e-01"])
 def test_an_undecided_or_impossible_level_fails(value):
     text = re.sub(r"(?m)^(s1_0_code2\s*=\s*)\S+", rf"\g<1>{value}", case_log())
     with pytest.raises(sar_array.ArrayError, match="s1_0_code2"):
-        sar_array.read_outputs(sar_array.figures(text), 2, 1)
-
-
-@pytest.mark.parametrize("line", ["Error: measure  s1_0_inj  find : out of interval",
-                                  "Icarus shim failed in function malloc: Cannot allocate memory.",
-                                  "Warning: mismatched XSPICE/co-simulator output counts: 35/28.",
-                                  "doAnalyses: TRAN:  Timestep too small; trouble with n3-instance n3"])
-def test_a_tool_error_in_the_log_fails(line):
-    with pytest.raises(sar_array.ArrayError):
-        sar_array.check_log(case_log() + line + "\n", 0, "run.log")
-
-
-def test_a_crash_fails_even_with_a_clean_log():
-    sar_array.check_log(case_log(), 0, "run.log")
-    with pytest.raises(sar_array.ArrayError, match="exit -11"):
-        sar_array.check_log(case_log(), -11, "run.log")
+        sar_array.read_outputs(figures(text), 2, 1)
 
 
 def test_wrapper_ports_fit_the_shim_and_list_their_highest_bit_first():
@@ -80,7 +66,7 @@ def test_search_length_follows_the_trial_phases():
            "localparam int RECOVER_CYCLES = 26;\n")
     assert sar_array.search_cycles(rtl, False) == 3 + 5 * 44
     assert sar_array.search_cycles(rtl, True) == 3 + 40 * 44
-    with pytest.raises(sar_array.ArrayError, match="WAIT_CYCLES"):
+    with pytest.raises(SpiceError, match="WAIT_CYCLES"):
         sar_array.search_cycles(rtl.replace("WAIT", "SETTLE"), False)
 
 

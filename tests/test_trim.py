@@ -58,39 +58,6 @@ def test_code_of_refuses_a_midway_bit_and_a_short_word():
         trim.code_of(([1.8, 0.0, 0.0, 0.0], 1.8))
 
 
-def test_figures_takes_numbers_and_skips_words():
-    text = "vth_v = 9.34e-01\nhits = 1.0\nTitle = something\n  peak =  -2.5e-3\n"
-    assert trim.figures(text) == {"vth_v": 0.934, "hits": 1.0, "peak": -0.0025}
-
-
-def test_need_reports_a_missing_figure():
-    with pytest.raises(trim.TrimError, match="peak"):
-        trim.need({"baseline": 0.3}, "baseline", "peak")
-
-
-def test_read_columns_pairs(tmp_path):
-    path = tmp_path / "sweep.dat"
-    path.write_text(" 0.1 1.0 0.1 5.0\n 0.2 2.0 0.2 6.0\n 0.3 3.0 0.3 7.0\n")
-    xs, (first, second) = trim.read_columns(path, 2)
-    assert xs == [0.1, 0.2, 0.3]
-    assert first == [1.0, 2.0, 3.0]
-    assert second == [5.0, 6.0, 7.0]
-
-
-# a sweep of two vectors, and the gated clock alone
-@pytest.mark.parametrize("text, count", [
-    (" 0.1 1.0 0.1\n 0.2 2.0 0.2 6.0\n 0.3 3.0 0.3 7.0\n", 2),
-    (" 0.0 0.0\n 1e-9 0.9 7\n 2e-9 1.8\n", 1),
-])
-def test_read_columns_refuses_garbled_and_missing(tmp_path, text, count):
-    path = tmp_path / "columns.dat"
-    path.write_text(text)
-    with pytest.raises(trim.TrimError):
-        trim.read_columns(path, count)
-    with pytest.raises(FileNotFoundError):
-        trim.read_columns(tmp_path / "absent.dat", count)
-
-
 def test_charge_reads_femtocoulombs():
     assert trim.charge("0.6fC") == pytest.approx(0.6e-15)
     assert trim.charge("1.2f") == pytest.approx(1.2e-15)

@@ -257,7 +257,7 @@ everything that failed is on the pending list.
 | `layout/` | the Magic script that draws the core |
 | `tools/` | the gate-netlist to SPICE converter, the core flattener, the layout picture, the extraction comparison, the ENC budget and the datasheet's plots |
 | `benches/` | ngspice decks, one for each transistor row, the discriminator and trial timing decks, and the shared pixel drive |
-| `leopix/` | the command benches: trim search, mismatch (`make mc`), model, spread, time walk, logic and reset, with the model-pixel array in d_cosim and the crossing runs' script |
+| `leopix/` | the command benches: trim search, mismatch (`make mc`), model, spread, time walk, logic and reset, with the model-pixel array in d_cosim, the crossing runs' script, and the ngspice run and log checks they share (`leopix/spice.py`) |
 | `signoff/` | the sign-off configurations of the pixel and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
 | `doc/` | the datasheet and its plots, the design review, the design failures, the crossings, the extraction results and the core's layout picture |
