@@ -25,7 +25,10 @@ Figures from one whole CI run in a fresh clone with an empty HOME (`bash .ci/run
 `signoff run` on `signoff/leopix.toml` and on `signoff/leopix_core.toml` side by side, both ending SIGNOFF PASS.
 What stays open is on the project's own part of the pending list: the ENC stretch figure, the trim range, the test
 pulse at the crossings and the trim seeds' run time. It took 36 min 7 s on 8 cores, against the 30 minutes we aim
-for. The five trim seeds run side by side and set that time. The limits are the specification's.
+for. The five trim seeds run side by side and set that time. A later whole CI run on commit 2bfa824, held to two
+cores (`taskset -c 0,1 bash .ci/run`, fresh clone, empty HOME), also ended SIGNOFF PASS for both configurations in
+65 min 54 s; every figure of a sign-off row in the table below, and the sigma before trim, came out the same to
+the digits given, and its trim seeds took 782 to 1176 s each. The limits are the specification's.
 Rows marked extracted come from benches that simulate the extracted core with the other blocks as schematics.
 The phase margin comes from the leaf schematics of the core. Rows marked model come from the Verilog-A model with its
 parameters taken at the same corner from block runs of the extracted pixel.
