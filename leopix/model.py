@@ -372,10 +372,7 @@ def simulate(folder, name, text, outputs=(), minutes=10):
     missing output file."""
     for output in outputs:
         Path(folder, output).unlink(missing_ok=True)
-    try:
-        log = run(folder, name, text, minutes)
-    except SpiceError as error:
-        raise ModelError(str(error))
+    log = run(folder, name, text, minutes)
     if FALLBACK in log:
         raise ModelError(f"{name}: an operating point came from ngspice's transient fallback")
     for output in outputs:
