@@ -6,6 +6,10 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import minimize_scalar
+
 from leopix.spice import FALLBACK, SpiceError, complex_columns, figures, need, real_columns, run
 from leopix.trim import TrimError, crossing, interpolate, levels_text
 
@@ -66,24 +70,17 @@ class ModelError(SpiceError):
 # fits
 
 def least_squares(rows, rhs):
-    """Least-squares solution of rows x = rhs by the normal equations, each column scaled to one."""
-    count = len(rows[0])
-    if len(rows) < count:
-        raise ModelError(f"{len(rows)} equations for {count} unknowns")
-    scales = [max(abs(row[j]) for row in rows) or 1.0 for j in range(count)]
-    scaled = [[row[j] / scales[j] for j in range(count)] for row in rows]
-    matrix = [[sum(row[i] * row[j] for row in scaled) for j in range(count)]
-              + [sum(row[i] * value for row, value in zip(scaled, rhs))] for i in range(count)]
-    for i in range(count):
-        pivot = max(range(i, count), key=lambda k: abs(matrix[k][i]))
-        if abs(matrix[pivot][i]) < 1e-12 * max(1.0, max(abs(value) for value in matrix[pivot][:count])):
-            raise ModelError("the fit is singular: the data do not fix every unknown")
-        matrix[i], matrix[pivot] = matrix[pivot], matrix[i]
-        for k in range(count):
-            if k != i:
-                factor = matrix[k][i] / matrix[i][i]
-                matrix[k] = [a - factor * b for a, b in zip(matrix[k], matrix[i])]
-    return [matrix[i][count] / matrix[i][i] / scales[i] for i in range(count)]
+    """Least-squares solution of rows x = rhs, each column scaled to one."""
+    matrix, values = np.asarray(rows, dtype=float), np.asarray(rhs, dtype=float)
+    count = matrix.shape[1]
+    if matrix.shape[0] < count:
+        raise ModelError(f"{matrix.shape[0]} equations for {count} unknowns")
+    scales = np.abs(matrix).max(axis=0)
+    scales[scales == 0] = 1.0
+    solution, _, rank, _ = np.linalg.lstsq(matrix / scales, values, rcond=None)
+    if rank < count:
+        raise ModelError("the fit is singular: the data do not fix every unknown")
+    return list(solution / scales)
 
 
 def line(xs, ys):
@@ -101,22 +98,12 @@ def within(xs, ys, low, high):
     return [x for x, _ in pairs], [y for _, y in pairs]
 
 
-def golden(cost, low, high, steps=60):
+def minimum(cost, low, high, tolerance=1e-7):
     """Minimum of a unimodal cost between low and high."""
-    ratio = (math.sqrt(5) - 1) / 2
-    a, b = low, high
-    c, d = b - ratio * (b - a), a + ratio * (b - a)
-    cost_c, cost_d = cost(c), cost(d)
-    for _ in range(steps):
-        if cost_c < cost_d:
-            b, d, cost_d = d, c, cost_c
-            c = b - ratio * (b - a)
-            cost_c = cost(c)
-        else:
-            a, c, cost_c = c, d, cost_d
-            d = a + ratio * (b - a)
-            cost_d = cost(d)
-    return (a + b) / 2
+    result = minimize_scalar(cost, bounds=(low, high), method="bounded", options={"xatol": tolerance})
+    if not result.success:
+        raise ModelError(f"no minimum found between {low:g} and {high:g}: {result.message}")
+    return float(result.x)
 
 
 def pair_law(currents, vcsa, origin):
@@ -133,7 +120,7 @@ def pair_law(currents, vcsa, origin):
         slope, intercept = line(logs, [voltage for _, voltage in points])
         return slope, sum((voltage - intercept - slope * u) ** 2 for u, (_, voltage) in zip(logs, points))
 
-    best = golden(lambda value: fit(value)[1], math.log(top * 1.0001), math.log(top * 4))
+    best = minimum(lambda value: fit(value)[1], math.log(top * 1.0001), math.log(top * 4))
     slope, residue = fit(best)
     if slope <= 0 or math.sqrt(residue / len(points)) > 2e-3 or best > math.log(top * 3.9):
         raise ModelError("VCSA past compensation does not follow the pair's law n ln(I / (ik - I))")
@@ -149,7 +136,7 @@ def sink_law(currents, voltages, m4_current):
     origin = points[0][1]
     logs = [math.log(1 - current / m4_current) for current, _ in points]
     shifts = [voltage - origin for _, voltage in points]
-    slope = sum(u * v for u, v in zip(logs, shifts)) / sum(u * u for u in logs)
+    (slope,) = least_squares([[u] for u in logs], shifts)
     residue = math.sqrt(sum((v - slope * u) ** 2 for u, v in zip(logs, shifts)) / len(points))
     if slope <= 0 or residue > 0.05 * (max(shifts) - min(shifts)):
         raise ModelError(f"K does not follow M4's exponential law under leakage (n = {slope * 1e3:.3g} mV)")
@@ -237,19 +224,18 @@ def corner_frequency(frequencies, magnitudes):
 
 def follower_response(times, drive, tau, slope_voltage):
     """Output of tau dy/dt = n (exp((x - y)/n) - 1) for the drive x, from zero; x is linear between samples."""
-    output, value = [0.0], 0.0
-    for k in range(1, len(times)):
-        step = times[k] - times[k - 1]
-        start, end = drive[k - 1], drive[k]
-        elapsed = 0.0
-        while elapsed < step:
-            x = start + (end - start) * elapsed / step
-            speed = math.exp(min((x - value) / slope_voltage, 50.0))
-            part = min(step - elapsed, 0.05 * tau / max(1.0, speed))
-            value += part * slope_voltage / tau * (speed - 1)
-            elapsed += part
-        output.append(value)
-    return output
+    times, drive = np.asarray(times, dtype=float), np.asarray(drive, dtype=float)
+
+    def slope(at, value):
+        x = np.interp(at, times, drive)
+        return slope_voltage / tau * (np.exp(np.minimum((x - value) / slope_voltage, 50.0)) - 1)
+
+    # the stiff solver steps past a kink of the drive unless held to its samples
+    solution = solve_ivp(slope, (times[0], times[-1]), [0.0], method="LSODA", t_eval=times,
+                         max_step=float(np.max(np.diff(times))), rtol=1e-6, atol=1e-9)
+    if not solution.success:
+        raise ModelError(f"the follower's response did not solve: {solution.message}")
+    return list(solution.y[0])
 
 
 def follower_slope(times, vcsa, vsf, a_sf, tau_sf, start=HIT_TIME):
@@ -271,7 +257,7 @@ def follower_slope(times, vcsa, vsf, a_sf, tau_sf, start=HIT_TIME):
         return sum(w * (y - x) ** 2 for w, y, x in zip(weights, output, target))
 
     low, high = math.log(5e-3), math.log(1.0)
-    best = golden(cost, low, high, steps=40)
+    best = minimum(cost, low, high)
     if best < low + 0.01:
         raise ModelError("the follower's slope voltage ran to the bottom of its range")
     return math.exp(best)

@@ -27,9 +27,9 @@ def test_line_keeps_the_sign_of_the_slope():
         model.line([1.0, 1.0], [0.0, 1.0])
 
 
-def test_golden_finds_the_minimum_inside_and_at_an_end():
-    assert model.golden(lambda x: (x - 2.0) ** 2, 0.0, 5.0) == pytest.approx(2.0, abs=1e-6)
-    assert model.golden(lambda x: x, 1.0, 3.0) == pytest.approx(1.0, abs=1e-6)
+def test_minimum_lies_inside_and_at_an_end():
+    assert model.minimum(lambda x: (x - 2.0) ** 2, 0.0, 5.0) == pytest.approx(2.0, abs=1e-6)
+    assert model.minimum(lambda x: x, 1.0, 3.0) == pytest.approx(1.0, abs=1e-6)
 
 
 def pair_sweep(tail=28e-9, slope=0.055, m4_current=13.9e-9, origin=0.9):
