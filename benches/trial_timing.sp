@@ -36,8 +36,8 @@ Csensor IN VSSA 100f
 
 * trim logic outputs as the pins see them: 1 kOhm and 1 ns edges
 * A code step from code to next at tcode, and one injection from tinj to tinj + twidth.
-* twidth is INJECT_CYCLES of the trim logic.
-.param code=16 next=16 tcode=1 tinj=1u twidth=250n
+* twidth is the trim logic's INJ pulse, INJECT_STEPS steps of four cycles.
+.param code=16 next=16 tcode=1 tinj=1u twidth=200n
 .param tend={tinj+twidth}
 Vinj inj_src 0 pwl(0 0 {tinj} 0 {tinj+1n} {vddd} {tend} {vddd} {tend+1n} 0)
 Rinj inj_src INJ 1k
@@ -77,7 +77,7 @@ end
 let const.vth_cal = low
 let const.vth_overdrive = low - 3m
 alterparam vth = $&vth_cal
-alterparam twidth = 250n
+alterparam twidth = 200n
 
 * hit delay just above threshold, and with VTH 3 mV lower (about one LSB at the pair)
 * Recovery: time after INJ falls until VSF - VTHF stays within a tenth of an LSB of its value before INJ.
@@ -86,10 +86,10 @@ tran 0.5n 6u
 let difference = v(xcore.VSF) - v(xcore.xdin_VTHF)
 meas tran before find difference at=990n
 meas tran hit16 when v(HIT)=0.9 rise=1 from=1u
-let outside = (abs(difference - before) gt tolerance) * (time gt 1.2505u)
+let outside = (abs(difference - before) gt tolerance) * (time gt 1.2005u)
 let last_outside = vecmax(time * outside)
 let hit_delay_code16_ns = (hit16 - 1.0005u) * 1e9
-let recover_ns = (last_outside - 1.2505u) * 1e9
+let recover_ns = (last_outside - 1.2005u) * 1e9
 let unsettled_at_end = vecmax(outside * (time gt 5.9u))
 let vth_v = vth_cal
 print vth_v hit_delay_code16_ns recover_ns unsettled_at_end

@@ -16,7 +16,7 @@ VCALL = 0.6
 CLOCK_PERIOD = 25e-9
 SEARCH_START = 200e-9
 CODE_BITS = 5
-GATED_CLOCK = "xdut.xlogic.gate_GATED_CLK"
+CLOCKS = ["xdut.xlogic.gate_GATED_CLK", "xdut.xlogic.step_clock"]
 
 
 class TrimError(SpiceError):
@@ -75,14 +75,15 @@ def code_of(bits):
 # search timing and clock edges
 
 def trial_phases(text):
-    """WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES of the RTL, in clock cycles."""
-    phases = {}
-    for name in ("WAIT_CYCLES", "INJECT_CYCLES", "RECOVER_CYCLES"):
+    """WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES of a trial in clock cycles, from the RTL's steps."""
+    values = {}
+    for name in ("STEP_CYCLES", "WAIT_STEPS", "INJECT_STEPS", "RECOVER_STEPS"):
         found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
         if len(found) != 1:
             raise TrimError(f"the trim logic sets {name} {len(found)} times, expected once")
-        phases[name] = int(found[0])
-    return phases
+        values[name] = int(found[0])
+    return {f"{phase}_CYCLES": values[f"{phase}_STEPS"] * values["STEP_CYCLES"]
+            for phase in ("WAIT", "INJECT", "RECOVER")}
 
 
 def trial_cycles(text):
@@ -109,19 +110,45 @@ def edge_times(times, values, level):
     return edges
 
 
-def injection_error(times, values, supply, phases, period=CLOCK_PERIOD):
-    """Worst deviation of the INJ pulses from the RTL's trial timing: one pulse per bit, each INJECT_CYCLES
-    wide and one trial after the one before. A phase counter that skips a count moves a pulse by whole cycles."""
+def inject_pulses(times, values, supply):
+    """Rise and fall times of the INJ pulses; TrimError unless there is one whole pulse for each bit."""
     edges = edge_times(times, values, supply / 2)
     rises = [at for at, sense in edges if sense > 0]
     falls = [at for at, sense in edges if sense < 0]
     if len(rises) != CODE_BITS or len(falls) != CODE_BITS or any(fall < rise for rise, fall in zip(rises, falls)):
         raise TrimError(f"INJ rose {len(rises)} and fell {len(falls)} times, expected one pulse for each of {CODE_BITS} bits")
+    return rises, falls
+
+
+def injection_error(times, values, supply, phases, period=CLOCK_PERIOD):
+    """Worst deviation of the INJ pulses from the RTL's trial timing: one pulse per bit, each INJECT_CYCLES
+    wide and one trial after the one before. A phase counter that skips a count moves a pulse by whole cycles."""
+    rises, falls = inject_pulses(times, values, supply)
     width = phases["INJECT_CYCLES"] * period
     trial = sum(phases.values()) * period
     errors = [abs(fall - rise - width) for rise, fall in zip(rises, falls)]
     errors += [abs(later - earlier - trial) for earlier, later in zip(rises, rises[1:])]
     return max(errors)
+
+
+def decision_times(inject_rises, phases, period=CLOCK_PERIOD):
+    """The clock edges that store a decided bit: the end of each trial, INJECT and RECOVER cycles after its INJ."""
+    return [rise + (phases["INJECT_CYCLES"] + phases["RECOVER_CYCLES"]) * period for rise in inject_rises]
+
+
+def stray_code_edges(times, bits, supply, decisions, window=2e-9):
+    """Crossings of mid-supply by any code bit that lie more than window from every decision edge.
+
+    Between decisions the code register holds, so an edge there is a flop that flipped by itself.
+    """
+    stray = []
+    for values in bits:
+        if len(values) != len(times):
+            raise TrimError(f"a code bit of {len(values)} values against {len(times)} times")
+        for at, _ in edge_times(times, values, supply / 2):
+            if all(abs(at - decision) > window for decision in decisions):
+                stray.append(at)
+    return sorted(stray)
 
 
 def worst_slew(times, values, supply):
@@ -237,11 +264,12 @@ def seeded(folder, vth_cal, test_charge):
     rtl = (ROOT / "rtl" / "trim_sar.sv").read_text()
     stop = search_time(rtl)
     control = ["save v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(TRIM_DONE) v(xdut.INJ) v(VDDD) "
-               + f"v({GATED_CLOCK}) " + " ".join(f"v({probe})" for probe in PROBES),
+               + " ".join(f"v({node})" for node in CLOCKS + PROBES),
                f"tran 5n {stop:.4g}",
                "rusage all",
-               f"wrdata clock.dat v({GATED_CLOCK})",
+               *[f"wrdata clock{k}.dat v({node})" for k, node in enumerate(CLOCKS)],
                "wrdata inject.dat v(xdut.INJ)",
+               "wrdata code.dat v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)",
                f"meas tran done find v(TRIM_DONE) at={stop:.4g}",
                f"meas tran supply find v(VDDD) at={stop:.4g}",
                *[f"meas tran bit{bit} find v(CODE{bit}) at={stop:.4g}" for bit in range(4, -1, -1)],
@@ -253,24 +281,33 @@ def seeded(folder, vth_cal, test_charge):
                "meas tran peak max v(xdut.xcore.VSF) from=injected to=after",
                "let amplitude = peak - baseline",
                "print done supply bit4 bit3 bit2 bit1 bit0 amplitude " + " ".join(f"probe{k}" for k in range(len(PROBES)))]
-    # KLU halves this, the longest run. The default truncation error tolerance let ngspice cross a gated-clock
-    # edge in a few 0.2 ns steps, with a flop's master and slave both open within one step, and the phase counter
-    # skipped. trtol=1 cured it on the seed-3 deck at about twice the run time. We now run trtol=2 with a 5 ns
-    # step bound, which takes fewer points; its speed-up alone was not measured, since the 30% we saw on a 1.5 us
-    # window also had device bypass, which we dropped. injection_error() stops the run on any skip.
-    params = [".option klu method=gear trtol=2", ".param vth=%.6f" % vth_cal, ".param tstart=%g votes=0" % SEARCH_START,
+    # KLU halves this, the longest run. At trtol=2 ngspice crossed a gated-clock edge in so few steps that a flop's
+    # master and slave were both open within one: a phase count was skipped at tt_1v80_27c, and at ff_1v98_70c a
+    # code flop flipped 12 ns after an edge with its inputs steady. trtol=1 holds them. Both kinds of slip are
+    # caught below, by the INJ timing and by the code edges.
+    params = [".option klu method=gear trtol=1", ".param vth=%.6f" % vth_cal, ".param tstart=%g votes=0" % SEARCH_START,
               ".param vcall=%g vcalh=%g" % (VCALL, VCALL + swing)]
     log = run(folder, "seeded", deck("SAR on the whole pixel", params, control), 120)
     found = figures(log)
     done, supply, amplitude = need(found, "done", "supply", "amplitude")
     if done < supply / 2:
         raise TrimError(f"TRIM_DONE never rose: the search did not finish in {stop * 1e6:.3g} us")
-    times, (clock,) = real_columns(Path(folder) / "clock.dat", 1)
-    slew = worst_slew(times, clock, supply)
+    slews = []
+    for k in range(len(CLOCKS)):
+        times, (clock,) = real_columns(Path(folder) / f"clock{k}.dat", 1)
+        slews.append(worst_slew(times, clock, supply))
     times, (inject,) = real_columns(Path(folder) / "inject.dat", 1)
-    inject_error = injection_error(times, inject, supply, trial_phases(rtl))
+    phases = trial_phases(rtl)
+    inject_error = injection_error(times, inject, supply, phases)
     if inject_error > 2e-9:
         raise TrimError(f"an INJ pulse is {inject_error * 1e9:.1f} ns off the trial timing: the phase counter skipped")
+
+    # a code flop that flips between decisions moves the search without moving INJ
+    decisions = decision_times(inject_pulses(times, inject, supply)[0], phases)
+    times, bits = real_columns(Path(folder) / "code.dat", CODE_BITS)
+    stray = stray_code_edges(times, bits, supply, decisions)
+    if stray:
+        raise TrimError(f"a code bit changed at {stray[0] * 1e9:.1f} ns, away from every decision edge: a flop flipped by itself")
     sar = code_of((need(found, *[f"bit{bit}" for bit in range(4, -1, -1)]), supply))
 
     analog = [".param vth=%.6f" % vth_cal, ".param cfgload=1"]
@@ -282,7 +319,7 @@ def seeded(folder, vth_cal, test_charge):
         if abs(whole - alone) > 1e-4:
             raise TrimError(f"{probe} is {whole:.6f} V in the whole pixel but {alone:.6f} V without the logic: not the same draw")
     levels = dc_flips(folder, "seed", analog, list(CODES), vth_cal)
-    return sar, best_code(levels, amplitude), amplitude, lsb(levels), slew, inject_error
+    return sar, best_code(levels, amplitude), amplitude, lsb(levels), max(slews), inject_error
 
 
 def charge(text):

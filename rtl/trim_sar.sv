@@ -3,8 +3,10 @@
 // Successive-approximation threshold trim of one pixel. Starting at code 16, each bit from 4 down is tried
 // with one test injection (or a vote of eight) and kept when the pixel stays quiet, i.e. the threshold is
 // still above the test charge. HIT sets a flag asynchronously, and both the flag and the HIT level reach
-// the clock domain through two-flop synchronisers. The clock is gated off while idle, and CFG_LOAD writes
-// the code through a transparent path so the DAC can be set with no flip-flop in the way.
+// the clock domain through two-flop synchronisers. The search steps once every four CLK cycles, since its
+// trials last hundreds of nanoseconds, while the synchronisers and the start detector see every CLK edge.
+// The clock is gated off while idle, and CFG_LOAD writes the code through a transparent path so the DAC
+// can be set with no flip-flop in the way.
 
 module trim_sar (
   input  logic       CLK,
@@ -19,25 +21,31 @@ module trim_sar (
   output logic [4:0] CODE
 );
 
-  // Trial timing in 40 MHz cycles
+  // Trial timing in steps of STEP_CYCLES 40 MHz cycles
   // Set from the pixel with the 1 kOhm pin drive (trial timing bench). A code step of 8 LSB settles to a tenth
-  // of an LSB in 17 ns at ss_1v62_0c and 37 ns at ff_1v98_70c. The 0.6 fC test pulse at threshold fires HIT
-  // 74 ns after INJ at ss_1v62_0c, and the flag then needs two cycles through its synchroniser. VSF against VTHF
-  // is back within 0.25 mV of its baseline 520 ns after INJ falls at ss_1v62_0c, against 850 ns to the next INJ.
-  localparam int WAIT_CYCLES    = 8;
-  localparam int INJECT_CYCLES  = 10;
-  localparam int RECOVER_CYCLES = 26;
+  // of an LSB in 17 ns at ss_1v62_0c and 37 ns at ff_1v98_70c, against 200 ns from a decision to the next INJ.
+  // The 0.6 fC test pulse at threshold fires HIT 88 ns after INJ at ss_1v62_0c, and its flag must pass the
+  // synchroniser two CLK cycles before the sampling step, 150 ns after INJ. VSF against VTHF is back within
+  // 0.25 mV of its baseline 794 ns after INJ falls at ss_1v62_0c, against 900 ns to the next INJ.
+  localparam int STEP_CYCLES   = 4;
+  localparam int WAIT_STEPS    = 2;
+  localparam int INJECT_STEPS  = 2;
+  localparam int RECOVER_STEPS = 7;
 
-  localparam int ARM_PHASE    = WAIT_CYCLES - 2;
-  localparam int INJECT_PHASE = WAIT_CYCLES - 1;
-  localparam int SAMPLE_PHASE = WAIT_CYCLES + INJECT_CYCLES - 1;
-  localparam int LAST_PHASE   = WAIT_CYCLES + INJECT_CYCLES + RECOVER_CYCLES - 1;
+  localparam int ARM_PHASE    = WAIT_STEPS - 2;
+  localparam int INJECT_PHASE = WAIT_STEPS - 1;
+  localparam int SAMPLE_PHASE = WAIT_STEPS + INJECT_STEPS - 1;
+  localparam int LAST_PHASE   = WAIT_STEPS + INJECT_STEPS + RECOVER_STEPS - 1;
 
   localparam int VOTES_PER_BIT = 8;
   localparam int MAX_FIRED     = 4;
   localparam int PHASE_BITS    = $clog2(LAST_PHASE + 1);
+  localparam int DIVIDER_BITS  = $clog2(STEP_CYCLES);
 
   logic       gated_clock;
+  logic       step_clock;
+  logic       step_enable;
+  logic [DIVIDER_BITS-1:0] divider;
   logic [2:0] start_sync;
   logic       start_pulse;
   logic       clock_enable;
@@ -81,6 +89,23 @@ module trim_sar (
     .GATED_CLK(gated_clock)
   );
 
+  // Step clock
+  // Outside a search every gated edge is a step, so writes, aborts and starts keep their one-cycle timing.
+  // CFG_LOAD and a new start pulse also step at once during a search.
+  assign step_enable = clock_enable
+                     & (~running | CFG_LOAD | start_pulse | divider == DIVIDER_BITS'(STEP_CYCLES - 1));
+
+  clock_gate step_gate (
+    .CLK      (CLK),
+    .ENABLE   (step_enable),
+    .GATED_CLK(step_clock)
+  );
+
+  always_ff @(posedge gated_clock or negedge RST_N)
+    if (!RST_N)        divider <= '0;
+    else if (!running) divider <= '0;
+    else               divider <= divider + 1'b1;
+
   // Start synchroniser
   always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N) start_sync <= '0;
@@ -116,7 +141,7 @@ module trim_sar (
 
   // Search sequence
   // CFG_LOAD wins over a search: it aborts one in progress and masks TRIM_START.
-  always_ff @(posedge gated_clock or negedge RST_N)
+  always_ff @(posedge step_clock or negedge RST_N)
     if (!RST_N) begin
       running     <= 1'b0;
       done        <= 1'b0;

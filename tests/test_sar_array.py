@@ -62,11 +62,11 @@ def test_control_levels_move_at_falling_clock_edges():
 
 
 def test_search_length_follows_the_trial_phases():
-    rtl = ("localparam int WAIT_CYCLES    = 8;\nlocalparam int INJECT_CYCLES  = 10;\n"
-           "localparam int RECOVER_CYCLES = 26;\n")
+    rtl = ("localparam int STEP_CYCLES = 4;\nlocalparam int WAIT_STEPS = 2;\nlocalparam int INJECT_STEPS = 2;\n"
+           "localparam int RECOVER_STEPS = 7;\n")
     assert sar_array.search_cycles(rtl, False) == 3 + 5 * 44
     assert sar_array.search_cycles(rtl, True) == 3 + 40 * 44
-    with pytest.raises(SpiceError, match="WAIT_CYCLES"):
+    with pytest.raises(SpiceError, match="WAIT_STEPS"):
         sar_array.search_cycles(rtl.replace("WAIT", "SETTLE"), False)
 
 

@@ -73,9 +73,10 @@ def test_charge_refuses_garbled_and_out_of_range():
 # search timing
 
 RTL_TIMING = """
-  localparam int WAIT_CYCLES    = 4;
-  localparam int INJECT_CYCLES  = 10;
-  localparam int RECOVER_CYCLES = 30;
+  localparam int STEP_CYCLES   = 2;
+  localparam int WAIT_STEPS    = 2;
+  localparam int INJECT_STEPS  = 5;
+  localparam int RECOVER_STEPS = 15;
 """
 
 
@@ -86,15 +87,21 @@ def test_trial_cycles_adds_the_three_phases():
 def test_search_time_follows_the_trial():
     # start, three synchroniser cycles, five trials of 44 cycles and two cycles to spare, at 25 ns
     assert trim.search_time(RTL_TIMING) == pytest.approx(200e-9 + 225 * 25e-9)
-    longer = RTL_TIMING.replace("= 30;", "= 60;")
+    longer = RTL_TIMING.replace("= 15;", "= 30;")
     assert trim.search_time(longer) - trim.search_time(RTL_TIMING) == pytest.approx(5 * 30 * 25e-9)
 
 
 def test_trial_cycles_refuses_a_missing_or_doubled_parameter():
-    with pytest.raises(trim.TrimError, match="RECOVER_CYCLES"):
-        trim.trial_cycles(RTL_TIMING.replace("RECOVER_CYCLES", "RECOVERY"))
-    with pytest.raises(trim.TrimError, match="WAIT_CYCLES"):
-        trim.trial_cycles(RTL_TIMING + "  localparam int WAIT_CYCLES = 5;\n")
+    with pytest.raises(trim.TrimError, match="RECOVER_STEPS"):
+        trim.trial_cycles(RTL_TIMING.replace("RECOVER_STEPS", "RECOVERY"))
+    with pytest.raises(trim.TrimError, match="WAIT_STEPS"):
+        trim.trial_cycles(RTL_TIMING + "  localparam int WAIT_STEPS = 5;\n")
+    with pytest.raises(trim.TrimError, match="STEP_CYCLES"):
+        trim.trial_cycles(RTL_TIMING.replace("STEP_CYCLES", "DIVIDE"))
+
+
+def test_trial_phases_are_steps_times_the_division():
+    assert trim.trial_phases(RTL_TIMING) == {"WAIT_CYCLES": 4, "INJECT_CYCLES": 10, "RECOVER_CYCLES": 30}
 
 
 def test_search_time_reads_the_project_logic():
@@ -190,3 +197,37 @@ def test_injection_error_refuses_a_missing_pulse():
     times, values = pulses([300e-9 + k * 44 * 25e-9 for k in range(4)], 250e-9)
     with pytest.raises(trim.TrimError, match="INJ rose 4"):
         trim.injection_error(times, values, 1.8, trim.trial_phases(RTL_TIMING))
+
+
+# code edges
+
+def steps(changes, supply=1.8, step=0.5e-9, stop=6e-6):
+    """A logic level from 0 that jumps at each of the given times."""
+    times = [k * step for k in range(int(stop / step))]
+    return times, [supply * (sum(at >= change for change in changes) % 2) for at in times]
+
+
+def test_decisions_end_each_trial():
+    phases = trim.trial_phases(RTL_TIMING)
+    assert trim.decision_times([300e-9, 1400e-9], phases) == pytest.approx([300e-9 + 40 * 25e-9, 1400e-9 + 40 * 25e-9])
+
+
+def test_code_edges_at_decisions_are_not_stray():
+    decisions = [1.3e-6, 2.4e-6, 3.5e-6]
+    times, bit4 = steps([2.4e-6 + 0.4e-9])
+    _, bit3 = steps([1.3e-6 + 0.3e-9, 3.5e-6 + 0.6e-9])
+    assert trim.stray_code_edges(times, [bit4, bit3], 1.8, decisions) == []
+
+
+def test_a_flop_flipping_between_decisions_is_stray():
+    decisions = [1.3e-6, 2.4e-6, 3.5e-6]
+    times, bit4 = steps([2.4e-6 + 12.4e-9])
+    _, bit3 = steps([1.3e-6, 1.9e-6])
+    stray = trim.stray_code_edges(times, [bit4, bit3], 1.8, decisions)
+    assert stray == pytest.approx([1.9e-6, 2.4124e-6], abs=0.5e-9)
+
+
+def test_code_edges_refuse_a_short_bit():
+    times, bit = steps([1.3e-6])
+    with pytest.raises(trim.TrimError):
+        trim.stray_code_edges(times, [bit[:-1]], 1.8, [1.3e-6])

@@ -10,10 +10,10 @@ module trim_sar_tb;
 
   localparam real CLOCK_PERIOD = 25.0;
 
-  // Trial timing of trim_sar in clock cycles
-  localparam int  WAIT_CYCLES    = 8;
-  localparam int  INJECT_CYCLES  = 10;
-  localparam int  RECOVER_CYCLES = 26;
+  // Trial timing of trim_sar in clock cycles: steps of four cycles
+  localparam int  WAIT_CYCLES    = 2 * 4;
+  localparam int  INJECT_CYCLES  = 2 * 4;
+  localparam int  RECOVER_CYCLES = 7 * 4;
   localparam real TRIAL_TIME     = (WAIT_CYCLES + INJECT_CYCLES + RECOVER_CYCLES) * CLOCK_PERIOD;
   localparam real INJECT_TIME    = INJECT_CYCLES * CLOCK_PERIOD;
   localparam real SETTLE_TIME    = WAIT_CYCLES * CLOCK_PERIOD;
@@ -240,8 +240,9 @@ module trim_sar_tb;
       run_trim($sformatf("single fire_code %0d", fire_codes[i]), 1'b0, expected_code(fire_codes[i]), 0);
     end
 
+    // HIT 100 ns after INJ, two CLK cycles inside the last edge that the flag's synchroniser still passes
     set_pixel(12, 32);
-    hit_delay = 150.0;
+    hit_delay = 100.0;
     run_trim("single slow pixel", 1'b0, 11, 0);
     hit_delay = 30.0;
   endtask
