@@ -3,9 +3,17 @@
 
 * supplies: ramp = 1 starts them from zero, ripple moves VDDD down and VSSD up with the clock
 .param ramp=0 tramp=1u ripple=0
-Vdda vdda_src 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+
+* Supply steps with 1 ns edges, tgap apart from tsteps: VSSA goes up by ssa_step, back, up by twice that and back,
+* then VDDA does the same with dda_step. They are off (and past any run) unless a bench sets them.
+.param ssa_step=0 dda_step=0 tsteps=1 tgap=2u
+.param tdda={tsteps+4*tgap}
+Vdda vdda_src 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd} {tdda} {vdd} {tdda+1n} {vdd+dda_step}
++ {tdda+tgap} {vdd+dda_step} {tdda+tgap+1n} {vdd} {tdda+2*tgap} {vdd} {tdda+2*tgap+1n} {vdd+2*dda_step}
++ {tdda+3*tgap} {vdd+2*dda_step} {tdda+3*tgap+1n} {vdd})
 Rdda vdda_src VDDA 1
-Vssa vssa_src 0 0
+Vssa vssa_src 0 pwl(0 0 {tsteps} 0 {tsteps+1n} {ssa_step} {tsteps+tgap} {ssa_step} {tsteps+tgap+1n} 0
++ {tsteps+2*tgap} 0 {tsteps+2*tgap+1n} {2*ssa_step} {tsteps+3*tgap} {2*ssa_step} {tsteps+3*tgap+1n} 0)
 Rssa vssa_src VSSA 1
 Vddd vddd_src 0 pulse({vddd*(1-ramp)} {vddd-ripple} {5n*(1-ramp)} {1n+ramp*tramp} 1n {tclk/2-1n} {tclk})
 Rddd vddd_src VDDD 1
@@ -30,16 +38,20 @@ Rcalh vcalh_ramp VCALH 1k
 Vcall_ramp vcall_ramp vcall_src pwl(0 {-vcall*ramp} {tramp} 0)
 Rcall vcall_ramp VCALL 1k
 
-* sensor: 100 fF to VSSA, leakage and hit current both leave IN
-Csensor IN VSSA 100f
-Ileak IN VSSA {ileak}
+* sensor: 100 fF to its return, leakage and hit current both leave IN; the return is the pixel's VSSA unless
+* sensor_ground = 1 moves it to the board's ground
+.param sensor_ground=0
+Csensor IN SENSOR 100f
+Rsensor_vssa SENSOR VSSA {1m + 1g*sensor_ground}
+Rsensor_ground SENSOR 0 {1g - (1g - 1m)*sensor_ground}
+Ileak IN SENSOR {ileak}
 
 * HIT drives one gate
 xload HIT VSSD VSSD VDDD VDDD HIT_B sky130_fd_sc_hd__inv_1
 
 * hit from the sensor: q over 3 ns with 1 ns edges
 .param q=0 thit=1
-Ihit IN VSSA pwl(0 0 {thit} 0 {thit+1n} {q/3n} {thit+3n} {q/3n} {thit+4n} 0)
+Ihit IN SENSOR pwl(0 0 {thit} 0 {thit+1n} {q/3n} {thit+3n} {q/3n} {thit+4n} 0)
 
 * digital pins: 40 MHz clock, reset released at 20 ns, code 16, no load, no search
 .param clock=1 trst=20n tstart=1 cfgload=0 votes=0 c4=1 c3=0 c2=0 c1=0 c0=0

@@ -4,13 +4,15 @@ leopix trial timing: hit delay and recovery of one 0.6 fC test injection, withou
 .include ../build/netlist/dac5.spice
 .include ../build/netlist/discriminator.spice
 .include ../build/netlist/inject.spice
+.include ../build/netlist/vth_filter.spice
 
 * the analog part of the pixel, wired as in the pixel level
 xbias VDDA VSSA IREF VBP VCP VCN VBK VBD bias
-xcore VDDA VSSA IN VREF VTH IREF VBP VCP VCN VBK OUTA OUTB core
+xcore VDDA VSSA IN VREF VTH_LOCAL IREF VBP VCP VCN VBK OUTA OUTB core
 xdac VDDA VSSA VDDD VSSD VBD CODE4 CODE3 CODE2 CODE1 CODE0 OUTA OUTB dac5
 xdisc VDDA VSSA VDDD VSSD OUTA OUTB IREF HIT discriminator
 xinj VDDD VSSD IN INJ VCALH VCALL inject
+xvth VSSA VTH VTH_LOCAL vth_filter
 xload HIT VSSD VSSD VDDD VDDD HIT_B sky130_fd_sc_hd__inv_1
 
 * supplies and references
