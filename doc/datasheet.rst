@@ -12,7 +12,7 @@ pixel's own test-pulse injection, and holds the code afterwards.
 
     IN ──┬──────────[csa]── VCSA ──[SF]── VSF ─┐
          │  Cf            │                    ├─[disc_input]─[discriminator]── HIT ──┐
-         ├──[krummenacher]┘ VREF      VTH ─[SF]┘        ▲ steered current           │
+         ├──[krummenacher]┘ VREF  VTH─[RC]─[SF]┘        ▲ steered current           │
          └──[inject]◄── VCALH, VCALL, INJ          [dac5]◄── CODE[4:0] ──[trim_sar]◄┘
     IREF ──[bias]── every bias voltage
 
@@ -310,6 +310,62 @@ read by ``tools/enc_budget.py``). On the extracted core the totals are higher, a
 The Krummenacher device M4, which returns the left branch's current to VSSA, and the CSA input device M1 carry
 about three quarters of the noise power. The 120 e stretch figure needs a smaller Cf, which the charge gain window
 at ff_1v98_70c does not allow.
+
+Integration
+-----------
+
+The sensor must return to the pixel's own VSSA at the bump, never to a ground of the board. The CSA's input device
+has its source on VSSA, so IN follows VSSA. A sensor returned to VSSA moves with IN and carries no charge, but a
+sensor returned elsewhere passes 100 fF times the step through Cf: 1 fC for a 10 mV step on VSSA, which fires the
+pixel at every corner.
+
+VTH is set against the tester's ground, while VSF moves with VSSA for about 150 ns after a fast step. The pixel
+therefore takes VTH to its threshold follower through an RC to VSSA (140 kOhm of generic poly and a 1.1 pF MIM,
+about 150 ns), so that a fast step on VSSA carries the threshold along with VSF and a slow one leaves it where the
+tester set it. The resistor adds 0.05 mV rms at the discriminator input, which moves the ENC from 161.5 to 161.6 e at tt_1v80_27c.
+
+The ground bench (``signoff sim signoff/leopix.toml ground --corner C`` on commit 0f71060, extracted core) steps
+VSSA and then VDDA by 10 and 20 mV with 1 ns edges, up and back down, 2 us apart, with VTH calibrated for 0.6 fC at
+code 16. It gives the largest excursion of VSF against VTHF toward the threshold after each step, over the level
+before it, and repeats the VSSA steps with the sensor on the bench's ground. The worst of the rising and falling
+steps is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - margin of VTHF over the VSF baseline (mV)
+     - 42.8
+     - 38.3
+     - 50.5
+   * - 20 mV on VSSA, sensor on VSSA (mV, fC)
+     - 6.4, 0.100
+     - 6.6, 0.120
+     - 7.0, 0.094
+   * - 20 mV on VDDA (mV, fC)
+     - 1.1, 0.018
+     - 2.2, 0.040
+     - 1.3, 0.018
+   * - false hits for every 10 and 20 mV step, sensor on VSSA
+     - 0
+     - 0
+     - 0
+   * - 10 mV on VSSA, sensor on the bench's ground (mV, fC)
+     - 65.1, 1.02
+     - 56.7, 1.03
+     - 76.3, 1.02
+   * - false hits, sensor on the bench's ground
+     - 2
+     - 2
+     - 3
+
+Without the RC the same bench gives 18.9, 19.7 and 18.7 mV for a 20 mV step on VSSA, and a 40 mV step fires the
+pixel at ss_1v62_0c. With it, a 40 mV step on VSSA leaves 12.5 mV and a 60 mV step on VDDA 5.6 mV at ss_1v62_0c
+(the same bench with larger steps, run by hand). The filter takes out about two thirds of the excursion. It cannot take out more with one pole,
+because VSF keeps rising for about 40 ns after the step while the filtered VTH starts at its highest.
 
 Threshold trim on the tester
 ----------------------------

@@ -6,7 +6,8 @@ worked each case by hand. Rows 9 and 10 came in later from a reading of the plan
 a second review, held by hand on the repairs of the first whole pixel, and rows 16 to 21 are those repairs. Rows 25
 and 26 come from a third review of the model, the spread and logic benches, the reset test and the flow, by a
 reviewer who read them with the specification and the plan and ran short simulations of the rows' benches, Icarus
-runs of the RTL and a numpy emulation of the search. Every fix below is in the circuit, the logic or the benches,
+runs of the RTL and a numpy emulation of the search. Row 27 is a repair after the drawn core, from runs of the
+extracted pixel on steps of its analog supply and ground. Every fix below is in the circuit, the logic or the benches,
 and no limit was eased.
 
 .. list-table::
@@ -203,4 +204,12 @@ and no limit was eased.
      - The nominal model keeps one LSB for every code, and only the mismatch of each bit, taken against the mean
        over the seeds, goes into the drawn pixels.
      - row threshold_spread at every corner
-
+   * - 27
+     - A 1 ns step on VSSA moves VSF and not VTHF, because IN follows VSSA through the input device and VCSA follows
+       IN through the charge on Cf, while VTH is held against the board's ground. 20 mV gave 18.7 to 19.7 mV toward
+       the threshold and 40 mV fired the pixel at ss_1v62_0c. With the sensor returned to the board's ground, 10 mV
+       pushes 1 fC through Cf and fires every corner.
+     - high
+     - The sensor returns to the pixel's VSSA, as the datasheet states. VTH reaches the threshold follower through
+       140 kOhm of generic poly and 1.1 pF of MIM to VSSA (about 150 ns), which leaves 6.4 to 7.0 mV for a 20 mV step.
+     - row ground_step at every corner (ground bench, which also prints the sensor on the bench's ground); noise bench

@@ -432,3 +432,39 @@ build/layout/core.mag": since the core was drawn, every pixel bench simulates it
 other targets that run benches built only the netlists, and CI never noticed because ``make check`` draws the layout
 first. Those targets (typ, corners, trim, mc, timewalk, dispersion, plots and crossings) now draw the layout too. In
 a fresh clone, on commit 929b6e0 with that Makefile, ``make typ`` then ran through in 1 min 56 s beside a CI run.
+
+Threshold against a step on VSSA
+--------------------------------
+The CSA's input device has its source on VSSA, so IN follows a step on VSSA, and VCSA and VSF follow IN through the
+charge on Cf, while VTH is held against the bench's ground. VSF rises with the step, keeps rising for about 40 ns
+and is back within 0.2 mV after 1 us. The ground bench (commit 0f71060, extracted core), run with the filter's
+netlist cut to 0.5 um of poly and a 1 um MIM, gave 18.9, 19.7 and 18.7 mV of excursion toward the threshold for a
+20 mV step at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c, against margins of 42.8, 38.3 and 50.5 mV. A 40 mV step
+fired the pixel at ss_1v62_0c. With the sensor on the bench's ground instead of VSSA a 10 mV step pushes 1.02 fC
+through Cf and fires every corner, so the sensor's return on VSSA is a rule in the datasheet.
+
+The fix is an RC from VTH to VSSA in the pixel (cell vth_filter), ahead of the threshold follower. The time constant
+was set on the same bench at three values, with 140 kOhm of poly and the MIM changed in the built netlist. At about
+75 ns (0.53 pF) the worst 20 mV step left 9.1 mV at tt_1v80_27c and 8.8 mV at ss_1v62_0c, at about 105 ns (0.75 pF)
+7.7 and 7.6 mV, and at about 150 ns (1.1 pF) 6.4 and 6.6 mV, where the rebound after a falling step is as large as
+the rise after a rising one. The last was kept. It takes out about two thirds of the excursion, not the three
+quarters estimated for a 70 ns filter, because VSF is still rising when the filtered VTH is already falling back.
+With it, the same bench with steps of 40 mV on VSSA and 60 mV on VDDA, run by hand, left 12.5 and 5.6 mV at
+ss_1v62_0c and no false hit, and without it the 40 mV step gave 38.0 mV and one false hit there. The noise bench
+gives 161.6 e at tt_1v80_27c with the filter and 161.5 e without it.
+
+High-sheet poly makes no noise in ngspice
+-----------------------------------------
+The first choice for the filter's 140 kOhm was res_high_po_0p35 (about 125 um long). The kit writes the high-sheet
+poly resistors with a resistance that depends on their own voltage, which ngspice turns into a behavioural source,
+and a .noise run of that resistor into 0.5 pF listed no noise from it at all. The same run with res_generic_po gave
+its kT/C of 91 uV. The filter uses res_generic_po, W = 0.33 um and L = 800 um, and the noise bench lists it as a
+contributor (0.051 mV rms at the discriminator input at tt_1v80_27c).
+
+Ground bench figures from a lost vector
+---------------------------------------
+The first draft of the ground bench set its step times as vectors before the transient, which ngspice keeps in the
+plot that was current then, so the transient's own plot could not see them. Every expression that used them failed,
+and the sensor-on-ground figures were printed as the indices of an unfilled vector. The bench now keeps its
+constants in the const plot and reads them back after each transient, and signoff fails a run on any ngspice error
+line, which is how this one showed.

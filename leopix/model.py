@@ -547,7 +547,8 @@ def discriminator(folder, vsf0, a_vth, vthf0):
 def parameters(folder):
     """Every parameter of the model card from block runs of the transistors at the sign-off corner, run in folder.
 
-    The command's cells must be core, discriminator, dac5, inject, bias and sky130_fd_sc_hd__inv_1, which loads HIT.
+    The command's cells must be core, discriminator, dac5, inject, bias, vth_filter and sky130_fd_sc_hd__inv_1,
+    which loads HIT.
     """
     found = blocks(folder)
     found.update(discriminator(folder, found["vsf0"], found["a_vth"], found["vthf0"]))

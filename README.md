@@ -9,7 +9,7 @@ standard-cell transistors in every bench of the whole pixel.
 ```
  IN ──┬──────────[csa]── VCSA ──[SF]── VSF ─┐
       │  Cf            │                    ├─[disc_input]─[discriminator]── HIT ──┐
-      ├──[krummenacher]┘ VREF      VTH ─[SF]┘        ▲ steered current           │
+      ├──[krummenacher]┘ VREF  VTH─[RC]─[SF]┘        ▲ steered current           │
       └──[inject]◄── VCALH, VCALL, INJ          [dac5]◄── CODE[4:0] ──[trim_sar]◄┘
  IREF ──[bias]── every bias voltage
 ```
@@ -252,7 +252,7 @@ everything that failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: csa, krummenacher, disc_input, discriminator, dac5, inject, bias |
+| `xschem/` | leaf cells: csa, krummenacher, disc_input, discriminator, dac5, inject, bias, vth_filter |
 | `spice/` | the levels above them: core (CSA, Krummenacher, discriminator input), pixel, and the pixel without its trim logic |
 | `rtl/` | the trim logic and its synthesis script |
 | `model/` | the Verilog-A pixel model and its wrapper in the pixel's pins |
@@ -312,6 +312,14 @@ ff_1v98_70c (103 ns) and a recovery of 543 ns at ss_1v62_0c. The figures above a
 extracted core and the larger followers (commit 63650de) the same bench at ss_1v62_0c gives a code step of 17 ns,
 HIT 88 ns after INJ at threshold (70 ns with 3 mV more) and a recovery of 801 ns, inside the 850 ns of the trial
 but with little to spare.
+
+The ground bench (`benches/ground.sp`, the pixel without its logic, row ground_step) calibrates VTH, gives the
+charge gain from a 2 fC hit, and then steps VSSA up by 10 mV, back, up by 20 mV and back, and VDDA the same, with
+1 ns edges 2 us apart in one transient. After each step it prints the highest VSF against VTHF over its level before
+the step, in mV and in fC, and the false hits. A second transient repeats the VSSA steps with the sensor on the
+bench's ground (`sensor_ground=1` in the drive), printed only. The VTH filter in the pixel (`xschem/vth_filter.sch`)
+leaves 6.4 to 7.0 mV for a 20 mV step on VSSA, with no false hit at any corner (commit 0f71060, about 15 s a
+corner); the datasheet gives the figures.
 
 The benches with the logic (pixel, ripple, power and the SAR transient) use ngspice's KLU solver, which takes the
 whole pixel's operating point in 1.8 s instead of 8.6 s. KLU had lost that operating point at ss_1v62_0c before
