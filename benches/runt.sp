@@ -7,7 +7,7 @@ leopix runt: HIT on a charge sweep through the threshold, 0.50 to 0.80 fC in 0.0
 .include calibrate.spice
 
 * one hit every period, each shaped as the drive's own (q over 3 ns with 1 ns edges)
-.param tfirst=300n period=800n
+.param tfirst=300n period=2.5u
 Isweep00 IN VSSA pulse(0 {0.50f/3n} {tfirst+0*period} 1n 1n 2n 1)
 Isweep01 IN VSSA pulse(0 {0.51f/3n} {tfirst+1*period} 1n 1n 2n 1)
 Isweep02 IN VSSA pulse(0 {0.52f/3n} {tfirst+2*period} 1n 1n 2n 1)
@@ -40,24 +40,24 @@ Isweep28 IN VSSA pulse(0 {0.78f/3n} {tfirst+28*period} 1n 1n 2n 1)
 Isweep29 IN VSSA pulse(0 {0.79f/3n} {tfirst+29*period} 1n 1n 2n 1)
 Isweep30 IN VSSA pulse(0 {0.80f/3n} {tfirst+30*period} 1n 1n 2n 1)
 .control
-* settle the steps at the threshold crossings, so a 2 ns pulse is resolved to a few tens of picoseconds
 save v(HIT) v(vddd_src)
 alterparam q = 0
 reset
 setplot const
 let logic_high = 0
-let stop = 300n + 31 * 800n
+let period = 2.5u
+let stop = 300n + 31 * period
 let peaks = vector(31)
 let widths = vector(31)
 let edges = 0
 let k = 0
-tran 0.2n $&stop 0 0.5n
+tran 0.2n $&stop 0 1n
 let const.logic_high = v(vddd_src)[0]
 
 * each hit in its own window
 repeat 31
-  let t0 = 300n + k * 800n
-  let t1 = t0 + 800n
+  let t0 = 300n + k * period
+  let t1 = t0 + period
   let peak = -1
   meas tran peak max v(HIT) from=$&t0 to=$&t1
   if peak lt 0

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Two-stage leading-edge discriminator: diode-loaded first stage, mirror second stage, output inverter} 0 -420 0 0 0.5 0.5 {}
+T {Two-stage leading-edge discriminator: diode-loaded first stage, mirror second stage, Schmitt output} 0 -420 0 0 0.5 0.5 {}
 T {first-stage loads} 200 -80 0 0 0.3 0.3 {}
 T {The sinks take 0.7 uA of the 1.2 uA a side, so each diode carries
 about 0.5 uA at balance and still about 0.3 uA with the pixel idle at
@@ -18,7 +18,7 @@ and 0.5 (PMOS) keep the gate load on OUTA, OUTB and Y small,
 so the first-stage pole is near 4 ns. At L = 2 it was 9.5 ns.} 740 110 0 0 0.2 0.2 {}
 T {X idles high while side A carries more;
 a hit pulls it to VSSA} 940 -10 0 0 0.2 0.2 {}
-T {output inverter on the digital supply} 1200 -80 0 0 0.3 0.3 {}
+T {level shift on the digital supply} 1200 -80 0 0 0.3 0.3 {}
 T {LVT PMOS against a weak L = 2 NMOS: the trip point sits
 close to VDDA, where X idles, so a hit moves X only a short
 way before HIT flips. This took the 0.6 fC pulse from 1.7 to
@@ -75,13 +75,61 @@ C {devices/lab_pin.sym} 960 -40 0 1 {name=l32 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -40 0 0 {name=M9 L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -70 0 1 {name=l33 lab=VDDD}
 C {devices/lab_pin.sym} 1220 -40 0 0 {name=l34 lab=X}
-C {devices/lab_pin.sym} 1260 -10 0 1 {name=l35 lab=HIT}
+C {devices/lab_pin.sym} 1260 -10 0 1 {name=l35 lab=Z}
 C {devices/lab_pin.sym} 1260 -40 0 1 {name=l36 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 60 0 0 {name=M10 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 30 0 1 {name=l37 lab=HIT}
+C {devices/lab_pin.sym} 1260 30 0 1 {name=l37 lab=Z}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l38 lab=X}
 C {devices/lab_pin.sym} 1260 90 0 1 {name=l39 lab=VSSD}
 C {devices/lab_pin.sym} 1260 60 0 1 {name=l40 lab=VSSD}
 C {devices/capa.sym} 1240 210 0 0 {name=C1 m=1 value=1f}
 C {devices/lab_pin.sym} 1240 180 0 1 {name=l41 lab=X}
 C {devices/lab_pin.sym} 1240 240 0 1 {name=l42 lab=VSSA}
+C {devices/capa.sym} 1340 210 0 0 {name=C2 m=1 value=1f}
+C {devices/lab_pin.sym} 1340 180 0 1 {name=l200 lab=Z}
+C {devices/lab_pin.sym} 1340 240 0 1 {name=l201 lab=VSSD}
+T {Schmitt trigger and output inverter} 1500 -80 0 0 0.3 0.3 {}
+T {Z swings rail to rail, so a hit at threshold crosses the
+Schmitt's rising trip by a wide margin and HIT snaps to full
+swing. Without it, Z (then HIT) stopped partway for hits
+within about 0.06 fC of threshold. X sees only M9 and M10.} 1590 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -40 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -70 0 1 {name=l43 lab=VDDD}
+C {devices/lab_pin.sym} 1520 -40 0 0 {name=l44 lab=Z}
+C {devices/lab_pin.sym} 1560 -10 0 1 {name=l45 lab=P}
+C {devices/lab_pin.sym} 1560 -40 0 1 {name=l46 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 60 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 30 0 1 {name=l47 lab=P}
+C {devices/lab_pin.sym} 1520 60 0 0 {name=l48 lab=Z}
+C {devices/lab_pin.sym} 1560 90 0 1 {name=l49 lab=HITB}
+C {devices/lab_pin.sym} 1560 60 0 1 {name=l50 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 60 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 30 0 1 {name=l51 lab=P}
+C {devices/lab_pin.sym} 1720 60 0 0 {name=l52 lab=HITB}
+C {devices/lab_pin.sym} 1760 90 0 1 {name=l53 lab=VSSD}
+C {devices/lab_pin.sym} 1760 60 0 1 {name=l54 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 260 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 230 0 1 {name=l55 lab=N}
+C {devices/lab_pin.sym} 1520 260 0 0 {name=l56 lab=Z}
+C {devices/lab_pin.sym} 1560 290 0 1 {name=l57 lab=VSSD}
+C {devices/lab_pin.sym} 1560 260 0 1 {name=l58 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 160 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 130 0 1 {name=l59 lab=HITB}
+C {devices/lab_pin.sym} 1520 160 0 0 {name=l60 lab=Z}
+C {devices/lab_pin.sym} 1560 190 0 1 {name=l61 lab=N}
+C {devices/lab_pin.sym} 1560 160 0 1 {name=l62 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 160 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 130 0 1 {name=l63 lab=VDDD}
+C {devices/lab_pin.sym} 1720 160 0 0 {name=l64 lab=HITB}
+C {devices/lab_pin.sym} 1760 190 0 1 {name=l65 lab=N}
+C {devices/lab_pin.sym} 1760 160 0 1 {name=l66 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 -40 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1960 -70 0 1 {name=l67 lab=VDDD}
+C {devices/lab_pin.sym} 1920 -40 0 0 {name=l68 lab=HITB}
+C {devices/lab_pin.sym} 1960 -10 0 1 {name=l69 lab=HIT}
+C {devices/lab_pin.sym} 1960 -40 0 1 {name=l70 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 60 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1960 30 0 1 {name=l71 lab=HIT}
+C {devices/lab_pin.sym} 1920 60 0 0 {name=l72 lab=HITB}
+C {devices/lab_pin.sym} 1960 90 0 1 {name=l73 lab=VSSD}
+C {devices/lab_pin.sym} 1960 60 0 1 {name=l74 lab=VSSD}
