@@ -98,9 +98,9 @@ if pulses gt 0
   let narrowest_width_ns = vecmin(widths + (1 - fired) * 1e3)
 end
 let lowest_peak_share = lowest_peak_v / logic_high
-let first_fired_fc = 0.80 - (pulses - 1) * 0.01
+let split_pulses = edges - pulses
 let vth_v = vth_cal
-print vth_v pulses full_pulses edges
-print lowest_peak_v lowest_peak_share narrowest_width_ns first_fired_fc
+print vth_v pulses full_pulses edges split_pulses
+print lowest_peak_v lowest_peak_share narrowest_width_ns
 .endc
 .end

@@ -432,3 +432,57 @@ build/layout/core.mag": since the core was drawn, every pixel bench simulates it
 other targets that run benches built only the netlists, and CI never noticed because ``make check`` draws the layout
 first. Those targets (typ, corners, trim, mc, timewalk, dispersion, plots and crossings) now draw the layout too. In
 a fresh clone, on commit 929b6e0 with that Makefile, ``make typ`` then ran through in 1 min 56 s beside a CI run.
+
+Runt HIT near threshold
+-----------------------
+With VTH calibrated for 0.6 fC at code 16, hits within about 0.06 fC of the threshold gave HIT pulses that stopped
+partway: 0.26 to 1.66 V peaks for 0.56 to 0.62 fC at tt_1v80_27c, full swing only from about 0.64 fC. The SAR's
+synchroniser absorbs such a pulse, but a ToT counter or a TDC will not. The runt bench (``benches/runt.sp``, 31 hits
+from 0.50 to 0.80 fC in 0.01 fC steps on the pixel without its logic, in its first form with the hits 0.8 us
+apart, commit 047f16d) gave a lowest peak of 0.18, 0.23 and 0.21 V at tt, ss and ff among the pulses that pass 10%
+of VDDD, and at every corner some of those pulses never reached half VDDD.
+
+Near threshold X moves slowly. In a copy of the runt deck that saved X, its lowest point fell by only 10 to 15 mV
+for each 0.01 fC step around the threshold at tt, and the output inverter's gain alone did not turn that into a full
+swing. Feeding HIT back into the first stage was ruled out, since the DC sweeps would then read the release point
+and the test pulse the set point (design review, third round).
+
+Our first attempt put a six-transistor Schmitt trigger on VDDD straight on X (LVT PMOS of 3 um by 0.35 um, NMOS of
+0.42 um by 2 um, feedback devices of 0.42 um). The runts stayed, with a lowest peak of 0.25 V and no pulse wider
+than zero at half VDDD at tt and ff, and the 0.6 fC pulse needed 0.95 LSB more than the DC threshold at tt. Its four
+input gates doubled the load on X, and X came to rest at the Schmitt's falling trip (1.28 V at tt) while the output
+edge coupled back into X through the gate-drain capacitance.
+
+X now drives only the old output inverter (M9 and M10), which is a level shift to a rail-to-rail node Z with its
+trip close to VDDA. Z crosses the trips of a Schmitt trigger (M11 to M16, minimum devices on VDDD) by a wide margin,
+and an output inverter (M17, M18) drives HIT. The runt bench on commit 7cb6251 then gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - hits that fire, of 31
+     - 19
+     - 17
+     - 18
+   * - lowest HIT peak (share of VDDD)
+     - 1.003
+     - 1.013
+     - 1.010
+   * - narrowest pulse at half VDDD (ns)
+     - 17.6
+     - 29.1
+     - 25.0
+
+The level shift's size sets the test pulse against the DC threshold, because X has to fall to its trip. With M9 at
+1 um and M10 at 6 um long, the 0.6 fC pulse needed 0.97 LSB more than the DC threshold at tt, 0.27 LSB with M10 at
+4 um, and 0.44 LSB with M9 at 1.5 um and M10 at 1 um, against 0.11 LSB as drawn. The extra stages add about 1.5 ns
+to the HIT edge after a 2 fC hit (32.8 ns at tt on the pixel bench).
+
+The sweep's hits are 2.5 us apart. At 0.8 us the VSF baseline sank by 6 mV over the 31 hits, because the
+Krummenacher network recovers over several microseconds, and the threshold moved by about 0.1 fC. At 2.5 us the
+sweep still starts from a baseline somewhat lower than a lone hit would see, so the first hit that fires lies at
+0.62 to 0.64 fC rather than at 0.60 fC.
