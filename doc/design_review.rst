@@ -6,7 +6,8 @@ worked each case by hand. Rows 9 and 10 came in later from a reading of the plan
 a second review, held by hand on the repairs of the first whole pixel, and rows 16 to 21 are those repairs. Rows 25
 and 26 come from a third review of the model, the spread and logic benches, the reset test and the flow, by a
 reviewer who read them with the specification and the plan and ran short simulations of the rows' benches, Icarus
-runs of the RTL and a numpy emulation of the search. Every fix below is in the circuit, the logic or the benches,
+runs of the RTL and a numpy emulation of the search. Row 27 is a repair of cases that no row named, found on the
+first drawn-core pixel. Every fix below is in the circuit, the logic or the benches,
 and no limit was eased.
 
 .. list-table::
@@ -203,4 +204,14 @@ and no limit was eased.
      - The nominal model keeps one LSB for every code, and only the mismatch of each bit, taken against the mean
        over the seeds, goes into the drawn pixels.
      - row threshold_spread at every corner
-
+   * - 27
+     - Near threshold HIT stopped partway: peaks of 0.26 to 1.66 V for 0.56 to 0.62 fC at tt_1v80_27c, full swing
+       only from about 0.64 fC, which a ToT counter or a TDC would misread. Plus and minus 4.8 sigma of the
+       untrimmed threshold take 120% of the trim range, because the first stage's gain of about 1 lets the second
+       stage's mirrors reach the input undivided.
+     - high
+     - X drives the old output inverter as a level shift to a rail-to-rail node, then a Schmitt trigger and an
+       output inverter on VDDD, with nothing fed back into OUTA, OUTB or X. The trim range is not repaired: more
+       first-stage gain at the same pole needs more gm in the drawn core's pair (design failures, untrimmed spread).
+     - rows runt_sweep, runt_peak, runt_width, runt_split and pulse_minus_dc at every corner; ``make mc SEEDS=20``;
+       pending row ``trim_range_share``

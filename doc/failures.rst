@@ -296,6 +296,67 @@ The share stays at 120% and is on the pending list. A pixel further than 4 sigma
 which at this spread is about one pixel in 16,000. Lowering it further needs a discriminator whose mismatch after
 the pair is divided by a larger first-stage gain without a slower first stage, or larger devices in the drawn core.
 
+A second round went after the first stage's gain, with the Schmitt output stage (under Runt HIT near threshold) in place unless noted. Each
+try ran a hand-run copy of the discriminator deck with the discriminator's netlist edited (extracted core, netlists
+of commit 7cb6251), at tt_1v80_27c and where noted at ff_1v98_70c. The bench's first-stage gain is the AC ratio of
+OUTB minus OUTA to the pair's input difference, 1.01 as drawn with a 3.54 ns pole and 0.11 LSB of pulse offset
+(0.01 LSB with the output inverter before it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - First-stage gain
+     - First-stage pole (ns)
+     - Pulse minus DC, tt and ff (LSB)
+   * - cross-coupled NMOS of 0.5 um by 1 um beside the diodes (output inverter as before)
+     - 2.77
+     - 16.3
+     - 1.00, 0.80
+   * - the same at 0.7 um
+     - 4.85
+     - 46.6
+     - 2.49, 2.23
+   * - cross-coupled NMOS of 0.42 um by 1 um
+     - 2.51
+     - 13.6
+     - 0.94
+   * - cross-coupled 0.5 um, second-stage NMOS at 1.5 um by 0.5 um (a quarter of the gate area)
+     - 2.77
+     - 7.2
+     - 1.31, 1.05
+   * - cross-coupled 0.42 um, second-stage NMOS at 6 um by 0.5 um (twice the current)
+     - 2.51
+     - 48.2
+     - 0.72
+   * - sinks of 0.9 uA instead of 0.7 uA (output inverter as before)
+     - 1.41
+     - 5.1
+     - 0.61, 0.09
+   * - sinks of 0.9 uA, second-stage NMOS at 4.5 um by 0.5 um
+     - 1.41
+     - 8.9
+     - 0.24
+   * - second-stage NMOS at 1 um by 1 um alone (output inverter as before)
+     - 1.01
+     - 1.7
+     - 1.17
+
+None was kept. The first stage's gain times its bandwidth is the pair's gm over the capacitance at OUTA and OUTB
+(about 25 fF, 15 fF of it the gate of M5 or M6), so each step of gain slows it by as much, and the pulse offset
+also follows the second stage's current into X. The last row shows that: a faster first stage with a third of the
+second stage's current needs 1.17 LSB more than the DC threshold.
+
+The budget shows why the discriminator alone cannot close the gap. Plus and minus 5 sigma within 31 LSB of
+3.516 mV need 10.9 mV sigma at the pair. The one-off split above leaves about 10.0 mV outside the discriminator
+(the root of 13.6 squared less 9.2 squared), so the discriminator may keep about 4.3 mV. Its diodes alone give
+5.0 mV, and their share falls only with less current in them or more gate area, which lowers the first stage's
+bandwidth in the same way. The second stage's 7.5 mV would have to be divided by about three as well. A first-stage
+gain near three at a pole near 4 ns needs about three times the pair's gm, which means a larger tail current in the
+discriminator input of the drawn core (2 uA today, with 6.6 uW left in the power row at typical). On the circuit as
+kept (commit 7cb6251) ``make mc SEEDS=20`` gives 0.2136 fC sigma (13.64 mV at the pair) and 120.1% for plus and
+minus 4.8 sigma, so plus and minus 5 sigma take 125.1%, the same as before the output stage changed.
+
 Core GDS cell named after its folder
 ------------------------------------
 The first layout script saved the cell with ``save build/layout/core.mag``, and Magic then named the cell

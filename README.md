@@ -76,17 +76,22 @@ compares the noise bench on the schematic and the extracted core.
 
 The discriminator bench (`signoff sim signoff/leopix.toml discriminator --corner C`, the pixel without its logic,
 extracted core) gives the offset of the 0.6 fC test pulse against the DC threshold at code 16, the LSB, the
-first-stage pole and the DC thresholds of all 32 codes. It is not part of `signoff run`, because no row uses its
-figures. All three runs are from commit 229388c, which measures the first stage at code 16 (before it, at code
-30).
+first-stage pole and the DC thresholds of all 32 codes. Since the Schmitt output stage went in, the offset holds
+within half an LSB at every corner and is the project's row pulse_minus_dc. The run at ss_1v62_0c takes about
+6 minutes of one core, because most of its DC points step gmin. All three runs are from commit 7cb6251.
 
 | Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|
-| pulse minus DC threshold (LSB) | 0.01 | 0.31 | -0.54 |
+| pulse minus DC threshold (LSB) | 0.11 | 0.39 | -0.37 |
 | LSB at the pair (mV) | 3.52 | 3.04 | 4.18 |
 | first-stage pole (ns) | 3.54 | 4.42 | 3.01 |
 | codes missing, of 32 | 0 | 0 | 0 |
 | smallest and largest code step (LSB) | 1.00, 1.06 | 1.00, 1.05 | 1.00, 1.10 |
+
+The runt bench (`signoff sim signoff/leopix.toml runt --corner C`, the pixel without its logic, extracted core)
+sweeps 31 hits from 0.50 to 0.80 fC in 0.01 fC steps, 2.5 us apart, in one transient. Every hit that takes HIT past
+10% of VDDD must bring it to 90% and hold it above half VDDD for at least 2 ns, which the rows runt_peak and
+runt_width check, and no hit may give two edges (runt_split).
 
 The crossings of the ranges (`make crossings`, outside CI, on the extracted core, commit 1062c42) are in
 `doc/crossings.rst`. Every block works there and every row is met. The pulse offset reaches 0.76 LSB with slow
