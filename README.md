@@ -91,7 +91,15 @@ within half an LSB at every corner and is the project's row pulse_minus_dc. The 
 The runt bench (`signoff sim signoff/leopix.toml runt --corner C`, the pixel without its logic, extracted core)
 sweeps 31 hits from 0.50 to 0.80 fC in 0.01 fC steps, 2.5 us apart, in one transient. Every hit that takes HIT past
 10% of VDDD must bring it to 90% and hold it above half VDDD for at least 2 ns, which the rows runt_peak and
-runt_width check, and no hit may give two edges (runt_split).
+runt_width check, and no hit may give two edges (runt_split). The runs below are from commit 13617fb and took
+about a minute a corner.
+
+| Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|
+| hits that fire, of 31 | 19 | 17 | 18 |
+| lowest HIT peak (share of VDDD) | 1.003 | 1.013 | 1.010 |
+| narrowest pulse at half VDDD (ns) | 17.6 | 29.1 | 25.0 |
+| split pulses | 0 | 0 | 0 |
 
 The crossings of the ranges (`make crossings`, outside CI, on the extracted core, commit 1062c42) are in
 `doc/crossings.rst`. Every block works there and every row is met. The pulse offset reaches 0.76 LSB with slow
