@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1340 240 0 1 {name=l201 lab=VSSD}
 T {Schmitt trigger and output inverter} 1500 -80 0 0 0.3 0.3 {}
 T {Z swings rail to rail, so a hit at threshold crosses the
 Schmitt's rising trip by a wide margin and HIT snaps to full
-swing. Without it, Z (then HIT) stopped partway for hits
+swing. With the level shift alone, HIT stopped partway for hits
 within about 0.06 fC of threshold. X sees only M9 and M10.} 1590 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -40 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -70 0 1 {name=l43 lab=VDDD}
