@@ -296,6 +296,67 @@ The share stays at 120% and is on the pending list. A pixel further than 4 sigma
 which at this spread is about one pixel in 16,000. Lowering it further needs a discriminator whose mismatch after
 the pair is divided by a larger first-stage gain without a slower first stage, or larger devices in the drawn core.
 
+A second round went after the first stage's gain, with the Schmitt output stage (under Runt HIT near threshold) in place unless noted. Each
+try ran a hand-run copy of the discriminator deck with the discriminator's netlist edited (extracted core, netlists
+of commit 7cb6251), at tt_1v80_27c and where noted at ff_1v98_70c. The bench's first-stage gain is the AC ratio of
+OUTB minus OUTA to the pair's input difference, 1.01 as drawn with a 3.54 ns pole and 0.11 LSB of pulse offset
+(0.01 LSB with the output inverter before it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - First-stage gain
+     - First-stage pole (ns)
+     - Pulse minus DC, tt and ff (LSB)
+   * - cross-coupled NMOS of 0.5 um by 1 um beside the diodes (output inverter as before)
+     - 2.77
+     - 16.3
+     - 1.00, 0.80
+   * - the same at 0.7 um
+     - 4.85
+     - 46.6
+     - 2.49, 2.23
+   * - cross-coupled NMOS of 0.42 um by 1 um
+     - 2.51
+     - 13.6
+     - 0.94
+   * - cross-coupled 0.5 um, second-stage NMOS at 1.5 um by 0.5 um (a quarter of the gate area)
+     - 2.77
+     - 7.2
+     - 1.31, 1.05
+   * - cross-coupled 0.42 um, second-stage NMOS at 6 um by 0.5 um (twice the current)
+     - 2.51
+     - 48.2
+     - 0.72
+   * - sinks of 0.9 uA instead of 0.7 uA (output inverter as before)
+     - 1.41
+     - 5.1
+     - 0.61, 0.09
+   * - sinks of 0.9 uA, second-stage NMOS at 4.5 um by 0.5 um
+     - 1.41
+     - 8.9
+     - 0.24
+   * - second-stage NMOS at 1 um by 1 um alone (output inverter as before)
+     - 1.01
+     - 1.7
+     - 1.17
+
+None was kept. The first stage's gain times its bandwidth is the pair's gm over the capacitance at OUTA and OUTB
+(about 25 fF, 15 fF of it the gate of M5 or M6), so each step of gain slows it by as much, and the pulse offset
+also follows the second stage's current into X. The last row shows that: a faster first stage with a third of the
+second stage's current needs 1.17 LSB more than the DC threshold.
+
+The budget shows why the discriminator alone cannot close the gap. Plus and minus 5 sigma within 31 LSB of
+3.516 mV need 10.9 mV sigma at the pair. The one-off split above leaves about 10.0 mV outside the discriminator
+(the root of 13.6 squared less 9.2 squared), so the discriminator may keep about 4.3 mV. Its diodes alone give
+5.0 mV, and their share falls only with less current in them or more gate area, which lowers the first stage's
+bandwidth in the same way. The second stage's 7.5 mV would have to be divided by about three as well. A first-stage
+gain near three at a pole near 4 ns needs about three times the pair's gm, which means a larger tail current in the
+discriminator input of the drawn core (2 uA today, with 6.6 uW left in the power row at typical). On the circuit as
+kept (commit 7cb6251) ``make mc SEEDS=20`` gives 0.2136 fC sigma (13.64 mV at the pair) and 120.1% for plus and
+minus 4.8 sigma, so plus and minus 5 sigma take 125.1%, the same as before the output stage changed.
+
 Core GDS cell named after its folder
 ------------------------------------
 The first layout script saved the cell with ``save build/layout/core.mag``, and Magic then named the cell
@@ -468,3 +529,57 @@ plot that was current then, so the transient's own plot could not see them. Ever
 and the sensor-on-ground figures were printed as the indices of an unfilled vector. The bench now keeps its
 constants in the const plot and reads them back after each transient, and signoff fails a run on any ngspice error
 line, which is how this one showed.
+
+Runt HIT near threshold
+-----------------------
+With VTH calibrated for 0.6 fC at code 16, hits within about 0.06 fC of the threshold gave HIT pulses that stopped
+partway: 0.26 to 1.66 V peaks for 0.56 to 0.62 fC at tt_1v80_27c, full swing only from about 0.64 fC. The SAR's
+synchroniser absorbs such a pulse, but a ToT counter or a TDC will not. The runt bench (``benches/runt.sp``, 31 hits
+from 0.50 to 0.80 fC in 0.01 fC steps on the pixel without its logic, in its first form with the hits 0.8 us
+apart, commit 047f16d) gave a lowest peak of 0.18, 0.23 and 0.21 V at tt, ss and ff among the pulses that pass 10%
+of VDDD, and at every corner some of those pulses never reached half VDDD.
+
+Near threshold X moves slowly. In a copy of the runt deck that saved X, its lowest point fell by only 10 to 15 mV
+for each 0.01 fC step around the threshold at tt, and the output inverter's gain alone did not turn that into a full
+swing. Feeding HIT back into the first stage was ruled out, since the DC sweeps would then read the release point
+and the test pulse the set point (design review, third round).
+
+Our first attempt put a six-transistor Schmitt trigger on VDDD straight on X (LVT PMOS of 3 um by 0.35 um, NMOS of
+0.42 um by 2 um, feedback devices of 0.42 um). The runts stayed, with a lowest peak of 0.25 V and no pulse wider
+than zero at half VDDD at tt and ff, and the 0.6 fC pulse needed 0.95 LSB more than the DC threshold at tt. Its four
+input gates doubled the load on X, and X came to rest at the Schmitt's falling trip (1.28 V at tt) while the output
+edge coupled back into X through the gate-drain capacitance.
+
+X now drives only the old output inverter (M9 and M10), which is a level shift to a rail-to-rail node Z with its
+trip close to VDDA. Z crosses the trips of a Schmitt trigger (M11 to M16, minimum devices on VDDD) by a wide margin,
+and an output inverter (M17, M18) drives HIT. The runt bench on commit 7cb6251 then gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - hits that fire, of 31
+     - 19
+     - 17
+     - 18
+   * - lowest HIT peak (share of VDDD)
+     - 1.003
+     - 1.013
+     - 1.010
+   * - narrowest pulse at half VDDD (ns)
+     - 17.6
+     - 29.1
+     - 25.0
+
+The level shift's size sets the test pulse against the DC threshold, because X has to fall to its trip. With M9 at
+1 um and M10 at 6 um long, the 0.6 fC pulse needed 0.97 LSB more than the DC threshold at tt, 0.27 LSB with M10 at
+4 um, and 0.44 LSB with M9 at 1.5 um and M10 at 1 um, against 0.11 LSB as drawn. The extra stages add about 1.5 ns
+to the HIT edge after a 2 fC hit (32.8 ns at tt on the pixel bench).
+
+The sweep's hits are 2.5 us apart. At 0.8 us the VSF baseline sank by 6 mV over the 31 hits, because the
+Krummenacher network recovers over several microseconds, and the threshold moved by about 0.1 fC. At 2.5 us the
+sweep still starts from a baseline somewhat lower than a lone hit would see, so the first hit that fires lies at
+0.62 to 0.64 fC rather than at 0.60 fC.
