@@ -15,9 +15,14 @@ set vsf_cap_side 10.0            ;# XC5
 # krummenacher
 set krum_tail {0.42 20.0}        ;# M1 and M5
 set krum_pair_finger {1.0 4.0}   ;# M2 and M3, two fingers each
-set krum_leak {0.42 8.0}         ;# M4
+set krum_leak {0.45 20.0}        ;# M4, and its replica M11
 set krum_mirror {0.45 20.0}      ;# M6, M7 and M8
-set cl_side 24.0                 ;# XC1
+set cl_side 40.0                 ;# XC1
+set precharge_source {0.42 20.0} ;# M9 and M13
+set follower_replica {2.0 1.0}   ;# M10
+set follower {0.5 1.0}           ;# M12
+set timer_switch {0.42 1.0}      ;# M14
+set timer_cap_side 12.0          ;# XC2
 
 # disc_input
 set replica {4.0 1.0}            ;# M1
@@ -240,6 +245,14 @@ set nmos_row [list \
     [list strip nfet {*}$replica_sink {VSSA:out VBN VTHF}] \
     {gap 1.0} \
     [list strip nfet {*}$krum_mirror {K KN VSSA:out KN KN KN VSSA:out}] \
+    {gap 1.0} \
+    [list strip nfet {*}$krum_leak {KR KR VSSA:out}] \
+    {gap 1.0} \
+    [list strip nfet {*}$follower_replica {KR KG KG}] \
+    {gap 1.0} \
+    [list strip nfet {*}$follower {K KG VDDA}] \
+    {gap 1.0} \
+    [list strip nfet {*}$timer_switch {KG KP VSSA:out}] \
 ]
 
 set pair_gap 0.4
@@ -265,6 +278,8 @@ set pmos_row [list \
     [list strip pfet {*}$csa_source {XP VBP VDDA:out VBP XD VBP VDDA:out VBP XD VBP VDDA:out}] \
     {gap 1.0} \
     [list strip pfet {*}$krum_tail {KT VBK VDDA:out VBK KN}] \
+    {gap 1.0} \
+    [list strip pfet {*}$precharge_source {KG VBK VDDA:out VBK KP}] \
 ]
 
 # track order from the row outward: the high-impedance signal nets get the shortest stubs, and VCSA
@@ -278,6 +293,7 @@ set capacitors [list \
     [list VSF VSSA $vsf_cap_side 3.4] \
     [list VTHF VSSA $vthf_cap_side 3.6] \
     [list K VSSA $cl_side 3.6] \
+    [list KP VSSA $timer_cap_side 3.6] \
 ]
 
 # vertical plan, bottom up: capacitors, VSSA rail, NMOS row, channel A, channel B, PMOS row, VDDA rail
