@@ -17,7 +17,7 @@ set krum_tail {0.42 20.0}        ;# M1 and M5
 set krum_pair_finger {1.0 4.0}   ;# M2 and M3, two fingers each
 set krum_leak {0.45 20.0}        ;# M4, and its replica M11
 set krum_mirror {0.45 20.0}      ;# M6, M7 and M8
-set cl_side 40.0                 ;# XC1
+set cl_size {120.0 13.4}         ;# XC1, W and L
 set precharge_source {0.42 20.0} ;# M9 and M13
 set follower_replica {2.0 1.0}   ;# M10
 set follower {0.5 1.0}           ;# M12
@@ -287,13 +287,14 @@ set pmos_row [list \
 set channel_a_order {IN - VSF XD - VTHF * VCSA}
 set channel_b_order {IN - OUTA VSF - VTHF OUTB * VCSA}
 
-# capacitors: {top plate, bottom plate, side, space before}; Cf's bottom plate leaves on its left
+# capacitors: {top plate, bottom plate, width, height, space before}; Cf's bottom plate leaves on its left.
+# C_K is long and low, so that it fills the row's width instead of adding height.
 set capacitors [list \
-    [list IN VCSA $cf_side 0.0] \
-    [list VSF VSSA $vsf_cap_side 3.4] \
-    [list VTHF VSSA $vthf_cap_side 3.6] \
-    [list K VSSA $cl_side 3.6] \
-    [list KP VSSA $timer_cap_side 3.6] \
+    [list IN VCSA $cf_side $cf_side 0.0] \
+    [list VSF VSSA $vsf_cap_side $vsf_cap_side 3.4] \
+    [list VTHF VSSA $vthf_cap_side $vthf_cap_side 3.6] \
+    [list K VSSA {*}$cl_size 3.6] \
+    [list KP VSSA $timer_cap_side $timer_cap_side 3.6] \
 ]
 
 # vertical plan, bottom up: capacitors, VSSA rail, NMOS row, channel A, channel B, PMOS row, VDDA rail
@@ -393,10 +394,10 @@ foreach {row x y net} $terminals {
 # capacitors below the VSSA rail; metal3 keeps 1.34 um from any other MIM
 set x 0.0
 foreach cap $capacitors {
-    lassign $cap top bottom side space
+    lassign $cap top bottom width height space
     set x [expr {$x + $space}]
-    set plate_right [expr {$x + $side + 0.4}]
-    set plate_bottom [expr {$cap_top - $side - 0.4}]
+    set plate_right [expr {$x + $width + 0.4}]
+    set plate_bottom [expr {$cap_top - $height - 0.4}]
     rect m3 $x $plate_bottom $plate_right $cap_top
     rect mimcap [expr {$x + 0.2}] [expr {$plate_bottom + 0.2}] [expr {$plate_right - 0.2}] [expr {$cap_top - 0.2}]
     # One top-plate contact at the plate's edge: Magic counts metal4 over the bottom plate as wiring on top

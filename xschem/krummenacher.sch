@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 900 70 0 1 {name=l29 lab=K}
 C {devices/lab_pin.sym} 860 100 0 0 {name=l30 lab=KN}
 C {devices/lab_pin.sym} 900 130 0 1 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 900 100 0 1 {name=l32 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 290 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 290 0 0 {name=C1 model=cap_mim_m3_1 W=120 L=13.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 260 0 1 {name=l33 lab=K}
 C {devices/lab_pin.sym} 640 320 0 1 {name=l34 lab=VSSA}
 T {K pre-charge at power-up} 1000 -80 0 0 0.3 0.3 {}
