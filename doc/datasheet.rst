@@ -19,6 +19,12 @@ pixel's own test-pulse injection, and holds the code afterwards.
 The sensor collects electrons, so the hit current leaves IN and VCSA rises. The Krummenacher network supplies the
 sensor's leakage current as well, up to about half its tail current, and the baseline stays where VREF sets it.
 
+After a large hit the baseline dips for a few microseconds, because the network's hold node K droops while Cf
+discharges. Two microseconds after 10 fC, VSF stands 4.4 to 5.0 mV (under 0.1 fC) below its baseline, and a 0.8 fC
+hit there fires at every corner (recovery bench, extracted core). At power-up the network pre-charges K from a
+replica for about 10 us, so the supplies must ramp from zero. After a short dip of the supply the timer may not
+restart, and the CSA then takes longer to settle.
+
 Pins
 ----
 
@@ -581,7 +587,7 @@ Core layout
 .. image:: core_layout.png
 
 The drawn core holds the CSA, the Krummenacher network and the discriminator input pair, with the pairs in common
-centroid. It is DRC clean in Magic and KLayout, matches its schematic in LVS, and covers 8398.5 um2. The other blocks
+centroid. It is DRC clean in Magic and KLayout, matches its schematic in LVS, and covers 9664.6 um2. The other blocks
 are schematics in every bench, with junction areas and estimated wire loads.
 
 Open items

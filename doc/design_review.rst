@@ -6,8 +6,9 @@ worked each case by hand. Rows 9 and 10 came in later from a reading of the plan
 a second review, held by hand on the repairs of the first whole pixel, and rows 16 to 21 are those repairs. Rows 25
 and 26 come from a third review of the model, the spread and logic benches, the reset test and the flow, by a
 reviewer who read them with the specification and the plan and ran short simulations of the rows' benches, Icarus
-runs of the RTL and a numpy emulation of the search. Every fix below is in the circuit, the logic or the benches,
-and no limit was eased.
+runs of the RTL and a numpy emulation of the search. Row 27 comes from runs of the drawn-core pixel on cases that no
+row named, with the drafted repair worked through by hand against the specification and the plan. Every fix below
+is in the circuit, the logic or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -203,4 +204,13 @@ and no limit was eased.
      - The nominal model keeps one LSB for every code, and only the mismatch of each bit, taken against the mean
        over the seeds, goes into the drawn pixels.
      - row threshold_spread at every corner
-
+   * - 27
+     - After a 10 fC hit, K droops by about Q/C_K (7.3 to 8.7 mV), M4 sinks less from IN, and VSF sags 10.7 to
+       11.6 mV 2 us later, so a 0.7 fC hit there is lost at every corner. A larger C_K alone takes start-up past
+       100 us, because K charges from zero at about 10 nA.
+     - high
+     - C_K of 3.2 pF and M4 at 0.45 by 20 um, so tau = C_K/gm4 roughly doubles (4.4 to 5.0 mV at 2 us). K is
+       pre-charged at power-up by a follower from a replica of M4, which a timer turns off after about 10 us
+       (start-up 31 to 34 us).
+     - rows recovery_sag and recovery_hit (recovery bench) at every corner; rows startup, enc, tot_monotonic,
+       tot_8fc, baseline_shift and stability kept

@@ -432,3 +432,64 @@ build/layout/core.mag": since the core was drawn, every pixel bench simulates it
 other targets that run benches built only the netlists, and CI never noticed because ``make check`` draws the layout
 first. Those targets (typ, corners, trim, mc, timewalk, dispersion, plots and crossings) now draw the layout too. In
 a fresh clone, on commit 929b6e0 with that Makefile, ``make typ`` then ran through in 1 min 56 s beside a CI run.
+
+Sag at VSF after a large hit
+----------------------------
+During the time over threshold of a large hit, the Krummenacher pair's right branch is off while M8 keeps drawing
+Ik/2 from K. K therefore droops by about Q/C_K, M4 then sinks that much less from IN, and VCSA sags until the pair
+has handed the charge back to K. The sag is about 2Q/(tau gm) at the pair and decays with tau = C_K/gm4, so its
+height goes as 1/tau. The recovery bench (``benches/recovery.sp``, the pixel without its logic on the extracted
+core) puts a 10 fC hit at 0.5 us and a 0.8 fC hit 2 us later, and prints the sag of VSF below its baseline 1, 2 and
+5 us after the first hit, the droop of K and whether the second hit fires. On commit fdc120a it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sag at 1, 2 and 5 us (mV)
+     - K droop (mV)
+     - 0.8 fC fires
+   * - tt_1v80_27c
+     - 13.8, 10.9, 6.4
+     - 7.7
+     - 1
+   * - ss_1v62_0c
+     - 5.1, 10.7, 6.7
+     - 7.3
+     - 1
+   * - ff_1v98_70c
+     - 16.8, 11.6, 6.4
+     - 8.7
+     - 1
+
+The 0.8 fC hit still fired, but a 0.7 fC hit at the same time did not fire at any corner (a one-off copy of the
+deck with the second charge changed). We aim for 6 mV (0.1 fC) at 2 us, so tau must roughly double. Start-up over
+tau is about V_K gm4/ID4, which rules out a larger tau alone, because K charges at about 10 nA from zero.
+
+We first tried three sizings on copies of the recovery and start-up decks of fdc120a, with only C_K and M4 changed
+in the extracted netlist:
+
+1. C_K as a 36 um MIM square (about 2.6 pF), M4 as drawn (0.42 by 8 um): 6.00, 5.79 and 6.54 mV at 2 us (tt, ss,
+   ff) and a start-up of 134, 166 and 106 us.
+2. M4 at 0.45 by 20 um, which lowers gm4 a little in moderate inversion: 7.26, 7.06 and 7.92 mV with a 30 um C_K,
+   and 5.41, 5.24 and 5.95 mV with 36 um. The longer M4 alone takes about a tenth off the sag.
+3. M4 at 0.45 by 20 um and C_K of 1600 um2 (about 3.2 pF): 4.53, 4.38 and 4.99 mV, but a start-up of 174 and
+   142 us at tt and ff, and at ss_1v62_0c VCSA had not settled after the bench's 200 us.
+
+The third sizing is kept, with K pre-charged at power-up. M11, a twin of M4, carries the 20 nA of a tail twin (M9)
+under a diode-connected follower replica (M10). The follower M12, a quarter of M10's width, then lifts K from VDDA to
+about its resting level within a few microseconds, while VCSA is still far from its own. A timer turns the
+pre-charge off. M13, another tail twin, charges C2 (0.3 pF) until KP turns on M14 (about 10 us), and M14 holds KG at
+VSSA, so M12's gate sits about 0.6 V below its source for as long as the supply stays up. After start-up the circuit draws the
+20 nA of M9 through M14 and adds nothing at K. In the noise bench the six new transistors give at most 5.2 uV rms
+at the pair (M13, through its coupling to VBK), against 1.4 to 2.1 mV in all. C_K is drawn 120 um long and 13.4 um
+high, so that it fills the capacitor row under the transistors. As a 40 um square it had taken the core from
+8398.5 to 14461 um2, and now the core covers 9664.6 um2.
+
+On the drawn core (commit ca58b1f) the recovery bench gives a sag of 4.49, 4.36 and 4.95 mV at 2 us and a K droop of
+2.9, 2.8 and 3.3 mV at tt, ss and ff, and the 0.8 fC hit fires at every corner, as does a 0.7 fC hit in the one-off
+copy. The start-up bench settles in 30.9, 31.4 and 34.3 us instead of 64.0, 79.5 and 50.8 us, and at ss_1v62_0c
+five mismatch samples settle in 11.6 to 45.9 us. With a 30 us supply ramp instead of 1 us (a one-off copy of the
+start-up deck at ss_1v62_0c) it settles in 73.1 us, against 99.7 us before the change. The timer is not reset by a
+short dip of the supply, because KP keeps its charge on C2. A pixel that comes back from such a dip starts without
+the pre-charge, as in the third sizing above. We have not simulated a dip.

@@ -294,6 +294,12 @@ and its outputs held by sources. That instance is the last in the pixel, so the 
 which the command checks on three operating-point voltages before it sweeps. The best code is the one whose DC
 threshold lies nearest the height of the SAR's own test pulse.
 
+The recovery bench (`benches/recovery.sp`, the pixel without its logic) puts a 10 fC hit at 0.5 us and a 0.8 fC hit
+2 us later, from a second source of its own, in one transient after the VTH calibration. It prints how far VSF
+stands below its baseline 1, 2 and 5 us after the large hit, the droop of the Krummenacher node K, and whether the
+small hit fires HIT (past 0.9 V, as in the calibration). The 5 us figure includes the small hit's own share of the
+sag. It takes about 7 s a corner.
+
 The trial times of the trim logic come from the trial timing bench (`benches/trial_timing.sp`), which runs the
 analog pixel without the logic and drives INJ and CODE through 1 kOhm with 1 ns edges. It prints the HIT delay of
 the test injection just above threshold and with 3 mV more overdrive, the time after INJ falls until VSF against
