@@ -494,7 +494,6 @@ start-up deck at ss_1v62_0c) it settles in 73.1 us, against 99.7 us before the c
 short dip of the supply, because KP keeps its charge on C2. A pixel that comes back from such a dip starts without
 the pre-charge, as in the third sizing above. We have not simulated a dip.
 
-At the four crossings of ``make crossings`` (a one-off configuration adding the recovery bench to the crossings'
-own, commit 818eef4) the sag at 2 us is 4.02 to 5.33 mV, the highest with slow transistors and low passives, the
-0.8 fC hit fires, and start-up takes 26.8 to 36.2 us. The trial timing bench's recovery after INJ falls is 657, 785
+At the four crossings (the Crossings document, section Results) the sag at 2 us is 4.02 to 5.33 mV, the highest
+with slow transistors and low passives, the 0.8 fC hit fires, and start-up takes 26.8 to 36.2 us. The trial timing bench's recovery after INJ falls is 657, 785
 and 583 ns at tt, ss and ff, against 664, 801 and 586 ns with the old core swapped into the same decks.

@@ -26,7 +26,8 @@ CASES = {
 }
 
 # longest first, so that the lanes end together
-BENCHES = ["discriminator", "pixel", "ripple", "tot", "trial_timing", "startup", "noise", "leakage", "stability"]
+BENCHES = ["discriminator", "pixel", "ripple", "tot", "trial_timing", "startup", "noise", "leakage", "stability",
+           "recovery"]
 
 
 class CrossingError(Exception):
@@ -52,6 +53,8 @@ CHECKS = [
     Check("krummenacher", "leakage", "baseline_shift_mv", row="baseline_shift"),
     Check("krummenacher", "tot", "monotonic", row="tot_monotonic"),
     Check("krummenacher", "tot", "tot_8fc_us", row="tot_8fc"),
+    Check("krummenacher", "recovery", "sag_2us_mv", row="recovery_sag"),
+    Check("krummenacher", "recovery", "second_hit_fires", row="recovery_hit"),
     Check("bias", "startup", "settle_us", row="startup"),
     Check("bias", "startup", "tail_headroom_v"),
     Check("disc_input, discriminator", "discriminator", "vth_v", rule="fires"),
@@ -265,7 +268,8 @@ def main(argv=None):
 
     limits = spec_limits()
     rules = rule_limits(limits, trial_cycles())
-    rules["rows"] = limits
+    # the project's own rows are written in the crossings' configuration beside its benches
+    rules["rows"] = {**limits, **spec_limits(ROOT / CONFIG)}
 
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
