@@ -210,11 +210,10 @@ search is judged at the typical corner alone, but it is the offset by which a tr
 away from the DC best code. All 32 codes flip at DC in order at every crossing, with steps of 1.00 to 1.10 LSB.
 The recovery after INJ falls is longest at ff_1v98_70c_rc_high, 756 ns of the trial's 850 ns.
 
-The recovery bench came in later with the larger C_K and the pre-charge of K. ``make crossings BENCHES=recovery
-LANES=1`` on commit c7047c1 (with this configuration and script) met both of its rows at every case, with a sag of
-4.02, 4.97, 5.33 and 4.04 mV 2 us after the 10 fC hit at ss_1v98_0c, ff_1v62_70c, ss_1v62_0c_rc_low and
-ff_1v98_70c_rc_high. The start-up bench, run at the same cases on the same commit, settled in 26.8, 36.2, 34.4 and
-33.6 us. The other benches have not been run at the crossings since the change.
+The recovery bench came in later with the larger C_K and the pre-charge of K. ``make crossings
+BENCHES=recovery,startup LANES=1`` on commit f00959e met both of its rows at every case, with a sag of 4.02, 4.97,
+5.33 and 4.04 mV 2 us after the 10 fC hit at ss_1v98_0c, ff_1v62_70c, ss_1v62_0c_rc_low and ff_1v98_70c_rc_high,
+and the start-up bench settled in 26.8, 36.2, 34.4 and 33.6 us. It took 0.9 minutes. The other benches have not been run at the crossings since the change.
 
 At ss_1v98_0c dynamic gmin stepping failed 15 times in the discriminator bench and 14 times in the trial timing
 bench, and true gmin stepping then completed every time. None fell back to a transient operating point.

@@ -495,5 +495,6 @@ short dip of the supply, because KP keeps its charge on C2. A pixel that comes b
 the pre-charge, as in the third sizing above. We have not simulated a dip.
 
 At the four crossings (the Crossings document, section Results) the sag at 2 us is 4.02 to 5.33 mV, the highest
-with slow transistors and low passives, the 0.8 fC hit fires, and start-up takes 26.8 to 36.2 us. The trial timing bench's recovery after INJ falls is 657, 785
-and 583 ns at tt, ss and ff, against 664, 801 and 586 ns with the old core swapped into the same decks.
+with slow transistors and low passives, the 0.8 fC hit fires, and start-up takes 26.8 to 36.2 us. The trial timing
+bench's recovery after INJ falls is 657, 785 and 583 ns at tt, ss and ff (commit ca58b1f), against 664, 801 and
+586 ns with the old extracted core swapped into the same decks.
