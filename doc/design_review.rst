@@ -224,3 +224,13 @@ and no limit was eased.
        first-stage gain at the same pole needs more gm in the drawn core's pair (design failures, untrimmed spread).
      - rows runt_sweep, runt_peak, runt_width, runt_split and pulse_minus_dc at every corner; ``make mc SEEDS=20``;
        pending row ``trim_range_share``
+   * - 29
+     - After a 10 fC hit, K droops by about Q/C_K (7.3 to 8.7 mV), M4 sinks less from IN, and VSF sags 10.7 to
+       11.6 mV 2 us later, so a 0.7 fC hit there is lost at every corner. A larger C_K alone takes start-up past
+       100 us, because K charges from zero at about 10 nA.
+     - high
+     - C_K of 3.2 pF and M4 at 0.45 by 20 um, so tau = C_K/gm4 roughly doubles (4.4 to 5.0 mV at 2 us). K is
+       pre-charged at power-up by a follower from a replica of M4, which a timer turns off after about 10 us
+       (start-up 31 to 34 us).
+     - rows recovery_sag and recovery_hit (recovery bench) at every corner; rows startup, enc, tot_monotonic,
+       tot_8fc, baseline_shift and stability kept
