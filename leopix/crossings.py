@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from leopix import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 LIMITS = ROOT / "signoff" / "leopix.limits.toml"
@@ -133,14 +135,11 @@ def spec_limits(path=LIMITS):
 
 
 def trial_cycles(path=RTL):
-    text = Path(path).read_text()
-    cycles = {}
-    for name in ("WAIT_CYCLES", "INJECT_CYCLES", "RECOVER_CYCLES"):
-        match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
-        if not match:
-            raise CrossingError(f"{path}: no localparam {name}")
-        cycles[name] = int(match.group(1))
-    return cycles
+    """WAIT_CYCLES, INJECT_CYCLES and RECOVER_CYCLES of the trim logic, as the trim command reads them."""
+    try:
+        return trim.trial_phases(Path(path).read_text())
+    except trim.TrimError as error:
+        raise CrossingError(f"{path}: {error}") from None
 
 
 def rule_limits(limits, cycles):

@@ -28,13 +28,13 @@ def test_noise_gain_from_its_own_transient():
 
 def test_trial_limits_from_the_logic(tmp_path):
     rtl = tmp_path / "trim_sar.sv"
-    rtl.write_text("localparam int WAIT_CYCLES    = 8;\nlocalparam int INJECT_CYCLES  = 10;\n"
-                   "localparam int RECOVER_CYCLES = 26;\n")
+    rtl.write_text("localparam int STEP_CYCLES = 2;\nlocalparam int WAIT_STEPS = 4;\n"
+                   "localparam int INJECT_STEPS = 5;\nlocalparam int RECOVER_STEPS = 13;\n")
     rules = crossings.rule_limits({"charge_gain": (50, 90)}, crossings.trial_cycles(rtl))
     assert rules["wait"] == (None, 200)
     assert rules["inject"] == (None, 200)
     assert rules["recover"] == (None, 850)
-    rtl.write_text("localparam int WAIT_CYCLES = 8;\n")
+    rtl.write_text("localparam int STEP_CYCLES = 2;\nlocalparam int WAIT_STEPS = 4;\n")
     with pytest.raises(crossings.CrossingError):
         crossings.trial_cycles(rtl)
 
