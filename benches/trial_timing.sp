@@ -57,8 +57,7 @@ Rcode0 code0_src CODE0 1k
 .control
 save v(HIT) v(INJ) v(xcore.VSF) v(xcore.xdin_VTHF) v(OUTA) v(OUTB)
 
-* VTH where the test injection at code 16 just fires
-alterparam twidth = 300n
+* VTH where the test injection at code 16 just fires within the trial's INJ pulse
 reset
 setplot const
 let low = 0.80
@@ -66,10 +65,11 @@ let high = 1.10
 let vth_cal = 0
 let vth_overdrive = 0
 let tolerance = 0.25m
+* the same time step as the runs below, since 11 halvings leave VTH within 0.15 mV of the threshold
 repeat 11
   let mid = (low + high) / 2
   alter vth dc = mid
-  tran 1n 1.4u
+  tran 0.5n 1.4u
   if vecmax(v(HIT)) gt 0.9
     let const.low = mid
   else
@@ -79,7 +79,6 @@ end
 let const.vth_cal = low
 let const.vth_overdrive = low - 3m
 alterparam vth = $&vth_cal
-alterparam twidth = 200n
 
 * hit delay just above threshold, and with VTH 3 mV lower (about one LSB at the pair)
 * Recovery: time after INJ falls until VSF - VTHF stays within a tenth of an LSB of its value before INJ.

@@ -381,11 +381,16 @@ discriminator and DAC. The trim logic finds, for each pixel, the lowest DAC thre
 charge injected into its own input. A higher code lowers the threshold by one LSB (3.52 mV at the discriminator
 input, 0.055 fC, at tt_1v80_27c, from the discriminator bench on the extracted core, commit 229388c).
 
-The search runs in all pixels at once. It starts at code 16 and decides bits 4 down to 0. For each bit it sets
-the bit, waits 8 clock cycles, arms the hit flag, raises INJ for 10 cycles, and keeps the bit when the pixel did not
-fire (with TRIM_VOTES high, when at most four of eight injections fired). It then waits 26 cycles for the amplifier
-to recover from the opposite step when INJ falls. One trial takes 44 cycles (1.1 us). A search takes 223 cycles
-(5.6 us) with one injection per bit and 1763 cycles (44.1 us) with votes.
+The search runs in all pixels at once. It starts at code 16 and decides bits 4 down to 0, one step every four
+clock cycles. For each bit it sets the bit, waits 8 clock cycles, arms the hit flag, raises INJ for 8 cycles, and
+keeps the bit when the pixel did not fire (with TRIM_VOTES high, when at most four of eight injections fired). A
+hit counts when HIT rises up to 150 ns after INJ, because its flag then passes a two-flop synchroniser on every
+clock edge before the sample. The search then waits 28 cycles for the amplifier to recover from the opposite step
+when INJ falls. One trial takes 44 cycles (1.1 us). A search takes 223 cycles (5.6 us) with one injection per bit
+and 1763 cycles (44.1 us) with votes. The trial times come from the trial timing bench at ss_1v62_0c: a code step
+settles in 17 ns, the test pulse at threshold fires HIT 93 ns after INJ, and the pixel is back within 0.25 mV of
+its baseline 780 ns after INJ falls, against 900 ns to the next INJ (``signoff sim signoff/leopix.toml
+trial_timing``, extracted core, on the netlists of commit d17e97f).
 
 Production procedure:
 

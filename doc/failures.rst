@@ -646,3 +646,33 @@ At the four crossings (the Crossings document, section Results) the sag at 2 us 
 with slow transistors and low passives, the 0.8 fC hit fires, and start-up takes 26.8 to 36.2 us. The trial timing
 bench's recovery after INJ falls is 657, 785 and 583 ns at tt, ss and ff (commit ca58b1f), against 664, 801 and
 586 ns with the old extracted core swapped into the same decks.
+
+A code flop flipped by itself in the trim transient
+---------------------------------------------------
+``make trim`` at ff_1v98_70c (commit fdc120a, two seeds) gave codes 18 and 11 against DC best codes of 19 and 15.
+In the second seed, 12.4 ns after a gated clock edge, the code register's bit 4 (a dfstp_1) rose from 0 to 1.98 V
+with its D, clock, reset and both supplies steady, and the search ran on from code 28. The SAR transient ran under
+Gear integration at trtol=2 with a 5 ns step bound, and a step there carried a latch node past its trip point. The
+same window at trtol=1 held every flop, at about 1.4 times the run time, and a 1 ns step bound at trtol=2 did not.
+
+The SAR transient now runs at trtol=1, and the trim command stops with an error when any CODE pin crosses
+mid-supply more than 2 ns away from a decision edge (the end of a trial, taken from the INJ pulses), as it already
+did for an INJ pulse off the RTL's trial timing. With the divided clock below, two seeds at ss_1v62_0c and two at
+ff_1v98_70c ran through with no stray code edge (trim bench, see the datasheet's trim section for their codes).
+
+Divided SAR clock and the transient's run time
+----------------------------------------------
+The search now steps once every four CLK cycles on a second gated clock, so most of the trim logic's flops see a
+quarter of the edges during a search. We expected that to shorten the SAR transient, in which about 80% of a seed's
+time goes. It did not. On a 0.6 us window of a seed-1 deck at tt_1v80_27c (trtol=1, the same draw, both runs side
+by side on a loaded machine) the logic as it was took 2,010 time points, 14,210 Newton iterations and 99 s, and the
+divided logic 2,053 points, 14,273 iterations and 108 s. A variant with the synchronisers also on the step clock,
+so that only a two-flop divider saw every edge, took 2,163 points and 103 s, and would have needed trials of 1.3 us
+instead of 1.1 us because its flag then passes the synchroniser at the slower rate. The same window with the clock
+gated off for the whole run (no search) took 1,116 points and 49 s. So the cost follows whether a gated clock
+toggles at all, not how many flops it drives: each gated edge is a sharp transition that ngspice resolves in the
+same few dozen steps, however large its load. A raised current tolerance (abstol=1e-10) changed the iterations by
+1%.
+
+We kept the divided clock, because it cuts the logic's switching during a search and changes nothing at the pins,
+but the trim seed's run time is on the pending list again.

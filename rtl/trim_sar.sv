@@ -24,9 +24,9 @@ module trim_sar (
   // Trial timing in steps of STEP_CYCLES 40 MHz cycles
   // Set from the pixel with the 1 kOhm pin drive (trial timing bench). A code step of 8 LSB settles to a tenth
   // of an LSB in 17 ns at ss_1v62_0c and 37 ns at ff_1v98_70c, against 200 ns from a decision to the next INJ.
-  // The 0.6 fC test pulse at threshold fires HIT 88 ns after INJ at ss_1v62_0c, and its flag must pass the
+  // The 0.6 fC test pulse at threshold fires HIT 93 ns after INJ at ss_1v62_0c, and its flag must pass the
   // synchroniser two CLK cycles before the sampling step, 150 ns after INJ. VSF against VTHF is back within
-  // 0.25 mV of its baseline 794 ns after INJ falls at ss_1v62_0c, against 900 ns to the next INJ.
+  // 0.25 mV of its baseline 780 ns after INJ falls at ss_1v62_0c, against 900 ns to the next INJ.
   localparam int STEP_CYCLES   = 4;
   localparam int WAIT_STEPS    = 2;
   localparam int INJECT_STEPS  = 2;
