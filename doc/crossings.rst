@@ -215,6 +215,13 @@ BENCHES=recovery,startup LANES=1`` on commit f00959e met both of its rows at eve
 5.33 and 4.04 mV 2 us after the 10 fC hit at ss_1v98_0c, ff_1v62_70c, ss_1v62_0c_rc_low and ff_1v98_70c_rc_high,
 and the start-up bench settled in 26.8, 36.2, 34.4 and 33.6 us. It took 0.9 minutes. The other benches have not been run at the crossings since the change.
 
+The discriminator bench ran again after the Schmitt output stage, the larger C_K and the VTH filter went in
+(``make crossings BENCHES=discriminator LANES=2`` on commit d17e97f, about 4 minutes). Every code still flips in
+order, with steps of 0.998 to 1.10 LSB. The test pulse now needs 0.83 LSB more than the DC threshold at
+ss_1v62_0c_rc_low and fires 0.77 LSB below it at ff_1v98_70c_rc_high, and 0.28 and -0.37 LSB at ss_1v98_0c and
+ff_1v62_70c. The offset stays on the pending list. At ss_1v98_0c dynamic gmin stepping failed 89 times, and true
+gmin stepping then completed every time.
+
 At ss_1v98_0c dynamic gmin stepping failed 15 times in the discriminator bench and 14 times in the trial timing
 bench, and true gmin stepping then completed every time. None fell back to a transient operating point.
 
