@@ -657,8 +657,11 @@ same window at trtol=1 held every flop, at about 1.4 times the run time, and a 1
 
 The SAR transient now runs at trtol=1, and the trim command stops with an error when any CODE pin crosses
 mid-supply more than 2 ns away from a decision edge (the end of a trial, taken from the INJ pulses), as it already
-did for an INJ pulse off the RTL's trial timing. With the divided clock below, two seeds at ss_1v62_0c and two at
-ff_1v98_70c ran through with no stray code edge (trim bench, see the datasheet's trim section for their codes).
+did for an INJ pulse off the RTL's trial timing. With the divided clock below and the merged pixel (the trim bench
+with two seeds a corner, ``signoff sim signoff/leopix.toml trim --corner C --samples 2`` on commit d17e97f), both
+seeds at ss_1v62_0c and both at ff_1v98_70c ran through with no stray code edge and no INJ pulse more than 0.04 ns
+off. At ss_1v62_0c they ended at codes 10 and 13, each its DC best code, and at ff_1v98_70c at codes 15 and 17
+against best codes of 16 and 18. Their SAR transients took 1240 to 1335 s each, four side by side beside other runs.
 
 Divided SAR clock and the transient's run time
 ----------------------------------------------
@@ -676,3 +679,11 @@ same few dozen steps, however large its load. A raised current tolerance (abstol
 
 We kept the divided clock, because it cuts the logic's switching during a search and changes nothing at the pins,
 but the trim seed's run time is on the pending list again.
+
+Trial timing bench lost its threshold at ff_1v98_70c
+----------------------------------------------------
+With INJ 200 ns wide, the trial timing bench stopped at ff_1v98_70c because the measured run at the calibrated VTH
+never fired. Its VTH bisection ran with a 300 ns INJ pulse and a 1 ns time step, and eleven halvings leave VTH
+within 0.15 mV of the threshold, where HIT comes late and a change of pulse width or time step decides whether it
+comes at all. The bisection now uses the trial's own 200 ns pulse and the 0.5 ns step of the measured runs, and the
+bench gives HIT 89, 93 and 91 ns after INJ at threshold at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c (commit 6516fad).
