@@ -11,7 +11,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import minimize_scalar
 
 from leopix.spice import FALLBACK, SpiceError, complex_columns, figures, need, real_columns, run
-from leopix.trim import TrimError, crossing, interpolate, levels_text
+from leopix.trim import TrimError, crossing, edge_times, interpolate, levels_text
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "pixel.va"
@@ -25,6 +25,11 @@ LARGE_CHARGE = 5e-15
 HIT_TIME = 100e-9
 BASELINE_TIME = 95e-9
 HIT_STOP = 1e-6
+# hits of the edge comparison, (charge, time) in one transient, and VSF over its baseline where VTH puts the
+# threshold (about 0.6 fC)
+EDGE_HITS = ((1.5e-15, 100e-9), (2e-15, 1.1e-6), (8e-15, 2.1e-6))
+EDGE_STOP = 2.4e-6
+EDGE_THRESHOLD = 40e-3
 
 # transistor probes, and the model's
 VCSA = "xdut.xcore.VCSA"
@@ -52,6 +57,15 @@ LEAKAGE_SWEEP = (0, 40e-9, 1e-9)
 COARSE_WINDOW = (60e-3, 2e-3)
 FINE_WINDOW = (6e-3, 0.2e-3)
 NEIGHBOUR_WINDOW = (6e-3, 0.5e-3)
+# VTH ramped up and back down through the flip at code 16, where Z crosses both of the Schmitt trigger's trips:
+# half its span and the time each way. DC sweeps land on either state inside the hysteresis.
+SCHMITT_RAMP = (3e-3, 5e-6)
+# Z from 12% to 88%, where its level shift is fitted
+SHIFT_SPAN = (0.12, 0.88)
+# sharpness of the model's Schmitt trips, over the supply (numerical, as in the model's default)
+SCHMITT_WIDTH = 0.01
+# tanh argument that takes a level from 12% to 88% across a width: 2 atanh(0.76)
+SPREAD = 2 * math.atanh(0.76)
 
 # every parameter of the card, with the unit and scale it is printed in
 UNITS = {"cf": ("ff", 1e15), "tau_rise": ("ns", 1e9), "tau_rise2": ("ns", 1e9), "slew_rate": ("v_per_us", 1e-6),
@@ -60,7 +74,8 @@ UNITS = {"cf": ("ff", 1e15), "tau_rise": ("ns", 1e9), "tau_rise2": ("ns", 1e9), 
          "vsf0": ("v", 1), "tau_sf": ("ns", 1e9), "n_ut_sf": ("mv", 1e3), "a_vth": ("v_per_v", 1),
          "vthf0": ("v", 1), "vt16": ("mv", 1e3), "lsb": ("mv", 1e3), "tau_disc": ("ns", 1e9),
          "tau_second": ("ns", 1e9), "second_width": ("mv", 1e3), "second_trip": ("half_swings", 1),
-         "hit_width": ("mv", 1e3), "cinj": ("ff", 1e15)}
+         "shift_width": ("half_swings", 1), "tau_shift": ("ns", 1e9), "schmitt_rise": ("of_supply", 1),
+         "schmitt_fall": ("of_supply", 1), "tau_schmitt": ("ns", 1e9), "cinj": ("ff", 1e15)}
 
 
 class ModelError(SpiceError):
@@ -308,6 +323,116 @@ def second_stage_flip(path):
         raise ModelError(f"{Path(path).name}: {error}")
 
 
+def schmitt_flips(path):
+    """The flip at code 16 from VTH ramped up (HIT falls) and back down (HIT rises).
+
+    Returns VTH, VTHF and VSF where HIT falls, X there in half swings below its middle, Z over the supply at
+    both trips of the Schmitt trigger, and the level shift's width: the X in half swings that takes Z from 12% to
+    88% on the way up, fitted as atanh(2 Z - 1) on a line.
+    """
+    times, (hit, vthf, vsf, digital, x, analog, z, vth) = real_columns(path, 8)
+    rail = sum(digital) / len(digital)
+    edges = edge_times(times, [value - rail / 2 for value in hit], 0.0)
+    if [sense for _, sense in edges] != [-1, 1] or hit[0] < rail / 2:
+        raise ModelError(f"{Path(path).name}: HIT went {['up' if sense > 0 else 'down' for _, sense in edges]} "
+                         "on the VTH ramp, expected down once and back up once")
+    (fall_time, _), (rise_time, _) = edges
+    turn = times[max(range(len(vth)), key=lambda k: vth[k])]
+    if not fall_time < turn < rise_time:
+        raise ModelError(f"{Path(path).name}: HIT flipped on the wrong side of the ramp's turn")
+
+    def at(values, when):
+        return interpolate(times, values, when)
+
+    points = [(1 - 2 * position / supply, level / rail) for when, position, level, supply
+              in zip(times, x, z, analog) if when < turn and SHIFT_SPAN[0] < level / rail < SHIFT_SPAN[1]]
+    if len(points) < 4:
+        raise ModelError(f"{Path(path).name}: {len(points)} points with Z between 12% and 88% of the supply")
+    slope, _ = line([position for position, _ in points], [math.atanh(2 * level - 1) for _, level in points])
+    if slope <= 0:
+        raise ModelError(f"{Path(path).name}: Z falls as X falls")
+    rise, fall = at(z, rise_time) / rail, at(z, fall_time) / rail
+    if not 0 < fall < rise < 1:
+        raise ModelError(f"the Schmitt trigger trips at {rise:.3g} rising and {fall:.3g} falling, of its supply")
+    return {"vth": at(vth, fall_time), "vthf": at(vthf, fall_time), "vsf": at(vsf, fall_time),
+            "second_trip": 1 - 2 * at(x, fall_time) / at(analog, fall_time),
+            "schmitt_rise": rise, "schmitt_fall": fall, "shift_width": SPREAD / slope}
+
+
+def shift_level(x, second_trip, shift_width, schmitt_fall):
+    """Z over its supply that the level shift settles to, for X at x half swings below its middle."""
+    return 0.5 * (1 + np.tanh(SPREAD * (np.asarray(x) - second_trip) / shift_width
+                              + math.atanh(2 * schmitt_fall - 1)))
+
+
+def lag_response(times, drive, tau, start):
+    """Output of tau dy/dt = drive(y, t) - y from start, drive linear between its samples."""
+    times = np.asarray(times, dtype=float)
+    solution = solve_ivp(lambda at, value: (drive(value, at) - value) / tau, (times[0], times[-1]), [start],
+                         method="LSODA", t_eval=times, max_step=float(np.max(np.diff(times))), rtol=1e-6,
+                         atol=1e-9)
+    if not solution.success:
+        raise ModelError(f"a lag did not solve: {solution.message}")
+    return solution.y[0]
+
+
+def schmitt_response(times, z, tau, rise, fall, width=SCHMITT_WIDTH):
+    """HIT over its supply from the model's Schmitt trigger for Z over its supply, from HIT low."""
+    times, z = np.asarray(times, dtype=float), np.asarray(z, dtype=float)
+
+    def target(value, at):
+        trip = rise + (fall - rise) * value
+        return 0.5 * (1 + np.tanh((np.interp(at, times, z) - trip) / width))
+
+    return lag_response(times, target, tau, 0.0)
+
+
+def fit_lag(times, measured, respond):
+    """The time constant between 10 ps and 10 ns whose response best carries the measured edge."""
+    times, measured = np.asarray(times, dtype=float), np.asarray(measured, dtype=float)
+    weights = np.gradient(times)
+
+    def cost(log_tau):
+        return float(np.sum(weights * (respond(math.exp(log_tau)) - measured) ** 2))
+
+    low, high = math.log(10e-12), math.log(10e-9)
+    best = minimum(cost, low, high)
+    if best < low + 0.01 or best > high - 0.01:
+        raise ModelError(f"a time constant ran to the end of its range ({math.exp(best) * 1e9:.3g} ns)")
+    return math.exp(best)
+
+
+def edge_window(times, values, low=0.02, high=0.98, margin=5e-9, start=HIT_TIME):
+    """Indices around the first rise of values (over their supply) from low to high after start."""
+    first = next((k for k, (at, value) in enumerate(zip(times, values)) if at >= start and value > low), None)
+    if first is None:
+        raise ModelError(f"no rise past {low:g} of the supply after {start:g} s")
+    last = next((k for k in range(first, len(times)) if values[k] > high), None)
+    if last is None:
+        raise ModelError(f"the rise after {times[first]:g} s never reaches {high:g} of the supply")
+    begin = next(k for k in range(first, -1, -1) if times[k] <= times[first] - margin or k == 0)
+    end = next(k for k in range(last, len(times)) if times[k] >= times[last] + margin or k == len(times) - 1)
+    return slice(begin, end + 1)
+
+
+def output_delays(times, x, z, hit, digital, analog, found):
+    """Level shift and Schmitt trigger time constants from a hit's X, Z and HIT, each stage driven by the
+    measured node ahead of it."""
+    times = np.asarray(times, dtype=float)
+    position = 1 - 2 * np.asarray(x) / np.asarray(analog)
+    level, high = np.asarray(z) / np.asarray(digital), np.asarray(hit) / np.asarray(digital)
+    target = shift_level(position, found["second_trip"], found["shift_width"], found["schmitt_fall"])
+    window = edge_window(times, level)
+    ts, drive = times[window], target[window]
+    tau_shift = fit_lag(ts, level[window],
+                        lambda tau: lag_response(ts, lambda value, at: np.interp(at, ts, drive), tau, drive[0]))
+    window = edge_window(times, high)
+    ts, zs = times[window], level[window]
+    tau_schmitt = fit_lag(ts, high[window], lambda tau: schmitt_response(ts, zs, tau, found["schmitt_rise"],
+                                                                          found["schmitt_fall"]))
+    return tau_shift, tau_schmitt
+
+
 def peak_error(model_peak, transistor_peak):
     """Model peak against the transistors', in percent of theirs, as a size."""
     if transistor_peak <= 0:
@@ -402,15 +527,30 @@ def flip_probes():
     return f"v(HIT) v({VTHF}) v({VSF}) v(VDDD) v(xdut.xdisc.X) v(VDDA)"
 
 
+def schmitt_probes():
+    return flip_probes() + " v(xdut.xdisc.Z)"
+
+
+def schmitt_ramp(centre, ramp=SCHMITT_RAMP):
+    """VTH ramped from below the flip at code 16 to above it and back, slowly against the discriminator's poles
+    and the VTH filter."""
+    half, duration = ramp
+    probes = schmitt_probes() + " v(VTH)"
+    return [*code_params(16), f"alterparam vth = {centre:.6f}", "reset",
+            f"alter @vth_ramp[pwl] = [ 0 {-half:g} {duration:g} {half:g} {2 * duration:g} {-half:g} ]",
+            f"save {probes}", f"tran {duration / 1000:g} {2 * duration:g}", f"wrdata model_schmitt.dat {probes}"]
+
+
 def code_params(code):
     return [f"alterparam c{bit} = {code >> bit & 1}" for bit in range(5)]
 
 
 def large_hit_control():
+    probes = f"v({VCSA}) v({VSF}) v(xdut.xdisc.X) v(xdut.xdisc.Z) v(HIT) v(VDDD) v(VDDA)"
     return [f"alterparam q = {LARGE_CHARGE:g}", f"alterparam thit = {HIT_TIME:g}", "reset",
-            f"save v({VCSA}) v({VSF})",
-            f"tran 0.5n {HIT_STOP:g}",
-            f"wrdata model_large_hit.dat v({VCSA}) v({VSF})"]
+            f"save {probes}",
+            f"tran 0.1n {HIT_STOP:g}",
+            f"wrdata model_large_hit.dat {probes}"]
 
 
 def peak_control(probe):
@@ -420,6 +560,48 @@ def peak_control(probe):
             f"meas tran baseline find v({probe}) at={BASELINE_TIME:g}",
             f"meas tran peak max v({probe}) from={HIT_TIME:g} to={HIT_STOP:g}",
             "print baseline peak"]
+
+
+def edge_params(vth):
+    """VTH and the edge comparison's hits: the drive's own hit and one current source for each further hit."""
+    (first_charge, first_time), *others = EDGE_HITS
+    lines = [f".param vth={vth:.6f}"]
+    for k, (charge, at) in enumerate(others):
+        lines.append(f"Ihit_edge{k} IN SENSOR pwl(0 0 {at:g} 0 {at + 1e-9:g} {charge / 3e-9:g} {at + 3e-9:g} "
+                     f"{charge / 3e-9:g} {at + 4e-9:g} 0)")
+    return lines
+
+
+def edge_control(output):
+    (charge, at), *_ = EDGE_HITS
+    return [f"alterparam q = {charge:g}", f"alterparam thit = {at:g}", "reset", "save v(HIT) v(VDDD)",
+            f"tran 0.2n {EDGE_STOP:g}", f"wrdata {output} v(HIT) v(VDDD)"]
+
+
+def hit_edges(path, hits=EDGE_HITS):
+    """HIT's rise after each hit, from the hit, in seconds: HIT must be low when each hit comes and rise exactly
+    once before the next."""
+    times, (hit, digital) = real_columns(path, 2)
+    rail = sum(digital) / len(digital)
+    edges = edge_times(times, [value - rail / 2 for value in hit], 0.0)
+    starts = [at for _, at in hits]
+    result = []
+    for k, start in enumerate(starts):
+        end = starts[k + 1] if k + 1 < len(starts) else times[-1]
+        if interpolate(times, hit, start) > rail / 2:
+            raise ModelError(f"{Path(path).name}: HIT was high when the hit at {start * 1e9:g} ns came")
+        rises = [at for at, sense in edges if sense > 0 and start <= at < end]
+        if len(rises) != 1:
+            raise ModelError(f"{Path(path).name}: HIT rose {len(rises)} times after the hit at {start * 1e9:g} ns")
+        result.append(rises[0] - start)
+    return result
+
+
+def edge_error(model_edges, transistor_edges):
+    """Worst size of the model's edge less the transistors', over the hits."""
+    if len(model_edges) != len(transistor_edges) or not model_edges:
+        raise ModelError(f"{len(model_edges)} model edges against {len(transistor_edges)} of the transistors")
+    return max(abs(model - transistor) for model, transistor in zip(model_edges, transistor_edges))
 
 
 # extraction
@@ -508,13 +690,17 @@ def discriminator(folder, vsf0, a_vth, vthf0):
                "ac dec 40 100k 10g",
                f"wrdata model_first_stage.dat v(xdut.OUTA) v(xdut.OUTB) v({VSF}) v({VTHF}) v(xdut.xdisc.X)",
                *sweep(16, rough, FINE_WINDOW, "model_flip_16.dat"),
+               *schmitt_ramp(rough),
                *sweep(15, neighbours[15], NEIGHBOUR_WINDOW, "model_flip_15.dat"),
                *sweep(17, neighbours[17], NEIGHBOUR_WINDOW, "model_flip_17.dat")]
     simulate(folder, "model_flip_fine", transistor_deck("first stage and fine DC sweeps",
                                                        [f".param vth={second_stage:.6f}"], control),
-             ["model_first_stage.dat", "model_flip_15.dat", "model_flip_16.dat", "model_flip_17.dat"])
-    flips = {code: flip(Path(folder, f"model_flip_{code}.dat")) for code in (15, 16, 17)}
+             ["model_first_stage.dat", "model_flip_15.dat", "model_flip_16.dat", "model_flip_17.dat",
+              "model_schmitt.dat"])
+    flips = {code: flip(Path(folder, f"model_flip_{code}.dat")) for code in (15, 17)}
     thresholds = {code: vsf - vthf for code, (_, vthf, vsf, _, _) in flips.items()}
+    output = schmitt_flips(Path(folder, "model_schmitt.dat"))
+    thresholds[16] = output["vsf"] - output["vthf"]
     lsb = (thresholds[15] - thresholds[17]) / 2
     if lsb <= 0:
         raise ModelError(f"a higher code raised the threshold ({lsb * 1e3:.3g} mV per code)")
@@ -527,7 +713,8 @@ def discriminator(folder, vsf0, a_vth, vthf0):
     second_gain = abs(second[0] / (vthf[0] - vsf[0]))
     return {"vt16": thresholds[16], "lsb": lsb, "tau_disc": 1 / (2 * math.pi * corner_frequency(frequencies, gains)),
             "tau_second": tau_second, "second_width": sum(analog) / len(analog) / 2 / second_gain,
-            "second_trip": flips[16][4], "hit_width": flips[16][3]}
+            "second_trip": output["second_trip"], "shift_width": output["shift_width"],
+            "schmitt_rise": output["schmitt_rise"], "schmitt_fall": output["schmitt_fall"], "flip_vth": output["vth"]}
 
 
 def parameters(folder):
@@ -536,14 +723,20 @@ def parameters(folder):
     The command's cells must be core, discriminator, dac5, inject, bias, vth_filter and sky130_fd_sc_hd__inv_1,
     which loads HIT.
     """
+    return measure(folder)[0]
+
+
+def measure(folder):
+    """The model card's parameters and VTH at the DC flip of code 16."""
     found = blocks(folder)
     found.update(discriminator(folder, found["vsf0"], found["a_vth"], found["vthf0"]))
     simulate(folder, "model_large_hit", transistor_deck("large hit", [".param vth=0.95"], large_hit_control()),
              ["model_large_hit.dat"])
-    times, (vcsa, vsf) = real_columns(Path(folder, "model_large_hit.dat"), 2)
+    times, (vcsa, vsf, x, z, hit, digital, analog) = real_columns(Path(folder, "model_large_hit.dat"), 7)
     found["slew_rate"] = fastest_rise(times, vcsa)
     found["n_ut_sf"] = follower_slope(times, vcsa, vsf, found["a_sf"], found["tau_sf"])
-    return {name: found[name] for name in UNITS}
+    found["tau_shift"], found["tau_schmitt"] = output_delays(times, x, z, hit, digital, analog, found)
+    return {name: found[name] for name in UNITS}, found["flip_vth"]
 
 
 def write_card(path, found, name=MODEL_NAME):
@@ -564,17 +757,33 @@ def model_peak(folder, card):
     return need(figures(log), "baseline", "peak")
 
 
+def edges(folder, card, vth):
+    """HIT's edges after the edge comparison's hits, on the transistors and on the model."""
+    simulate(folder, "model_transistor_edges", transistor_deck("HIT edges", edge_params(vth),
+                                                               edge_control("model_transistor_edges.dat")),
+             ["model_transistor_edges.dat"])
+    simulate(folder, "model_edges", model_deck("HIT edges", card, edge_params(vth), edge_control("model_edges.dat")),
+             ["model_edges.dat"])
+    return hit_edges(Path(folder, "model_transistor_edges.dat")), hit_edges(Path(folder, "model_edges.dat"))
+
+
+def charge_name(charge):
+    return f"{charge * 1e15:g}fc".replace(".", "p")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or sys.exit("model: SIGNOFF_DIR is not set")
     start = time.monotonic()
     try:
         osdi()
-        found = parameters(folder)
+        found, flip_vth = measure(folder)
         card = Path(folder, CARD)
         write_card(card, found)
         transistor_base, transistor_top = transistor_peak(folder)
         model_base, model_top = model_peak(folder, card)
         error = peak_error(model_top - model_base, transistor_top - transistor_base)
+        transistor_edges, model_edges = edges(folder, card, flip_vth + EDGE_THRESHOLD / found["a_vth"])
+        worst = edge_error(model_edges, transistor_edges)
     except SpiceError as error:
         sys.exit(f"model: {error}")
     for name, value in found.items():
@@ -584,6 +793,10 @@ def main():
     print(f"model_peak_mv = {(model_top - model_base) * 1e3:.4f}")
     print(f"model_baseline_error_mv = {(model_base - transistor_base) * 1e3:.4f}")
     print(f"peak_error_pct = {error:.3f}")
+    for (charge, _), transistor, model in zip(EDGE_HITS, transistor_edges, model_edges):
+        print(f"transistor_edge_{charge_name(charge)}_ns = {transistor * 1e9:.3f}")
+        print(f"model_edge_{charge_name(charge)}_ns = {model * 1e9:.3f}")
+    print(f"edge_error_ns = {worst * 1e9:.3f}")
     print(f"seconds = {time.monotonic() - start:.1f}")
 
 

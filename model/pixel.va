@@ -10,8 +10,8 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
   inout VDD, VSS;
   electrical IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE0, HIT, VSF, VDD, VSS;
 
-  // integrator, rise, Krummenacher tail and K, follower output, discriminator stages
-  electrical charge, slope, csa, tail, k, follower, first, second;
+  // integrator, rise, Krummenacher tail and K, follower output, discriminator stages, level shift, Schmitt trigger
+  electrical charge, slope, csa, tail, k, follower, first, second, shift, schmitt;
 
   // CSA
   parameter real cf = 10e-15 from (0:inf);          // feedback capacitance as the loop sees it
@@ -47,8 +47,13 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
   parameter real tau_disc = 5e-9 from (0:inf);      // first-stage pole
   parameter real tau_second = 0 from [0:inf);       // second-stage pole
   parameter real second_width = 1e-3 from (0:inf);  // overdrive per half swing of the second stage, at its middle
-  parameter real second_trip = 0 from (-1:1);       // second stage where HIT trips, in half swings from its middle
-  parameter real hit_width = 0.2e-3 from (0:inf);   // overdrive that takes HIT from 12% to 88% of the supply
+  parameter real second_trip = 0 from (-1:1);       // second stage where HIT falls at DC, in half swings from its middle
+  parameter real shift_width = 0.1 from (0:inf);    // second stage, in half swings, that takes Z from 12% to 88%
+  parameter real tau_shift = 0.3e-9 from (0:inf);   // level shift's output pole
+  parameter real schmitt_rise = 0.6 from (0:1);     // Z over the supply where HIT rises
+  parameter real schmitt_fall = 0.4 from (0:1);     // Z over the supply where HIT falls
+  parameter real tau_schmitt = 0.3e-9 from (0:inf); // Schmitt trigger and output inverter
+  parameter real schmitt_width = 0.01 from (0:inf); // sharpness of the Schmitt's trips, over the supply
 
   // injection
   parameter real cinj = 5.12e-15 from [0:inf);      // test capacitor
@@ -58,7 +63,7 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
   parameter real g_pin = 1e-2 from (0:inf);         // conductance that holds IN, HIT and VSF
 
   real supply, i_signal, i_inject, bottom, i_left, i_right, i_sink, i_m4;
-  real code, vthf, threshold, trip, hit;
+  real code, vthf, threshold, trip, x, z_target, schmitt_trip;
 
   // value held within about limit, and unchanged well below it
   analog function real limited;
@@ -114,13 +119,23 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
 
     // Discriminator: the first stage as one pole, then the second stage, whose node integrates the first stage's
     // output against its own output conductance and flattens at its rails. V(second) is that output over
-    // second_width, shifted so that HIT trips at the DC threshold, and the node stands at
-    // V(second) / (1 + V(second)^4)^(1/4) half swings from its middle.
+    // second_width, shifted so that the node stands at second_trip at the DC threshold, and X stands at
+    // x = V(second) / (1 + V(second)^4)^(1/4) half swings below its middle.
     I(first) <+ tau_disc * ddt(V(first)) + V(first) - (V(follower) - vthf - threshold);
     trip = second_trip / pow(1 - pow(second_trip, 4), 0.25);
     I(second) <+ tau_second * ddt(V(second) / pow(1 + pow(V(second), 4), 0.25)) + V(second)
                - (V(first) / second_width + trip);
-    hit = 0.5 * (1 + tanh((V(second) - trip) * second_width / (0.5 * hit_width)));
-    I(HIT, VSS) <+ g_pin * (V(HIT, VSS) - supply * hit);
+    x = V(second) / pow(1 + pow(V(second), 4), 0.25);
+
+    // Level shift to VDDD: V(shift) is Z over the supply, which rises as X falls and stands at schmitt_fall at
+    // the DC threshold. 1.317 = atanh(0.76) spreads 12% to 88% over shift_width.
+    z_target = 0.5 * (1 + tanh(1.317 * 2 * (x - second_trip) / shift_width + atanh(2 * schmitt_fall - 1)));
+    I(shift) <+ tau_shift * ddt(V(shift)) + V(shift) - z_target;
+
+    // Schmitt trigger and output inverter: V(schmitt) is HIT over the supply. Its own state moves the trip from
+    // schmitt_rise to schmitt_fall, so it holds either state between them. Nothing feeds back ahead of Z.
+    schmitt_trip = schmitt_rise + (schmitt_fall - schmitt_rise) * V(schmitt);
+    I(schmitt) <+ tau_schmitt * ddt(V(schmitt)) + V(schmitt) - 0.5 * (1 + tanh((V(shift) - schmitt_trip) / schmitt_width));
+    I(HIT, VSS) <+ g_pin * (V(HIT, VSS) - supply * V(schmitt));
   end
 endmodule
