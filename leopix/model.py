@@ -47,6 +47,7 @@ K_BAND = (1e4, 1e5)
 FOLLOWER_BAND = (1e5, 3e6)
 INJECTION_BAND = (1e5, 1e6)
 SECOND_BAND = (1e5, 1e7)
+COUPLING_BAND = (1e5, 1e7)
 
 # DC sweeps, kept short because at ss_1v62_0c every point of the pixel takes a gmin-stepped operating point
 FOLLOWER_SPAN = 0.2
@@ -72,7 +73,7 @@ UNITS = {"cf": ("ff", 1e15), "tau_rise": ("ns", 1e9), "tau_rise2": ("ns", 1e9), 
          "vin": ("v", 1), "ik": ("na", 1e9), "n_ut": ("mv", 1e3), "c_tail": ("ff", 1e15), "c_gate": ("ff", 1e15),
          "sink_error": ("pct", 1e2), "cl": ("pf", 1e12), "n_ut_sink": ("mv", 1e3), "a_sf": ("v_per_v", 1),
          "vsf0": ("v", 1), "tau_sf": ("ns", 1e9), "n_ut_sf": ("mv", 1e3), "a_vth": ("v_per_v", 1),
-         "vthf0": ("v", 1), "vt16": ("mv", 1e3), "lsb": ("mv", 1e3), "tau_disc": ("ns", 1e9),
+         "vthf0": ("v", 1), "couple": ("pct", 1e2), "tau_couple": ("ns", 1e9), "vt16": ("mv", 1e3), "lsb": ("mv", 1e3), "tau_disc": ("ns", 1e9),
          "tau_second": ("ns", 1e9), "second_width": ("mv", 1e3), "second_trip": ("half_swings", 1),
          "shift_width": ("half_swings", 1), "tau_shift": ("ns", 1e9), "schmitt_rise": ("of_supply", 1),
          "schmitt_fall": ("of_supply", 1), "tau_schmitt": ("ns", 1e9), "cinj": ("ff", 1e15)}
@@ -225,6 +226,19 @@ def single_pole(frequencies, response, band=FOLLOWER_BAND):
     if inverse_gain <= 0 or ratio <= 0:
         raise ModelError(f"no single pole in the response (1/a = {inverse_gain:.3g}, tau/a = {ratio:.3g} s)")
     return 1 / inverse_gain, ratio / inverse_gain
+
+
+def coupling_fit(frequencies, response, band=COUPLING_BAND):
+    """Share and time constant of the high pass k s tau / (1 + s tau), fitted as H = s (k tau) - s tau H."""
+    rows, rhs = [], []
+    for frequency, value in band_points(frequencies, *band, response):
+        s = 2j * math.pi * frequency
+        rows += [[s.real, (-s * value).real], [s.imag, (-s * value).imag]]
+        rhs += [value.real, value.imag]
+    product, tau = least_squares(rows, rhs)
+    if product <= 0 or tau <= 0 or product >= tau:
+        raise ModelError(f"no high pass in VTHF against VSF (k tau = {product:.3g} s, tau = {tau:.3g} s)")
+    return product / tau, tau
 
 
 def corner_frequency(frequencies, magnitudes):
@@ -495,7 +509,7 @@ def simulate(folder, name, text, outputs=(), minutes=10):
 def block_control():
     """Operating point, the CSA's AC response to a current at IN and to VCALH, and DC sweeps of the leakage,
     VREF and VTH. The drive's own AC source on VREF is switched off."""
-    probes = f"v({VCSA}) v({VSF}) v({TAIL}) v({K})"
+    probes = f"v({VCSA}) v({VSF}) v({TAIL}) v({K}) v({VTHF})"
     low, high, step = LEAKAGE_SWEEP
     return ["setplot const", "let start = 0", "let stop = 0",
             "alter @vref[acmag] = 0",
@@ -622,7 +636,7 @@ def blocks(folder):
     n_ut_sink = sink_law(currents, k_dc, m4_current)
 
     # CSA and pair, small signal
-    frequencies, (vcsa, vsf, tail, k) = complex_columns(Path(folder, "model_small_signal.dat"), 4)
+    frequencies, (vcsa, vsf, tail, k, vthf_ac) = complex_columns(Path(folder, "model_small_signal.dat"), 5)
     tail_gain = [t / c for t, c in zip(tail, vcsa)]
     k_gain = [v / c for v, c in zip(k, vcsa)]
     g_left, cf, tau_rise, tau_rise2 = rise_fit(frequencies, vcsa, tail_gain, k_gain, m4_current / n_ut_sink)
@@ -637,6 +651,7 @@ def blocks(folder):
     c_tail, c_gate = tail_fit(frequencies, tail_gain, g_left, g_right)
     cl = k_capacitance(frequencies, tail_gain, k_gain, g_right)
     _, tau_sf = single_pole(frequencies, [f / c for f, c in zip(vsf, vcsa)])
+    couple, tau_couple = coupling_fit(frequencies, [t / f for t, f in zip(vthf_ac, vsf)])
 
     # test capacitor
     injected_frequencies, (injected,) = complex_columns(Path(folder, "model_injection.dat"), 1)
@@ -656,7 +671,7 @@ def blocks(folder):
             "ik": ik, "n_ut": n_ut, "c_tail": c_tail, "c_gate": c_gate,
             "sink_error": sink_error, "cl": cl, "n_ut_sink": n_ut_sink,
             "a_sf": a_sf, "vsf0": vsf_op + a_sf * (vref_op - vcsa_op), "tau_sf": tau_sf,
-            "a_vth": a_vth, "vthf0": vthf0, "cinj": cinj}
+            "a_vth": a_vth, "vthf0": vthf0, "couple": couple, "tau_couple": tau_couple, "cinj": cinj}
 
 
 def sweep(code, centre, window, output):

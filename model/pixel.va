@@ -11,7 +11,7 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
   electrical IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE0, HIT, VSF, VDD, VSS;
 
   // integrator, rise, Krummenacher tail and K, follower output, discriminator stages, level shift, Schmitt trigger
-  electrical charge, slope, csa, tail, k, follower, first, second, shift, schmitt;
+  electrical charge, slope, csa, tail, k, follower, coupled, first, second, shift, schmitt;
 
   // CSA
   parameter real cf = 10e-15 from (0:inf);          // feedback capacitance as the loop sees it
@@ -36,6 +36,8 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
   parameter real n_ut_sf = 10 from (0:inf);         // slope factor times UT of the follower, as its load sees it
   parameter real a_vth = 0.82 from (0:inf);         // VTHF per volt of VTH
   parameter real vthf0 = 0.0;                       // VTHF at VTH = 0
+  parameter real couple = 0 from [0:1);             // share of a fast VSF step that the pair's tail puts on VTHF
+  parameter real tau_couple = 10e-9 from (0:inf);   // time in which the threshold follower restores VTHF
 
   // threshold and DAC, as VSF over VTHF at the pair
   parameter real vt16 = 0.0;                        // DC threshold at code 16
@@ -117,11 +119,13 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
     vthf = vthf0 + a_vth * V(VTH, VSS);
     threshold = vt16 + offset - (code - 16 * (1 + step_error4)) * lsb;
 
-    // Discriminator: the first stage as one pole, then the second stage, whose node integrates the first stage's
+    // Discriminator: VTHF follows a fast step of VSF by couple through the pair's tail, and its follower pulls it
+    // back in tau_couple. Then the first stage as one pole, then the second stage, whose node integrates the first stage's
     // output against its own output conductance and flattens at its rails. V(second) is that output over
     // second_width, shifted so that the node stands at second_trip at the DC threshold, and X stands at
     // x = V(second) / (1 + V(second)^4)^(1/4) half swings below its middle.
-    I(first) <+ tau_disc * ddt(V(first)) + V(first) - (V(follower) - vthf - threshold);
+    I(coupled) <+ tau_couple * ddt(V(coupled)) + V(coupled) - couple * tau_couple * ddt(V(follower));
+    I(first) <+ tau_disc * ddt(V(first)) + V(first) - (V(follower) - vthf - V(coupled) - threshold);
     trip = second_trip / pow(1 - pow(second_trip, 4), 0.25);
     I(second) <+ tau_second * ddt(V(second) / pow(1 + pow(V(second), 4), 0.25)) + V(second)
                - (V(first) / second_width + trip);
