@@ -2,6 +2,7 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from leopix import model
@@ -239,3 +240,155 @@ def test_decks_need_the_signoff_netlist(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(model.ModelError):
         model.transistor_deck("title", [], [])
+
+
+# discriminator output: level shift and Schmitt trigger
+
+def write_columns(path, xs, *columns):
+    """A wrdata file of real vectors against xs."""
+    path.write_text("\n".join(" ".join(f"{x:.12g} {column[k]:.12g}" for column in columns)
+                              for k, x in enumerate(xs)) + "\n")
+
+
+SHIFT = {"second_trip": -0.45, "shift_width": 0.17, "schmitt_rise": 0.65, "schmitt_fall": 0.40}
+
+
+def ramp_file(path, rise=SHIFT["schmitt_rise"], fall=SHIFT["schmitt_fall"], come_back=True):
+    """VTH up and back down through a flip: X moves 60 V/V with VTH, Z follows the level shift and HIT the
+    Schmitt trigger, from high."""
+    times = [k * 1e-9 for k in range(2001)]
+    vth = [0.902 + 6e-3 * (1 - abs(t / 1e-6 - 1) if come_back else min(t / 1e-6, 1)) for t in times]
+    x = [0.9 * (1 - SHIFT["second_trip"]) + 60 * (v - 0.905) for v in vth]
+    positions = [1 - 2 * value / 1.8 for value in x]
+    z = [1.8 * level for level in model.shift_level(positions, SHIFT["second_trip"], SHIFT["shift_width"], fall)]
+    hit, state = [], 1.0
+    for value in z:
+        state = 1.0 if value / 1.8 > rise else 0.0 if value / 1.8 < fall else state
+        hit.append(1.8 * state)
+    vthf = [0.859 * v - 0.372 for v in vth]
+    write_columns(path, times, hit, vthf, [0.4] * len(times), [1.8] * len(times), x, [1.8] * len(times), z, vth)
+
+
+def test_schmitt_flips_reads_both_trips_and_the_level_shift(tmp_path):
+    path = tmp_path / "ramp.dat"
+    ramp_file(path)
+    found = model.schmitt_flips(path)
+    assert found["schmitt_fall"] == pytest.approx(SHIFT["schmitt_fall"], abs=0.01)
+    assert found["schmitt_rise"] == pytest.approx(SHIFT["schmitt_rise"], abs=0.01)
+    assert found["shift_width"] == pytest.approx(SHIFT["shift_width"], rel=1e-3)
+    assert found["second_trip"] == pytest.approx(SHIFT["second_trip"], abs=2e-3)
+    assert found["vth"] == pytest.approx(0.905, abs=2e-5)
+    assert found["vsf"] - found["vthf"] == pytest.approx(0.4 - (0.859 * 0.905 - 0.372), abs=2e-5)
+
+
+def test_schmitt_flips_refuses_a_ramp_that_flips_once_or_never_returns(tmp_path):
+    path = tmp_path / "ramp.dat"
+    ramp_file(path, rise=1.1)
+    with pytest.raises(model.ModelError):
+        model.schmitt_flips(path)
+    ramp_file(path, come_back=False)
+    with pytest.raises(model.ModelError):
+        model.schmitt_flips(path)
+    path.write_text("1 2 3\n")
+    with pytest.raises(model.SpiceError):
+        model.schmitt_flips(path)
+    with pytest.raises(model.SpiceError):
+        model.schmitt_flips(tmp_path / "missing.dat")
+
+
+def test_schmitt_response_holds_its_state_between_the_trips():
+    times = [k * 0.1e-9 for k in range(801)]
+    z = [0.5 if t < 20e-9 else 0.7 if t < 40e-9 else 0.5 if t < 60e-9 else 0.3 for t in times]
+    high = model.schmitt_response(times, z, 0.3e-9, 0.65, 0.40)
+    assert high[150] < 0.01
+    assert high[350] > 0.99
+    assert high[550] > 0.99
+    assert high[750] < 0.01
+
+
+def test_fit_lag_recovers_a_time_constant():
+    times = np.arange(0, 20e-9, 0.05e-9)
+    start, rise, tau = 5e-9, 2e-9, 0.4e-9
+    after = np.clip(times - start, 0, None)
+    drive = np.clip(after / rise, 0, 1)
+    measured = np.where(after < rise, after / rise - tau / rise * (1 - np.exp(-after / tau)),
+                        1 - tau / rise * (np.exp(rise / tau) - 1) * np.exp(-after / tau))
+    tau = model.fit_lag(times, measured,
+                        lambda tau: model.lag_response(times, lambda value, at: np.interp(at, times, drive), tau, 0.0))
+    assert tau == pytest.approx(0.4e-9, rel=0.02)
+
+
+def test_output_delays_recover_both_stages():
+    times = np.arange(90e-9, 160e-9, 0.02e-9)
+    x = 0.9 * (1 - np.clip(-0.94 + 0.1e9 * (times - 100e-9), -0.94, 0.9))
+    position = 1 - 2 * x / 1.8
+    target = model.shift_level(position, SHIFT["second_trip"], SHIFT["shift_width"], SHIFT["schmitt_fall"])
+    level = model.lag_response(times, lambda value, at: np.interp(at, times, target), 0.5e-9, target[0])
+    high = model.schmitt_response(times, level, 0.3e-9, SHIFT["schmitt_rise"], SHIFT["schmitt_fall"])
+    rail = np.full(len(times), 1.8)
+    tau_shift, tau_schmitt = model.output_delays(times, x, 1.8 * level, 1.8 * high, rail, rail, SHIFT)
+    assert tau_shift == pytest.approx(0.5e-9, rel=0.03)
+    assert tau_schmitt == pytest.approx(0.3e-9, rel=0.03)
+
+
+def test_edge_window_needs_a_whole_rise():
+    times = [k * 1e-9 for k in range(300)]
+    with pytest.raises(model.ModelError):
+        model.edge_window(times, [0.5 if t > 150e-9 else 0.0 for t in times])
+    with pytest.raises(model.ModelError):
+        model.edge_window(times, [0.0] * len(times))
+
+
+# VTHF against VSF
+
+def test_coupling_fit_recovers_the_high_pass_and_refuses_a_low_pass():
+    response = [0.07 * 2j * math.pi * f * 19e-9 / (1 + 2j * math.pi * f * 19e-9) for f in FREQUENCIES]
+    couple, tau = model.coupling_fit(FREQUENCIES, response)
+    assert couple == pytest.approx(0.07, rel=1e-6)
+    assert tau == pytest.approx(19e-9, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.coupling_fit(FREQUENCIES, [0.07 / (1 + 2j * math.pi * f * 19e-9) for f in FREQUENCIES])
+
+
+# HIT edges
+
+def edges_file(path, rises, width=50e-9):
+    times = [k * 0.5e-9 for k in range(int(model.EDGE_STOP / 0.5e-9) + 1)]
+    hit = [1.8 if any(rise <= t < rise + width for rise in rises) else 0.0 for t in times]
+    write_columns(path, times, hit, [1.8] * len(times))
+
+
+def test_hit_edges_after_each_hit(tmp_path):
+    path = tmp_path / "edges.dat"
+    delays = [38.6e-9, 34.2e-9, 29.2e-9]
+    edges_file(path, [at + delay for (_, at), delay in zip(model.EDGE_HITS, delays)])
+    assert model.hit_edges(path) == pytest.approx(delays, abs=0.3e-9)
+
+
+def test_hit_edges_refuse_a_missing_a_double_and_an_early_pulse(tmp_path):
+    path = tmp_path / "edges.dat"
+    starts = [at for _, at in model.EDGE_HITS]
+    edges_file(path, [starts[0] + 30e-9, starts[2] + 30e-9])
+    with pytest.raises(model.ModelError, match="0 times"):
+        model.hit_edges(path)
+    edges_file(path, [starts[0] + 30e-9, starts[1] + 30e-9, starts[1] + 300e-9, starts[2] + 30e-9])
+    with pytest.raises(model.ModelError, match="2 times"):
+        model.hit_edges(path)
+    edges_file(path, [at + 30e-9 for at in starts], width=1.2e-6)
+    with pytest.raises(model.ModelError, match="high"):
+        model.hit_edges(path)
+
+
+def test_edge_error_is_the_worst_size():
+    assert model.edge_error([36.3e-9, 31.5e-9, 26.0e-9], [38.7e-9, 34.3e-9, 29.2e-9]) == pytest.approx(3.2e-9)
+    assert model.edge_error([39.0e-9], [38.0e-9]) == pytest.approx(1.0e-9)
+    with pytest.raises(model.ModelError):
+        model.edge_error([1e-9, 2e-9], [1e-9])
+
+
+def test_edge_params_add_the_further_hits():
+    lines = model.edge_params(0.955)
+    assert lines[0] == ".param vth=0.955000"
+    assert len(lines) == len(model.EDGE_HITS)
+    assert "1.1e-06 0 1.101e-06 6.66667e-07" in lines[1]
+    assert "2.66667e-06" in lines[2]
