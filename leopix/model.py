@@ -47,6 +47,7 @@ K_BAND = (1e4, 1e5)
 FOLLOWER_BAND = (1e5, 3e6)
 INJECTION_BAND = (1e5, 1e6)
 SECOND_BAND = (1e5, 1e7)
+FIRST_BAND = (1e5, 2e7)
 COUPLING_BAND = (1e5, 1e7)
 
 # DC sweeps, kept short because at ss_1v62_0c every point of the pixel takes a gmin-stepped operating point
@@ -73,7 +74,8 @@ UNITS = {"cf": ("ff", 1e15), "tau_rise": ("ns", 1e9), "tau_rise2": ("ns", 1e9), 
          "vin": ("v", 1), "ik": ("na", 1e9), "n_ut": ("mv", 1e3), "c_tail": ("ff", 1e15), "c_gate": ("ff", 1e15),
          "sink_error": ("pct", 1e2), "cl": ("pf", 1e12), "n_ut_sink": ("mv", 1e3), "a_sf": ("v_per_v", 1),
          "vsf0": ("v", 1), "tau_sf": ("ns", 1e9), "n_ut_sf": ("mv", 1e3), "a_vth": ("v_per_v", 1),
-         "vthf0": ("v", 1), "couple": ("pct", 1e2), "tau_couple": ("ns", 1e9), "vt16": ("mv", 1e3), "lsb": ("mv", 1e3), "tau_disc": ("ns", 1e9),
+         "vthf0": ("v", 1), "couple": ("pct", 1e2), "tau_couple": ("ns", 1e9), "vt16": ("mv", 1e3),
+         "lsb": ("mv", 1e3), "tau_disc": ("ns", 1e9), "miller": ("pct", 1e2),
          "tau_second": ("ns", 1e9), "second_width": ("mv", 1e3), "second_trip": ("half_swings", 1),
          "shift_width": ("half_swings", 1), "tau_shift": ("ns", 1e9), "schmitt_rise": ("of_supply", 1),
          "schmitt_fall": ("of_supply", 1), "tau_schmitt": ("ns", 1e9), "cinj": ("ff", 1e15)}
@@ -241,14 +243,26 @@ def coupling_fit(frequencies, response, band=COUPLING_BAND):
     return product / tau, tau
 
 
-def corner_frequency(frequencies, magnitudes):
-    """First frequency where the magnitude falls to 1/sqrt(2) of its first value, interpolated in log f."""
-    level = magnitudes[0] / math.sqrt(2)
-    for k in range(1, len(frequencies)):
-        if magnitudes[k - 1] >= level > magnitudes[k]:
-            share = (magnitudes[k - 1] - level) / (magnitudes[k - 1] - magnitudes[k])
-            return math.exp(math.log(frequencies[k - 1]) + share * math.log(frequencies[k] / frequencies[k - 1]))
-    raise ModelError("the response has no corner")
+def first_stage_fit(frequencies, response, tau_second, band=FIRST_BAND):
+    """The first stage's pole and the second stage's pull on it, from its response H to the overdrive with the
+    second stage at its middle: 1/H = (1 + s tau + s M / (1 + s tau_second)) / g, fitted as
+    (1 + s tau_second) / H = (1 + s (tau_second + tau + M) + s^2 tau_second tau) / g. Returns tau and M."""
+    rows, rhs = [], []
+    for frequency, value in band_points(frequencies, *band, response):
+        s = 2j * math.pi * frequency
+        target = (1 + s * tau_second) / value
+        weight = 1 / abs(target)
+        row = [1 + 0j, s, s * s]
+        rows += [[term.real * weight for term in row], [term.imag * weight for term in row]]
+        rhs += [target.real * weight, target.imag * weight]
+    inverse_gain, linear, square = least_squares(rows, rhs)
+    if inverse_gain <= 0:
+        raise ModelError(f"the first stage's gain fitted to {1 / inverse_gain:.3g}")
+    tau = square / inverse_gain / tau_second
+    loading = linear / inverse_gain - tau_second - tau
+    if tau <= 0 or loading < 0:
+        raise ModelError(f"the first stage fitted to a pole of {tau * 1e9:.3g} ns and a pull of {loading * 1e9:.3g} ns")
+    return tau, loading
 
 
 def follower_response(times, drive, tau, slope_voltage):
@@ -722,12 +736,15 @@ def discriminator(folder, vsf0, a_vth, vthf0):
 
     # second stage
     frequencies, (outa, outb, vsf, vthf, second) = complex_columns(Path(folder, "model_first_stage.dat"), 5)
-    gains = [abs((b - a) / (t - f)) for a, b, f, t in zip(outa, outb, vsf, vthf)]
     _, tau_second = single_pole(frequencies, [x / (a - b) for x, a, b in zip(second, outa, outb)], SECOND_BAND)
     analog = real_columns(Path(folder, "model_flip_16.dat"), 6)[1][5]
-    second_gain = abs(second[0] / (vthf[0] - vsf[0]))
-    return {"vt16": thresholds[16], "lsb": lsb, "tau_disc": 1 / (2 * math.pi * corner_frequency(frequencies, gains)),
-            "tau_second": tau_second, "second_width": sum(analog) / len(analog) / 2 / second_gain,
+    supply = sum(analog) / len(analog)
+    second_width = supply / 2 / abs(second[0] / (vthf[0] - vsf[0]))
+    tau_disc, loading = first_stage_fit(frequencies, [(b - a) / (f - t) for a, b, f, t in zip(outa, outb, vsf, vthf)],
+                                        tau_second)
+    return {"vt16": thresholds[16], "lsb": lsb, "tau_disc": tau_disc,
+            "miller": loading * second_width / (tau_disc * supply / 2),
+            "tau_second": tau_second, "second_width": second_width,
             "second_trip": output["second_trip"], "shift_width": output["shift_width"],
             "schmitt_rise": output["schmitt_rise"], "schmitt_fall": output["schmitt_fall"], "flip_vth": output["vth"]}
 

@@ -47,9 +47,10 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
 
   // discriminator
   parameter real tau_disc = 5e-9 from (0:inf);      // first-stage pole
+  parameter real miller = 0 from [0:1);             // first stage's pull per volt of X, by the second stage's gates
   parameter real tau_second = 0 from [0:inf);       // second-stage pole
   parameter real second_width = 1e-3 from (0:inf);  // overdrive per half swing of the second stage, at its middle
-  parameter real second_trip = 0 from (-1:1);       // second stage where HIT falls at DC, in half swings from its middle
+  parameter real second_trip = 0 from (-1:1);       // X where HIT falls at DC, in half swings below its middle
   parameter real shift_width = 0.1 from (0:inf);    // second stage, in half swings, that takes Z from 12% to 88%
   parameter real tau_shift = 0.3e-9 from (0:inf);   // level shift's output pole
   parameter real schmitt_rise = 0.6 from (0:1);     // Z over the supply where HIT rises
@@ -119,17 +120,19 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
     vthf = vthf0 + a_vth * V(VTH, VSS);
     threshold = vt16 + offset - (code - 16 * (1 + step_error4)) * lsb;
 
-    // Discriminator: VTHF follows a fast step of VSF by couple through the pair's tail, and its follower pulls it
-    // back in tau_couple. Then the first stage as one pole, then the second stage, whose node integrates the first stage's
-    // output against its own output conductance and flattens at its rails. V(second) is that output over
-    // second_width, shifted so that the node stands at second_trip at the DC threshold, and X stands at
-    // x = V(second) / (1 + V(second)^4)^(1/4) half swings below its middle.
+    // Discriminator. VTHF follows a fast step of VSF by couple through the pair's tail, and its follower pulls it
+    // back in tau_couple.
     I(coupled) <+ tau_couple * ddt(V(coupled)) + V(coupled) - couple * tau_couple * ddt(V(follower));
-    I(first) <+ tau_disc * ddt(V(first)) + V(first) - (V(follower) - vthf - V(coupled) - threshold);
-    trip = second_trip / pow(1 - pow(second_trip, 4), 0.25);
-    I(second) <+ tau_second * ddt(V(second) / pow(1 + pow(V(second), 4), 0.25)) + V(second)
-               - (V(first) / second_width + trip);
+
+    // The second stage's node integrates the first stage's output against its own output conductance and flattens
+    // at its rails. V(second) is that output over second_width, shifted so that X stands at second_trip at the DC
+    // threshold, and X stands at x = V(second) / (1 + V(second)^4)^(1/4) half swings below its middle. The first
+    // stage is one pole, and X pulls on it through the second stage's gates as X moves.
     x = V(second) / pow(1 + pow(V(second), 4), 0.25);
+    I(first) <+ tau_disc * ddt(V(first) + miller * supply / 2 * x) + V(first)
+              - (V(follower) - vthf - V(coupled) - threshold);
+    trip = second_trip / pow(1 - pow(second_trip, 4), 0.25);
+    I(second) <+ tau_second * ddt(x) + V(second) - (V(first) / second_width + trip);
 
     // Level shift to VDDD: V(shift) is Z over the supply, which rises as X falls and stands at schmitt_fall at
     // the DC threshold. 1.317 = atanh(0.76) spreads 12% to 88% over shift_width.
@@ -139,7 +142,8 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
     // Schmitt trigger and output inverter: V(schmitt) is HIT over the supply. Its own state moves the trip from
     // schmitt_rise to schmitt_fall, so it holds either state between them. Nothing feeds back ahead of Z.
     schmitt_trip = schmitt_rise + (schmitt_fall - schmitt_rise) * V(schmitt);
-    I(schmitt) <+ tau_schmitt * ddt(V(schmitt)) + V(schmitt) - 0.5 * (1 + tanh((V(shift) - schmitt_trip) / schmitt_width));
+    I(schmitt) <+ tau_schmitt * ddt(V(schmitt)) + V(schmitt)
+                  - 0.5 * (1 + tanh((V(shift) - schmitt_trip) / schmitt_width));
     I(HIT, VSS) <+ g_pin * (V(HIT, VSS) - supply * V(schmitt));
   end
 endmodule

@@ -136,13 +136,14 @@ def test_single_pole_gain_and_time_constant():
         model.single_pole(FREQUENCIES, [0.86 / (1 - 2j * math.pi * frequency * 17e-9) for frequency in FREQUENCIES])
 
 
-def test_corner_frequency_of_a_pole_and_the_first_of_two_falls():
-    magnitudes = [abs(1 / (1 + 1j * frequency / 45e6)) for frequency in FREQUENCIES]
-    assert model.corner_frequency(FREQUENCIES, magnitudes) == pytest.approx(45e6, rel=0.01)
-    dips = [1.0, 0.9, 0.6, 0.9, 0.5, 0.2]
-    assert model.corner_frequency([1.0, 2.0, 3.0, 4.0, 5.0, 6.0], dips) < 3.0
+def test_first_stage_fit_separates_the_pole_and_the_pull():
+    response = [1.006 / (1 + s * 4.1e-9 + s * 6e-9 / (1 + s * 47e-9))
+                for s in (2j * math.pi * frequency for frequency in FREQUENCIES)]
+    tau, loading = model.first_stage_fit(FREQUENCIES, response, 47e-9)
+    assert tau == pytest.approx(4.1e-9, rel=1e-6)
+    assert loading == pytest.approx(6e-9, rel=1e-6)
     with pytest.raises(model.ModelError):
-        model.corner_frequency([1.0, 2.0, 3.0], [1.0, 0.9, 0.8])
+        model.first_stage_fit(FREQUENCIES, [-value for value in response], 47e-9)
 
 
 def test_follower_response_is_a_pole_when_small_and_slews_when_falling():
