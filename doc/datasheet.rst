@@ -536,10 +536,26 @@ long: the threshold dispersion of many pixels, the time walk over the whole char
 equations follow the circuit. The CSA integrates on Cf with a second-order closed-loop rise and a slew limit. The
 Krummenacher pair splits its tail current exponentially between the input and node K, whose capacitor and M4 form
 the slow leakage loop. The follower is a source follower in weak inversion, and the threshold moves by the DAC code
-times the LSB from its value at code 16, with an offset and an error for each bit. The discriminator is one pole
-followed by a saturating second stage. The model bench (``leopix/model.py``) takes every parameter from block runs of
-the transistors at the same corner, never from the pulse it is compared on. Its 2 fC peak at the discriminator input
-agrees with the extracted pixel within the row model_agreement.
+times the LSB from its value at code 16, with an offset and an error for each bit. The model bench
+(``leopix/model.py``) takes every parameter from block runs of the transistors at the same corner, never from the
+pulses it is compared on. Its 2 fC peak at the discriminator input agrees with the extracted pixel within the row
+model_agreement.
+
+The discriminator follows the repaired circuit. VTHF rises with a fast step of VSF through the pair's tail until its
+follower restores it, a high pass fitted on the block AC run. The first stage is one pole, and X pulls it back
+through the second stage's gates as X moves, both fitted together on the first stage's AC response. The second
+stage integrates onto X and flattens at its rails. After X come the level shift to VDDD, the Schmitt trigger and the
+output inverter, so HIT swings rail to rail with a hysteresis of about 0.5 mV at the pair (0.14 LSB at
+tt_1v80_27c), and nothing after X feeds back into the first stage. The Schmitt trigger is a state equation with
+tanh trips, since OpenVAF compiles continuous-time Verilog-A only. Its trips and the level shift's width come from
+a slow ramp of VTH up through the flip at code 16 and back, and the time constants of the level shift and of the
+Schmitt trigger with the inverter from a 5 fC hit. The DC threshold of the model is the point where HIT falls as
+VTH rises.
+
+The bench also compares HIT's edge after hits of 1.5, 2 and 8 fC in one transient on each, with VTH 40 mV above the
+DC flip at code 16. The model comes 1.0 to 2.5 ns early at tt_1v80_27c and up to 3.1 ns early at ff_1v98_70c, against
+an aim of 1 ns, because its CSA starts rising at once where the transistors' VCSA first dips through Cf. That aim
+is an open item.
 
 .. list-table::
    :header-rows: 1

@@ -7,8 +7,8 @@ a second review, held by hand on the repairs of the first whole pixel, and rows 
 and 26 come from a third review of the model, the spread and logic benches, the reset test and the flow, by a
 reviewer who read them with the specification and the plan and ran short simulations of the rows' benches, Icarus
 runs of the RTL and a numpy emulation of the search. Row 27 is a repair after the drawn core, from runs of the
-extracted pixel on steps of its analog supply and ground. Every fix below is in the circuit, the logic or the benches,
-and no limit was eased.
+extracted pixel on steps of its analog supply and ground. Row 28 brings the model after the repaired
+discriminator. Every fix below is in the circuit, the logic or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +213,11 @@ and no limit was eased.
      - The sensor returns to the pixel's VSSA, as the datasheet states. VTH reaches the threshold follower through
        140 kOhm of generic poly and 1.1 pF of MIM to VSSA (about 150 ns), which leaves 6.4 to 7.0 mV for a 20 mV step.
      - row ground_step at every corner (ground bench, which also prints the sensor on the bench's ground); noise bench
+   * - 28
+     - After the discriminator gained its level shift, Schmitt trigger and output inverter after X, the model still
+       ended at the second stage, so its HIT had no hysteresis and came 3 to 4 ns before the extracted pixel's.
+     - medium
+     - The model has the level shift, the Schmitt trigger as a state equation and the inverter after X, VTHF's rise
+       with VSF, and the pull of X on the first stage, each from block runs at the bench's corner. Its edge still
+       comes 2.4 to 3.1 ns early at the worst of 1.5, 2 and 8 fC, against an aim of 1 ns that is on the pending list.
+     - model bench at every corner (row model_agreement, figure edge_error_ns); spread, timewalk and logic benches

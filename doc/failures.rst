@@ -468,3 +468,48 @@ plot that was current then, so the transient's own plot could not see them. Ever
 and the sensor-on-ground figures were printed as the indices of an unfilled vector. The bench now keeps its
 constants in the const plot and reads them back after each transient, and signoff fails a run on any ngspice error
 line, which is how this one showed.
+
+Model HIT edge early against the transistors
+--------------------------------------------
+The model bench compares HIT's edge after hits of 1.5, 2 and 8 fC in one transient on the extracted pixel and one
+on the model, with VTH 40 mV above the DC flip at code 16. The aim is 1 ns at every corner. Before the repaired
+discriminator, the model's edge came 3 to 4 ns early (time walk on the model against the tot bench). Three
+versions of the model were run through the whole bench (model bench, extracted core):
+
+- The level shift, Schmitt trigger and output inverter after X, with their trips from a VTH ramp and their time
+  constants from the 5 fC hit (commit a322ae1): 3.69 ns at tt_1v80_27c, the model early at every charge.
+- VTHF rising with VSF, which the transistors show as 2.9 mV at 1.5 fC and 7.5 mV at 8 fC 35 ns after the hit. The
+  pair's tail drags VTHF and its follower restores it, a high pass of 7.3% and 19.2 ns in the block AC run
+  (commit cfbf308): 3.28, 2.60 and 4.33 ns at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c.
+- The first stage's pole together with the pull of X through the second stage's gates, fitted on the first
+  stage's AC response with the second stage at its middle (4.10 ns and 1.6% of X at tt_1v80_27c, where the corner
+  frequency alone had given 3.54 ns) (commit ce3b49b): 2.48, 2.40 and 3.13 ns. This version was kept.
+
+Four more changes were run by hand on the model at tt_1v80_27c with the transistors' edges of the same bench, and
+none was kept. A softer approach of X to its rail, as the DC sweep of X shows it, made the model 1.2 to 2.2 ns
+earlier. A first stage of two diode-loaded sides, whose losing side settles slowly, reached 0.5 to 1.0 ns with the
+pair's swing set to twice the diode current, but the DC sweep of OUTA and OUTB shows no starved diode within 67 mV
+of overdrive, and a fit on the 5 fC hit ran to the linear limit. Feeding VCSA back by a share of the charge not
+yet on Cf moved the 8 fC edge far more than the 2 fC one (0.1 of it gave 1.6 ns early at 2 fC and 2.3 ns late at 8
+fC). A limit on how fast the rise can gather speed helped at 8 fC alone (from 2.6 to 1.9 ns early at 4e7 V/s).
+
+Driven by the transistors' own VSF and VTHF, the model's discriminator carries X through the level shift within
+0.4 ns at the three charges. What is left comes from the CSA. At 2 fC IN drops by 12 mV and at 8 fC by 50 mV, so the
+input device loses more than the 0.5 uA of the cascode and VCSA dips by 0.6 and 3.0 mV through Cf before it rises.
+The model's rise, fitted below 10 MHz, starts at once and reaches the threshold 1.3 and 1.8 ns early. The aim stays
+open in the pending list. An input node with its own capacitance and the cascode's current limits is the next step.
+
+DC sweeps across the Schmitt trigger
+------------------------------------
+The model bench first read the Schmitt trigger's trips from DC sweeps of VTH up and down in 10 uV steps. HIT flipped
+11 times in the sweep up at tt_1v80_27c and its down sweep took 83 s: inside the hysteresis ngspice fell back to
+gmin stepping at most points and landed on either state. The trips now come from one transient in which VTH ramps
+6 mV up and back in 10 us, slowly against the discriminator's poles and the VTH filter (12 s at tt_1v80_27c). The
+hysteresis is 0.5 mV at the pair there (0.14 LSB), and the DC sweeps of the other benches read a point inside it.
+
+Hand-run decks without signoff's ngspice settings
+-------------------------------------------------
+A copy of the model bench's transistor deck run by hand put HIT 0.5 to 1.0 ns earlier than the bench did. Signoff
+runs ngspice with its own .spiceinit (ngbehavior=hsa among others), which changes the result.
+Hand-run checks of a bench's figures now copy that file beside the deck. OpenVAF also rejects ``release`` as an
+identifier, like ``slew``.

@@ -159,18 +159,21 @@ The Verilog-A model (`model/pixel.va`, built by OpenVAF) stands in for the pixel
 the long sweeps. `model/pixel_analog.spice` gives it the pins of the pixel without its trim logic, so the pixel
 benches' drive runs it unchanged. The model bench (`leopix/model.py`) takes every parameter from block runs of the
 transistors at the corner it runs at, with the extracted core and the other blocks as schematics, and none from the
-2 fC pulse that it is judged on. The Krummenacher tail current and the pair's slope come from a DC sweep of the
-sensor leakage past compensation, where M4 is off and the left branch carries the leakage, and M4's slope from the
-same sweep below it. Cf, the closed-loop rise and the Krummenacher tail capacitance come from the AC response to a
-current at IN, and the followers from DC sweeps of VREF and VTH and one pole in AC. The follower's large-signal slope
-and the CSA's slew rate come from a 5 fC hit. The DC threshold, LSB and HIT's transition come from DC flips at codes
-15, 16 and 17, and both discriminator stages from AC at code 16. The bench then runs the model and the transistors
-on the same 2 fC hit and prints the model's peak at the discriminator input against theirs. It stops with an error
-if an operating point came from ngspice's transient fallback, or if `build/model/pixel.osdi` is missing or older than
-its source. The second-order closed-loop rise and the source follower's exponential rise carry most of the
-agreement (doc/failures.rst). On the model (`make timewalk` on commit e53043b) HIT comes 3 to 4 ns earlier than on
-the extracted pixel (tot bench, `make plots` on commit fa8976c) and the time walk is about 1 ns longer, because the
-transistor CSA starts about 2 ns late on large hits.
+pulses that it is judged on. The Krummenacher tail current and the pair's slope come from a DC sweep of the sensor
+leakage past compensation, where M4 is off and the left branch carries the leakage, and M4's slope from the same
+sweep below it. Cf, the closed-loop rise and the Krummenacher tail capacitance come from the AC response to a
+current at IN, and the followers from DC sweeps of VREF and VTH and one pole in AC. The follower's large-signal
+slope and the CSA's slew rate come from a 5 fC hit. The LSB comes from DC flips at codes 15 and 17. The first
+stage's pole and the pull of X on it come from AC at code 16, fitted together, and the second stage from the same
+run. VTHF's rise with VSF comes from the AC response to a current at IN. A ramp of VTH up through the flip at code
+16 and back gives the DC threshold (where HIT falls), the level shift's width and the Schmitt trigger's two trips,
+and the 5 fC hit gives their time constants. The bench then runs the model and the transistors on the same 2 fC hit
+and prints the model's peak at the discriminator input against theirs, and runs one transient on each with hits of
+1.5, 2 and 8 fC and prints HIT's edges and the worst difference (`edge_error_ns`). It stops with an error if an
+operating point came from ngspice's transient fallback, or if `build/model/pixel.osdi` is missing or older than its
+source. The second-order closed-loop rise and the source follower's exponential rise carry most of the peak's
+agreement (design failures). The model's edge comes 1.0 to 3.1 ns early, against an aim of 1 ns that stays open,
+because the transistor VCSA dips through Cf on large hits and starts late, and the model's does not.
 
 The spread bench (`leopix/spread.py`, row threshold_spread) runs at every corner. It takes the model card as the
 model bench does, calibrates VTH on the model pixel without mismatch until 0.6 fC at code 16 just fires, and holds
