@@ -140,8 +140,13 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
     I(shift) <+ tau_shift * ddt(V(shift)) + V(shift) - z_target;
 
     // Schmitt trigger and output inverter: V(schmitt) is HIT over the supply. Its own state moves the trip from
-    // schmitt_rise to schmitt_fall, so it holds either state between them. Nothing feeds back ahead of Z.
-    schmitt_trip = schmitt_rise + (schmitt_fall - schmitt_rise) * V(schmitt);
+    // schmitt_rise to schmitt_fall, so it holds either state between them. Nothing feeds back ahead of Z. An
+    // operating point and a DC sweep use schmitt_fall alone, where the DC threshold lies: with the hysteresis a DC
+    // sweep of many model pixels stepped gmin at nearly every point.
+    if (analysis("static"))
+      schmitt_trip = schmitt_fall;
+    else
+      schmitt_trip = schmitt_rise + (schmitt_fall - schmitt_rise) * V(schmitt);
     I(schmitt) <+ tau_schmitt * ddt(V(schmitt)) + V(schmitt)
                   - 0.5 * (1 + tanh((V(shift) - schmitt_trip) / schmitt_width));
     I(HIT, VSS) <+ g_pin * (V(HIT, VSS) - supply * V(schmitt));
