@@ -550,7 +550,8 @@ tt_1v80_27c), and nothing after X feeds back into the first stage. The Schmitt t
 tanh trips, since OpenVAF compiles continuous-time Verilog-A only. Its trips and the level shift's width come from
 a slow ramp of VTH up through the flip at code 16 and back, and the time constants of the level shift and of the
 Schmitt trigger with the inverter from a 5 fC hit. The DC threshold of the model is the point where HIT falls as
-VTH rises.
+VTH rises. In an operating point and a DC sweep the Schmitt trigger trips there alone, so a DC sweep of many model
+pixels has one solution at every point.
 
 The bench also compares HIT's edge after hits of 1.5, 2 and 8 fC in one transient on each, with VTH 40 mV above the
 DC flip at code 16. The model comes 1.0 to 2.5 ns early at tt_1v80_27c and up to 3.1 ns early at ff_1v98_70c, against

@@ -622,6 +622,12 @@ gmin stepping at most points and landed on either state. The trips now come from
 6 mV up and back in 10 us, slowly against the discriminator's poles and the VTH filter (12 s at tt_1v80_27c). The
 hysteresis is 0.5 mV at the pair there (0.14 LSB), and the DC sweeps of the other benches read a point inside it.
 
+The model had the same trouble. With the Schmitt trigger's hysteresis in every analysis, the logic bench's fine DC
+sweep of 1,664 model pixels stepped gmin at nearly every point and had not finished after 6 minutes. In an operating
+point and a DC sweep the model's Schmitt trigger now trips at its falling point alone, where its DC threshold is
+defined, and keeps the hysteresis in a transient: a model pixel's DC sweep up and down then flips at one VTH, and a
+VTH ramp in a transient flips 0.45 mV apart at tt_1v80_27c.
+
 Hand-run decks without signoff's ngspice settings
 -------------------------------------------------
 A copy of the model bench's transistor deck run by hand put HIT 0.5 to 1.0 ns earlier than the bench did. Signoff
