@@ -628,6 +628,13 @@ point and a DC sweep the model's Schmitt trigger now trips at its falling point 
 defined, and keeps the hysteresis in a transient: a model pixel's DC sweep up and down then flips at one VTH, and a
 VTH ramp in a transient flips 0.45 mV apart at tt_1v80_27c.
 
+Spread bench stalled on the pull of X
+-------------------------------------
+With the pull of X on the first stage written as ddt(x) in the first stage's equation, the spread bench's first
+trim deck at ss_1v62_0c stopped at 456 ns with "Timestep too small" on a firing pixel's first-stage node, while
+the same deck ran with the pull at half its fitted size or with Gear integration (50 s). X's rate now comes from the
+second stage's own equation, the same in exact arithmetic, and the deck runs under the trapezoidal rule in 38 s.
+
 Hand-run decks without signoff's ngspice settings
 -------------------------------------------------
 A copy of the model bench's transistor deck run by hand put HIT 0.5 to 1.0 ns earlier than the bench did. Signoff

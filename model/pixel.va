@@ -129,10 +129,10 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
     // threshold, and X stands at x = V(second) / (1 + V(second)^4)^(1/4) half swings below its middle. The first
     // stage is one pole, and X pulls on it through the second stage's gates as X moves.
     x = V(second) / pow(1 + pow(V(second), 4), 0.25);
-    I(first) <+ tau_disc * ddt(V(first) + miller * supply / 2 * x) + V(first)
-              - (V(follower) - vthf - V(coupled) - threshold);
     trip = second_trip / pow(1 - pow(second_trip, 4), 0.25);
     I(second) <+ tau_second * ddt(x) + V(second) - (V(first) / second_width + trip);
+    I(first) <+ tau_disc * ddt(V(first)) + V(first) - (V(follower) - vthf - V(coupled) - threshold)
+              + tau_disc * miller * supply / 2 * (V(first) / second_width + trip - V(second)) / tau_second;
 
     // Level shift to VDDD: V(shift) is Z over the supply, which rises as X falls and stands at schmitt_fall at
     // the DC threshold. 1.317 = atanh(0.76) spreads 12% to 88% over shift_width.
