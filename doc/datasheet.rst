@@ -556,7 +556,52 @@ pixels has one solution at every point.
 The bench also compares HIT's edge after hits of 1.5, 2 and 8 fC in one transient on each, with VTH 40 mV above the
 DC flip at code 16. The model comes 1.0 to 2.5 ns early at tt_1v80_27c and up to 3.1 ns early at ff_1v98_70c, against
 an aim of 1 ns, because its CSA starts rising at once where the transistors' VCSA first dips through Cf. That aim
-is an open item.
+is an open item. The table gives the discriminator's new parameters and the edges (model bench on commit a4cab78,
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, commit a4cab78)
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - VTHF's share of a fast VSF step (%), restored in (ns)
+     - 7.3, 19.2
+     - 6.4, 21.0
+     - 8.3, 18.3
+   * - first-stage pole (ns), pull of X on it (% of X)
+     - 4.10, 1.59
+     - 4.36, 1.40
+     - 4.09, 1.74
+   * - second-stage pole (ns)
+     - 46.8
+     - 41.7
+     - 51.4
+   * - Schmitt trips, rising and falling (of VDDD)
+     - 0.649, 0.405
+     - 0.695, 0.368
+     - 0.644, 0.429
+   * - level shift and Schmitt trigger time constants (ns)
+     - 0.48, 0.34
+     - 0.74, 0.37
+     - 0.28, 0.30
+   * - HIT edge after 1.5 fC, extracted and model (ns)
+     - 38.66, 37.46
+     - 41.23, 40.27
+     - 38.24, 36.44
+   * - HIT edge after 2 fC, extracted and model (ns)
+     - 34.26, 32.46
+     - 35.96, 34.47
+     - 34.42, 31.84
+   * - HIT edge after 8 fC, extracted and model (ns)
+     - 29.24, 26.76
+     - 30.57, 28.17
+     - 29.26, 26.14
+   * - worst edge difference (ns), aim 1
+     - 2.48
+     - 2.40
+     - 3.13
 
 .. list-table::
    :header-rows: 1
