@@ -554,7 +554,7 @@ VTH rises. In an operating point and a DC sweep the Schmitt trigger trips there 
 pixels has one solution at every point.
 
 The bench also compares HIT's edge after hits of 1.5, 2 and 8 fC in one transient on each, with VTH 40 mV above the
-DC flip at code 16. The model comes 1.0 to 2.5 ns early at tt_1v80_27c and up to 3.1 ns early at ff_1v98_70c, against
+DC flip at code 16. The model comes 1.2 to 2.5 ns early at tt_1v80_27c and up to 3.1 ns early at ff_1v98_70c, against
 an aim of 1 ns, because its CSA starts rising at once where the transistors' VCSA first dips through Cf. That aim
 is an open item. The table gives the discriminator's new parameters and the edges (model bench on commit a4cab78,
 extracted core).
