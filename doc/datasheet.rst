@@ -524,9 +524,12 @@ calibrated for 0.6 fC at code 16.
      - 9.49
      - 10.16
 
-The model's HIT comes 3 to 4 ns earlier than the transistors', and its walk is about 1 ns longer, because the
-transistor CSA starts about 2 ns late on large hits and the model does not. The stretch row on time walk is judged
-on the transistors, where it is met at every corner.
+The model's HIT in the plot and the table comes 3 to 4 ns earlier than the transistors', and its walk is about 1 ns
+longer, because the transistor CSA starts about 2 ns late on large hits and the model does not. With the
+discriminator after X in the model, ``make timewalk`` on commit a4cab78 gives a walk of 9.95, 9.90 and 10.74 ns and a
+time over threshold at 8 fC of 0.627, 0.690 and 0.582 us at the three corners, and the model bench puts the model's
+edge 1.0 to 3.1 ns early (see Model). The plot has not been redrawn from that run. The stretch row on time walk is
+judged on the transistors, where it is met at every corner.
 
 Model
 -----
