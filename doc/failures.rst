@@ -602,14 +602,14 @@ versions of the model were run through the whole bench (model bench, extracted c
 
 Four more changes were run by hand on the model at tt_1v80_27c with the transistors' edges of the same bench, and
 none was kept. A softer approach of X to its rail, as the DC sweep of X shows it, made the model 1.2 to 2.2 ns
-earlier. A first stage of two diode-loaded sides, whose losing side settles slowly, reached 0.5 to 1.0 ns with the
+earlier. A first stage of two diode-loaded sides, whose losing side settles slowly, came 0.5 to 1.0 ns late with the
 pair's swing set to twice the diode current, but the DC sweep of OUTA and OUTB shows no starved diode within 67 mV
 of overdrive, and a fit on the 5 fC hit ran to the linear limit. Feeding VCSA back by a share of the charge not
 yet on Cf moved the 8 fC edge far more than the 2 fC one (0.1 of it gave 1.6 ns early at 2 fC and 2.3 ns late at 8
 fC). A limit on how fast the rise can gather speed helped at 8 fC alone (from 2.6 to 1.9 ns early at 4e7 V/s).
 
-Driven by the transistors' own VSF and VTHF, the model's discriminator carries X through the level shift within
-0.4 ns at the three charges. What is left comes from the CSA. At 2 fC IN drops by 12 mV and at 8 fC by 50 mV, so the
+Driven by the transistors' own VSF and VTHF of the same bench, a numpy copy of the model's two discriminator stages
+with the tt_1v80_27c card takes X past the level shift's trip within 0.4 ns of the transistors at the three charges. What is left comes from the CSA. At 2 fC IN drops by 12 mV and at 8 fC by 50 mV, so the
 input device loses more than the 0.5 uA of the cascode and VCSA dips by 0.6 and 3.0 mV through Cf before it rises.
 The model's rise, fitted below 10 MHz, starts at once and reaches the threshold 1.3 and 1.8 ns early. The aim stays
 open in the pending list. An input node with its own capacitance and the cascode's current limits is the next step.
