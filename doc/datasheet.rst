@@ -535,9 +535,12 @@ calibrated for 0.6 fC at code 16.
      - 9.49
      - 10.16
 
-The model's HIT comes 3 to 4 ns earlier than the transistors', and its walk is about 1 ns longer, because the
-transistor CSA starts about 2 ns late on large hits and the model does not. The stretch row on time walk is judged
-on the transistors, where it is met at every corner.
+The model's HIT in the plot and the table comes 3 to 4 ns earlier than the transistors', and its walk is about 1 ns
+longer, because the transistor CSA starts about 2 ns late on large hits and the model does not. With the
+discriminator after X in the model, ``make timewalk`` on commit a4cab78 gives a walk of 9.95, 9.90 and 10.74 ns and a
+time over threshold at 8 fC of 0.627, 0.690 and 0.582 us at the three corners, and the model bench puts the model's
+edge 1.0 to 3.1 ns early (see Model). The plot has not been redrawn from that run. The stretch row on time walk is
+judged on the transistors, where it is met at every corner.
 
 Model
 -----
@@ -547,10 +550,72 @@ long: the threshold dispersion of many pixels, the time walk over the whole char
 equations follow the circuit. The CSA integrates on Cf with a second-order closed-loop rise and a slew limit. The
 Krummenacher pair splits its tail current exponentially between the input and node K, whose capacitor and M4 form
 the slow leakage loop. The follower is a source follower in weak inversion, and the threshold moves by the DAC code
-times the LSB from its value at code 16, with an offset and an error for each bit. The discriminator is one pole
-followed by a saturating second stage. The model bench (``leopix/model.py``) takes every parameter from block runs of
-the transistors at the same corner, never from the pulse it is compared on. Its 2 fC peak at the discriminator input
-agrees with the extracted pixel within the row model_agreement.
+times the LSB from its value at code 16, with an offset and an error for each bit. The model bench
+(``leopix/model.py``) takes every parameter from block runs of the transistors at the same corner, never from the
+pulses it is compared on. Its 2 fC peak at the discriminator input agrees with the extracted pixel within the row
+model_agreement.
+
+The discriminator follows the repaired circuit. VTHF rises with a fast step of VSF through the pair's tail until its
+follower restores it, a high pass fitted on the block AC run. The first stage is one pole, and X pulls it back
+through the second stage's gates as X moves, both fitted together on the first stage's AC response. The second
+stage integrates onto X and flattens at its rails. After X come the level shift to VDDD, the Schmitt trigger and the
+output inverter, so HIT swings rail to rail with a hysteresis of about 0.5 mV at the pair (0.14 LSB at
+tt_1v80_27c), and nothing after X feeds back into the first stage. The Schmitt trigger is a state equation with
+tanh trips, since OpenVAF compiles continuous-time Verilog-A only. Its trips and the level shift's width come from
+a slow ramp of VTH up through the flip at code 16 and back, and the time constants of the level shift and of the
+Schmitt trigger with the inverter from a 5 fC hit. The DC threshold of the model is the point where HIT falls as
+VTH rises. In an operating point and a DC sweep the Schmitt trigger trips there alone, so a DC sweep of many model
+pixels has one solution at every point.
+
+The bench also compares HIT's edge after hits of 1.5, 2 and 8 fC in one transient on each, with VTH 40 mV above the
+DC flip at code 16. The model comes 1.2 to 2.5 ns early at tt_1v80_27c and up to 3.1 ns early at ff_1v98_70c, against
+an aim of 1 ns, because its CSA starts rising at once where the transistors' VCSA first dips through Cf. That aim
+is an open item. The table gives the discriminator's new parameters and the edges (model bench on commit a4cab78,
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, commit a4cab78)
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - VTHF's share of a fast VSF step (%), restored in (ns)
+     - 7.3, 19.2
+     - 6.4, 21.0
+     - 8.3, 18.3
+   * - first-stage pole (ns), pull of X on it (% of X)
+     - 4.10, 1.59
+     - 4.36, 1.40
+     - 4.09, 1.74
+   * - second-stage pole (ns)
+     - 46.8
+     - 41.7
+     - 51.4
+   * - Schmitt trips, rising and falling (of VDDD)
+     - 0.649, 0.405
+     - 0.695, 0.368
+     - 0.644, 0.429
+   * - level shift and Schmitt trigger time constants (ns)
+     - 0.48, 0.34
+     - 0.74, 0.37
+     - 0.28, 0.30
+   * - HIT edge after 1.5 fC, extracted and model (ns)
+     - 38.66, 37.46
+     - 41.23, 40.27
+     - 38.24, 36.44
+   * - HIT edge after 2 fC, extracted and model (ns)
+     - 34.26, 32.46
+     - 35.96, 34.47
+     - 34.42, 31.84
+   * - HIT edge after 8 fC, extracted and model (ns)
+     - 29.24, 26.76
+     - 30.57, 28.17
+     - 29.26, 26.14
+   * - worst edge difference (ns), aim 1
+     - 2.48
+     - 2.40
+     - 3.13
 
 .. list-table::
    :header-rows: 1

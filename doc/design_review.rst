@@ -6,9 +6,9 @@ worked each case by hand. Rows 9 and 10 came in later from a reading of the plan
 a second review, held by hand on the repairs of the first whole pixel, and rows 16 to 21 are those repairs. Rows 25
 and 26 come from a third review of the model, the spread and logic benches, the reset test and the flow, by a
 reviewer who read them with the specification and the plan and ran short simulations of the rows' benches, Icarus
-runs of the RTL and a numpy emulation of the search. Rows 27 and up are repairs of cases that no row named,
-found on the first drawn-core pixel. Every fix below is in the circuit, the logic or the benches,
-and no limit was eased.
+runs of the RTL and a numpy emulation of the search. Rows 27 to 32 are the repairs after the drawn core: cases that
+no row named, found on the first drawn-core pixel, the model that follows the repaired discriminator, and the trim
+transient and its run time. Every fix below is in the circuit, the logic or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +234,27 @@ and no limit was eased.
        (start-up 31 to 34 us).
      - rows recovery_sag and recovery_hit (recovery bench) at every corner; rows startup, enc, tot_monotonic,
        tot_8fc, baseline_shift and stability kept
+   * - 30
+     - After the discriminator gained its level shift, Schmitt trigger and output inverter after X, the model still
+       ended at the second stage, so its HIT had no hysteresis and came 3 to 4 ns before the extracted pixel's.
+     - medium
+     - The model has the level shift, the Schmitt trigger as a state equation and the inverter after X, VTHF's rise
+       with VSF, and the pull of X on the first stage, each from block runs at the bench's corner. Its edge still
+       comes 2.4 to 3.1 ns early at the worst of 1.5, 2 and 8 fC, against an aim of 1 ns that is on the pending list.
+     - model bench at every corner (row model_agreement, figure edge_error_ns); spread, timewalk and logic benches
+   * - 31
+     - In ``make trim`` at ff_1v98_70c a code flop (bit 4, a dfstp_1) flipped 12 ns after a gated clock edge with
+       its inputs and supplies steady, and the search ended 4 LSB off its DC best code. The SAR transient ran at
+       trtol=2, which let one step carry a latch node past its trip point.
+     - high
+     - The SAR transient runs at trtol=1, and the trim command fails when a code bit changes more than 2 ns away
+       from a decision edge, as it fails on an INJ pulse off the trial timing.
+     - row trim_search (five seeds at tt_1v80_27c); two seeds each at ss_1v62_0c and ff_1v98_70c by hand
+   * - 32
+     - CI took 33 to 36 minutes on 8 cores and 65 min 54 s on 2, against 30 and 90, and trtol=1 adds about 40% to
+       each trim seed.
+     - medium
+     - The search steps on a divided clock (a quarter of the edges at most flops, same pins and trial length). It did
+       not shorten the transient, because ngspice's cost follows whether a gated clock toggles, not its load
+       (design failures). The trim seed's time stays on the pending list.
+     - the CI times in the README; pending row ``trim_seed_time``
