@@ -1,0 +1,297 @@
+Verification
+============
+
+Every row of the specification and every row of the project's own is judged by ``signoff run`` on the benches and
+commands below. This page says what each of them drives and measures, how the long runs are made, and where
+things are. The figures themselves are in the README's results and in the datasheet.
+
+Benches of the pixel
+--------------------
+
+Every pixel bench drives each pin through a source impedance (1 kOhm on signal pins, 1 Ohm on supplies), loads
+HIT with a ``sky130_fd_sc_hd__inv_1``, and runs the 40 MHz clock into the trim logic, which stays clock-gated unless it
+searches. The logic stays as transistors where it acts or is loaded (pixel, ripple, power and the trim search).
+The noise, tot, leakage, start-up, discriminator and mismatch decks use the pixel without its trim logic
+(``spice/pixel_analog.spice``), which takes CODE from the pins' source impedance, and the trial timing deck wires the
+analog blocks alone. Benches that need a threshold first
+bisect VTH in six steps from 0.90 to 1.00 V until a 0.6 fC hit at code 16 just fires (``benches/calibrate.spice``),
+as a tester sets the global threshold. The start-up bench holds the clock low, because the logic sits in reset through the ramp.
+
+The noise bench checks its operating point against its own transient before the hit (VCSA, VSF, IN and the
+input device's current) and stops with an error when they differ. It first runs 95 ns of transient and takes VCSA,
+IN and the Krummenacher node K from its last point as the guess for the operating point, which then converges
+directly at every corner. Its report (``benches/noise_report.py``, ``post.log`` of each run) fails when ngspice
+needed gmin or source stepping for the .noise operating point, and names the five largest noise contributors. The
+stability bench likewise takes VCSA, IN and K from a first operating point as the guess for its two .ac runs, which then
+converge directly at every corner.
+
+The trim command (``leopix/trim.py``) calibrates VTH once on the pixel without mismatch and holds it for the seeded
+run, so each seed keeps its own offset. The SAR then runs on the whole pixel with the logic as transistors under
+Gear integration with a truncation error tolerance of 1 and a 5 ns step bound, for as long as the trial timing in
+``rtl/trim_sar.sv`` needs (5.8 us). The command prints the worst 20 to 80% edge of both gated clocks at the flops
+(``clock_slew_ns``). It stops with an error unless every INJ pulse sits within 2 ns of the RTL's trial timing
+(``injection_error_ns``), so a phase counter that skips a count fails the seed, and when a CODE pin changes more
+than 2 ns away from a decision edge, so a flop that flips by itself fails it too. The DC sweeps of all 32 codes
+run on the same seed with the logic's instance left out and its outputs held by sources. That instance is the last
+in the pixel, so the analog blocks draw the same mismatch, which the command checks on three operating-point
+voltages before it sweeps. The best code is the one whose DC threshold lies nearest the height of the SAR's own
+test pulse.
+
+The recovery bench (``benches/recovery.sp``, the pixel without its logic) puts a 10 fC hit at 0.5 us and a 0.8 fC hit
+2 us later, from a second source of its own, in one transient after the VTH calibration. It prints how far VSF
+stands below its baseline 1, 2 and 5 us after the large hit, the droop of the Krummenacher node K, and whether the
+small hit fires HIT (past 0.9 V, as in the calibration). The 5 us figure includes the small hit's own share of the
+sag. It takes about 7 s a corner.
+
+The trial times of the trim logic come from the trial timing bench (``benches/trial_timing.sp``), which runs the
+analog pixel without the logic and drives INJ and CODE through 1 kOhm with 1 ns edges. It bisects VTH until the
+trial's 200 ns test injection at code 16 just fires, and prints the HIT delay there and with 3 mV more overdrive,
+the time after INJ falls until VSF against VTHF is back within 0.25 mV of its baseline, and the settling of an
+8-LSB code step. The figures below are from ``signoff sim signoff/leopix.toml trial_timing --corner C`` on commit
+6516fad, extracted core. The search steps every four cycles of 25 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+     - Trial time
+   * - code step settled to 0.1 LSB (ns)
+     - 18.3
+     - 17.3
+     - 52.3
+     - wait, 2 steps (200 ns)
+   * - HIT after INJ, at threshold (ns)
+     - 89.0
+     - 92.8
+     - 91.0
+     - inject, 2 steps; the flag must be set by 150 ns
+   * - HIT after INJ, 3 mV over (ns)
+     - 70.0
+     - 71.1
+     - 73.5
+     - 
+   * - back within 0.25 mV after INJ falls (ns)
+     - 655
+     - 780
+     - 584
+     - recover and wait, 9 steps (900 ns)
+
+The ground bench (``benches/ground.sp``, the pixel without its logic, row ground_step) calibrates VTH, gives the
+charge gain from a 2 fC hit, and then steps VSSA up by 10 mV, back, up by 20 mV and back, and VDDA the same, with
+1 ns edges 2 us apart in one transient. After each step it prints the highest VSF against VTHF over its level before
+the step, in mV and in fC, and the false hits. A second transient repeats the VSSA steps with the sensor on the
+bench's ground (``sensor_ground=1`` in the drive), printed only. The VTH filter in the pixel (``xschem/vth_filter.sch``)
+leaves 6.4 to 7.0 mV for a 20 mV step on VSSA, with no false hit at any corner (commit 0f71060, about 15 s a
+corner); the datasheet gives the figures.
+
+The benches with the logic (pixel, ripple, power and the SAR transient) use ngspice's KLU solver, which takes the
+whole pixel's operating point in 1.8 s instead of 8.6 s. KLU had lost that operating point at ss_1v62_0c before
+the start-up repair (see the design failures), and converges there now.
+
+Discriminator and runt benches
+------------------------------
+
+The discriminator bench (``signoff sim signoff/leopix.toml discriminator --corner C``, the pixel without its logic,
+extracted core) gives the offset of the 0.6 fC test pulse against the DC threshold at code 16, the LSB, the
+first-stage pole and the DC thresholds of all 32 codes. Since the Schmitt output stage went in, the offset holds
+within half an LSB at every corner and is the project's row pulse_minus_dc. The run at ss_1v62_0c takes about
+6 minutes of one core, because most of its DC points step gmin. All three runs are from commit 7cb6251.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - pulse minus DC threshold (LSB)
+     - 0.11
+     - 0.39
+     - -0.37
+   * - LSB at the pair (mV)
+     - 3.52
+     - 3.04
+     - 4.18
+   * - first-stage pole (ns)
+     - 3.54
+     - 4.42
+     - 3.01
+   * - codes missing, of 32
+     - 0
+     - 0
+     - 0
+   * - smallest and largest code step (LSB)
+     - 1.00, 1.06
+     - 1.00, 1.05
+     - 1.00, 1.10
+
+The runt bench (``signoff sim signoff/leopix.toml runt --corner C``, the pixel without its logic, extracted core)
+sweeps 31 hits from 0.50 to 0.80 fC in 0.01 fC steps, 2.5 us apart, in one transient. Every hit that takes HIT past
+10% of VDDD must bring it to 90% and hold it above half VDDD for at least 2 ns, which the rows runt_peak and
+runt_width check, and no hit may give two edges (runt_split). The runs below are from commit 13617fb and took
+about a minute a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - hits that fire, of 31
+     - 19
+     - 17
+     - 18
+   * - lowest HIT peak (share of VDDD)
+     - 1.003
+     - 1.013
+     - 1.010
+   * - narrowest pulse at half VDDD (ns)
+     - 17.6
+     - 29.1
+     - 25.0
+   * - split pulses
+     - 0
+     - 0
+     - 0
+
+Model and threshold spread
+--------------------------
+
+The Verilog-A model (``model/pixel.va``, built by OpenVAF) stands in for the pixel in the spread, the logic bench and
+the long sweeps. ``model/pixel_analog.spice`` gives it the pins of the pixel without its trim logic, so the pixel
+benches' drive runs it unchanged. The model bench (``leopix/model.py``) takes every parameter from block runs of the
+transistors at the corner it runs at, with the extracted core and the other blocks as schematics, and none from the
+pulses that it is judged on. The Krummenacher tail current and the pair's slope come from a DC sweep of the sensor
+leakage past compensation, where M4 is off and the left branch carries the leakage, and M4's slope from the same
+sweep below it. Cf, the closed-loop rise and the Krummenacher tail capacitance come from the AC response to a
+current at IN, and the followers from DC sweeps of VREF and VTH and one pole in AC. The follower's large-signal
+slope and the CSA's slew rate come from a 5 fC hit. The LSB comes from DC flips at codes 15 and 17. The first
+stage's pole and the pull of X on it come from AC at code 16, fitted together, and the second stage from the same
+run. VTHF's rise with VSF comes from the AC response to a current at IN. A ramp of VTH up through the flip at code
+16 and back gives the DC threshold (where HIT falls), the level shift's width and the Schmitt trigger's two trips,
+and the 5 fC hit gives their time constants. The bench then runs the model and the transistors on the same 2 fC hit
+and prints the model's peak at the discriminator input against theirs, and runs one transient on each with hits of
+1.5, 2 and 8 fC and prints HIT's edges and the worst difference (``edge_error_ns``). It stops with an error if an
+operating point came from ngspice's transient fallback, or if ``build/model/pixel.osdi`` is missing or older than its
+source. The second-order closed-loop rise and the source follower's exponential rise carry most of the peak's
+agreement (design failures). The model's edge comes 1.0 to 3.1 ns early, against an aim of 1 ns that stays open,
+because the transistor VCSA dips through Cf on large hits and starts late, and the model's does not.
+
+The spread bench (``leopix/spread.py``, row threshold_spread) runs at every corner. It takes the model card as the
+model bench does, calibrates VTH on the model pixel without mismatch until 0.6 fC at code 16 just fires, and holds
+it. It then runs 20 seeded draws of the transistor pixel without its logic (``leopix/blocks.py``). A bench source
+servoes VTH in each until the discriminator's second-stage node sits at mid-supply, which gives the DC flip at codes
+16, 0, 1, 2, 4 and 8 in one operating point each, and a 2 fC transient gives the charge gain. From these come the
+sigmas of the threshold at code 16, of the LSB as a whole, of each bit's step beyond it, and of the charge gain. The
+corner's ENC comes from the noise bench's own deck. The bench draws 200 model pixels (fixed seed) from these sigmas,
+adds the ENC to each as seeded noise on its VTH, and lets the RTL trim them with TRIM_VOTES high in ngspice's
+d_cosim (``leopix/sar_array.py``, 40 pixels a deck). Each pixel's threshold before trim (code 16) and after (its final
+code) is its DC flip set against the model's pulse height per charge. ``make dispersion`` runs the same bench on 1000
+pixels a corner, and the datasheet gives its figures.
+
+Trim logic
+----------
+
+The logic bench (``leopix/logic.py``) runs ``rtl/trim_sar.sv`` in Icarus inside d_cosim around 52 model pixels with one
+typical card. Each pixel's offset sets the code it should trim to, and the expected code comes from the model's own
+DC thresholds of all 32 codes, never from the RTL. Among the cases are targets across the whole range and beyond it,
+a pixel that fires at code 16 without a hit, noisy pixels with votes (which may miss by one code, since a miss of two
+needs a wrong vote 1.5 LSB from the threshold), CFG_LOAD and reset in the middle of an injection, and the shortest
+write and start that the datasheet allows. The Icarus link carries 32 bits a port and an XSPICE instance with about
+390 connections crashes ngspice, so the harness splits larger arrays into decks of 40 pixels.
+
+The reset test (``leopix/reset.py``) drives 200 seeded input histories before each reset, with X and Z on the inputs,
+searches cut short, CFG_LOAD held high, HIT toggling and the clock running or stopped, on the RTL and on the gate
+netlist with the kit's functional cell models, and counts every output that is X or Z from 5 ns after RST_N falls.
+
+``flow/flow.py`` runs the stock OpenROAD flow on the logic at 40 MHz with the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty corners, a 5% derate and HIT as a clock of its own, whose paths into the CLK domain keep one
+period as a bound and no hold check. Both gated clocks of the logic (every CLK edge, and every search step) are
+clocks derived from CLK through their gates, so the flow times every path between them within one CLK period, which
+is stricter than the step's four. Its tree script builds a tree at each gate's output. The pixel benches simulate
+the logic as ``rtl/synth.tcl`` synthesises it, with a clkbuf_8 after each clock gate, not the routed block, which has
+its own synthesis, port buffers and clock trees. A one-off OpenSTA comparison of the two netlists at the slow and
+fast Liberty corners (made while writing the flow script for the logic with one gated clock, not kept) put the routed
+block's clock at the flops 0.3 to 0.4 ns later at the slow corner, with 0.1 ns of skew, and INJ 0.6 to 0.9 ns later.
+Against the 25 ns cycle and trial windows of at least 150 ns this moves no figure of the pixel. The comparison has
+not been repeated on the divided clock. We keep the synthesised netlist until the logic's layout is final.
+
+Make targets
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - What it does
+   * - ``make netlists``
+     - netlists the leaf schematics with xschem and synthesises the trim logic to ``sky130_fd_sc_hd``, both into ``build/netlist``
+   * - ``make typ``
+     - the pixel bench at tt_1v80_27c
+   * - ``make corners``
+     - the pixel bench at every corner
+   * - ``make trim CODE_TARGET=0.6fC``
+     - the transistor trim search on two mismatch seeds; prints ``sar_code`` and the DC best code
+   * - ``make mc SEEDS=20``
+     - the pixel at tt_1v80_27c over fixed mismatch seeds: untrimmed threshold, charge gain and baselines per seed, and their spread
+   * - ``make test``
+     - the Python unit tests and the trim logic's own RTL test in Icarus
+   * - ``make check``
+     - everything CI runs
+   * - ``make crossings``
+     - each block's shortest bench at the crossings of the ranges, outside CI (see the Crossings document), about 15 minutes on three cores (``LANES=3``)
+   * - ``make layout``
+     - draws the core with Magic into ``build/layout`` (``make layout-png`` remakes ``doc/core_layout.png``)
+   * - ``make pex``
+     - extracts the core and runs its noise bench at every corner, schematic and extracted side by side
+   * - ``make model``
+     - builds the Verilog-A pixel model ``model/pixel.va`` with OpenVAF into ``build/model/pixel.osdi``
+   * - ``make timewalk``
+     - the discriminator edge and ToT from 1 to 10 fC on the model at every corner, with its parameters from that corner's transistors, into ``build/timewalk.csv``
+   * - ``make dispersion``
+     - the spread bench on 1000 model pixels at every corner (``DISPERSION_PIXELS``), each corner's thresholds before and after trim in its ``spread.csv`` under ``build/signoff/dispersion``
+   * - ``make plots``
+     - the tot bench at every corner, then the datasheet's curves into ``doc/`` from it, ``make timewalk`` and ``make dispersion`` (needs matplotlib)
+   * - ``make logic-bench``
+     - the trim logic in d_cosim around model pixels
+   * - ``make reset``
+     - the trim logic's reset test in Icarus, on the RTL and on the gates
+   * - ``make flow``
+     - the trim logic through the stock OpenROAD flow in ``build/flow``
+
+Repository layout
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Folder
+     - Contents
+   * - ``xschem/``
+     - leaf cells: csa, krummenacher, disc_input, discriminator, dac5, inject, bias, vth_filter
+   * - ``spice/``
+     - the levels above them: core (CSA, Krummenacher, discriminator input), pixel, and the pixel without its trim logic
+   * - ``rtl/``
+     - the trim logic and its synthesis script
+   * - ``model/``
+     - the Verilog-A pixel model and its wrapper in the pixel's pins
+   * - ``flow/``
+     - the OpenROAD flow's configuration, constraints and hooks for the trim logic, and the script that runs it
+   * - ``layout/``
+     - the Magic script that draws the core
+   * - ``tools/``
+     - the gate-netlist to SPICE converter, the core flattener, the layout picture, the extraction comparison, the ENC budget and the datasheet's plots
+   * - ``benches/``
+     - ngspice decks, one for each transistor row, the discriminator and trial timing decks, and the shared pixel drive
+   * - ``leopix/``
+     - the command benches: trim search, mismatch (``make mc``), model, spread, time walk, logic and reset, with the model-pixel array in d_cosim, the crossing runs' script, and the ngspice run and log checks they share (``leopix/spice.py``)
+   * - ``signoff/``
+     - the sign-off configurations of the pixel and of the drawn core, the locked limits and the pending list
+   * - ``crossings/``
+     - the configuration of the crossing runs, which CI does not run
+   * - ``doc/``
+     - the datasheet and its plots, the design review, the design failures, the crossings, the extraction results and the core's layout picture
