@@ -113,12 +113,12 @@ The corners named below are tt_1v80_27c (typical), ss_1v62_0c (slow devices, hig
 Performance
 -----------
 
-The figures come from the CI run on commit 91e8c14 (``bash .ci/run`` in a fresh clone), except the LSB and the
-test pulse against DC, which come from the discriminator bench on commit 229388c. Extracted means the bench
-simulated the extracted core with the other blocks as schematics with junction areas and estimated wire loads.
-Schematic means the leaf schematics of the core. Model means the Verilog-A model with its parameters taken at the
-same corner from block runs of the extracted pixel. The limits are the specification's, and the ENC figure of 120 e
-and the time walk of 10 ns are its stretch figures.
+The figures come from the CI run on commit 13518aa (``CI=true bash .ci/run`` in a fresh clone). Extracted means
+the bench simulated the extracted core with the other blocks as schematics with junction areas and estimated wire
+loads. Schematic means the leaf schematics of the core. Model means the Verilog-A model with its parameters taken at
+the same corner from block runs of the extracted pixel. The limits are the specification's, and the ENC figure of
+120 e and the time walk of 10 ns are its stretch figures. Limits marked own are the project's own rows, and the
+model's HIT edge is an aim that is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -130,37 +130,55 @@ and the time walk of 10 ns are its stretch figures.
      - tt_1v80_27c
      - ss_1v62_0c
      - ff_1v98_70c
+   * - 2 fC hit gives one HIT edge
+     - 1
+     - extracted
+     - 1
+     - 1
+     - 1
+   * - HIT edge after a 2 fC hit (ns)
+     - 
+     - extracted
+     - 32.9
+     - 32.3
+     - 32.6
    * - charge gain at 2 fC (mV/fC)
      - 50 to 90
      - extracted
-     - 63.9
-     - 55.2
-     - 74.9
-   * - ENC, no sensor leakage (e rms)
-     - 200
+     - 64.1
+     - 55.3
+     - 75.0
+   * - ENC, no leakage (e rms)
+     - 200 (stretch 120)
      - extracted
-     - 161.5
-     - 156.6
-     - 172.8
-   * - time over threshold at 8 fC (us)
+     - 160.3
+     - 155.7
+     - 172.0
+   * - ToT monotonic, 1 to 8 fC
+     - yes
+     - extracted
+     - yes
+     - yes
+     - yes
+   * - ToT at 8 fC (us)
      - 2
      - extracted
-     - 0.63
-     - 0.71
-     - 0.58
-   * - time over threshold rises from 1 to 8 fC
-     - yes
+     - 0.66
+     - 0.75
+     - 0.62
+   * - time walk 1.5 to 8 fC (ns)
+     - stretch 10
      - extracted
-     - yes
-     - yes
-     - yes
-   * - baseline shift with 2 nA of leakage at 70 C (mV)
+     - 9.5
+     - 8.5
+     - 8.5
+   * - baseline shift, 2 nA at 70 C (mV)
      - 25
      - extracted
-     - 0.065
-     - 0.069
-     - 0.060
-   * - false hits at a 0.6 fC threshold with 30 mV ripple on VDDD and VSSD
+     - 0.072
+     - 0.076
+     - 0.068
+   * - false hits with 30 mV supply ripple
      - 0
      - extracted
      - 0
@@ -169,81 +187,105 @@ and the time walk of 10 ns are its stretch figures.
    * - power, idle with the clock running (uW)
      - 30
      - extracted
-     - 23.4
-     -
-     -
-   * - 2 fC hit gives one HIT edge
-     - 1
-     - extracted
-     - 1
-     - 1
-     - 1
-   * - HIT edge after a 2 fC hit (ns)
-     -
-     - extracted
-     - 31.3
-     - 31.9
-     - 32.4
-   * - time walk from 1.5 to 8 fC (ns)
-     - 10 (stretch)
-     - extracted
-     - 8.4
-     - 8.3
-     - 9.3
+     - 23.9
+     - 
+     - 
    * - phase margin of the CSA loop (deg)
      - 60
      - schematic
      - 68.4
      - 71.9
      - 64.0
-   * - start-up settling after a supply ramp (us)
+   * - start-up settling (us)
      - 100
      - extracted
-     - 64.0
-     - 79.5
-     - 50.8
+     - 30.9
+     - 31.4
+     - 34.3
+   * - Krummenacher tail headroom after start-up (V)
+     - 
+     - extracted
+     - 0.54
+     - 0.22
+     - 0.89
    * - VTH calibrated for 0.6 fC at code 16 (V)
-     -
+     - 
      - extracted
      - 0.946
      - 0.938
      - 0.955
-   * - LSB at the discriminator input (mV)
-     -
+   * - VSF sag 2 us after a 10 fC hit (mV)
+     - 6 (own)
      - extracted
-     - 3.52
-     - 3.04
-     - 4.18
+     - 4.49
+     - 4.36
+     - 4.95
+   * - 0.8 fC hit 2 us after a 10 fC hit fires
+     - yes (own)
+     - extracted
+     - yes
+     - yes
+     - yes
+   * - HIT peak on the 0.50 to 0.80 fC sweep, lowest (share of VDDD)
+     - 0.9 (own)
+     - extracted
+     - 1.007
+     - 1.026
+     - 1.023
+   * - HIT width on that sweep, narrowest (ns)
+     - 2 (own)
+     - extracted
+     - 25.7
+     - 25.4
+     - 17.1
    * - test pulse against DC threshold at code 16 (LSB)
-     -
+     - -0.5 to 0.5 (own)
      - extracted
-     - 0.01
-     - 0.31
-     - -0.54
+     - 0.11
+     - 0.37
+     - -0.38
+   * - VSF against VTHF after a 20 mV step on VSSA or VDDA, worst (mV)
+     - 
+     - extracted
+     - 6.1
+     - 6.3
+     - 6.7
+   * - false hits with those steps
+     - 0 (own)
+     - extracted
+     - 0
+     - 0
+     - 0
+   * - trim search against the DC best code (LSB), five seeds
+     - 1
+     - extracted
+     - 0, 1, 1, 1, 0
+     - 
+     - 
    * - model peak at 2 fC against the transistors (%)
      - 5
      - model
-     - 0.27
-     - 0.25
-     - 0.31
-   * - threshold sigma before trim (fC)
-     -
+     - 0.19
+     - 0.29
+     - 0.39
+   * - model HIT edge against the transistors, 1.5 to 8 fC (ns)
+     - aim 1
      - model
-     - 0.211
-     - 0.233
-     - 0.194
-   * - threshold sigma after trim (fC)
+     - 2.9
+     - 2.8
+     - 3.4
+   * - threshold sigma before trim, 200 pixels (fC)
+     - 
+     - model
+     - 0.199
+     - 0.215
+     - 0.183
+   * - threshold sigma after trim, 200 pixels (fC)
      - 0.03
      - model
-     - 0.0180
-     - 0.0210
-     - 0.0207
-   * - transistor trim search against the DC best code, five seeds (LSB)
-     - 1
-     - extracted
-     - 1, 0, 1, 1, 1
-     -
-     -
+     - 0.0204
+     - 0.0186
+     - 0.0204
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) were run
 once outside CI on the extracted core (``make crossings`` on commit 1062c42). Every block worked there and every
@@ -413,7 +455,7 @@ Production procedure:
 
 CFG_LOAD high aborts a search that is running, releases INJ and masks TRIM_START. RST_N low also aborts it and
 returns the code to 16. The test capacitor is a MIM capacitor of 4.03 fF at ff_1v98_70c and 6.41 fF at
-ss_1v62_0c against 5.12 fF at tt_1v80_27c (model bench, CI run on commit 91e8c14), so the trim equalises the thresholds in units of the test charge. Its absolute
+ss_1v62_0c against 5.12 fF at tt_1v80_27c (model bench, CI run on commit 13518aa), so the trim equalises the thresholds in units of the test charge. Its absolute
 value in electrons comes from a calibration of the chip against a known source.
 
 The spread bench draws model pixels at each corner from the transistors' mismatch: 20 seeded runs of the transistor
@@ -462,8 +504,8 @@ after (its final code) comes from its DC threshold and the model's pulse height 
      - 156.6
      - 172.8
 
-In the CI run on commit 91e8c14 the same bench on 200 model pixels gave a sigma after trim of 0.0180, 0.0210 and
-0.0207 fC at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c (0.211, 0.233 and 0.194 fC before), with no pixel at the ends
+In the CI run on commit 13518aa the same bench on 200 model pixels gave a sigma after trim of 0.0204, 0.0186 and
+0.0204 fC at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c (0.199, 0.215 and 0.183 fC before), with no pixel at the ends
 of the range. The transistor trim search on five mismatch seeds at tt_1v80_27c, with the whole pixel and its logic
 as transistors and one injection per bit, ended within one code of the best code of a DC sweep of all 32 codes in
 every seed.
@@ -620,54 +662,42 @@ extracted core).
 .. list-table::
    :header-rows: 1
 
-   * - Parameter (model bench, CI run on commit 91e8c14)
+   * - Parameter (model bench, CI run on commit 13518aa)
      - tt_1v80_27c
      - ss_1v62_0c
      - ff_1v98_70c
    * - Cf as the loop sees it (fF)
      - 10.82
-     - 13.12
-     - 8.73
+     - 13.11
+     - 8.74
    * - closed-loop rise, tau_rise and tau_rise2 (ns)
-     - 15.6, 4.92
-     - 13.4, 4.98
-     - 19.7, 4.85
+     - 15.8, 5.00
+     - 13.7, 5.07
+     - 20.0, 4.96
    * - Krummenacher tail current (nA)
      - 27.8
      - 25.1
      - 29.5
    * - slope factor times UT of the pair (mV)
-     - 55.4
-     - 51.2
-     - 59.7
+     - 55.2
+     - 51.1
+     - 59.5
    * - follower gain, signal and threshold
      - 0.861, 0.859
      - 0.859, 0.857
      - 0.861, 0.860
    * - LSB at the discriminator input (mV)
-     - 3.52
-     - 3.04
-     - 4.16
+     - 3.64
+     - 2.99
+     - 4.29
    * - first-stage pole (ns)
-     - 3.54
-     - 4.43
-     - 3.01
+     - 4.11
+     - 4.37
+     - 4.10
    * - test capacitor (fF)
      - 5.12
      - 6.41
      - 4.03
-   * - 2 fC peak at the discriminator input, extracted (mV)
-     - 127.65
-     - 110.20
-     - 149.45
-   * - 2 fC peak at the discriminator input, model (mV)
-     - 128.00
-     - 109.93
-     - 148.99
-   * - model against the extracted pixel (%)
-     - 0.27
-     - 0.25
-     - 0.31
 
 Trim logic
 ----------
@@ -683,29 +713,30 @@ The trim logic is synthesised to ``sky130_fd_sc_hd`` and simulated as transistor
    * - self-checking bench around the model: 52 model pixels in d_cosim, with targets over codes 0 to 31 and beyond,
        a pixel that fires at code 16 without a hit, noisy pixels with votes, CFG_LOAD and reset in the middle of an
        injection, and the shortest write and start
-     - logic bench in the CI run on commit 91e8c14
+     - logic bench in the CI run on commit 13518aa
      - 76 checks, 0 failures
    * - outputs unknown after reset, 200 seeded input histories with X and Z before each reset, RTL and gates in
        Icarus
-     - reset test in the CI run on commit 91e8c14
+     - reset test in the CI run on commit 13518aa
      - 0 of 76,438 checks
    * - worst setup slack, slow and fast Liberty corners, 5% derate (ns)
-     - flow script in the CI run on commit 91e8c14
-     - 12.37 (slow, CFG_LOAD to CODE[2])
+     - flow script in the CI run on commit 13518aa
+     - 12.65 (slow)
    * - worst hold slack (ns)
-     - flow script in the CI run on commit 91e8c14
-     - 0.129 (fast, TRIM_VOTES into the vote flag)
+     - flow script in the CI run on commit 13518aa
+     - 0.114 (fast)
    * - detailed-route violations
-     - flow script in the CI run on commit 91e8c14
+     - flow script in the CI run on commit 13518aa
      - 0
 
-The pixel benches simulate the logic as synthesised by Yosys (160 cells, 1,873 transistors), with one clkbuf_8
-after the clock gate. The routed block from the stock flow has its own synthesis, 15 port buffers and a clock tree
-of a clkbuf_16 root and four clkbuf_16 (197 cells, 2,544 transistors). A one-off OpenSTA comparison of the two at the
-slow and fast Liberty corners, not kept, put the routed block's clock at the flops 0.3 to 0.4 ns later at the slow
-corner, with 0.1 ns of skew, and INJ 0.6 to 0.9 ns later. Against the 25 ns cycle and trial windows
-of at least 200 ns this moves no figure of the pixel, and HIT sees the same two gate pins plus 1.2 fF of wire. We
-keep the synthesised netlist in the pixel benches until the logic's layout is final.
+The search steps on a second gated clock, once every four CLK cycles, while a two-bit divider, the start detector
+and the HIT synchronisers see every edge of the first. The pixel benches simulate the logic as synthesised by Yosys
+(157 cells), with a clkbuf_8 after each clock gate. The routed block from the stock flow has its own synthesis, port
+buffers and a clock tree at each gate. A one-off OpenSTA comparison of the two, made on the logic with one gated
+clock and not kept, put the routed block's clock at the flops 0.3 to 0.4 ns later at the slow corner, with 0.1 ns of
+skew, and INJ 0.6 to 0.9 ns later. Against the 25 ns cycle and trial windows of at least 150 ns this moves no figure
+of the pixel. It has not been repeated on the divided clock. We keep the synthesised netlist in the pixel benches
+until the logic's layout is final.
 
 Core layout
 -----------
@@ -721,13 +752,17 @@ Open items
 
 These stand in the project's pending list and are printed by every CI run.
 
-- ENC stretch figure: 172.8 e rms at ff_1v98_70c on the extracted core, against the stretch figure of 120 e. It needs a
+- ENC stretch figure: 172.0 e rms at ff_1v98_70c on the extracted core, against the stretch figure of 120 e. It needs a
   smaller Cf, which the charge gain window at ff_1v98_70c does not allow.
-- Trim range: plus and minus 4.8 sigma of the untrimmed threshold take 120% of the 31-LSB range (``make mc SEEDS=20``
-  on the extracted core). In ``make dispersion`` one model pixel of 1000 ends at code 31 at tt_1v80_27c and
-  ss_1v62_0c, with a threshold after trim of 0.69 and 0.73 fC. Three attempts on the discriminator's mirrors and the
-  LSB are recorded in the design failures.
-- Test pulse against DC threshold at the crossings: the 0.6 fC pulse needs 0.76 LSB more than the DC threshold at
-  ss_1v62_0c with low passives, and fires 0.91 LSB below it at ff_1v98_70c with high passives. No row holds it.
-- Run time of the transistor trim search: one seed takes about 20 minutes against an aim of 12, most of it in the
-  clock edges of the logic as transistors.
+- Trim range: plus and minus 5 sigma of the untrimmed threshold take 125% of the 31-LSB range (``make mc SEEDS=20``
+  on the extracted core, with the Schmitt output stage). In ``make dispersion`` one model pixel of 1000 ended at
+  code 31 at tt_1v80_27c and ss_1v62_0c (before the repairs after the drawn core; not rerun since). The attempts on
+  the discriminator's mirrors, the LSB and the first stage's gain are recorded in the design failures. More gain at
+  the same pole needs about three times the gm in the drawn core's discriminator pair.
+- Test pulse against DC threshold at the crossings: the 0.6 fC pulse needs 0.83 LSB more than the DC threshold at
+  ss_1v62_0c with low passives, and fires 0.77 LSB below it at ff_1v98_70c with high passives. The locked corners
+  hold half an LSB.
+- Model HIT edge: the model's edge after 1.5, 2 and 8 fC comes 2.4 to 3.1 ns before the extracted pixel's, against an
+  aim of 1 ns, because the transistor CSA starts late on large hits and the model's does not.
+- Run time of the transistor trim search: one seed takes about 25 minutes in CI against an aim of 12, most of it in
+  the clock edges of the logic as transistors, and the whole CI takes more than the 30 minutes it aims at.
