@@ -70,8 +70,8 @@ and no code bit changing away from a decision edge. Each seed took 1580 to 1712 
 The whole CI took 43 min 1 s on 8 cores (spec rows 1983 s, faults 577 s), against the 30 minutes it aims at, and
 the five trim seeds, which run side by side, set most of it. It was not measured on two cores after these changes.
 The run folders of that CI add up to about 11,800 s of one core for the spec rows alone, so on two cores it would
-take well over the 90 minutes we aim at there; this is on the pending list. `make typ` took 1 min 13 s on a quiet
-machine (commit 7240d43).
+take well over the 90 minutes we aim at there; this is on the pending list. `make typ` as the first command in another fresh clone
+with an empty HOME took 2 min 33 s (commit 6af25ab).
 
 The pixel configuration's planted faults were each caught in that run: the IREF diode with one finger by the power
 row, the DAC reference mirror at half its length by the threshold spread, and CFG_LOAD leaving INJ high by the logic
