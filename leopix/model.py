@@ -265,6 +265,17 @@ def first_stage_fit(frequencies, response, tau_second, band=FIRST_BAND):
     return tau, loading
 
 
+def integrate(times, slope, start, what):
+    """Solution of dy/dt = slope(t, y) from start at the given times, whose drive is linear between them."""
+    times = np.asarray(times, dtype=float)
+    # the stiff solver steps past a kink of the drive unless held to its samples
+    solution = solve_ivp(slope, (times[0], times[-1]), [start], method="LSODA", t_eval=times,
+                         max_step=float(np.max(np.diff(times))), rtol=1e-6, atol=1e-9)
+    if not solution.success:
+        raise ModelError(f"{what} did not solve: {solution.message}")
+    return solution.y[0]
+
+
 def follower_response(times, drive, tau, slope_voltage):
     """Output of tau dy/dt = n (exp((x - y)/n) - 1) for the drive x, from zero; x is linear between samples."""
     times, drive = np.asarray(times, dtype=float), np.asarray(drive, dtype=float)
@@ -273,12 +284,7 @@ def follower_response(times, drive, tau, slope_voltage):
         x = np.interp(at, times, drive)
         return slope_voltage / tau * (np.exp(np.minimum((x - value) / slope_voltage, 50.0)) - 1)
 
-    # the stiff solver steps past a kink of the drive unless held to its samples
-    solution = solve_ivp(slope, (times[0], times[-1]), [0.0], method="LSODA", t_eval=times,
-                         max_step=float(np.max(np.diff(times))), rtol=1e-6, atol=1e-9)
-    if not solution.success:
-        raise ModelError(f"the follower's response did not solve: {solution.message}")
-    return list(solution.y[0])
+    return list(integrate(times, slope, 0.0, "the follower's response"))
 
 
 def follower_slope(times, vcsa, vsf, a_sf, tau_sf, start=HIT_TIME):
@@ -395,13 +401,7 @@ def shift_level(x, second_trip, shift_width, schmitt_fall):
 
 def lag_response(times, drive, tau, start):
     """Output of tau dy/dt = drive(y, t) - y from start, drive linear between its samples."""
-    times = np.asarray(times, dtype=float)
-    solution = solve_ivp(lambda at, value: (drive(value, at) - value) / tau, (times[0], times[-1]), [start],
-                         method="LSODA", t_eval=times, max_step=float(np.max(np.diff(times))), rtol=1e-6,
-                         atol=1e-9)
-    if not solution.success:
-        raise ModelError(f"a lag did not solve: {solution.message}")
-    return solution.y[0]
+    return integrate(times, lambda at, value: (drive(value, at) - value) / tau, start, "a lag")
 
 
 def schmitt_response(times, z, tau, rise, fall, width=SCHMITT_WIDTH):
