@@ -12,13 +12,13 @@ from leopix.sar_array import Pixel, Sequence, cycle_time, injection_cycle, searc
 from leopix.spice import SpiceError, figures, need, run
 
 # typical pixel, fixed here because this bench has no corners: the model bench's card at tt_1v80_27c
-CARD = {"cf": 1.082e-14, "tau_rise": 1.557e-08, "tau_rise2": 4.917e-09, "slew_rate": 9816000.0, "vin": 0.5813,
-        "ik": 2.776e-08, "n_ut": 0.05538, "c_tail": 3.73e-14, "c_gate": 1.678e-14, "sink_error": 0.01109,
-        "cl": 1.211e-12, "n_ut_sink": 0.04842, "a_sf": 0.861, "vsf0": 0.4008, "tau_sf": 1.717e-08,
-        "n_ut_sf": 0.03946, "a_vth": 0.8589, "vthf0": -0.3722, "couple": 0.07337, "tau_couple": 1.924e-08,
-        "vt16": -0.008232, "lsb": 0.003643, "tau_disc": 4.102e-09, "miller": 0.01591, "tau_second": 4.679e-08,
-        "second_width": 0.01002, "second_trip": -0.4733, "shift_width": 0.1699, "tau_shift": 4.83e-10,
-        "schmitt_rise": 0.6491, "schmitt_fall": 0.4049, "tau_schmitt": 3.431e-10, "cinj": 5.12e-15}
+CARD = {"cf": 1.082e-14, "tau_rise": 1.583e-08, "tau_rise2": 5.004e-09, "slew_rate": 9683000.0, "vin": 0.5813,
+        "ik": 2.776e-08, "n_ut": 0.05524, "c_tail": 3.883e-14, "c_gate": 1.724e-14, "sink_error": 0.01407,
+        "cl": 3.386e-12, "n_ut_sink": 0.05395, "a_sf": 0.861, "vsf0": 0.4008, "tau_sf": 1.721e-08,
+        "n_ut_sf": 0.03939, "a_vth": 0.8589, "vthf0": -0.3722, "couple": 0.07248, "tau_couple": 1.932e-08,
+        "vt16": -0.008233, "lsb": 0.003642, "tau_disc": 4.11e-09, "miller": 0.01586, "tau_second": 4.679e-08,
+        "second_width": 0.01002, "second_trip": -0.4733, "shift_width": 0.1699, "tau_shift": 4.79e-10,
+        "schmitt_rise": 0.6451, "schmitt_fall": 0.4028, "tau_schmitt": 3.214e-10, "cinj": 5.12e-15}
 TEST_CHARGE = 0.6e-15
 NOISE_CHARGE = 0.025e-15
 SEED = 1
