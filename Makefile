@@ -14,8 +14,15 @@ export TMPDIR := /tmp
 LOGIC_PORTS := CLK RST_N TRIM_START TRIM_VOTES CFG_LOAD CFG_CODE4 CFG_CODE3 CFG_CODE2 CFG_CODE1 CFG_CODE0 HIT INJ TRIM_DONE CODE4 CODE3 CODE2 CODE1 CODE0
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_sar.spice
 
+# the column's logic, its SPICE ports in the RTL's order with buses most significant bit first
+bits = $(foreach i,$(shell seq $$(($(2) - 1)) -1 0),$(1)$(i))
+PIXEL_TDC_PORTS := CLK RST_N HIT RING $(call bits,TS,12) SEL CLEAR READ_CODES $(call bits,CODE,5) RUN FLAG $(call bits,DATA,23)
+COL_FOOT_PORTS := CLK RST_N READ_CODES $(call bits,CFG_ADDR,4) CFG_LOAD $(call bits,FLAG,16) $(call bits,DATA,23) \
+  $(call bits,TS,12) $(call bits,SEL,16) CLEAR PIXEL_READ_CODES $(call bits,PIXEL_CFG_LOAD,16) SOUT DVALID
+COLUMN_LOGIC := build/netlist/pixel_tdc.spice build/netlist/col_foot.spice
+
 # Every bench of the pixel simulates the core from its layout, so each target that runs one draws it first.
-.PHONY: all netlists symbols logic model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
+.PHONY: all netlists symbols logic column-logic readout column-reset model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
 
 all: netlists layout model
 
@@ -32,11 +39,14 @@ help:
 	@echo "make plots         the datasheet's curves into doc/, after make timewalk and make dispersion"
 	@echo "make logic-bench   the trim logic in d_cosim around model pixels: failures and checks"
 	@echo "make reset         the trim logic's reset test in Icarus, on the RTL and the gates"
+	@echo "make column-logic  the column's pixel_tdc and col_foot as gates and SPICE in build/netlist"
+	@echo "make readout       16 pixel_tdc and col_foot as gates in Icarus: words read against a model"
+	@echo "make column-reset  the column logic's reset test in Icarus, on the RTL and the gates"
 	@echo "make flow          the trim logic through the stock OpenROAD flow in build/flow"
 	@echo "make test          the Python and RTL unit tests"
 	@echo "make check         everything CI runs"
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) column-logic
 
 # xschem needs its own folder in HOME, or runs that start together can exit with no netlist
 build/netlist/%.spice: xschem/%.sch
@@ -53,6 +63,23 @@ build/netlist/trim_sar.spice: build/logic/trim_sar.v tools/gates2spice.py
 	python3 tools/gates2spice.py $< -o $@ --top trim_sar --ports "$(LOGIC_PORTS)"
 
 logic: build/netlist/trim_sar.spice
+
+build/logic/pixel_tdc.v: rtl/pixel_tdc.sv rtl/trim_sar.sv rtl/synth_column.tcl
+build/logic/col_foot.v: rtl/gray.sv rtl/col_readout.sv rtl/col_config.sv rtl/col_foot.sv rtl/synth_column.tcl
+
+build/logic/pixel_tdc.v build/logic/col_foot.v:
+	@mkdir -p $(@D)
+	LOGIC_TOP=$(basename $(@F)) yosys -q -c rtl/synth_column.tcl -l build/logic/synth_$(basename $(@F)).log
+
+build/netlist/pixel_tdc.spice: build/logic/pixel_tdc.v tools/gates2spice.py
+	@mkdir -p $(@D)
+	python3 tools/gates2spice.py $< -o $@ --top pixel_tdc --ports "$(PIXEL_TDC_PORTS)"
+
+build/netlist/col_foot.spice: build/logic/col_foot.v tools/gates2spice.py
+	@mkdir -p $(@D)
+	python3 tools/gates2spice.py $< -o $@ --top col_foot --ports "$(COL_FOOT_PORTS)"
+
+column-logic: $(COLUMN_LOGIC)
 
 # the Verilog-A model, built from source by OpenVAF
 build/model/pixel.osdi: model/pixel.va
@@ -114,6 +141,12 @@ logic-bench: model
 
 reset:
 	python3 -m leopix.reset
+
+readout: column-logic
+	python3 -m leopix.readout
+
+column-reset: column-logic
+	python3 -m leopix.column_reset
 
 flow:
 	python3 flow/flow.py
