@@ -23,7 +23,7 @@ module readout_tb;
   localparam real RING_GUARD = 0.005;
 
   logic              CLK = 1'b0;
-  logic              RST_N = 1'b0;
+  logic              RST_N;
   logic [PIXELS-1:0] HIT = '0;
   logic [PIXELS-1:0] RING = '0;
   logic              READ_CODES = 1'b0;
@@ -117,6 +117,7 @@ module readout_tb;
   int pair_hits = 0;
   int saturated_words = 0;
   int fast_words_17 = 0;
+  int late_edge_words = 0;
   int words_read = 0;
   int codes_read = 0;
   int lost_words = 0;
@@ -250,6 +251,7 @@ module readout_tb;
           expected_code[queue_tail % QUEUE] = 1'b0;
           if (model_tot[k] == TOT_FULL) saturated_words++;
           if (model_ftoa[k] == 17) fast_words_17++;
+          if (model_ftoa[k] >= 16) late_edge_words++;
         end
         queue_tail++;
         check(queue_tail - queue_head <= 2, $sformatf("%0d words selected and not yet sent", queue_tail - queue_head));
@@ -392,8 +394,9 @@ module readout_tb;
     request[k] = 1'b1;
   endtask
 
-  function automatic real random_delay();
-    if (pick(8) == 0) begin
+  // The pixels at the ends of the ring's range get half their hits at the edge, where 16 and 17 counts come from.
+  function automatic real random_delay(input int k);
+    if (pick(k >= PIXELS - 2 ? 2 : 8) == 0) begin
       hazard_hits++;
       return CLOCK_PERIOD / 2 - flop_delay + (pick(101) - 50) * 0.001;
     end
@@ -411,7 +414,7 @@ module readout_tb;
         first = pick(PIXELS);
         second = (first + 1 + pick(PIXELS - 1)) % PIXELS;
         if (!request[first] && !request[second]) begin
-          delay = random_delay();
+          delay = random_delay(first);
           ask_hit(first, delay);
           ask_hit(second, pick(2) == 0 ? delay : pick(25000) * 0.001);
           pair_hits++;
@@ -419,7 +422,7 @@ module readout_tb;
       end
 
       for (int k = 0; k < PIXELS; k++)
-        if (!request[k] && pick(hit_rate) == 0) ask_hit(k, random_delay());
+        if (!request[k] && pick(hit_rate) == 0) ask_hit(k, random_delay(k));
     end
 
   // Configuration decoder
@@ -465,6 +468,8 @@ module readout_tb;
       request[k] = 1'b0;
     end
 
+    // RST_N falls from X after time 0, so that the RTL's asynchronous resets see an edge
+    #1 RST_N = 1'b0;
     check_config();
     repeat (3) @(negedge CLK);
     #(CLOCK_PERIOD / 4);
@@ -508,6 +513,7 @@ module readout_tb;
     $display("pair_hits = %0d", pair_hits);
     $display("saturated_words = %0d", saturated_words);
     $display("fast_words_17 = %0d", fast_words_17);
+    $display("late_edge_words = %0d", late_edge_words);
     $display("words_read = %0d", words_read);
     $display("codes_read = %0d", codes_read);
     $display("lost_words = %0d", lost_words);

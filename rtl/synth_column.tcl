@@ -36,6 +36,6 @@ yosys opt_clean -purge
 
 # Check and write
 yosys check -assert -mapped
-yosys tee -o build/logic/$top.stat stat -liberty $liberty
 file mkdir [file dirname $netlist]
+yosys tee -o build/logic/$top.stat stat -liberty $liberty
 yosys write_verilog -noattr -noexpr $netlist
