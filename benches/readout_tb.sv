@@ -373,19 +373,19 @@ module readout_tb;
   endfunction
 
   // One hit from the falling edge now; hazard hits put the hit flop's output within 50 ps of the next rising edge.
-  task automatic ask_hit(input int k, input real delay);
-    real width;
+  task automatic ask_hit(input int k, input real delay, input real width = -1.0);
     real now;
 
     now = $realtime;
     repeat (20)
       if (near_edge(now + delay) || near_ring_edge(k, now + delay)) delay += 0.004;
 
-    case (pick(10))
-      0:       width = 0.5 + pick(24500) * 0.001;
-      1:       width = CLOCK_PERIOD * (60 + pick(20)) + pick(25000) * 0.001;
-      default: width = CLOCK_PERIOD * (1 + pick(20)) + pick(25000) * 0.001;
-    endcase
+    if (width < 0)
+      case (pick(10))
+        0:       width = 0.5 + pick(24500) * 0.001;
+        1:       width = CLOCK_PERIOD * (60 + pick(20)) + pick(25000) * 0.001;
+        default: width = CLOCK_PERIOD * (1 + pick(20)) + pick(25000) * 0.001;
+      endcase
     repeat (20)
       if (near_edge(now + delay + width)) width += 0.004;
 
@@ -424,6 +424,29 @@ module readout_tb;
       for (int k = 0; k < PIXELS; k++)
         if (!request[k] && pick(hit_rate) == 0) ask_hit(k, random_delay(k));
     end
+
+  // Edge sweep
+  // Each pixel in turn, on an idle column, gets hits whose hit flop rises 50, 20 and 5 ps before and after a
+  // rising edge, each read before the next.
+  int edge_hits = 0;
+
+  task automatic edge_sweep();
+    real offsets [6] = '{-0.05, -0.02, -0.005, 0.005, 0.02, 0.05};
+    int  wait_cycles;
+
+    for (int k = 0; k < PIXELS; k++)
+      foreach (offsets[i]) begin
+        @(negedge CLK);
+        ask_hit(k, CLOCK_PERIOD / 2 - flop_delay + offsets[i], 3.3 * CLOCK_PERIOD);
+        edge_hits++;
+        wait_cycles = 0;
+        do begin
+          @(negedge CLK);
+          wait_cycles++;
+        end while ((request[k] || state[k] != IDLE || DVALID) && wait_cycles < 4 * WORD_BITS);
+        check(wait_cycles < 4 * WORD_BITS, $sformatf("edge hit %0d of pixel %0d not read", i, k));
+      end
+  endtask
 
   // Configuration decoder
   task automatic check_config();
@@ -478,6 +501,8 @@ module readout_tb;
     check(flop_delay >= 0 && flop_delay < 1.0, $sformatf("flop delay %0.3f ns", flop_delay));
     $display("flop delay = %0.3f ns", flop_delay);
 
+    edge_sweep();
+
     // Light hits, a code read while they go on, heavy hits, a second code read, light hits
     hits_on = 1'b1;
     hit_rate = 1000;
@@ -509,6 +534,7 @@ module readout_tb;
 
     $display("hits_accepted = %0d", hits_accepted);
     $display("hits_ignored = %0d", hits_ignored);
+    $display("edge_hits = %0d", edge_hits);
     $display("hazard_hits = %0d", hazard_hits);
     $display("pair_hits = %0d", pair_hits);
     $display("saturated_words = %0d", saturated_words);

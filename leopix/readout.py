@@ -14,7 +14,7 @@ ROOT = column_logic.ROOT
 BENCH = ROOT / "benches" / "readout_tb.sv"
 CYCLES = 8000
 SEED = 1
-FIGURES = ("hits_accepted", "hits_ignored", "hazard_hits", "pair_hits", "saturated_words", "fast_words_17",
+FIGURES = ("hits_accepted", "hits_ignored", "edge_hits", "hazard_hits", "pair_hits", "saturated_words", "fast_words_17",
            "late_edge_words", "words_read", "codes_read", "lost_words", "failures", "checks")
 SHOWN_FAILURES = 20
 
