@@ -137,7 +137,8 @@ module readout_tb;
   real last_fall = 0.0;
   logic [11:0] last_stamp = '0;
 
-  // Icarus's $countones miscounts here, so the bench counts ones itself.
+  // Icarus 13 miscounts $countones of an expression and finds every concatenation unknown in $isunknown, so the
+  // bench counts ones itself and tests for X and Z by reduction.
   function automatic int ones(input logic [31:0] value);
     int count = 0;
     for (int i = 0; i < 32; i++)
