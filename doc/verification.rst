@@ -220,6 +220,115 @@ block's clock at the flops 0.3 to 0.4 ns later at the slow corner, with 0.1 ns o
 Against the 25 ns cycle and trial windows of at least 150 ns this moves no figure of the pixel. The comparison has
 not been repeated on the divided clock. We keep the synthesised netlist until the logic's layout is final.
 
+Column logic
+------------
+
+Each pixel of the column carries ``rtl/pixel_tdc.sv``, and the foot carries ``rtl/col_foot.sv`` with the Gray
+time stamp (``rtl/gray.sv``), the readout (``rtl/col_readout.sv``) and the configuration decoder
+(``rtl/col_config.sv``). ``rtl/synth_column.tcl`` maps either top to the kit's cells as ``rtl/synth.tcl`` does the
+trim logic, and ``make column-logic`` (part of ``make netlists``) writes ``build/logic/TOP.v``, its cell report
+``build/logic/TOP.stat`` and the SPICE subcircuit ``build/netlist/TOP.spice``. From commit a612442:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top
+     - Cells
+     - Area (um2)
+     - Of it in flops and latches
+   * - pixel_tdc
+     - 89, of which 28 flops, one clock gate and 23 ebufn_2 bus drivers
+     - 1,205
+     - 701
+   * - col_foot
+     - 329
+     - 3,511
+     - 2,178
+
+In the pixel, HIT's rising edge sets the hit flop, which raises RUN and starts the ring. The next CLK rising edge
+sets the decision flop, and everything that depends on the hit's timing follows that one flop: RUN falls, and its
+rising output clocks TS into the ToA register. The decision flop sits on the ungated CLK. The clock gate's latch
+closes on the same edge, and if the gate alone had to catch a hit that arrives just then, a clipped gated edge could
+reach some flops and not others. The gate is enabled by the decision flop instead, so the gated clock starts on the
+edge after the decision and never sees the asynchronous hit. ToT counts the gated edges at which HIT is high,
+starting with the first one after the decision, and stops at the first edge with HIT low or at 63. FLAG then rises
+and the gated clock stops. A hit on a pixel that holds a word, or one that arrives while the pixel is being cleared,
+is lost.
+
+The foot selects the lowest-numbered pixel with FLAG high, takes its word from the bus one edge later, clears it
+and shifts the 27 bits out at SOUT, most significant first, with DVALID high over them. CLEAR changes only while
+SEL is steady, and a new SEL rises one edge after CLEAR fell, so a pixel that is not read never sees both high.
+Words leave back to back, 27 cycles (675 ns) each, while flags wait. While READ_CODES is high the foot reads the trim
+codes of pixels 0 to 15 in turn instead, and drives the pixels' READ_CODES itself (``PIXEL_READ_CODES``), so that
+the pixels switch only between words.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SOUT bits
+     - Hit word
+     - Code word
+   * - 26:23
+     - pixel address
+     - pixel address
+   * - 22:11
+     - ToA (Gray)
+     - zero
+   * - 10:6
+     - fToA
+     - zero
+   * - 5:0
+     - ToT
+     - bit 5 zero, CODE in 4:0
+
+The readout bench (``leopix/readout.py``, ``benches/readout_tb.sv``) runs the gate netlists of 16 pixel_tdc and
+col_foot in Icarus with the kit's functional cell models, whose flops switch 0.1 ns after their clock. Each pixel's
+ring is a behavioural clock in the testbench, started and stopped by its RUN, at 1.5625 ns in pixels 0 to 13 and at
+the ends of its 5% range in pixels 14 and 15. A model in the testbench predicts every word from the hit times alone.
+It takes the decision edge as the first CLK rising edge after the hit flop's output, ToA as the Gray count of the
+falling edges before it, fToA as the ring's rising edges up to the decision flop's output, and ToT from HIT's level
+at the edges that follow. Each word at SOUT is checked for its address, ToA, fToA and ToT against the pixel that was
+selected, every selection and clear against the model's state of that pixel, and TS against the model's count at
+every edge, one line toggling and stepping half a period away from the rising edge. At the end no pixel may hold a
+word and every accepted hit must have been read once. The hits come from a fixed seed. First every pixel in turn
+gets hits whose hit flop rises 50, 20 and 5 ps before and after a CLK edge on an idle column. Then come three phases
+of random hits at different rates, with pairs of pixels hit in the same cycle, some at the same instant, hits
+placed within 50 ps of an edge, hits long enough to saturate ToT, and many hits on pixels that are busy. Two code
+reads with fresh codes interrupt them. The functional models cannot go metastable, so at the edge the bench checks
+that the pixel's word follows one decision, while the tdc bench tries the same instants on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Readout bench, commit a612442, seed 1, 8000 cycles a phase
+     - Figure
+   * - hits accepted, and read with the predicted word
+     - 989
+   * - hits on busy pixels, ignored as predicted
+     - 1,273
+   * - edge sweep hits, and random hits within 50 ps of an edge
+     - 96 and 275
+   * - pairs hit in one cycle
+     - 528
+   * - words with ToT saturated, fToA of 16 or more, fToA of 17
+     - 70, 135, 4
+   * - code words read
+     - 38
+   * - checks, failures
+     - 124,458, 0
+   * - run time under ``signoff sim`` (one core)
+     - 5 s
+
+The bench catches the planted fault that steps the Gray counter on CLK's rising edge, because TS then changes
+0.1 ns after the edge at which the pixels latch it. The readout of the RTL (``--view rtl``) runs the same bench
+with zero flop delay.
+
+The column's reset test (``leopix/column_reset.py``, ``benches/column_reset_tb.sv``) does for one pixel_tdc and
+col_foot what the trim logic's reset test does, on the RTL and on the gates, over 200 seeded histories: inputs
+wandering through X and Z, hits with the ring running and the foot reading random flags, and HIT and RING toggling
+on their own. Every output is sampled from 5 ns after RST_N falls, DATA only while SEL is high and otherwise
+expected high impedance. From commit a612442 it made 80,140 checks with no unknown output, in 13 s.
+
 Make targets
 ------------
 
@@ -260,6 +369,12 @@ Make targets
      - the trim logic in d_cosim around model pixels
    * - ``make reset``
      - the trim logic's reset test in Icarus, on the RTL and on the gates
+   * - ``make column-logic``
+     - pixel_tdc and col_foot as gates in ``build/logic`` and as SPICE in ``build/netlist``
+   * - ``make readout``
+     - the readout bench of 16 pixels and the foot at gate level in Icarus
+   * - ``make column-reset``
+     - the column logic's reset test in Icarus, on the RTL and on the gates
    * - ``make flow``
      - the trim logic through the stock OpenROAD flow in ``build/flow``
 
@@ -276,7 +391,7 @@ Repository layout
    * - ``spice/``
      - the levels above them: core (CSA, Krummenacher, discriminator input), pixel, and the pixel without its trim logic
    * - ``rtl/``
-     - the trim logic and its synthesis script
+     - the trim logic, the column's pixel_tdc and foot logic, and their synthesis scripts
    * - ``model/``
      - the Verilog-A pixel model and its wrapper in the pixel's pins
    * - ``flow/``
