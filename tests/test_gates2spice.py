@@ -132,3 +132,27 @@ def test_missing_cell_file(tmp_path, pair):
     assert result.returncode != 0
     assert "cannot read the cell SPICE" in result.stderr
     assert not output.exists()
+
+
+# The column logic's tri-state bus driver and clock gate
+
+def test_bus_driver_and_clock_gate(tmp_path):
+    netlist = """\
+module drive(CLK, ENABLE, SEL, A, Z, GCLK);
+  input CLK;
+  input ENABLE;
+  input SEL;
+  input A;
+  output Z;
+  output GCLK;
+  wire select_n;
+  sky130_fd_sc_hd__clkinv_1 invert (.A(SEL), .Y(select_n));
+  sky130_fd_sc_hd__ebufn_2 driver (.A(A), .TE_B(select_n), .Z(Z));
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(CLK), .GATE(ENABLE), .GCLK(GCLK));
+endmodule
+"""
+    result, output = convert(tmp_path, netlist, name="drive.v")
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert "Xdriver A select_n VSSD VSSD VDDD VDDD Z sky130_fd_sc_hd__ebufn_2" in lines
+    assert "Xgate CLK ENABLE VSSD VSSD VDDD VDDD GCLK sky130_fd_sc_hd__dlclkp_1" in lines
