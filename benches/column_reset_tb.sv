@@ -33,6 +33,7 @@ module column_reset_tb;
   logic        CFG_LOAD;
   logic [15:0] FLAG_IN;
   logic [22:0] DATA_IN;
+  tri   [22:0] BUS;
 
   wire         RUN;
   wire         FLAG;
@@ -67,7 +68,7 @@ module column_reset_tb;
     .CFG_ADDR        (CFG_ADDR),
     .CFG_LOAD        (CFG_LOAD),
     .FLAG            (FLAG_IN),
-    .DATA            (DATA_IN),
+    .DATA            (BUS),
     .TS              (TS),
     .SEL             (SEL),
     .CLEAR           (CLEAR),
@@ -76,6 +77,9 @@ module column_reset_tb;
     .SOUT            (SOUT),
     .DVALID          (DVALID)
   );
+
+  // A pixel on the foot's bus, driving it while any SEL is high
+  assign BUS = (|SEL) === 1'b1 ? DATA_IN : 'z;
 
   // Clock
   bit clock_running = 1'b0;

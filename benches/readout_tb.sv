@@ -173,6 +173,17 @@ module readout_tb;
       last_stamp = TS;
     end
 
+  // Bus
+  // A bit at X means two drivers met: two pixels, or a pixel and the foot's park.
+  function automatic bit bus_contention();
+    for (int i = 0; i < 23; i++)
+      if (DATA[i] === 1'bx) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  always @(CLK)
+    if (RST_N === 1'b1) check(!bus_contention(), $sformatf("DATA = %b with SEL %b", DATA, SEL));
+
   // Pixel model
   int          state [PIXELS];
   real         hit_time [PIXELS];

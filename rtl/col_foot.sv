@@ -9,7 +9,7 @@ module col_foot (
   input  logic [3:0]  CFG_ADDR,
   input  logic        CFG_LOAD,
   input  logic [15:0] FLAG,
-  input  logic [22:0] DATA,
+  inout  tri   [22:0] DATA,
   output logic [11:0] TS,
   output logic [15:0] SEL,
   output logic        CLEAR,

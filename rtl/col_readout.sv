@@ -1,16 +1,16 @@
 `timescale 1ns/1ps
 
 // Data-driven readout of the column. The lowest-numbered pixel with FLAG high is selected, its word is taken from
-// the bus on the next edge with the pixel's address, and the pixel is cleared; the 27 bits then leave at SOUT, most
-// significant first, with DVALID high over them. While READ_CODES is high the foot reads the pixels' trim codes in
-// turn from pixel 0 instead, and hit words wait; a new selection starts as the last bit of the word before leaves.
+// the bus one edge later with the pixel's address, and the pixel is cleared. The 27 bits then leave at SOUT, most
+// significant first, with DVALID high over them, and the next selection starts as the last bit leaves. While
+// READ_CODES is high the foot reads the pixels' trim codes in turn from pixel 0 instead, and hit words wait.
 
 module col_readout (
   input  logic        CLK,
   input  logic        RST_N,
   input  logic        READ_CODES,
   input  logic [15:0] FLAG,
-  input  logic [22:0] DATA,
+  inout  tri   [22:0] DATA,
   output logic [15:0] SEL,
   output logic        CLEAR,
   output logic        PIXEL_READ_CODES,
@@ -34,6 +34,7 @@ module col_readout (
   logic [4:0]  bits_left;
   logic [4:0]  next_bits_left;
   logic [22:0] taken_word;
+  logic        park;
 
   // READ_CODES synchroniser
   always_ff @(posedge CLK or negedge RST_N)
@@ -109,5 +110,25 @@ module col_readout (
     end
 
   assign SOUT = shift[26];
+
+  // Bus park
+  // No pixel drives the bus between words, so the foot holds it low to keep the foot's inputs off mid-rail. The
+  // park lets go half a cycle before a SEL rises and takes hold half a cycle after SEL falls, so it never meets a
+  // pixel's driver. start is steady from one rising edge to the next, since FLAG only falls by a clear.
+  always_ff @(negedge CLK or negedge RST_N)
+    if (!RST_N) park <= 1'b1;
+    else        park <= state == IDLE && !start;
+
+`ifdef SKY130_CELLS
+  for (genvar i = 0; i < 23; i++) begin : bus_park
+    sky130_fd_sc_hd__ebufn_1 driver (
+      .A   (1'b0),
+      .TE_B(~park),
+      .Z   (DATA[i])
+    );
+  end
+`else
+  assign DATA = park ? '0 : 'z;
+`endif
 
 endmodule

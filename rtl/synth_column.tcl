@@ -29,7 +29,7 @@ yosys opt_clean -purge
 
 # Constants and assigns
 yosys setundef -zero
-yosys hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys splitnets
 yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
 yosys opt_clean -purge
