@@ -227,7 +227,7 @@ Each pixel of the column carries ``rtl/pixel_tdc.sv``, and the foot carries ``rt
 time stamp (``rtl/gray.sv``), the readout (``rtl/col_readout.sv``) and the configuration decoder
 (``rtl/col_config.sv``). ``rtl/synth_column.tcl`` maps either top to the kit's cells as ``rtl/synth.tcl`` does the
 trim logic, and ``make column-logic`` (part of ``make netlists``) writes ``build/logic/TOP.v``, its cell report
-``build/logic/TOP.stat`` and the SPICE subcircuit ``build/netlist/TOP.spice``. From commit a612442:
+``build/logic/TOP.stat`` and the SPICE subcircuit ``build/netlist/TOP.spice``. From commit 2d01b20:
 
 .. list-table::
    :header-rows: 1
@@ -237,13 +237,13 @@ trim logic, and ``make column-logic`` (part of ``make netlists``) writes ``build
      - Area (um2)
      - Of it in flops and latches
    * - pixel_tdc
-     - 89, of which 28 flops, one clock gate and 23 ebufn_2 bus drivers
-     - 1,205
+     - 88, of which 28 flops, one clock gate and 23 ebufn_2 bus drivers
+     - 1,201
      - 701
    * - col_foot
-     - 329
-     - 3,511
-     - 2,178
+     - 355, of which 88 flops and 23 ebufn_1 bus park drivers
+     - 3,787
+     - 2,205
 
 In the pixel, HIT's rising edge sets the hit flop, which raises RUN and starts the ring. The next CLK rising edge
 sets the decision flop, and everything that depends on the hit's timing follows that one flop: RUN falls, and its
@@ -261,6 +261,11 @@ SEL is steady, and a new SEL rises one edge after CLEAR fell, so a pixel that is
 Words leave back to back, 27 cycles (675 ns) each, while flags wait. While READ_CODES is high the foot reads the trim
 codes of pixels 0 to 15 in turn instead, and drives the pixels' READ_CODES itself (``PIXEL_READ_CODES``), so that
 the pixels switch only between words.
+
+Between words no pixel drives the bus, and its 2 mm of metal would drift towards mid-rail, where the foot's input
+gates would draw current. The foot therefore parks it low through its own tri-state drivers (so ``DATA`` is an
+inout of col_foot). The park is released on the falling edge before a SEL rises and taken again on the falling
+edge after SEL falls, so it never drives against a pixel.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +294,8 @@ It takes the decision edge as the first CLK rising edge after the hit flop's out
 falling edges before it, fToA as the ring's rising edges up to the decision flop's output, and ToT from HIT's level
 at the edges that follow. Each word at SOUT is checked for its address, ToA, fToA and ToT against the pixel that was
 selected, every selection and clear against the model's state of that pixel, and TS against the model's count at
-every edge, one line toggling and stepping half a period away from the rising edge. At the end no pixel may hold a
+every edge, one line toggling and stepping half a period away from the rising edge. At every clock edge the
+bus must show no X, which is what two drivers against each other give. At the end no pixel may hold a
 word and every accepted hit must have been read once. The hits come from a fixed seed. First every pixel in turn
 gets hits whose hit flop rises 50, 20 and 5 ps before and after a CLK edge on an idle column. Then come three phases
 of random hits at different rates, with pairs of pixels hit in the same cycle, some at the same instant, hits
@@ -300,7 +306,7 @@ that the pixel's word follows one decision, while the tdc bench tries the same i
 .. list-table::
    :header-rows: 1
 
-   * - Readout bench, commit a612442, seed 1, 8000 cycles a phase
+   * - Readout bench, commit 2d01b20, seed 1, 8000 cycles a phase
      - Figure
    * - hits accepted, and read with the predicted word
      - 989
@@ -315,9 +321,9 @@ that the pixel's word follows one decision, while the tdc bench tries the same i
    * - code words read
      - 38
    * - checks, failures
-     - 124,458, 0
+     - 182,034, 0
    * - run time under ``signoff sim`` (one core)
-     - 5 s
+     - 6 s
 
 The bench catches the planted fault that steps the Gray counter on CLK's rising edge, because TS then changes
 0.1 ns after the edge at which the pixels latch it. The readout of the RTL (``--view rtl``) runs the same bench
@@ -327,7 +333,8 @@ The column's reset test (``leopix/column_reset.py``, ``benches/column_reset_tb.s
 col_foot what the trim logic's reset test does, on the RTL and on the gates, over 200 seeded histories: inputs
 wandering through X and Z, hits with the ring running and the foot reading random flags, and HIT and RING toggling
 on their own. Every output is sampled from 5 ns after RST_N falls, DATA only while SEL is high and otherwise
-expected high impedance. From commit a612442 it made 80,140 checks with no unknown output, in 13 s.
+expected high impedance. From commit 2d01b20 it made 80,140 checks with no unknown output, in 16 s under
+``signoff sim``.
 
 Make targets
 ------------
