@@ -131,10 +131,9 @@ module readout_tb;
   endtask
 
   // Time stamp model
-  // The flop delay of the cell models is measured on the first TS step and used for every prediction.
+  // The cell models' flop delay (+FLOP_DELAY_PS, 0 for the RTL) enters every prediction of the decision edge.
   int  stamp_count = 0;
-  real flop_delay = -1.0;
-  real last_fall = 0.0;
+  real flop_delay = 0.0;
   logic [11:0] last_stamp = '0;
 
   // Icarus 13 miscounts $countones of an expression and finds every concatenation unknown in $isunknown, so the
@@ -153,15 +152,11 @@ module readout_tb;
   endfunction
 
   always @(negedge CLK)
-    if (RST_N === 1'b1) begin
-      stamp_count++;
-      last_fall = $realtime;
-    end
+    if (RST_N === 1'b1) stamp_count++;
 
   // TS must stay steady for most of a half period on either side of every rising edge, where pixels latch it.
   always @(TS)
     if (RST_N === 1'b1) begin
-      if (flop_delay < 0) flop_delay = $realtime - last_fall;
       check(magnitude(phase_of($realtime) - CLOCK_PERIOD / 2) < 1.0,
             $sformatf("TS stepped %0.3f ns after a rising edge", phase_of($realtime)));
     end
@@ -493,9 +488,12 @@ module readout_tb;
   initial begin
     int cycles;
     int drain;
+    int flop_delay_ps;
 
     if (!$value$plusargs("CYCLES=%d", cycles)) cycles = 4000;
     if (!$value$plusargs("SEED=%d", seed)) seed = 1;
+    if (!$value$plusargs("FLOP_DELAY_PS=%d", flop_delay_ps)) flop_delay_ps = 0;
+    flop_delay = flop_delay_ps * 0.001;
 
     foreach (state[k]) begin
       state[k] = IDLE;
@@ -510,8 +508,6 @@ module readout_tb;
     #(CLOCK_PERIOD / 4);
     RST_N = 1'b1;
     repeat (3) @(negedge CLK);
-    check(flop_delay >= 0 && flop_delay < 1.0, $sformatf("flop delay %0.3f ns", flop_delay));
-    $display("flop delay = %0.3f ns", flop_delay);
 
     edge_sweep();
 

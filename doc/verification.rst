@@ -321,13 +321,15 @@ that the pixel's word follows one decision, while the tdc bench tries the same i
    * - code words read
      - 38
    * - checks, failures
-     - 182,034, 0
+     - 182,033, 0
    * - run time under ``signoff sim`` (one core)
      - 6 s
 
 The bench catches the planted fault that steps the Gray counter on CLK's rising edge, because TS then changes
-0.1 ns after the edge at which the pixels latch it. The readout of the RTL (``--view rtl``) runs the same bench
-with zero flop delay.
+0.1 ns after the edge at which the pixels latch it (28,788 failures, all from that check). The words themselves
+still match the model, since the counter's flops and the pixels' ToA register switch in the same time step and
+Icarus gives ToA the old TS. Which TS a pixel takes in silicon depends on its skew, which only a transistor bench
+can show. The readout of the RTL (``--view rtl``) runs the same bench with zero flop delay.
 
 The column's reset test (``leopix/column_reset.py``, ``benches/column_reset_tb.sv``) does for one pixel_tdc and
 col_foot what the trim logic's reset test does, on the RTL and on the gates, over 200 seeded histories: inputs

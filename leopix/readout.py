@@ -18,8 +18,8 @@ FIGURES = ("hits_accepted", "hits_ignored", "edge_hits", "hazard_hits", "pair_hi
            "late_edge_words", "words_read", "codes_read", "lost_words", "failures", "checks")
 SHOWN_FAILURES = 20
 
-# the kit's flop and latch models delay their outputs by UNIT_DELAY; the bench measures it from TS
-UNIT_DELAY = "#0.1"
+# the kit's flop and latch models delay their outputs by UNIT_DELAY, which the bench's model takes in
+FLOP_DELAY_PS = 100
 
 
 # reading the bench's log
@@ -58,7 +58,7 @@ def sources(view, work, pixel=None, foot=None):
         return pixel_sources + foot_sources, []
     pixel = pixel or column_logic.gate_netlist("pixel_tdc", work)
     foot = foot or column_logic.gate_netlist("col_foot", work)
-    return column_logic.cell_models() + [pixel, foot], ["FUNCTIONAL", f"UNIT_DELAY={UNIT_DELAY}"]
+    return column_logic.cell_models() + [pixel, foot], ["FUNCTIONAL", f"UNIT_DELAY=#{FLOP_DELAY_PS / 1000}"]
 
 
 def simulate(view, design, defines, work, cycles, seed):
@@ -71,7 +71,9 @@ def simulate(view, design, defines, work, cycles, seed):
     command += [f"-D{define}" for define in defines] + files
     column_logic.run(command, work)
 
-    log = column_logic.run([column_logic.tool("vvp"), "-n", binary, f"+CYCLES={cycles}", f"+SEED={seed}"], work)
+    delay = FLOP_DELAY_PS if view == "gates" else 0
+    log = column_logic.run([column_logic.tool("vvp"), "-n", binary, f"+CYCLES={cycles}", f"+SEED={seed}",
+                            f"+FLOP_DELAY_PS={delay}"], work)
     (work / f"readout_{view}.log").write_text(log)
     return summary(log)
 

@@ -6,7 +6,6 @@ from leopix import readout
 from leopix.column_logic import LogicError
 
 WHOLE_LOG = """\
-flop delay = 0.100 ns
 FAIL at 1675.000 ns: pixel 0 fToA 0, expected 5
 hits_accepted = 12
 hits_ignored = 3
