@@ -227,7 +227,7 @@ Each pixel of the column carries ``rtl/pixel_tdc.sv``, and the foot carries ``rt
 time stamp (``rtl/gray.sv``), the readout (``rtl/col_readout.sv``) and the configuration decoder
 (``rtl/col_config.sv``). ``rtl/synth_column.tcl`` maps either top to the kit's cells as ``rtl/synth.tcl`` does the
 trim logic, and ``make column-logic`` (part of ``make netlists``) writes ``build/logic/TOP.v``, its cell report
-``build/logic/TOP.stat`` and the SPICE subcircuit ``build/netlist/TOP.spice``. From commit 2d01b20:
+``build/logic/TOP.stat`` and the SPICE subcircuit ``build/netlist/TOP.spice``. From commit 8737051:
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +306,7 @@ that the pixel's word follows one decision, while the tdc bench tries the same i
 .. list-table::
    :header-rows: 1
 
-   * - Readout bench, commit 2d01b20, seed 1, 8000 cycles a phase
+   * - Readout bench, commit 8737051, seed 1, 8000 cycles a phase
      - Figure
    * - hits accepted, and read with the predicted word
      - 989
@@ -323,7 +323,7 @@ that the pixel's word follows one decision, while the tdc bench tries the same i
    * - checks, failures
      - 182,033, 0
    * - run time under ``signoff sim`` (one core)
-     - 6 s
+     - 5 to 9 s
 
 The bench catches the planted fault that steps the Gray counter on CLK's rising edge, because TS then changes
 0.1 ns after the edge at which the pixels latch it (28,788 failures, all from that check). The words themselves
@@ -335,7 +335,7 @@ The column's reset test (``leopix/column_reset.py``, ``benches/column_reset_tb.s
 col_foot what the trim logic's reset test does, on the RTL and on the gates, over 200 seeded histories: inputs
 wandering through X and Z, hits with the ring running and the foot reading random flags, and HIT and RING toggling
 on their own. Every output is sampled from 5 ns after RST_N falls, DATA only while SEL is high and otherwise
-expected high impedance. From commit 2d01b20 it made 80,140 checks with no unknown output, in 16 s under
+expected high impedance. From commit 8737051 it made 80,140 checks with no unknown output, in 14 to 16 s under
 ``signoff sim``.
 
 Make targets
