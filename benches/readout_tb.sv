@@ -379,7 +379,7 @@ module readout_tb;
     return magnitude(cycles - $floor(cycles + 0.5)) * ring_period(k) < RING_GUARD;
   endfunction
 
-  // One hit from the falling edge now; hazard hits put the hit flop's output within 50 ps of the next rising edge.
+  // One hit, counted from the falling edge now. Hazard hits put the hit flop's output within 50 ps of the next edge.
   task automatic ask_hit(input int k, input real delay, input real width = -1.0);
     real now;
 

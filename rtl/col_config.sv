@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // One CFG_LOAD a pixel, from the column's CFG_LOAD and CFG_ADDR
-// CFG_ADDR must be steady while CFG_LOAD is high; with CFG_LOAD low every output stays low whatever the address does.
+// CFG_ADDR must be steady while CFG_LOAD is high. With CFG_LOAD low every output stays low whatever the address does.
 
 module col_config (
   input  logic [3:0]  CFG_ADDR,

@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 
-// Time of arrival and time over threshold of one pixel. HIT's rising edge sets the hit flop, which starts the
-// pixel's ring through RUN; the next CLK rising edge sets the decision flop, which stops the ring and latches TS
-// as ToA, while the ring has counted fToA. ToT then counts the CLK edges with HIT high, and FLAG rises once HIT
-// has fallen or ToT is full. The pixel holds its word, ignoring further hits, until the foot reads and clears it.
+// Time measurement of one pixel's hit. HIT's rising edge sets the hit flop, which starts the pixel's ring through
+// RUN, and the next CLK rising edge sets the decision flop, which stops the ring and latches TS as ToA, leaving the
+// ring's count as fToA. ToT then counts the CLK edges with HIT high, and FLAG rises once HIT has fallen or ToT is
+// full. The pixel holds its word, and ignores further hits, until the foot reads and clears it.
 
 module pixel_tdc (
   input  logic        CLK,
