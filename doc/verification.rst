@@ -249,7 +249,9 @@ In the pixel, HIT's rising edge sets the hit flop, which raises RUN and starts t
 sets the decision flop, and everything that depends on the hit's timing follows that one flop: RUN falls, and its
 rising output clocks TS into the ToA register. The decision flop sits on the ungated CLK. The clock gate's latch
 closes on the same edge, and if the gate alone had to catch a hit that arrives just then, a clipped gated edge could
-reach some flops and not others. The gate is enabled by the decision flop instead, so the gated clock starts on the
+reach some flops and not others. The price is the flop's clock pin at every edge, 41 fJ a cycle in the kit's
+typical Liberty (1.6 uW at 40 MHz), beside 26 fJ for the clock gate's own. The gate is enabled by the decision
+flop instead, so the gated clock starts on the
 edge after the decision and never sees the asynchronous hit. ToT counts the gated edges at which HIT is high,
 starting with the first one after the decision, and stops at the first edge with HIT low or at 63. FLAG then rises
 and the gated clock stops. A hit on a pixel that holds a word, or one that arrives while the pixel is being cleared,
