@@ -245,17 +245,16 @@ trim logic, and ``make column-logic`` (part of ``make netlists``) writes ``build
      - 3,787
      - 2,205
 
-In the pixel, HIT's rising edge sets the hit flop, which raises RUN and starts the ring. The next CLK rising edge
-sets the decision flop, and everything that depends on the hit's timing follows that one flop: RUN falls, and its
-rising output clocks TS into the ToA register. The decision flop sits on the ungated CLK. The clock gate's latch
-closes on the same edge, and if the gate alone had to catch a hit that arrives just then, a clipped gated edge could
-reach some flops and not others. The price is the flop's clock pin at every edge, 41 fJ a cycle in the kit's
-typical Liberty (1.6 uW at 40 MHz), beside 26 fJ for the clock gate's own. The gate is enabled by the decision
-flop instead, so the gated clock starts on the
-edge after the decision and never sees the asynchronous hit. ToT counts the gated edges at which HIT is high,
-starting with the first one after the decision, and stops at the first edge with HIT low or at 63. FLAG then rises
-and the gated clock stops. A hit on a pixel that holds a word, or one that arrives while the pixel is being cleared,
-is lost.
+In the pixel, HIT's rising edge sets the hit flop, which raises RUN and starts the ring. The next CLK rising edge sets
+the decision flop, and everything that depends on the hit's timing follows that one flop: RUN falls, and its rising
+output clocks TS into the ToA register. The decision flop sits on the ungated CLK. The clock gate's latch closes on
+the same edge, and if the gate alone had to catch a hit that arrives just then, a clipped gated edge could reach some
+flops and not others. The gate is enabled by the decision flop instead, so the gated clock starts on the edge after
+the decision and never sees the asynchronous hit. The price is the decision flop's clock pin at every edge, 41 fJ a
+cycle in the kit's typical Liberty (1.6 uW at 40 MHz), beside 26 fJ for the clock gate's own. ToT counts the gated
+edges at which HIT is high, starting with the first one after the decision, and stops at the first edge with HIT low
+or at 63. FLAG then rises and the gated clock stops. A hit on a pixel that holds a word, or one that arrives while the
+pixel is being cleared, is lost.
 
 The foot selects the lowest-numbered pixel with FLAG high, takes its word from the bus one edge later, clears it
 and shifts the 27 bits out at SOUT, most significant first, with DVALID high over them. CLEAR changes only while
@@ -293,17 +292,17 @@ col_foot in Icarus with the kit's functional cell models, whose flops switch 0.1
 ring is a behavioural clock in the testbench, started and stopped by its RUN, at 1.5625 ns in pixels 0 to 13 and at
 the ends of its 5% range in pixels 14 and 15. A model in the testbench predicts every word from the hit times alone.
 It takes the decision edge as the first CLK rising edge after the hit flop's output, ToA as the Gray count of the
-falling edges before it, fToA as the ring's rising edges up to the decision flop's output, and ToT from HIT's level
-at the edges that follow. Each word at SOUT is checked for its address, ToA, fToA and ToT against the pixel that was
-selected, every selection and clear against the model's state of that pixel, and TS against the model's count at
-every edge, one line toggling and stepping half a period away from the rising edge. At every clock edge the
-bus must show no X, which is what two drivers against each other give. At the end no pixel may hold a
-word and every accepted hit must have been read once. The hits come from a fixed seed. First every pixel in turn
-gets hits whose hit flop rises 50, 20 and 5 ps before and after a CLK edge on an idle column. Then come three phases
-of random hits at different rates, with pairs of pixels hit in the same cycle, some at the same instant, hits
-placed within 50 ps of an edge, hits long enough to saturate ToT, and many hits on pixels that are busy. Two code
-reads with fresh codes interrupt them. The functional models cannot go metastable, so at the edge the bench checks
-that the pixel's word follows one decision, while the tdc bench tries the same instants on transistors.
+falling edges before it, fToA as the ring's rising edges up to the decision flop's output, and ToT from HIT's level at
+the edges that follow. Each word at SOUT is checked for its address, ToA, fToA and ToT against the pixel that was
+selected, every selection and clear against the model's state of that pixel, and TS against the model's count at every
+edge, one line toggling and stepping half a period away from the rising edge. At every clock edge the bus must show no
+X, which is what two drivers against each other give. At the end no pixel may hold a word and every accepted hit must
+have been read once. The hits come from a fixed seed. First every pixel in turn gets hits whose hit flop rises 50, 20
+and 5 ps before and after a CLK edge on an idle column. Then come three phases of random hits at different rates, with
+pairs of pixels hit in the same cycle, some at the same instant, hits placed within 50 ps of an edge, hits long enough
+to saturate ToT, and many hits on pixels that are busy. Two code reads with fresh codes interrupt them. The functional
+models cannot go metastable, so at the edge the bench checks that the pixel's word follows one decision, while the tdc
+bench is to try the same instants on transistors.
 
 .. list-table::
    :header-rows: 1
