@@ -1,6 +1,6 @@
 # leopix build and runs; `make help` lists the targets
 
-CELLS := csa krummenacher disc_input discriminator dac5 inject bias vth_filter
+CELLS := csa krummenacher disc_input discriminator dac5 inject bias vth_filter col_bias
 CONFIG := signoff/leopix.toml
 TYPICAL := tt_1v80_27c
 CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_70c

@@ -20,9 +20,9 @@ Rddd vddd_src VDDD 1
 Vssd vssd_src 0 pulse(0 {ripple} 5n 1n 1n {tclk/2-1n} {tclk})
 Rssd vssd_src VSSD 1
 
-* references
-Iref vdda_src IREF pwl(0 {iref*(1-ramp)} {tramp} {iref})
-Riref vdda_src IREF 1g
+* references; IREF feeds the column's bias master, whose first output feeds the pixel
+Iref vdda_src IREF_MASTER pwl(0 {iref*(1-ramp)} {tramp} {iref})
+Riref vdda_src IREF_MASTER 1g
 Vref vref_src 0 dc {vref} ac 1
 Vth vth_src 0 {vth}
 Vcalh vcalh_src 0 {vcalh}
@@ -78,3 +78,8 @@ Rcode0 code0_src CFG_CODE0 1k
 
 xdut VDDA VSSA VDDD VSSD IN IREF VREF VTH VCALH VCALL CLK RST_N TRIM_START TRIM_VOTES
 + CFG_LOAD CFG_CODE4 CFG_CODE3 CFG_CODE2 CFG_CODE1 CFG_CODE0 HIT TRIM_DONE CODE4 CODE3 CODE2 CODE1 CODE0 pixel
+
+* Placed after the pixel so that the pixel's mismatch draws keep their order. The other 15 outputs stay open:
+* an unloaded output rises to VDDA and carries no current, so the supply holds the master's own 2 uA and one pixel.
+xmaster VDDA VSSA IREF_MASTER IREF UNUSED2 UNUSED3 UNUSED4 UNUSED5 UNUSED6 UNUSED7 UNUSED8 UNUSED9 UNUSED10
++ UNUSED11 UNUSED12 UNUSED13 UNUSED14 UNUSED15 UNUSED16 col_bias

@@ -14,7 +14,7 @@ Vdda vdda_src 0 {vdd}
 Rdda vdda_src VDDA 1
 Vddd vddd_src 0 {vddd}
 Rddd vddd_src VDDD 1
-Iref vdda_src IREF 1u
+Iref vdda_src IREF_MASTER 1u
 Vref vref_src 0 0.9
 Rref vref_src VREF 1k
 Vth vth_src 0 {vth}
@@ -28,6 +28,10 @@ xdin VDDA 0 VSF VTH VBP IREF OUTA OUTB disc_input
 xdac VDDA 0 VDDD 0 VBD VDDD 0 0 0 0 OUTA OUTB dac5
 xdisc VDDA 0 VDDD 0 OUTA OUTB IREF HIT discriminator
 xinj VDDD 0 IN 0 VDDA VDDA inject
+
+* column bias master, last so that the blocks' mismatch draws keep their order; the other outputs stay open
+xmaster VDDA 0 IREF_MASTER IREF UNUSED2 UNUSED3 UNUSED4 UNUSED5 UNUSED6 UNUSED7 UNUSED8 UNUSED9 UNUSED10
++ UNUSED11 UNUSED12 UNUSED13 UNUSED14 UNUSED15 UNUSED16 col_bias
 
 * probe: series voltage and shunt current at the break
 Vprobe VCSA VFB dc 0 ac {vac}

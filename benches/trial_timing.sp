@@ -15,6 +15,10 @@ xinj VDDD VSSD IN INJ VCALH VCALL inject
 xvth VSSA VTH VTH_LOCAL vth_filter
 xload HIT VSSD VSSD VDDD VDDD HIT_B sky130_fd_sc_hd__inv_1
 
+* column bias master, last so that the blocks' mismatch draws keep their order; the other outputs stay open
+xmaster VDDA VSSA IREF_MASTER IREF UNUSED2 UNUSED3 UNUSED4 UNUSED5 UNUSED6 UNUSED7 UNUSED8 UNUSED9 UNUSED10
++ UNUSED11 UNUSED12 UNUSED13 UNUSED14 UNUSED15 UNUSED16 col_bias
+
 * supplies and references
 Vdda vdda_src 0 {vdd}
 Rdda vdda_src VDDA 1
@@ -24,7 +28,7 @@ Vddd vddd_src 0 {vddd}
 Rddd vddd_src VDDD 1
 Vssd vssd_src 0 0
 Rssd vssd_src VSSD 1
-Iref vdda_src IREF 1u
+Iref vdda_src IREF_MASTER 1u
 .param vth=0.95 vcall=0.6 vcalh=0.717187
 Vref vref_src 0 0.9
 Rref vref_src VREF 1k
