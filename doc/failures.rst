@@ -745,3 +745,22 @@ A copy of the model bench's transistor deck run by hand put HIT 0.5 to 1.0 ns ea
 runs ngspice with its own .spiceinit (ngbehavior=hsa among others), which changes the result.
 Hand-run checks of a bench's figures now copy that file beside the deck. OpenVAF also rejects ``release`` as an
 identifier, like ``slew``.
+
+Column bias master slowed the pixel's start-up
+----------------------------------------------
+The first master had PMOS outputs of W = 2 um and L = 8 um. At 1 uA they needed a VSG of 1.35 V and 0.30 V of
+saturation voltage at tt_1v80_27c, which left M2's drain at 0.45 V against M1's 0.68 V and little room at
+ss_1v62_0c (an operating point of the start-up deck run by hand with signoff's settings). Outputs of W = 8 um in
+two fingers and L = 8 um brought the gate to 0.61 V, but their 17 gates and the 1 pF filter put about 7 pF on the
+shared gate, which M2's 1 uA must pull down from VDDA at power-up. The start-up bench at tt_1v80_27c then settled
+in 36.0 us, against 30.9 us with the bench's reference straight into the pixel (commit 7e15dab). Outputs of
+W = L = 4 um keep the gate at 0.62 V with a quarter of the gate area, and the same bench settles in 33.1 us, well
+within the 100 us row. Leaving out the filter would save another 1.2 us (by hand, not kept).
+
+Bias master drew other mismatch in the trim search's two decks
+---------------------------------------------------------------
+With the master placed after the pixel in the drive, the trim command's whole pixel drew the master's mismatch after
+the logic's transistors, and its pixel without logic drew it right after the analog blocks. A hand-run operating point
+of both decks at tt_1v80_27c with mismatch seed 3 put VSF 2.80 mV apart (0.40365 against 0.40645 V), where the
+command stops above 0.1 mV. The trim command now moves the master into the whole pixel just ahead of the logic, and
+the same two decks agree within 1 nV.

@@ -17,6 +17,13 @@ analog blocks alone. Benches that need a threshold first
 bisect VTH in six steps from 0.90 to 1.00 V until a 0.6 fC hit at code 16 just fires (``benches/calibrate.spice``),
 as a tester sets the global threshold. The start-up bench holds the clock low, because the logic sits in reset through the ramp.
 
+The bench's 1 uA reference goes into the column's bias master (``xschem/col_bias.sch``), as in the column, and one
+of its outputs feeds the pixel's IREF pin. The master is placed after the pixel in every deck, so the pixel's
+mismatch draws keep their order. Its other 15 outputs stay open. An open output's drain rises to VDDA and carries
+no current, so the supply holds the master's own 2 uA and the one pixel. The power row therefore carries the whole
+master (3.6 uW at typical), which a column shares among 16 pixels. The stability and trial timing decks feed their
+blocks the same way.
+
 The noise bench checks its operating point against its own transient before the hit (VCSA, VSF, IN and the
 input device's current) and stops with an error when they differ. It first runs 95 ns of transient and takes VCSA,
 IN and the Krummenacher node K from its last point as the guess for the operating point, which then converges
@@ -34,7 +41,9 @@ Gear integration with a truncation error tolerance of 1 and a 5 ns step bound, f
 than 2 ns away from a decision edge, so a flop that flips by itself fails it too. The DC sweeps of all 32 codes
 run on the same seed with the logic's instance left out and its outputs held by sources. That instance is the last
 in the pixel, so the analog blocks draw the same mismatch, which the command checks on three operating-point
-voltages before it sweeps. The best code is the one whose DC threshold lies nearest the height of the SAR's own
+voltages before it sweeps. The drive's bias master, which the other decks place after the pixel, goes into the
+whole pixel just ahead of the logic in this command's decks, so that it too draws the same mismatch with and without
+the logic. The best code is the one whose DC threshold lies nearest the height of the SAR's own
 test pulse.
 
 The recovery bench (``benches/recovery.sp``, the pixel without its logic) puts a 10 fC hit at 0.5 us and a 0.8 fC hit
@@ -220,6 +229,91 @@ block's clock at the flops 0.3 to 0.4 ns later at the slow corner, with 0.1 ns o
 Against the 25 ns cycle and trial windows of at least 150 ns this moves no figure of the pixel. The comparison has
 not been repeated on the divided clock. We keep the synthesised netlist until the logic's layout is final.
 
+Column bias
+-----------
+
+The column's bias master (``xschem/col_bias.sch``) sits at the column's foot. IREF goes into its own diode M1, the
+same device as the pixel's IREF diode, and M2 mirrors it 1:1 into the PMOS diode M3. Sixteen PMOS outputs (M4 to
+M19, W = L = 4 um, one instance each) then source 1 uA into each pixel's IREF pin, where the pixel's own bias cell
+turns it into every bias as before. Because the column sends currents and not gate voltages, a pixel high up the
+column sees its VSSA move under its own diode and its mirrors together, and its currents stay put. The master draws
+2 uA of its own (IREF and the M2 branch) besides the 16 pixels' currents, and a 1 pF MIM on the shared PMOS gate
+keeps the master's diode noise out of the pixels.
+
+``spice/column_analog.spice`` holds 16 pixels without their logic (``spice/pixel_analog.spice``) as the subcircuit
+``column_analog``, with the master after the pixels so that the pixels draw their mismatch first. Every rail runs up
+the column on metal5, 2 um wide, in one 130 um segment a pixel, with the foot at pixel 1's end. At the kit's typical
+29 mOhm per square (the Magic technology file's typical extraction style) that is 1.885 Ohm a segment, and each
+segment of VDDA, VDDD and VSSD carries about 12 fF to the pixel's VSSA (6.32 aF/um2 and 38.85 aF/um of edge). Each
+bias line is metal2, 0.3 um wide, and carries 10.5 fF a pitch lumped at its pixel. Each pixel's 100 fF sensor
+returns to its own VSSA, and one ``sky130_fd_sc_hd__inv_1`` on the pixel's rails loads its HIT. Inside the
+subcircuit pixel k is ``xpixelk`` on rails ``VDDAk``, ``VSSAk``, ``VDDDk`` and ``VSSDk``, and its bias line is
+``IREFk``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - ``VDDA VSSA VDDD VSSD``
+     - rails at the column's foot
+   * - ``IREF``
+     - the master's 1 uA reference
+   * - ``VREF VTH VCALH VCALL``
+     - shared by every pixel, carried without wire resistance (no DC current flows in them)
+   * - ``CODE4`` to ``CODE0``
+     - the DAC code of every pixel, which the trim logic drives in the whole pixel
+   * - ``IN1`` to ``IN16``
+     - each pixel's input, with its sensor inside
+   * - ``HIT1`` to ``HIT16``
+     - each pixel's discriminator output
+
+The column_bias bench (``benches/column_bias.sp`` in ``signoff/column.toml``, row column_bias_match) takes the
+operating point of that column with the supplies at the foot through 1 Ohm, code 16 and VTH at 0.95 V, so every
+pixel draws its own analog current through the rails. Its report (``benches/column_bias_report.py``) finds the
+core's input-device fingers and its Krummenacher tail by their nets in the schematic or extracted core, prints each
+pixel's currents against pixel 1's, and fails when the operating point did not converge or a current is missing.
+The deck also prints the VSSA and VDDA drops at the top of the column, the master's own current and the farthest
+output's resistance and headroom (VDDA less its drain voltage and its saturation voltage). The guess on each
+pixel's VCSA, IN and K lets the operating point converge directly at tt_1v80_27c. The run takes 8 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_0c
+   * - VSSA drop at pixel 16 (mV)
+     - 3.24
+     - 3.14
+   * - VDDA drop at pixel 16 (mV)
+     - 2.99
+     - 2.89
+   * - column's current from VDDA, master included (uA)
+     - 204.5
+     - 198.2
+   * - master's own current (uA)
+     - 2.00
+     - 1.98
+   * - output resistance, pixel 16's output (MOhm)
+     - 164
+     - 136
+   * - output headroom, pixel 16's output (V)
+     - 0.96
+     - 0.75
+   * - worst input-device deviation from pixel 1 (%)
+     - 0.033
+     - 0.044
+   * - worst Krummenacher tail deviation from pixel 1 (%)
+     - 0.014
+     - 0.114
+
+The tt_1v80_27c column is ``signoff sim signoff/column.toml column_bias --corner tt_1v80_27c`` on commit COMMIT,
+extracted core. The column configuration has the typical corner only, so the ss_1v62_0c column is the same deck run
+by ngspice with the header of the pixel configuration's ss_1v62_0c runs, once; its operating point needed gmin
+stepping there. Neither run has mismatch. The pixel's input device carries 2.48 uA and its tail 27.5 nA at
+tt_1v80_27c, so the column moves them by far less than the 2% we aim at.
+
 Make targets
 ------------
 
@@ -272,9 +366,9 @@ Repository layout
    * - Folder
      - Contents
    * - ``xschem/``
-     - leaf cells: csa, krummenacher, disc_input, discriminator, dac5, inject, bias, vth_filter
+     - leaf cells: csa, krummenacher, disc_input, discriminator, dac5, inject, bias, vth_filter, and the column's bias master col_bias
    * - ``spice/``
-     - the levels above them: core (CSA, Krummenacher, discriminator input), pixel, and the pixel without its trim logic
+     - the levels above them: core (CSA, Krummenacher, discriminator input), pixel, the pixel without its trim logic, and the column of 16 such pixels on its rails
    * - ``rtl/``
      - the trim logic and its synthesis script
    * - ``model/``

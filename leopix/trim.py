@@ -186,10 +186,28 @@ def levels_text(logic=True):
     return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
 
 
+def master_inside(pixel, drive):
+    """The pixel with the drive's bias master moved in ahead of its trim logic, and the drive without it.
+
+    The drive places the master after the pixel, so in the whole pixel it would draw its mismatch after the logic's
+    transistors and without the logic right after the analog blocks. Ahead of the logic it draws the same in both,
+    and the analog blocks still draw first. IREF_MASTER, the master's input, becomes a global node to reach it.
+    """
+    master = re.search(r"^xmaster .*(?:\n\+.*)*\n", drive, re.M | re.I)
+    logic = re.search(r"^xlogic ", pixel, re.M | re.I)
+    if not master or not logic:
+        raise TrimError("the drive has no bias master or the pixel no trim logic")
+    pixel = pixel[:logic.start()] + master[0] + pixel[logic.start():]
+    return ".global IREF_MASTER\n" + pixel, drive[:master.start()] + drive[master.end():]
+
+
 def deck(title, params, control, logic=True):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    lines = [f"leopix trim: {title}", f'.include "{header}"', f'.include "{netlist}"', levels_text(logic),
-             f'.include "{ROOT / "benches" / "drive.spice"}"',
+    drive = (ROOT / "benches" / "drive.spice").read_text()
+    pixel = levels_text(logic)
+    if logic:
+        pixel, drive = master_inside(pixel, drive)
+    lines = [f"leopix trim: {title}", f'.include "{header}"', f'.include "{netlist}"', pixel, drive,
              f'.include "{ROOT / "benches" / "guess.spice"}"',
              *([] if logic else [f'.include "{ROOT / "benches" / "code_pins.spice"}"']), *params,
              ".control", *control, ".endc", ".end"]

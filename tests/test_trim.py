@@ -231,3 +231,34 @@ def test_code_edges_refuse_a_short_bit():
     times, bit = steps([1.3e-6])
     with pytest.raises(trim.TrimError):
         trim.stray_code_edges(times, [bit[:-1]], 1.8, [1.3e-6])
+
+
+PIXEL = """.subckt pixel VDDA VSSA IREF HIT
+xbias VDDA VSSA IREF VBP bias
+xlogic VDDD VSSD CLK
++ HIT INJ trim_sar
+.ends
+"""
+DRIVE = """Iref vdda_src IREF_MASTER 1u
+xdut VDDA VSSA IREF HIT pixel
+xmaster VDDA VSSA IREF_MASTER IREF UNUSED2
++ UNUSED3 col_bias
+Vclk clk_src 0 0
+"""
+
+
+def test_master_moves_in_ahead_of_the_logic():
+    pixel, drive = trim.master_inside(PIXEL, DRIVE)
+    lines = pixel.splitlines()
+    assert lines[0] == ".global IREF_MASTER"
+    assert lines.index("xmaster VDDA VSSA IREF_MASTER IREF UNUSED2") == lines.index("xlogic VDDD VSSD CLK") - 2
+    assert lines.index("xbias VDDA VSSA IREF VBP bias") < lines.index("xmaster VDDA VSSA IREF_MASTER IREF UNUSED2")
+    assert "xmaster" not in drive and "UNUSED3" not in drive
+    assert drive == "Iref vdda_src IREF_MASTER 1u\nxdut VDDA VSSA IREF HIT pixel\nVclk clk_src 0 0\n"
+
+
+def test_master_inside_needs_both_instances():
+    with pytest.raises(trim.TrimError):
+        trim.master_inside(PIXEL, DRIVE.replace("xmaster", "xother"))
+    with pytest.raises(trim.TrimError):
+        trim.master_inside(PIXEL.replace("xlogic", "xother"), DRIVE)
