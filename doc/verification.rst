@@ -237,8 +237,10 @@ same device as the pixel's IREF diode, and M2 mirrors it 1:1 into the PMOS diode
 M19, W = L = 4 um, one instance each) then source 1 uA into each pixel's IREF pin, where the pixel's own bias cell
 turns it into every bias as before. Because the column sends currents and not gate voltages, a pixel high up the
 column sees its VSSA move under its own diode and its mirrors together, and its currents stay put. The master draws
-2 uA of its own (IREF and the M2 branch) besides the 16 pixels' currents, and a 1 pF MIM on the shared PMOS gate
-keeps the master's diode noise out of the pixels.
+2 uA of its own (IREF and the M2 branch) besides the 16 pixels' currents. A 1 pF MIM on the shared PMOS gate
+filters the noise of M1 to M3. The master adds about 1 e rms to a pixel's ENC at every corner (noise bench, 161.3
+against 160.3 e at tt_1v80_27c with the reference straight into the pixel), in roughly equal parts from the pixel's
+output device and from M1 and M2.
 
 ``spice/column_analog.spice`` holds 16 pixels without their logic (``spice/pixel_analog.spice``) as the subcircuit
 ``column_analog``, with the master after the pixels so that the pixels draw their mismatch first. Every rail runs up
