@@ -310,7 +310,7 @@ pixel's VCSA, IN and K lets the operating point converge directly at tt_1v80_27c
      - 0.014
      - 0.114
 
-The tt_1v80_27c column is ``signoff sim signoff/column.toml column_bias --corner tt_1v80_27c`` on commit COMMIT,
+The tt_1v80_27c column is ``signoff sim signoff/column.toml column_bias --corner tt_1v80_27c`` on commit 934f54f,
 extracted core. The column configuration has the typical corner only, so the ss_1v62_0c column is the same deck run
 by ngspice with the header of the pixel configuration's ss_1v62_0c runs, once; its operating point needed gmin
 stepping there. Neither run has mismatch. The pixel's input device carries 2.48 uA and its tail 27.5 nA at
