@@ -239,8 +239,9 @@ turns it into every bias as before. Because the column sends currents and not ga
 column sees its VSSA move under its own diode and its mirrors together, and its currents stay put. The master draws
 2 uA of its own (IREF and the M2 branch) besides the 16 pixels' currents. A 1 pF MIM on the shared PMOS gate
 filters the noise of M1 to M3. The master adds about 1 e rms to a pixel's ENC at every corner (noise bench, 161.3
-against 160.3 e at tt_1v80_27c with the reference straight into the pixel), in roughly equal parts from the pixel's
-output device and from M1 and M2.
+against 160.3 e at tt_1v80_27c with the reference straight into the pixel). At ff_1v98_70c the noise bench's
+device list puts about two fifths of the master's share on the pixel's own output device and most of the rest on M1
+and M2.
 
 ``spice/column_analog.spice`` holds 16 pixels without their logic (``spice/pixel_analog.spice``) as the subcircuit
 ``column_analog``, with the master after the pixels so that the pixels draw their mismatch first. Every rail runs up
