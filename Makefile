@@ -38,6 +38,10 @@ help:
 
 netlists: $(NETLISTS)
 
+# column: the pixel's ring and its VCTRL filter, and the PLL's own leaf cells
+PLL_CELLS := gro vctrl_filter charge_pump pll_filter
+netlists: $(PLL_CELLS:%=build/netlist/%.spice)
+
 # xschem needs its own folder in HOME, or runs that start together can exit with no netlist
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -64,7 +68,7 @@ model: build/model/pixel.osdi
 # the cells' symbols are xschem's own make_symbol of each schematic, committed beside it
 symbols:
 	@mkdir -p $(HOME)/.xschem
-	cd xschem && for cell in $(CELLS); do \
+	cd xschem && for cell in $(CELLS) $(PLL_CELLS); do \
 	  xschem -q -x -n --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow' $$cell.sch || exit 1; \
 	done
 
