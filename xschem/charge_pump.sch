@@ -6,7 +6,7 @@ S {}
 E {}
 T {Charge pump: IREF mirrored into a switched sink and a switched source on VCTRL} 0 -420 0 0 0.5 0.5 {}
 T {IREF diode and PMOS reference} 200 -80 0 0 0.3 0.3 {}
-T {5 uA from IREF, mirrored 1:1 everywhere, so the pump draws\n10 uA of its own all the time (18 uW). L = 2 NMOS and L = 1 PMOS\nfor output resistance; the PMOS is 6 um wide so it keeps about\n0.2 V of VDSAT and VCTRL can reach 1.25 V at ss_1v62_0c,\nwhere the ring needs about 1.12 V.} 200 330 0 0 0.2 0.2 {}
+T {5 uA from IREF, mirrored 1:1 everywhere, so the pump draws\n10 uA of its own all the time (18 uW). L = 2 NMOS and L = 1 PMOS\nfor output resistance. The PMOS is 6 um wide for about 0.15 V\nof VDSAT, so by hand it keeps its current up to VCTRL near 1.3 V\nat ss_1v62_0c, where the ring needs about 1.12 V.} 200 330 0 0 0.2 0.2 {}
 T {source and sink} 700 -80 0 0 0.3 0.3 {}
 T {Short switches keep the charge they inject small: about\n1 fC a pulse each, against the loop's 13 pF} 700 220 0 0 0.2 0.2 {}
 T {estimated wire loads} 1200 -80 0 0 0.3 0.3 {}

@@ -15,8 +15,9 @@ at tt. The series NMOS of the NAND is 0.64 wide so its two
 devices fall about as fast as one 0.42 device.} 700 -190 0 0 0.2 0.2 {}
 T {Starving NMOS 0.6/1 in each stage: 1.5625 ns at VCTRL near
 0.97 V at tt. L = 1 rather than 0.15 keeps the current a square
-law of VCTRL (Kvco near 1.8 GHz/V) and the area of 0.6 um2 keeps
-the threshold mismatch near 6 mV, about 1.5% of the period.} 700 330 0 0 0.2 0.2 {}
+law of VCTRL (Kvco near 2 GHz/V at lock), and by hand the area of
+0.6 um2 keeps the threshold mismatch near 6 mV, about 1.3% of
+the period.} 700 330 0 0 0.2 0.2 {}
 T {output buffer} 1760 -80 0 0 0.3 0.3 {}
 T {A minimum inverter on N5, then a 1.26/0.64 inverter for the
 counter flop's clock pin and its wire. RING follows N5, so it

@@ -6,9 +6,9 @@ S {}
 E {}
 T {PLL loop filter: series R and C1 from VCTRL to VSSD, C2 across} 0 -420 0 0 0.5 0.5 {}
 T {zero} 200 -80 0 0 0.3 0.3 {}
-T {R = 21 kOhm (res_generic_po 0.33 x 120 um) and C1 = 13 pF\n(four MIMs of 40 x 40 um) put the zero near 0.58 MHz, a\nthird of the 1.9 MHz crossover.} 270 -40 0 0 0.2 0.2 {}
+T {R = 21 kOhm (res_generic_po 0.33 x 120 um) and C1 = 13 pF\n(four MIMs of 40 x 40 um) put the zero near 0.58 MHz, a\nthird of the 1.8 MHz crossover.} 270 -40 0 0 0.2 0.2 {}
 T {ripple capacitor} 800 -80 0 0 0.3 0.3 {}
-T {C2 = 0.3 pF here; the column's VCTRL line and the sixteen\npixel filters add about 1 pF more, which the loop's\nhand calculation counts in C2.} 870 -40 0 0 0.2 0.2 {}
+T {C2 = 0.3 pF here; the column's VCTRL line (0.3 pF) and the\nsixteen pixel filters with their rings' gates (1.3 pF, behind\n6 kOhm) add 1.6 pF more at the crossover, which the loop's\nhand calculation counts in C2.} 870 -40 0 0 0.2 0.2 {}
 T {estimated wire loads} 1200 -80 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VSSD}
 C {devices/iopin.sym} 0 -310 0 0 {name=p2 lab=VCTRL}
