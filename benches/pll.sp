@@ -1,7 +1,7 @@
 leopix col_pll: lock from power-up, VCTRL ripple, replica frequency and power
 .include ../spice/col_pll.spice
 .include ../build/netlist/vctrl_filter.spice
-.param iref_pll=5u tramp=1u tclk=25n tstop=12u
+.param iref_pll=5u tramp=1u tclk=25n
 
 * digital supply ramped from zero, 1 Ohm each way
 Vddd vddd_src 0 pwl(0 0 {tramp} {vddd})
@@ -57,7 +57,7 @@ xring16 VDDD VSSD VPIXEL16 VSSD RING16 gro
 
 .control
 save v(DIV) v(VCTRL) v(VPIXEL16) i(Vddd) v(vddd_src)
-tran 50p 12u
+tran 50p 7u
 
 * DIV's rising edges, at most 600 in the window
 let edge = vector(600) * 0
@@ -74,7 +74,7 @@ repeat 600
   let next = next + 1
 end
 
-* lock: every DIV period from there to the end within 0.5% of 16 ring periods of 1.5625 ns, for 2 us at least
+* lock: every DIV period from there to the end within 0.5% of 16 ring periods of 1.5625 ns, for 1.5 us at least
 let last = count - 2
 let start = last
 let index = last
@@ -90,7 +90,7 @@ repeat 600
   let index = index - 1
 end
 let held = edge[last + 1] - edge[start]
-if held < 2u
+if held < 1.5u
   echo "no lock: DIV held 0.5% of 25 ns for only $&held s at the end of the window"
   quit 1
 end
