@@ -50,7 +50,7 @@ netlists: $(NETLISTS) column-logic
 
 # column: the pixel's ring and its VCTRL filter, and the PLL's own leaf cells
 PLL_CELLS := gro vctrl_filter charge_pump pll_filter
-netlists: $(PLL_CELLS:%=build/netlist/%.spice)
+netlists: $(PLL_CELLS:%=build/netlist/%.spice) build/netlist/gray.spice
 
 # xschem needs its own folder in HOME, or runs that start together can exit with no netlist
 build/netlist/%.spice: xschem/%.sch
@@ -71,7 +71,9 @@ logic: build/netlist/trim_sar.spice
 build/logic/pixel_tdc.v: rtl/pixel_tdc.sv rtl/trim_sar.sv rtl/synth_column.tcl
 build/logic/col_foot.v: rtl/gray.sv rtl/col_readout.sv rtl/col_config.sv rtl/col_foot.sv rtl/synth_column.tcl
 
-build/logic/pixel_tdc.v build/logic/col_foot.v:
+build/logic/gray.v: rtl/gray.sv rtl/synth_column.tcl
+
+build/logic/pixel_tdc.v build/logic/col_foot.v build/logic/gray.v:
 	@mkdir -p $(@D)
 	LOGIC_TOP=$(basename $(@F)) yosys -q -c rtl/synth_column.tcl -l build/logic/synth_$(basename $(@F)).log
 
@@ -82,6 +84,10 @@ build/netlist/pixel_tdc.spice: build/logic/pixel_tdc.v tools/gates2spice.py
 build/netlist/col_foot.spice: build/logic/col_foot.v tools/gates2spice.py
 	@mkdir -p $(@D)
 	python3 tools/gates2spice.py $< -o $@ --top col_foot --ports "$(COL_FOOT_PORTS)"
+
+build/netlist/gray.spice: build/logic/gray.v tools/gates2spice.py
+	@mkdir -p $(@D)
+	python3 tools/gates2spice.py $< -o $@ --top gray --ports "CLK RST_N $(call bits,TS,12)"
 
 column-logic: $(COLUMN_LOGIC)
 

@@ -1,6 +1,9 @@
 leopix col_pll: lock from power-up, VCTRL ripple, replica frequency and power
-.include ../spice/col_pll.spice
+.include ../build/netlist/gro.spice
+.include ../build/netlist/charge_pump.spice
+.include ../build/netlist/pll_filter.spice
 .include ../build/netlist/vctrl_filter.spice
+.include ../spice/col_pll.spice
 .param iref_pll=5u tramp=1u tclk=25n
 
 * digital supply ramped from zero, 1 Ohm each way

@@ -1,12 +1,21 @@
 """Measurements of the pixel's TDC: the ring's period, fToA code edges by bisection on the hit time, bin widths,
 DNL, INL and reads of hits next to a CLK edge."""
 
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
 import numpy as np
 from scipy.optimize import bisect
+
+from leopix.spice import SpiceError, figures, need, run
 
 CLOCK_PERIOD = 25e-9
 BIN = 1.5625e-9
 PERIODS = 16
+FREE_PERIODS = 15
 HALVINGS = 7
 
 
@@ -104,3 +113,183 @@ def wrong_reads(hits, reads, period, offset_time, clock=CLOCK_PERIOD):
         raise TdcError("hits and reads differ in number")
     errors = [abs(hit_time(toa, ftoa, period, offset_time, clock) - hit) for hit, (toa, ftoa) in zip(hits, reads)]
     return sum(error > period for error in errors)
+
+
+# Transistor runs
+
+ROOT = Path(__file__).resolve().parent.parent
+LOCK_AT = 3e-6
+LOCK_VCTRL = 0.97
+PHASE = 8e-9
+RELEASE = 1e-9
+DECISION = PHASE + CLOCK_PERIOD
+SETTLE = 3e-9
+BUS_SETTLE = 6e-9
+PROBE = 10e-9
+FREE_AFTER = 0.15e-9
+NEAR_EDGE = (-50e-12, 50e-12)
+HIGH = 0.9
+
+
+def read_last_point(path):
+    """Every vector of an ngspice ASCII raw file at its last point, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise TdcError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise TdcError(f"{path.name} is not an ASCII raw file")
+    numbers = " ".join(lines[values:]).split()
+    if points < 1 or len(numbers) != points * (count + 1):
+        raise TdcError(f"{path.name}: {len(numbers)} numbers for {points} points of {count} vectors")
+    last = numbers[-(count + 1):]
+    return {name: float(value) for name, value in zip(names, last[1:])}
+
+
+def held_state(values):
+    """.ic lines for the PLL and the column's VCTRL nets, from the lock run's last point."""
+    nets = {}
+    for name, value in values.items():
+        # the kit's cells name their inner nets a_X_Y#, which hold the flops' state; m.* are the FETs' own nodes
+        match = re.fullmatch(r"v\(([^()]+)\)", name)
+        if not match or match.group(1).startswith("m."):
+            continue
+        net = match.group(1).lower()
+        if net.startswith("xpll.") or net in ("vctrl", "vctrl_local", "div") or net.startswith("vpixel"):
+            nets[net] = value
+    if "vctrl" not in nets or len(nets) < 20:
+        raise TdcError(f"the lock run held {len(nets)} PLL nets")
+    return [f".ic v({net})={value:.9g}" for net, value in sorted(nets.items())]
+
+
+def includes():
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise TdcError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run it through signoff sim")
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice" / "col_pll.spice"}"',
+            f'.include "{ROOT / "benches" / "tdc_pll.spice"}"']
+
+
+def lock(folder):
+    """Lock the PLL from VCTRL near its value, check the divided clock's last periods and keep the state."""
+    control = ["save all", f"tran 50p {LOCK_AT:.6e} {LOCK_AT - 100e-9:.6e}",
+               "meas tran first when v(DIV)=0.9 rise=1", "meas tran third when v(DIV)=0.9 rise=3",
+               "let lock_period = (third - first) / 2", "print lock_period",
+               "set filetype=ascii", "write lock.raw"]
+    text = "\n".join(["leopix tdc: PLL lock", *includes(), ".option klu",
+                      f".ic v(VCTRL)={LOCK_VCTRL} v(xpll.xfilter.VZ)={LOCK_VCTRL}",
+                      ".control", *control, ".endc", ".end"]) + "\n"
+    found = figures(run(folder, "lock", text, 20))
+    (period,) = need(found, "lock_period")
+    if abs(period / CLOCK_PERIOD - 1) > 0.005:
+        raise TdcError(f"the PLL is not locked: DIV period {period * 1e9:.4f} ns")
+    return held_state(read_last_point(Path(folder) / "lock.raw"))
+
+
+def hit_control(hit, read_at, bus):
+    """One transient from the locked state: HIT's time, the deciding clock edge, the ring's edges and the code."""
+    nodes = [f"xtdc.fine_time_{k}" for k in range(5)] + ([f"DATA{k}" for k in range(23)] if bus else [])
+    return ([f"save v(HIT) v(RING) v(CLK) " + " ".join(f"v({node})" for node in nodes),
+             f"tran 50p {read_at:.4e}",
+             "meas tran hit_at when v(HIT)=0.9 rise=1", "meas tran clock_at when v(CLK)=0.9 rise=2",
+             "print hit_at clock_at", "wrdata ring.dat v(RING)"]
+            + [f"meas tran bit_{node.replace('xtdc.', '').lower()} find v({node}) at={read_at - 0.1e-9:.4e}"
+               for node in nodes])
+
+
+def simulate_hit(folder, state, name, hit, bus=False):
+    """The code (and the word on the bus) of a hit that starts at hit at the discriminator's input."""
+    read_at = DECISION + (CLOCK_PERIOD + BUS_SETTLE if bus else SETTLE)
+    params = [f".param thit={hit:.6e} trst={RELEASE:g}",
+              f".param tsel={DECISION + CLOCK_PERIOD + 1e-9:.4e}" if bus else ".param tsel=1"]
+    text = "\n".join([f"leopix tdc: {name}", *includes(), f'.include "{ROOT / "benches" / "tdc.spice"}"',
+                      ".option klu", *params, *state, ".control", *hit_control(hit, read_at, bus), ".endc",
+                      ".end"]) + "\n"
+    found = figures(run(folder, name, text, 20))
+    hit_at, clock_at = need(found, "hit_at", "clock_at")
+    fine = sum(int(value > HIGH) << k for k, value in enumerate(need(found, *[f"bit_fine_time_{k}" for k in range(5)])))
+    word = sum(int(value > HIGH) << k for k, value in enumerate(need(found, *[f"bit_data{k}" for k in range(23)]))) \
+        if bus else None
+    return {"fine": fine, "word": word, "hit_at": hit_at, "clock_at": clock_at,
+            "ring": ring_edges(Path(folder) / "ring.dat")}
+
+
+def ring_edges(path):
+    """Rising crossings of RING through half the supply, interpolated, from a wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise TdcError(f"{path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 3 or data.shape[1] != 2:
+        raise TdcError(f"{path.name}: no ring waveform")
+    time, level = data[:, 0], data[:, 1]
+    rising = np.flatnonzero((level[:-1] < HIGH) & (level[1:] >= HIGH))
+    return time[rising] + (HIGH - level[rising]) * (time[rising + 1] - time[rising]) / (level[rising + 1] - level[rising])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or sys.exit("tdc: SIGNOFF_DIR is not set")
+    start = time.monotonic()
+    runs = [0]
+    try:
+        state = lock(folder)
+
+        def hit(name, at, bus=False):
+            runs[0] += 1
+            return simulate_hit(folder, state, f"{name}_{runs[0]}", at, bus)
+
+        # a probe for the discriminator's delay, then a hit just after the first clock edge, which runs the ring
+        # for the whole cycle and gives its period
+        probe = hit("probe", PROBE)
+        delay = probe["hit_at"] - PROBE
+        free_at = probe["clock_at"] - CLOCK_PERIOD + FREE_AFTER - delay
+        # RING rests high and rises a whole period after RUN, so a cycle holds 16 rising edges and 15 periods
+        free = hit("free", free_at)
+        period = ring_period(free["ring"], FREE_PERIODS)
+
+        # hits one period apart from there, then each step between two of them found by bisection
+        stimulus = [free_at + k * period for k in range(1, PERIODS + 1)]
+        codes = [free["fine"]] + [hit("grid", at)["fine"] for at in stimulus]
+        stimulus = [free_at] + stimulus
+        if any(later > earlier for earlier, later in zip(codes, codes[1:])):
+            raise TdcError(f"the code rises with a later hit: {codes}")
+        edges, edge_codes = [], []
+        for early, late, code, next_code in zip(stimulus, stimulus[1:], codes, codes[1:]):
+            if code - next_code > 1:
+                raise TdcError(f"two code steps between hits {early:.4e} and {late:.4e} s")
+            if code != next_code:
+                edges.append(code_edge(lambda at: hit("edge", at)["fine"], early, late) + delay)
+                edge_codes.append(code)
+        result = linearity(edges)
+        time_offset = offset(edges, edge_codes, 1, period)
+
+        # hits next to the deciding edge, read on the bus
+        near = [hit("near", probe["clock_at"] + side - delay, bus=True) for side in NEAR_EDGE]
+        words = [(read["word"] >> 11, (read["word"] >> 6) & 31) for read in near]
+        wrong = wrong_reads([read["hit_at"] for read in near], words, period, time_offset)
+    except (SpiceError, TdcError) as error:
+        sys.exit(f"tdc: {error}")
+
+    print(f"ring_period_ns = {period * 1e9:.5f}")
+    print(f"code_edges = {len(edges)}")
+    print(f"bin_mean_ns = {result['bin_mean'] * 1e9:.5f}")
+    print(f"bin_worst_ns = {result['bin_worst'] * 1e9:.5f}")
+    print(f"dnl_bins = {result['dnl']:.4f}")
+    print(f"inl_bins = {result['inl']:.4f}")
+    print(f"hit_delay_ns = {delay * 1e9:.4f}")
+    for side, read in zip(NEAR_EDGE, near):
+        print(f"near_edge_{'before' if side < 0 else 'after'}_{abs(side) * 1e12:.0f}ps_offset_ps = "
+              f"{(read['hit_at'] - probe['clock_at']) * 1e12:.1f}")
+    print(f"wrong_reads = {wrong}")
+    print(f"hit_runs = {runs[0]}")
+    print(f"run_time_s = {time.monotonic() - start:.0f}")
+
+
+if __name__ == "__main__":
+    main()

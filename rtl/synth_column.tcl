@@ -1,5 +1,5 @@
 # Column logic to sky130_fd_sc_hd gates, one top a run, from the project root as:
-#   LOGIC_TOP=pixel_tdc yosys -c rtl/synth_column.tcl    (or LOGIC_TOP=col_foot)
+#   LOGIC_TOP=pixel_tdc yosys -c rtl/synth_column.tcl    (or LOGIC_TOP=col_foot, gray)
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set top $::env(LOGIC_TOP)
@@ -9,6 +9,8 @@ set netlist build/logic/$top.v
 # pixel_tdc takes its clock gate from the trim logic's file.
 set sources(pixel_tdc) {rtl/trim_sar.sv rtl/pixel_tdc.sv}
 set sources(col_foot) {rtl/gray.sv rtl/col_readout.sv rtl/col_config.sv rtl/col_foot.sv}
+# gray alone drives TS in the tdc bench
+set sources(gray) {rtl/gray.sv}
 if {![info exists sources($top)]} {
   error "no sources for $top"
 }

@@ -1,7 +1,5 @@
 * col_pll: charge-pump PLL that holds the replica ring at 16 times CLK
-.include ../build/netlist/gro.spice
-.include ../build/netlist/charge_pump.spice
-.include ../build/netlist/pll_filter.spice
+* the deck includes its leaf cells (gro, charge_pump, pll_filter), since signoff supplies them to a command bench
 
 .subckt col_pll VDDD VSSD CLK IREF VCTRL DIV
 
