@@ -22,7 +22,7 @@ COL_FOOT_PORTS := CLK RST_N READ_CODES $(call bits,CFG_ADDR,4) CFG_LOAD $(call b
 COLUMN_LOGIC := build/netlist/pixel_tdc.spice build/netlist/col_foot.spice
 
 # Every bench of the pixel simulates the core from its layout, so each target that runs one draws it first.
-.PHONY: all netlists symbols logic column-logic readout column-reset model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
+.PHONY: all netlists symbols logic column-logic readout column-reset tdc model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
 
 all: netlists layout model
 
@@ -42,6 +42,7 @@ help:
 	@echo "make column-logic  the column's pixel_tdc and col_foot as gates and SPICE in build/netlist"
 	@echo "make readout       16 pixel_tdc and col_foot as gates in Icarus: words read against a model"
 	@echo "make column-reset  the column logic's reset test in Icarus, on the RTL and the gates"
+	@echo "make tdc           the pixel's TDC on transistors from the locked PLL at typical (about two hours)"
 	@echo "make flow          the trim logic through the stock OpenROAD flow in build/flow"
 	@echo "make test          the Python and RTL unit tests"
 	@echo "make check         everything CI runs"
@@ -157,6 +158,10 @@ readout: column-logic
 
 column-reset: column-logic
 	python3 -m leopix.column_reset
+
+# the tdc bench is about 130 transients of the pixel's logic as transistors, so it has its own configuration
+tdc: netlists
+	signoff sim signoff/column_tdc.toml tdc --corner $(TYPICAL)
 
 flow:
 	python3 flow/flow.py

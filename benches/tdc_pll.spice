@@ -1,5 +1,5 @@
 * tdc bench, the part that the lock run holds: supplies, col_pll with its clock and the column's VCTRL load
-.param iref_pll=5u tclk=25n tphase=8n
+.param iref_pll=5u tclk=25n tphase=4n
 
 * supplies, 1 Ohm each way
 Vddd vddd_src 0 {vddd}

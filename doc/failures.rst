@@ -745,3 +745,28 @@ A copy of the model bench's transistor deck run by hand put HIT 0.5 to 1.0 ns ea
 runs ngspice with its own .spiceinit (ngbehavior=hsa among others), which changes the result.
 Hand-run checks of a bench's figures now copy that file beside the deck. OpenVAF also rejects ``release`` as an
 identifier, like ``slew``.
+
+Ring oscillator power with standard-sized inverters
+---------------------------------------------------
+The first gro had 0.84/0.15 PMOS and 0.64/0.15 NMOS inverters and 1/0.5 starving NMOS. In a plain deck at
+tt_1v80_27c with RING clocking a toggling dfrtp_1 it drew 105 uW at 1.34 ns (VCTRL 0.9 V), which left too little of
+the PLL's 200 uW for the divider and the pump, and its period fell from 2.3 to 0.94 ns between 0.8 and 1.0 V. With
+minimum inverters (0.42/0.15) and 0.6/1 starving devices the same deck gives 1.5625 ns near VCTRL = 0.97 V at about
+74 uW, and the pll bench gives 128.9 uW for the whole PLL at lock.
+
+Charge-pump PMOS in two fingers
+-------------------------------
+The pump's PMOS mirror, first drawn 6 um wide in two fingers at L = 1 um, stopped ngspice at parameter checking
+("Vsat at current temperature is not positive", model bin 13 of pfet_01v8) before the first time point. One 6 um
+finger at the same length uses a bin without the fault, and the pump now has it.
+
+Run time of the tdc bench
+-------------------------
+One hit of the tdc bench (col_pll with the column's VCTRL load, one pixel's ring, filter and pixel_tdc, the Gray
+counter and the discriminator, about 2,300 transistors) is a 36 ns transient from the locked PLL. It takes about
+47 s of one core at tt_1v80_27c with KLU and signoff's ngspice settings (5.5 s of it loading the netlist), and about
+2.5 minutes without them. The transient is paced by the ring's edges at about 49 ps a step, with some six Newton
+iterations a step, and device evaluation takes four fifths of it; KLU halved the time, and device bypass changed
+nothing. The bench needs one free-running cycle, a grid of 16 hits and seven halvings on each of the 16 code edges,
+about 130 transients or 100 minutes, against the few minutes a bench may add to CI. It has its own configuration
+(``make tdc``) and was not run in full (pending, tdc_bench).

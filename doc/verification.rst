@@ -262,6 +262,8 @@ Make targets
      - the trim logic's reset test in Icarus, on the RTL and on the gates
    * - ``make flow``
      - the trim logic through the stock OpenROAD flow in ``build/flow``
+   * - ``make tdc``
+     - the tdc bench of the column (``signoff/column_tdc.toml``) at tt_1v80_27c, outside CI for its run time; the Column PLL document describes it
 
 Repository layout
 -----------------

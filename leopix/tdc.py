@@ -16,7 +16,7 @@ CLOCK_PERIOD = 25e-9
 BIN = 1.5625e-9
 PERIODS = 16
 FREE_PERIODS = 15
-HALVINGS = 7
+HALVINGS = 6
 
 
 class TdcError(Exception):
@@ -120,10 +120,10 @@ def wrong_reads(hits, reads, period, offset_time, clock=CLOCK_PERIOD):
 ROOT = Path(__file__).resolve().parent.parent
 LOCK_AT = 3e-6
 LOCK_VCTRL = 0.97
-PHASE = 8e-9
+PHASE = 4e-9
 RELEASE = 1e-9
 DECISION = PHASE + CLOCK_PERIOD
-SETTLE = 3e-9
+SETTLE = 4e-9
 BUS_SETTLE = 6e-9
 PROBE = 10e-9
 FREE_AFTER = 0.15e-9

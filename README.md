@@ -110,4 +110,5 @@ The make targets, the benches and the layout of the repository are described in 
 | `doc/pex.rst` | the noise bench on the schematic and on the extracted core |
 | `doc/design_review.rst` | the cases the reviews worked through, their fixes and what covers them |
 | `doc/failures.rst` | each design failure met, with its cause and fix |
+| `doc/column_pll.rst` | the column's PLL and the pixel's gated ring: design, loop calculation, the pll bench and the tdc bench |
 | `signoff/pending` | what is not met yet, with its best figure; every CI run prints it |
