@@ -22,7 +22,7 @@ COL_FOOT_PORTS := CLK RST_N READ_CODES $(call bits,CFG_ADDR,4) CFG_LOAD $(call b
 COLUMN_LOGIC := build/netlist/pixel_tdc.spice build/netlist/col_foot.spice
 
 # Every bench of the pixel simulates the core from its layout, so each target that runs one draws it first.
-.PHONY: all netlists symbols logic column-logic readout column-reset model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
+.PHONY: all netlists symbols logic column-logic readout column-reset tdc model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
 
 all: netlists layout model
 
@@ -42,11 +42,16 @@ help:
 	@echo "make column-logic  the column's pixel_tdc and col_foot as gates and SPICE in build/netlist"
 	@echo "make readout       16 pixel_tdc and col_foot as gates in Icarus: words read against a model"
 	@echo "make column-reset  the column logic's reset test in Icarus, on the RTL and the gates"
+	@echo "make tdc           the pixel's TDC on transistors from the locked PLL at typical (about two hours)"
 	@echo "make flow          the trim logic through the stock OpenROAD flow in build/flow"
 	@echo "make test          the Python and RTL unit tests"
 	@echo "make check         everything CI runs"
 
 netlists: $(NETLISTS) column-logic
+
+# column: the pixel's ring and its VCTRL filter, and the PLL's own leaf cells
+PLL_CELLS := gro vctrl_filter charge_pump pll_filter
+netlists: $(PLL_CELLS:%=build/netlist/%.spice) build/netlist/gray.spice
 
 # xschem needs its own folder in HOME, or runs that start together can exit with no netlist
 build/netlist/%.spice: xschem/%.sch
@@ -67,7 +72,9 @@ logic: build/netlist/trim_sar.spice
 build/logic/pixel_tdc.v: rtl/pixel_tdc.sv rtl/trim_sar.sv rtl/synth_column.tcl
 build/logic/col_foot.v: rtl/gray.sv rtl/col_readout.sv rtl/col_config.sv rtl/col_foot.sv rtl/synth_column.tcl
 
-build/logic/pixel_tdc.v build/logic/col_foot.v:
+build/logic/gray.v: rtl/gray.sv rtl/synth_column.tcl
+
+build/logic/pixel_tdc.v build/logic/col_foot.v build/logic/gray.v:
 	@mkdir -p $(@D)
 	LOGIC_TOP=$(basename $(@F)) yosys -q -c rtl/synth_column.tcl -l build/logic/synth_$(basename $(@F)).log
 
@@ -78,6 +85,10 @@ build/netlist/pixel_tdc.spice: build/logic/pixel_tdc.v tools/gates2spice.py
 build/netlist/col_foot.spice: build/logic/col_foot.v tools/gates2spice.py
 	@mkdir -p $(@D)
 	python3 tools/gates2spice.py $< -o $@ --top col_foot --ports "$(COL_FOOT_PORTS)"
+
+build/netlist/gray.spice: build/logic/gray.v tools/gates2spice.py
+	@mkdir -p $(@D)
+	python3 tools/gates2spice.py $< -o $@ --top gray --ports "CLK RST_N $(call bits,TS,12)"
 
 column-logic: $(COLUMN_LOGIC)
 
@@ -91,7 +102,7 @@ model: build/model/pixel.osdi
 # the cells' symbols are xschem's own make_symbol of each schematic, committed beside it
 symbols:
 	@mkdir -p $(HOME)/.xschem
-	cd xschem && for cell in $(CELLS); do \
+	cd xschem && for cell in $(CELLS) $(PLL_CELLS); do \
 	  xschem -q -x -n --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow' $$cell.sch || exit 1; \
 	done
 
@@ -147,6 +158,10 @@ readout: column-logic
 
 column-reset: column-logic
 	python3 -m leopix.column_reset
+
+# the tdc bench is about 130 transients of the pixel's logic as transistors, so it has its own configuration
+tdc: netlists
+	signoff sim signoff/column_tdc.toml tdc --corner $(TYPICAL)
 
 flow:
 	python3 flow/flow.py
