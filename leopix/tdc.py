@@ -1,10 +1,13 @@
 """Measurements of the pixel's TDC: the ring's period, fToA code edges by bisection on the hit time, bin widths,
 DNL, INL and reads of hits next to a CLK edge."""
 
+import itertools
 import os
 import re
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -192,13 +195,13 @@ def lock(folder):
     return held_state(read_last_point(Path(folder) / "lock.raw"))
 
 
-def hit_control(hit, read_at, bus):
+def hit_control(name, read_at, bus):
     """One transient from the locked state: HIT's time, the deciding clock edge, the ring's edges and the code."""
     nodes = [f"xtdc.fine_time_{k}" for k in range(5)] + ([f"DATA{k}" for k in range(23)] if bus else [])
     return ([f"save v(HIT) v(RING) v(CLK) " + " ".join(f"v({node})" for node in nodes),
              f"tran 50p {read_at:.4e}",
              "meas tran hit_at when v(HIT)=0.9 rise=1", "meas tran clock_at when v(CLK)=0.9 rise=2",
-             "print hit_at clock_at", "wrdata ring.dat v(RING)"]
+             "print hit_at clock_at", f"wrdata {name}_ring.dat v(RING)"]
             + [f"meas tran bit_{node.replace('xtdc.', '').lower()} find v({node}) at={read_at - 0.1e-9:.4e}"
                for node in nodes])
 
@@ -209,7 +212,7 @@ def simulate_hit(folder, state, name, hit, bus=False):
     params = [f".param thit={hit:.6e} trst={RELEASE:g}",
               f".param tsel={DECISION + CLOCK_PERIOD + 1e-9:.4e}" if bus else ".param tsel=1"]
     text = "\n".join([f"leopix tdc: {name}", *includes(), f'.include "{ROOT / "benches" / "tdc.spice"}"',
-                      ".option klu", *params, *state, ".control", *hit_control(hit, read_at, bus), ".endc",
+                      ".option klu", *params, *state, ".control", *hit_control(name, read_at, bus), ".endc",
                       ".end"]) + "\n"
     found = figures(run(folder, name, text, 20))
     hit_at, clock_at = need(found, "hit_at", "clock_at")
@@ -217,7 +220,7 @@ def simulate_hit(folder, state, name, hit, bus=False):
     word = sum(int(value > HIGH) << k for k, value in enumerate(need(found, *[f"bit_data{k}" for k in range(23)]))) \
         if bus else None
     return {"fine": fine, "word": word, "hit_at": hit_at, "clock_at": clock_at,
-            "ring": ring_edges(Path(folder) / "ring.dat")}
+            "ring": ring_edges(Path(folder) / f"{name}_ring.dat")}
 
 
 def ring_edges(path):
@@ -236,13 +239,17 @@ def ring_edges(path):
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or sys.exit("tdc: SIGNOFF_DIR is not set")
     start = time.monotonic()
-    runs = [0]
+    # hit runs are independent once the lock is kept, so they go out to a pool of single-threaded ngspice runs
+    jobs = int(os.environ.get("TDC_JOBS") or len(os.sched_getaffinity(0)))
+    numbers = itertools.count(1)
+    numbering = threading.Lock()
     try:
         state = lock(folder)
 
         def hit(name, at, bus=False):
-            runs[0] += 1
-            return simulate_hit(folder, state, f"{name}_{runs[0]}", at, bus)
+            with numbering:
+                number = next(numbers)
+            return simulate_hit(folder, state, f"{name}_{number}", at, bus)
 
         # a probe for the discriminator's delay, then a hit just after the first clock edge, which runs the ring
         # for the whole cycle and gives its period
@@ -255,22 +262,27 @@ def main():
 
         # hits one period apart from there, then each step between two of them found by bisection
         stimulus = [free_at + k * period for k in range(1, PERIODS + 1)]
-        codes = [free["fine"]] + [hit("grid", at)["fine"] for at in stimulus]
+        with ThreadPoolExecutor(jobs) as pool:
+            codes = [free["fine"]] + [read["fine"] for read in pool.map(lambda at: hit("grid", at), stimulus)]
         stimulus = [free_at] + stimulus
         if any(later > earlier for earlier, later in zip(codes, codes[1:])):
             raise TdcError(f"the code rises with a later hit: {codes}")
-        edges, edge_codes = [], []
+        brackets, edge_codes = [], []
         for early, late, code, next_code in zip(stimulus, stimulus[1:], codes, codes[1:]):
             if code - next_code > 1:
                 raise TdcError(f"two code steps between hits {early:.4e} and {late:.4e} s")
             if code != next_code:
-                edges.append(code_edge(lambda at: hit("edge", at)["fine"], early, late) + delay)
+                brackets.append((early, late))
                 edge_codes.append(code)
+        with ThreadPoolExecutor(jobs) as pool:
+            found = pool.map(lambda bracket: code_edge(lambda at: hit("edge", at)["fine"], *bracket), brackets)
+            edges = [edge + delay for edge in found]
         result = linearity(edges)
         time_offset = offset(edges, edge_codes, 1, period)
 
         # hits next to the deciding edge, read on the bus
-        near = [hit("near", probe["clock_at"] + side - delay, bus=True) for side in NEAR_EDGE]
+        with ThreadPoolExecutor(jobs) as pool:
+            near = list(pool.map(lambda side: hit("near", probe["clock_at"] + side - delay, bus=True), NEAR_EDGE))
         words = [(read["word"] >> 11, (read["word"] >> 6) & 31) for read in near]
         wrong = wrong_reads([read["hit_at"] for read in near], words, period, time_offset)
     except (SpiceError, TdcError) as error:
@@ -287,7 +299,7 @@ def main():
         print(f"near_edge_{'before' if side < 0 else 'after'}_{abs(side) * 1e12:.0f}ps_offset_ps = "
               f"{(read['hit_at'] - probe['clock_at']) * 1e12:.1f}")
     print(f"wrong_reads = {wrong}")
-    print(f"hit_runs = {runs[0]}")
+    print(f"hit_runs = {next(numbers) - 1}")
     print(f"run_time_s = {time.monotonic() - start:.0f}")
 
 
