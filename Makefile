@@ -2,6 +2,7 @@
 
 CELLS := csa krummenacher disc_input discriminator dac5 inject bias vth_filter col_bias
 CONFIG := signoff/leopix.toml
+COLUMN_CONFIG := signoff/column.toml
 TYPICAL := tt_1v80_27c
 CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_70c
 CODE_TARGET ?= 0.6fC
@@ -172,11 +173,13 @@ test: netlists model
 check: netlists layout model test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@# the core's short run goes beside the pixel's long one, and its report follows
+	@# the core's and the column's short runs go beside the pixel's long one, and their reports follow
 	@mkdir -p build; signoff run $(CORE_CONFIG) > build/core_signoff.log 2>&1 & core=$$!; \
+	signoff run $(COLUMN_CONFIG) > build/column_signoff.log 2>&1 & column=$$!; \
 	echo "signoff run $(CONFIG)"; signoff run $(CONFIG); pixel=$$?; \
 	wait $$core; core_status=$$?; echo "signoff run $(CORE_CONFIG)"; cat build/core_signoff.log; \
-	test $$pixel -eq 0 && test $$core_status -eq 0
+	wait $$column; column_status=$$?; echo "signoff run $(COLUMN_CONFIG)"; cat build/column_signoff.log; \
+	test $$pixel -eq 0 && test $$core_status -eq 0 && test $$column_status -eq 0
 
 clean:
 	rm -rf build

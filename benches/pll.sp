@@ -22,8 +22,9 @@ Rclk clk_src CLK 1k
 
 xpll VDDD VSSD CLK IREF VCTRL DIV col_pll
 
-* the column's VCTRL line: its wire and sixteen pixel filters. The last pixel's filter drives a stopped ring; the
-* others carry their rings' starving gates as 26 fF each, because fifteen more rings cost three times the run time.
+* the column's VCTRL line: its wire and sixteen pixel filters. The last pixel's filter drives its ring, stopped
+* until trun; the others carry their rings' starving gates as 26 fF each, because fifteen more rings cost three times
+* the run time.
 Cline VCTRL VSSD 300f
 xfilter1 VSSD VCTRL VPIXEL1 vctrl_filter
 xfilter2 VSSD VCTRL VPIXEL2 vctrl_filter
@@ -56,10 +57,20 @@ Cgates12 VPIXEL12 VSSD 26f
 Cgates13 VPIXEL13 VSSD 26f
 Cgates14 VPIXEL14 VSSD 26f
 Cgates15 VPIXEL15 VSSD 26f
-xring16 VDDD VSSD VPIXEL16 VSSD RING16 gro
+
+* pixel 16's ring runs for the last 100 ns on a supply of its own, so the PLL's power leaves it out; its load is
+* the fToA counter's first flop
+.param trun=6.9u
+Vdddp vdddp_src 0 pwl(0 0 {tramp} {vddd})
+Rdddp vdddp_src VDDDP 1
+Vrun run_src 0 pwl(0 0 {trun} 0 {trun+1n} {vddd})
+Rrun run_src RUN16 1k
+xring16 VDDDP VSSD VPIXEL16 RUN16 RING16 gro
+xcount16 RING16 COUNT16_B VDDDP VSSD VSSD VDDDP VDDDP COUNT16 sky130_fd_sc_hd__dfrtp_1
+xtoggle16 COUNT16 VSSD VSSD VDDDP VDDDP COUNT16_B sky130_fd_sc_hd__inv_1
 
 .control
-save v(DIV) v(VCTRL) v(VPIXEL16) i(Vddd) v(vddd_src)
+save v(DIV) v(VCTRL) v(VPIXEL16) v(RING16) i(Vddd) v(vddd_src)
 tran 50p 7u
 
 * DIV's rising edges, at most 600 in the window
@@ -101,19 +112,32 @@ let lock_time_us = edge[start] * 1e6
 let tail = edge[last + 1] - edge[last - 39]
 let replica_mhz = 16 * 40 / tail / 1e6
 let tend = edge[last + 1]
-let tripple = tend - 100n
+* ripple over the 100 ns before pixel 16's ring starts (trun of the deck)
+let trun_at = 6.9u
+let tripple = trun_at - 100n
 let tpower = tend - 1u
 
-meas tran vmax max v(VCTRL) from=$&tripple to=$&tend
-meas tran vmin min v(VCTRL) from=$&tripple to=$&tend
-meas tran pmax max v(VPIXEL16) from=$&tripple to=$&tend
-meas tran pmin min v(VPIXEL16) from=$&tripple to=$&tend
-meas tran vctrl_lock avg v(VCTRL) from=$&tripple to=$&tend
+meas tran vmax max v(VCTRL) from=$&tripple to=$&trun_at
+meas tran vmin min v(VCTRL) from=$&tripple to=$&trun_at
+meas tran pmax max v(VPIXEL16) from=$&tripple to=$&trun_at
+meas tran pmin min v(VPIXEL16) from=$&tripple to=$&trun_at
+meas tran vctrl_lock avg v(VCTRL) from=$&tripple to=$&trun_at
+
+* the running ring's kick on its own filtered VCTRL
+meas tran kmax max v(VPIXEL16) from=$&trun_at to=$&tend
+meas tran kmin min v(VPIXEL16) from=$&trun_at to=$&tend
+let pixel_kick_mv = (kmax - kmin) * 1e3
 let vctrl_ripple_mv = (vmax - vmin) * 1e3
 let pixel_ripple_mv = (pmax - pmin) * 1e3
+
+* pixel 16's ring at lock, 16 periods from its second rising edge after RUN
+meas tran ring_first when v(RING16)=0.9 rise=2 td=$&trun_at
+meas tran ring_last when v(RING16)=0.9 rise=18 td=$&trun_at
+let pixel_ring_ns = (ring_last - ring_first) / 16 * 1e9
+
 let supply = -v(vddd_src) * i(Vddd)
 meas tran supply_w avg supply from=$&tpower to=$&tend
 let power_uw = supply_w * 1e6
-print lock_time_us replica_mhz vctrl_ripple_mv pixel_ripple_mv vctrl_lock power_uw
+print lock_time_us replica_mhz vctrl_ripple_mv pixel_ripple_mv vctrl_lock power_uw pixel_ring_ns pixel_kick_mv
 .endc
 .end

@@ -123,16 +123,19 @@ The pll bench
 
 ``benches/pll.sp`` ramps VDDD from zero over 1 us through 1 Ohm, ramps the pump's reference current with it from
 VDDD through 1 GOhm, and starts the 40 MHz clock (1 ns edges through 1 kOhm) once the supply is up. VCTRL carries the
-column's load: 300 fF of wire and sixteen pixel filters, the last with a stopped ring and the other fifteen with
-their rings' starving gates as 26 fF each (fifteen more rings would triple the run time). One 7 us transient runs
-from power-up. The deck finds every rising edge of DIV and calls the loop locked from the first edge after which
+column's load: 300 fF of wire and sixteen pixel filters, the last with a whole ring and the other fifteen with
+their rings' starving gates as 26 fF each (fifteen more rings would triple the run time). The last pixel's ring sits
+on a supply of its own, clocks a toggling dfrtp_1 as the fToA counter's first flop, and is started at 6.9 us, after
+lock. One 7 us transient runs from power-up. The deck finds every rising edge of DIV and calls the loop locked from the first edge after which
 every DIV period, to the end of the window, lies within 0.5% of 25 ns (16 ring periods of 1.5625 ns), which must
 hold for 1.5 us at least. The replica's frequency is taken from the last 40 DIV periods, the ripple as the peak to
-peak of VCTRL over the last 100 ns, and the power as the average supply power over the last 1 us, the pump's
+peak of VCTRL over the 100 ns before the pixel's ring starts, the pixel's ring period as the mean of 16 periods from
+its second rising edge, and the power as the average supply power over the last 1 us, the pump's
 reference current included.
 
-Figures from ``signoff sim signoff/column.toml pll --corner tt_1v80_27c`` on commit 10a874d, schematic, 3 min 47 s
-of one core:
+Figures from ``signoff sim signoff/column.toml pll --corner tt_1v80_27c`` on the netlists of commit 1999e21 with the
+deck as committed after it, schematic, 7 min 53 s of one core on a loaded machine (3 min 47 s without the pixel's
+ring on an idle one):
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +148,10 @@ of one core:
      - 4.65
    * - replica frequency at lock (MHz)
      - 640 within 0.5%
-     - 640.0006
+     - 640.03
+   * - the last pixel's ring period at lock (ns)
+     - 1.5625 within 5%
+     - 1.548
    * - power at lock (uW)
      - 200 at most
      - 128.9
@@ -155,12 +161,18 @@ of one core:
    * - VCTRL ripple, peak to peak, at the loop filter (mV)
      -
      - 7.9
-   * - VCTRL ripple, peak to peak, at the last pixel's ring (mV)
+   * - VCTRL ripple, peak to peak, at the last pixel's stopped ring (mV)
      -
-     - 0.40
+     - 0.41
+   * - the same while that ring runs (mV)
+     -
+     - 19.5
 
 The ripple at the loop filter is the pump's switching at every reference edge, which C2 and each pixel's filter
-smooth; at the pixel's ring 0.4 mV moves the ring's frequency by about 0.1%. Lock comes mainly from the slew of
+smooth; at the pixel's ring 0.4 mV moves the ring's frequency by about 0.1%. A running ring kicks its own filtered
+VCTRL through the starving gates' overlap capacitance by about 20 mV peak to peak, which the filter keeps from the
+line. The pixel's ring runs 0.9% slower than the replica, since the replica's load is its divider alone, and its
+period already includes the kick. Lock comes mainly from the slew of
 VCTRL at 5 uA into 14.8 pF, about 0.34 V/us from the moment the clock starts.
 
 The tdc bench

@@ -8,7 +8,8 @@ and 26 come from a third review of the model, the spread and logic benches, the 
 reviewer who read them with the specification and the plan and ran short simulations of the rows' benches, Icarus
 runs of the RTL and a numpy emulation of the search. Rows 27 to 32 are the repairs after the drawn core: cases that
 no row named, found on the first drawn-core pixel, the model that follows the repaired discriminator, and the trim
-transient and its run time. Every fix below is in the circuit, the logic or the benches, and no limit was eased.
+transient and its run time. Rows 33 to 37 come from a fourth review, of the plan of the 16-pixel column, by a
+reviewer who worked by reading, with the kit's typical standard-cell Liberty for flop energy and area. Every fix below is in the circuit, the logic or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +259,51 @@ transient and its run time. Every fix below is in the circuit, the logic or the 
        not shorten the transient, because ngspice's cost follows whether a gated clock toggles, not its load
        (design failures). The trim seed's time stays on the pending list.
      - the CI times in the README; pending row ``trim_seed_time``
+   * - 33
+     - A hit close to a CLK edge reads 25 ns late. With the ring at the fast end of 5% (1.484 ns), 16 cycles fit in
+       23.75 ns, so a hit in the first 1.2 ns after an edge counts 16 and a 4-bit fToA wraps to 0. A separate TS
+       latch and ring-stop flop can disagree on a hit inside their setup window, and a TS that steps on the
+       latching edge gives old or new values with the skew along the column.
+     - high
+     - One hit flop decides: the first CLK rising edge after it sets the decision flop, which latches TS and stops
+       the ring. fToA has 5 bits. The Gray counter steps on CLK's falling edge, so TS is steady 12.5 ns either side
+       of every latching edge.
+     - tdc bench, hits 50 ps either side of a CLK edge (row tdc_edge_reads, ``make tdc`` at tt_1v80_27c, outside
+       CI); the planted fault with the Gray counter on CLK's rising edge, caught by the readout bench in CI. The
+       other corners are on the pending list.
+   * - 34
+     - An 8-bit TS wraps every 6.4 us, but a 384-bit shift chain takes 9.6 us to read, so a third of the hits
+       alias, and shifting 24 flops a pixel at 40 MHz costs about 44 uW a pixel, past the 30 uW row.
+     - high
+     - A 12-bit TS (102.4 us) and data-driven readout: the foot takes the hit flags by priority and only a hit
+       pixel drives the column's bus, so a readout costs energy a hit, not a clock. The PLL's power is counted
+       apart, since one PLL serves a chip.
+     - readout bench in Icarus, 16 pixels at gate level (rows readout_failures and readout_checks); the power
+       row with the pixel's TDC logic and the Gray bus running; the foot bench for a readout's energy
+   * - 35
+     - A column bench of 16 whole pixels as transistors (about 70,000 devices) through 20 us of lock, a hit and a
+       readout, at the 30 ps steps of a 640 MHz ring, runs 400 to 800 times the pixel's 6 us run, about a day a
+       corner, because ngspice factors the whole matrix at every step, idle pixels too.
+     - high
+     - Lock is shown only in the pll bench. The column bench starts from the locked VCTRL with .ic and runs about
+       1 us around the hit, with pixels 7 to 9 whole and the other 13 pixels' logic held quiet in d_cosim behind
+       real buffers. The readout is proven at gate level for 16 pixels.
+     - pll bench (row pll_lock); column bench (``make column``), its run time recorded in the verification
+       document
+   * - 36
+     - The pixel does not fit a 100 um pitch: the drawn core alone is 84% of 10,000 um2, and the routed trim logic
+       (about 3,500 um2), the TDC (about 2,400 um2), the DAC, the second stage, the injection, the larger C_K and
+       the VTH filter bring it to about 16,000 um2.
+     - medium
+     - A 130 um square pitch until an area table of the drawn blocks sets it, with MIM over the logic where the
+       routing leaves the upper metals free. The column's rails and bias lines are estimated for that pitch.
+     - column_bias bench (rails at 130 um a pixel); the area table comes with the column's drawing, which is on
+       the pending list
+   * - 37
+     - A tdc bench of 40 hit times 0.625 ns apart puts 2 or 3 samples in each 1.5625 ns bin, so it reads every
+       bin as 1.25 or 1.875 ns whatever the ring does: a perfect ring fails and a ring 5% off looks the same.
+     - high
+     - The ring's period from one free-running run of 16 periods, and each fToA code edge by bisection on the hit
+       time (six halvings, about 10 ps), on gro and pixel_tdc alone with HIT from the real output stage.
+     - tdc bench (rows tdc_code_edges, tdc_bin_mean, tdc_dnl and tdc_inl, ``make tdc``); the planted fault with a
+       seven-stage replica in the PLL
