@@ -171,8 +171,8 @@ ring on an idle one):
 The ripple at the loop filter is the pump's switching at every reference edge, which C2 and each pixel's filter
 smooth; at the pixel's ring 0.4 mV moves the ring's frequency by about 0.1%. A running ring kicks its own filtered
 VCTRL through the starving gates' overlap capacitance by about 20 mV peak to peak, which the filter keeps from the
-line. The pixel's ring runs 0.9% slower than the replica, since the replica's load is its divider alone, and its
-period already includes the kick. Lock comes mainly from the slew of
+line. The pixel's ring runs 0.9% slower than the replica, with the kick included; we have not yet split that 0.9%
+among the kick, the ring's first cycles after RUN and the two rings' loads. Lock comes mainly from the slew of
 VCTRL at 5 uA into 14.8 pF, about 0.34 V/us from the moment the clock starts.
 
 The tdc bench
