@@ -198,10 +198,11 @@ def lock(folder):
 def hit_control(name, read_at, bus):
     """One transient from the locked state: HIT's time, the deciding clock edge, the ring's edges and the code."""
     nodes = [f"xtdc.fine_time_{k}" for k in range(5)] + ([f"DATA{k}" for k in range(23)] if bus else [])
-    return ([f"save v(HIT) v(RING) v(CLK) " + " ".join(f"v({node})" for node in nodes),
+    return ([f"save v(HIT) v(RING) v(CLK) v(RUN) " + " ".join(f"v({node})" for node in nodes),
              f"tran 50p {read_at:.4e}",
              "meas tran hit_at when v(HIT)=0.9 rise=1", "meas tran clock_at when v(CLK)=0.9 rise=2",
-             "print hit_at clock_at", f"wrdata {name}_ring.dat v(RING)"]
+             "print hit_at clock_at", f"wrdata {name}_ring.dat v(RING)",
+             f"meas tran bit_run find v(RUN) at={read_at - 0.1e-9:.4e}"]
             + [f"meas tran bit_{node.replace('xtdc.', '').lower()} find v({node}) at={read_at - 0.1e-9:.4e}"
                for node in nodes])
 
@@ -215,11 +216,11 @@ def simulate_hit(folder, state, name, hit, bus=False):
                       ".option klu", *params, *state, ".control", *hit_control(name, read_at, bus), ".endc",
                       ".end"]) + "\n"
     found = figures(run(folder, name, text, 20))
-    hit_at, clock_at = need(found, "hit_at", "clock_at")
+    hit_at, clock_at, run_level = need(found, "hit_at", "clock_at", "bit_run")
     fine = sum(int(value > HIGH) << k for k, value in enumerate(need(found, *[f"bit_fine_time_{k}" for k in range(5)])))
     word = sum(int(value > HIGH) << k for k, value in enumerate(need(found, *[f"bit_data{k}" for k in range(23)]))) \
         if bus else None
-    return {"fine": fine, "word": word, "hit_at": hit_at, "clock_at": clock_at,
+    return {"fine": fine, "word": word, "hit_at": hit_at, "clock_at": clock_at, "running": run_level > HIGH,
             "ring": ring_edges(Path(folder) / f"{name}_ring.dat")}
 
 
@@ -274,9 +275,19 @@ def main():
             if code != next_code:
                 brackets.append((early, late))
                 edge_codes.append(code)
+
+        # The cycle's last step is the wrap at the deciding edge: a later hit waits for the next edge, and its ring
+        # still runs when the code is read, which counts as a drop below the last code.
+        def wrapped(at):
+            read = hit("edge", at)
+            return -1 if read["running"] else read["fine"]
+
+        wrap = (stimulus[-1], probe["clock_at"] + FREE_AFTER - delay)
         with ThreadPoolExecutor(jobs) as pool:
-            found = pool.map(lambda bracket: code_edge(lambda at: hit("edge", at)["fine"], *bracket), brackets)
-            edges = [edge + delay for edge in found]
+            steps = [pool.submit(code_edge, lambda at: hit("edge", at)["fine"], *bracket) for bracket in brackets]
+            last = pool.submit(code_edge, wrapped, *wrap)
+            edges = [step.result() + delay for step in steps] + [last.result() + delay]
+        edge_codes.append(codes[-1])
         result = linearity(edges)
         time_offset = offset(edges, edge_codes, 1, period)
 

@@ -6,12 +6,26 @@ two-stage leading-edge discriminator with a Schmitt output stage fires on them, 
 threshold of each pixel. A small SystemVerilog block runs the production trim as a successive-approximation search,
 and is simulated as standard-cell transistors in every bench of the whole pixel.
 
+Sixteen such pixels form a column at a 130 um pitch. The column's foot holds one bias master, which sends a current
+to each pixel, a PLL that locks a replica ring to 640 MHz, a 12-bit Gray time stamp and a data-driven readout. Each
+pixel adds a gated ring oscillator and its TDC logic, which give the hit's time of arrival to 1.5625 ns and its time
+over threshold in clock cycles. The column is a first cut at typical.
+
 ```
  IN ──┬──────────[csa]── VCSA ──[SF]── VSF ─┐
       │  Cf            │                    ├─[disc_input]─[discriminator]── HIT ──┐
       ├──[krummenacher]┘ VREF  VTH─[RC]─[SF]┘        ▲ steered current           │
       └──[inject]◄── VCALH, VCALL, INJ          [dac5]◄── CODE[4:0] ──[trim_sar]◄┘
  IREF ──[bias]── every bias voltage
+```
+
+```
+                 column foot                                    pixel k (of 16)
+ IREF ─[col_bias]── one current a pixel ───────────────┬──────► pixel bias diodes ── analog pixel ── HIT
+ CLK ──[col_pll]── VCTRL (ring at 640 MHz) ────────────┼──────► [gro] ◄── RUN ◄── hit flop ◄────────┘
+ CLK ──[gray]── TS[11:0], steps on CLK's falling edge ──┼──────► [pixel_tdc]: hit flop, ToA, fToA, ToT
+        [col_readout] ◄── FLAG[15:0], DATA[22:0] ◄──────┴────── the selected pixel drives the bus
+        └─► SOUT, DVALID
 ```
 
 The core (the CSA, its Krummenacher network with the K pre-charge, and the discriminator input pair) is drawn in
