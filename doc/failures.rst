@@ -789,3 +789,13 @@ iterations a step, and device evaluation takes four fifths of it; KLU halved the
 nothing. The bench needs one free-running cycle, a grid of 16 hits and seven halvings on each of the 16 code edges,
 about 130 transients or 100 minutes, against the few minutes a bench may add to CI. It has its own configuration
 (``make tdc``) and was not run in full (pending, tdc_bench).
+
+DVALID four cycles short in the foot's first transistor run
+-----------------------------------------------------------
+The first foot bench at tt_1v80_27c, with ngspice's default trapezoidal integration and truncation tolerance and a
+0.5 ns step bound, gave DVALID high for 23 cycles instead of 27, although SOUT carried all 27 bits in order. A rerun
+that saved the readout's bit counter showed it going from 8 to 3. Its bit 2 flop kept 0 over the clock edge with
+its D at 1 for the whole cycle before, while ngspice crossed that edge in steps of about 0.3 ns. This is the slip
+that the trim search met, a numerical one and not the design's. The gate netlist in Icarus counts 27, and other
+windows and step bounds counted 27 on transistors too. The foot bench now runs under Gear at trtol=1, as the trim
+search does, with a 5 ns step bound. Its rows on DVALID's cycles and the word are what catch such a slip.

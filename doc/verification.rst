@@ -436,6 +436,95 @@ by ngspice with the header of the pixel configuration's ss_1v62_0c runs, once; i
 stepping there. Neither run has mismatch. The pixel's input device carries 2.48 uA and its tail 27.5 nA at
 tt_1v80_27c, so the column moves them by far less than the 2% we aim at.
 
+Power of the column pixel and of the foot
+-----------------------------------------
+
+The power bench (``benches/power.sp``, row power) runs the column pixel (``spice/column_pixel.spice``): the pixel
+with its trim logic, its VCTRL filter, its gated ring and pixel_tdc, all as transistors, with the core extracted. It
+has its own drive now. A source holds VCTRL at the PLL's locked 0.97 V ahead of the pixel's filter, no hit
+arrives, so the ring stays stopped, and SEL, CLEAR and READ_CODES are tied low through 1 kOhm. FLAG and every
+DATA line carry 300 fF of column wire, and the idle DATA lines are held low through 10 kOhm, as the foot's park
+holds them. TS comes from the foot's Gray counter (``build/netlist/gray.spice``) on CLK, on a supply of its own,
+and each TS line carries 150 fF (the column's wire and the other fifteen pixels' inputs), as in the tdc bench. The
+row takes what the pixel's own VDDA and VDDD sources deliver from 100 to 600 ns, with the bias master's share as
+before. The charge of the TS lines, the pixel's own TS inputs included, comes from the counter's supply and is
+counted with the foot (``ts_bus_uw``), not added to ``power_uw``. The bench also prints the stopped ring's swing,
+FLAG's highest level and TS1's swing, so that a run in which the ring started, a flag rose or the counter stood
+still can be spotted. gro, vctrl_filter, pixel_tdc and gray are library cells of the pixel configuration, so that
+signoff simulates them as transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - power bench at tt_1v80_27c, ``signoff sim`` on one core
+     - pixel (commit 32139df)
+     - column pixel
+   * - ``power_uw`` (row: 30 uW at most)
+     - 27.455
+     - 29.466
+   * - ``digital_ua``
+     - 0.593
+     - 1.710
+   * - ``ts_bus_uw``, Gray counter and TS bus on the foot's supply
+     - no counter
+     - 41.20
+   * - run time
+     - 53 s
+     - 3 min 1 s
+
+The TDC adds 2.01 uW, all on VDDD, and the analog part stays at 26.39 uW. The kit's typical Liberty puts about
+2.7 uW on the decision flop's clock pin and the clock gate, which see every CLK edge. The row is met by 0.53 uW.
+Note that a sixteenth of the TS bus's own charging (150 fF a line at 1.8 V, one line rising every other cycle, so
+9.7 uW for the bus and 0.61 uW a pixel) is more than that margin. The architecture counts the foot apart, and
+the row is judged that way. With the planted fault of the IREF diode in one finger, the same bench on a patched
+copy of the tree gives 49.70 uW and fails the row (3 min 6 s).
+
+The foot bench (``benches/foot.sp`` and its report ``benches/foot_report.py``, in ``signoff/column.toml``) runs
+col_foot as transistors on a supply of its own, with CLK at 40 MHz and RST_N released at 2 ns. Every line up the
+column (DATA, SEL, CLEAR, PIXEL_READ_CODES, PIXEL_CFG_LOAD) carries 300 fF, TS 150 fF as above, and SOUT and
+DVALID 50 fF. Pixel 10 stands in for a hit pixel with pixel_tdc's own cells for its flag and bus, on a supply of
+their own: a dfrtp_1 set by HIT, the a21boi_0 that clears it on SEL and CLEAR, and 23 ebufn_2 drivers enabled by
+SEL10, which drive a word set by sources (5913750, or 0x5A3C96). The other fifteen flags are held low through
+10 kOhm. The col_bias master sits beside it on its own supply, with IREF from its own source and its sixteen
+outputs into diodes like the pixel's IREF diode.
+
+The foot's energy is read over two windows of 31 cycles, each from 6 ns before a falling CLK edge: Gray counts 17
+to 47 idle, and 49 to 79 with the readout, whose flag rises 2 ns into the second window. TS0 to TS4 step the same
+way in both windows, and each holds one rising edge of a higher line (TS5 at count 32, TS6 at count 64), so the
+difference of the two energies is the readout's alone. Back-to-back windows from counts 1 and 33 would hold a TS4
+edge rising in one and falling in the other, about 0.5 pJ apart. The report samples DVALID and SOUT 1 ns before every CLK rising
+edge, as a receiver would, takes each run of DVALID as a word, and compares the first word bit by bit with the
+pixel's address and word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - tt_1v80_27c
+   * - ``idle_power_uw``, foot logic idle with the counter running
+     - 80.96
+   * - ``readout_energy_pj``, foot above idle for one hit
+     - 18.90
+   * - ``bus_drive_energy_pj``, the stand-in pixel's flag and bus drivers
+     - 13.42
+   * - ``dvalid_cycles`` (foot_dvalid_cycles: exactly 27)
+     - 27
+   * - ``word_errors`` (foot_word_errors: 0)
+     - 0
+   * - ``words`` (foot_words: exactly 1)
+     - 1
+   * - ``col_bias_ua``, the master's supply with sixteen outputs loaded
+     - 16.96
+   * - ``col_bias_own_ua``, the same less the sixteen outputs
+     - 1.00
+   * - run time under ``signoff sim`` on one core
+     - 5 min 40 s
+
+About half of the idle power is the Gray counter with its loaded bus (the power bench's 41.2 uW). The rest is the
+readout, whose flops take every CLK edge whether or not a word is moving. The master's own figure is its M2 branch
+alone, because IREF's 1 uA comes from the reference's source. Energy and idle power are printed for the datasheet
+and gate nothing, since the specification gives them no limit.
+
 Make targets
 ------------
 
