@@ -2,8 +2,8 @@ leopix foot: idle power of the column's foot logic and the energy of one hit's r
 .param tclk=25n trst=2n iref=1u
 * the hit's word on the bus and its time, early in the second window
 .param word=5913750 thit=1214n
-* At ngspice's default truncation tolerance one flop of the readout's bit counter missed a steady D over a clock
-* edge taken in a few steps, so DVALID fell four cycles early; Gear at trtol=1 holds every flop, as in the trim search.
+* Gear at trtol=1, as in the trim search. Under the default a flop of the readout's bit counter missed a steady D
+* over a clock edge taken in a few steps, and the logic's supply energy read about a quarter high.
 .option klu method=gear trtol=1
 
 * the foot on a supply of its own

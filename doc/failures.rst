@@ -796,6 +796,17 @@ The first foot bench at tt_1v80_27c, with ngspice's default trapezoidal integrat
 0.5 ns step bound, gave DVALID high for 23 cycles instead of 27, although SOUT carried all 27 bits in order. A rerun
 that saved the readout's bit counter showed it going from 8 to 3. Its bit 2 flop kept 0 over the clock edge with
 its D at 1 for the whole cycle before, while ngspice crossed that edge in steps of about 0.3 ns. This is the slip
-that the trim search met, a numerical one and not the design's. The gate netlist in Icarus counts 27, and other
-windows and step bounds counted 27 on transistors too. The foot bench now runs under Gear at trtol=1, as the trim
-search does, with a 5 ns step bound. Its rows on DVALID's cycles and the word are what catch such a slip.
+that the trim search met, a numerical one and not the design's. The readout bench, rerun on the same tree, checks
+DVALID's length on every word at gate level and found no failure, and other windows and step bounds counted 27 on
+transistors too. The foot bench now runs under Gear at trtol=1, as the trim
+search does, with a 5 ns step bound, and counts 27. That triples its run time to about 17 minutes of one core.
+Its rows on DVALID's cycles and the word are what catch such a slip.
+
+Logic supply power overstated by the default integration
+--------------------------------------------------------
+The first column-pixel power run printed 41.2 uW for the Gray counter and its 150 fF lines, and the foot bench
+81.0 uW idle and 18.9 pJ a readout. Under ngspice's default trapezoidal integration at trtol=7 the supply charge of
+the logic's edges comes out too large. On the counter alone, fixed 10 ps steps
+give 31.6 uW, Gear at trtol=1 the same, trapezoidal at trtol=1 32.4 uW and the default 40.5 uW. The foot bench now
+runs under Gear at trtol=1 (76.0 uW and 16.0 pJ). The power bench keeps the default, which puts its row 0.35 uW
+high (29.47 against 29.12 uW), on the safe side of the row's maximum and in about half the run time.

@@ -474,13 +474,46 @@ signoff simulates them as transistors.
 
 The TDC adds 2.01 uW, all on VDDD, and the analog part stays at 26.39 uW. The kit's typical Liberty puts about
 2.7 uW on the decision flop's clock pin and the clock gate, which see every CLK edge. The row is met by 0.53 uW.
+
+The bench keeps ngspice's default trapezoidal integration and truncation tolerance, which overstate the logic's
+supply power. On the Gray counter alone with its 150 fF lines (500 ns at tt_1v80_27c, run by hand with signoff's
+header), the default gives 40.5 uW, trapezoidal at trtol=1 32.4 uW, Gear at trtol=1 31.6 uW and fixed 10 ps steps
+31.6 uW. The power bench's own deck from its signoff run folder, run by hand with only that option changed, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - power bench deck at tt_1v80_27c
+     - default
+     - trapezoidal, trtol=1
+     - Gear, trtol=1
+   * - ``power_uw``
+     - 29.466
+     - 29.285
+     - 29.120
+   * - ``digital_ua``
+     - 1.710
+     - 1.609
+     - 1.518
+   * - ``ts_bus_uw``
+     - 41.20
+     - 33.01
+     - 31.57
+   * - run time on one core
+     - 3 min 1 s
+     - 4 min 45 s
+     - 5 min 42 s
+
+The default reads at most 0.35 uW high on the row, which errs on the safe side of a maximum, so the bench keeps the
+cheaper setting. Its ``ts_bus_uw`` reads about 30% high, so it is a rough figure, and the foot bench gives the
+foot's power.
 Note that a sixteenth of the TS bus's own charging (150 fF a line at 1.8 V, one line rising every other cycle, so
 9.7 uW for the bus and 0.61 uW a pixel) is more than that margin. The architecture counts the foot apart, and
 the row is judged that way. With the planted fault of the IREF diode in one finger, the same bench on a patched
 copy of the tree gives 49.70 uW and fails the row (3 min 6 s).
 
 The foot bench (``benches/foot.sp`` and its report ``benches/foot_report.py``, in ``signoff/column.toml``) runs
-col_foot as transistors on a supply of its own, with CLK at 40 MHz and RST_N released at 2 ns. Every line up the
+col_foot as transistors under Gear at trtol=1 with a 5 ns step bound (see the design failures) on a supply of its own, with CLK at 40 MHz and RST_N released at 2 ns. Every line up the
 column (DATA, SEL, CLEAR, PIXEL_READ_CODES, PIXEL_CFG_LOAD) carries 300 fF, TS 150 fF as above, and SOUT and
 DVALID 50 fF. Pixel 10 stands in for a hit pixel with pixel_tdc's own cells for its flag and bus, on a supply of
 their own: a dfrtp_1 set by HIT, the a21boi_0 that clears it on SEL and CLEAR, and 23 ebufn_2 drivers enabled by
@@ -502,11 +535,11 @@ pixel's address and word.
    * - Figure (row)
      - tt_1v80_27c
    * - ``idle_power_uw``, foot logic idle with the counter running
-     - 80.96
+     - 75.97
    * - ``readout_energy_pj``, foot above idle for one hit
-     - 18.90
+     - 15.97
    * - ``bus_drive_energy_pj``, the stand-in pixel's flag and bus drivers
-     - 13.42
+     - 13.34
    * - ``dvalid_cycles`` (foot_dvalid_cycles: exactly 27)
      - 27
    * - ``word_errors`` (foot_word_errors: 0)
@@ -518,12 +551,15 @@ pixel's address and word.
    * - ``col_bias_own_ua``, the same less the sixteen outputs
      - 1.00
    * - run time under ``signoff sim`` on one core
-     - 5 min 40 s
+     - 16 min 41 s
 
-About half of the idle power is the Gray counter with its loaded bus (the power bench's 41.2 uW). The rest is the
-readout, whose flops take every CLK edge whether or not a word is moving. The master's own figure is its M2 branch
+About two fifths of the idle power is the Gray counter with its loaded bus (31.6 uW under the same integration
+in the power bench's deck). The rest is the readout, whose flops take every CLK edge whether or not a word is
+moving. The master's own figure is its M2 branch
 alone, because IREF's 1 uA comes from the reference's source. Energy and idle power are printed for the datasheet
-and gate nothing, since the specification gives them no limit.
+and gate nothing, since the specification gives them no limit. The run is from commit 0d7c159. At 16 minutes of one
+core it is far from cheap, and the same deck under the default integration (5 min 40 s) gave 80.96 uW, 18.90 pJ
+and 13.42 pJ, high as on the counter, with every row met; with a 0.5 ns step bound instead of 5 ns it lost a count.
 
 Make targets
 ------------
