@@ -474,6 +474,10 @@ signoff simulates them as transistors.
 
 The TDC adds 2.01 uW, all on VDDD, and the analog part stays at 26.39 uW. The kit's typical Liberty puts about
 2.7 uW on the decision flop's clock pin and the clock gate, which see every CLK edge. The row is met by 0.53 uW.
+Note that a sixteenth of the TS bus's own charging (150 fF a line at 1.8 V, one line rising every other cycle, so
+9.7 uW for the bus and 0.61 uW a pixel) is more than that margin. The architecture counts the foot apart, and the
+row is judged that way. With the planted fault of the IREF diode in one finger, the same bench on a patched copy of
+the tree gives 49.70 uW and fails the row (3 min 6 s).
 
 The bench keeps ngspice's default trapezoidal integration and truncation tolerance, which overstate the logic's
 supply power. On the Gray counter alone with its 150 fF lines (500 ns at tt_1v80_27c, run by hand with signoff's
@@ -504,30 +508,26 @@ header), the default gives 40.5 uW, trapezoidal at trtol=1 32.4 uW, Gear at trto
      - 4 min 45 s
      - 5 min 42 s
 
-The default reads at most 0.35 uW high on the row, which errs on the safe side of a maximum, so the bench keeps the
-cheaper setting. Its ``ts_bus_uw`` reads about 30% high, so it is a rough figure, and the foot bench gives the
-foot's power.
-Note that a sixteenth of the TS bus's own charging (150 fF a line at 1.8 V, one line rising every other cycle, so
-9.7 uW for the bus and 0.61 uW a pixel) is more than that margin. The architecture counts the foot apart, and
-the row is judged that way. With the planted fault of the IREF diode in one finger, the same bench on a patched
-copy of the tree gives 49.70 uW and fails the row (3 min 6 s).
+The default reads the row 0.35 uW high, which errs on the safe side of a maximum, so the bench keeps the cheaper
+setting. Under Gear the margin is 0.88 uW, more than a pixel's share of the bus. The bench's ``ts_bus_uw`` reads
+about 30% high, so it is a rough figure, and the foot bench gives the foot's power.
 
 The foot bench (``benches/foot.sp`` and its report ``benches/foot_report.py``, in ``signoff/column.toml``) runs
-col_foot as transistors under Gear at trtol=1 with a 5 ns step bound (see the design failures) on a supply of its own, with CLK at 40 MHz and RST_N released at 2 ns. Every line up the
-column (DATA, SEL, CLEAR, PIXEL_READ_CODES, PIXEL_CFG_LOAD) carries 300 fF, TS 150 fF as above, and SOUT and
-DVALID 50 fF. Pixel 10 stands in for a hit pixel with pixel_tdc's own cells for its flag and bus, on a supply of
-their own: a dfrtp_1 set by HIT, the a21boi_0 that clears it on SEL and CLEAR, and 23 ebufn_2 drivers enabled by
-SEL10, which drive a word set by sources (5913750, or 0x5A3C96). The other fifteen flags are held low through
-10 kOhm. The col_bias master sits beside it on its own supply, with IREF from its own source and its sixteen
-outputs into diodes like the pixel's IREF diode.
+col_foot as transistors on a supply of its own, under Gear at trtol=1 with a 5 ns step bound (see the design
+failures), with CLK at 40 MHz and RST_N released at 2 ns. Every line up the column (DATA, SEL, CLEAR,
+PIXEL_READ_CODES, PIXEL_CFG_LOAD) carries 300 fF, TS 150 fF as above, and SOUT and DVALID 50 fF. Pixel 10 stands in
+for a hit pixel with pixel_tdc's own cells for its flag and bus, on a supply of their own: a dfrtp_1 set by HIT, the
+a21boi_0 that clears it on SEL and CLEAR, and 23 ebufn_2 drivers enabled by SEL10, which drive a word set by sources
+(5913750, or 0x5A3C96). The other fifteen flags are held low through 10 kOhm. The col_bias master sits beside it on
+its own supply, with IREF from its own source and its sixteen outputs into diodes like the pixel's IREF diode.
 
 The foot's energy is read over two windows of 31 cycles, each from 6 ns before a falling CLK edge: Gray counts 17
 to 47 idle, and 49 to 79 with the readout, whose flag rises 2 ns into the second window. TS0 to TS4 step the same
 way in both windows, and each holds one rising edge of a higher line (TS5 at count 32, TS6 at count 64), so the
 difference of the two energies is the readout's alone. Back-to-back windows from counts 1 and 33 would hold a TS4
-edge rising in one and falling in the other, about 0.5 pJ apart. The report samples DVALID and SOUT 1 ns before every CLK rising
-edge, as a receiver would, takes each run of DVALID as a word, and compares the first word bit by bit with the
-pixel's address and word.
+edge rising in one and falling in the other, about 0.5 pJ apart. The report samples DVALID and SOUT 1 ns before
+every CLK rising edge, as a receiver would, takes each run of DVALID as a word, and compares the first word bit by
+bit with the pixel's address and word.
 
 .. list-table::
    :header-rows: 1
@@ -553,13 +553,13 @@ pixel's address and word.
    * - run time under ``signoff sim`` on one core
      - 16 min 41 s
 
-About two fifths of the idle power is the Gray counter with its loaded bus (31.6 uW under the same integration
-in the power bench's deck). The rest is the readout, whose flops take every CLK edge whether or not a word is
-moving. The master's own figure is its M2 branch
-alone, because IREF's 1 uA comes from the reference's source. Energy and idle power are printed for the datasheet
-and gate nothing, since the specification gives them no limit. The run is from commit 0d7c159. At 16 minutes of one
-core it is far from cheap, and the same deck under the default integration (5 min 40 s) gave 80.96 uW, 18.90 pJ
-and 13.42 pJ, high as on the counter, with every row met; with a 0.5 ns step bound instead of 5 ns it lost a count.
+About two fifths of the idle power is the Gray counter with its loaded bus (31.6 uW under the same integration in
+the power bench's deck). The rest is the readout, whose flops take every CLK edge whether or not a word is moving.
+The master's own figure is its M2 branch alone, because IREF's 1 uA comes from the reference's source. Energy and
+idle power are printed for the datasheet and gate nothing, since the specification gives them no limit. The run is
+from commit 0d7c159. At 17 minutes of one core it is far from cheap. The same deck under the default integration
+(5 min 40 s) gave 80.96 uW, 18.90 pJ and 13.42 pJ, high as on the counter, with every row met, and with a 0.5 ns
+step bound instead of 5 ns it lost a count.
 
 Make targets
 ------------
