@@ -804,9 +804,10 @@ Its rows on DVALID's cycles and the word are what catch such a slip.
 
 Logic supply power overstated by the default integration
 --------------------------------------------------------
-The first column-pixel power run printed 41.2 uW for the Gray counter and its 150 fF lines, and the foot bench
-81.0 uW idle and 18.9 pJ a readout. Under ngspice's default trapezoidal integration at trtol=7 the supply charge of
-the logic's edges comes out too large. On the counter alone, fixed 10 ps steps
-give 31.6 uW, Gear at trtol=1 the same, trapezoidal at trtol=1 32.4 uW and the default 40.5 uW. The foot bench now
-runs under Gear at trtol=1 (76.0 uW and 16.0 pJ). The power bench keeps the default, which puts its row 0.35 uW
-high (29.47 against 29.12 uW), on the safe side of the row's maximum and in about half the run time.
+The first column-pixel power run printed 41.2 uW for the Gray counter and its 150 fF lines, and the foot bench 81.0 uW
+idle and 18.9 pJ a readout. Under ngspice's default trapezoidal integration at trtol=7 the supply charge of the
+logic's edges comes out too large. On the counter alone, fixed 10 ps steps give 31.6 uW, Gear at trtol=1 the same,
+trapezoidal at trtol=1 32.4 uW and the default 40.5 uW. The foot bench now runs under Gear at trtol=1 (76.0 uW and
+16.0 pJ). Trapezoidal at trtol=1 was no faster there (14 minutes by hand, 78.0 uW and 16.3 pJ). The power bench keeps
+the default, which puts its row 0.35 uW high (29.47 against 29.12 uW), on the safe side of the row's maximum and in
+about half the run time.
