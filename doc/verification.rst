@@ -553,14 +553,13 @@ bit with the pixel's address and word.
    * - run time under ``signoff sim`` on one core
      - 16 min 41 s
 
-About two fifths of the idle power is the Gray counter with its loaded bus (31.6 uW under the same integration in
-the power bench's deck). The rest is the readout, whose flops take every CLK edge whether or not a word is moving.
-The master's own figure is its M2 branch alone, because IREF's 1 uA comes from the reference's source. Energy and
-idle power are printed for the datasheet and gate nothing, since the specification gives them no limit. The run is
-from commit 0d7c159, and a rerun on e0b0795 gave the same figures in 17 min 10 s. At 17 minutes of one core it is
-far from cheap. The same deck under the default integration
-(5 min 40 s) gave 80.96 uW, 18.90 pJ and 13.42 pJ, high as on the counter, with every row met, and with a 0.5 ns
-step bound instead of 5 ns it lost a count.
+About two fifths of the idle power is the Gray counter with its loaded bus (31.6 uW under the same integration in the
+power bench's deck). The rest is the readout, whose flops take every CLK edge whether or not a word is moving. The
+master's own figure is its M2 branch alone, because IREF's 1 uA comes from the reference's source. Energy and idle
+power are printed for the datasheet and gate nothing, since the specification gives them no limit. The run is from
+commit 0d7c159, and a rerun on e0b0795 gave the same figures in 17 min 10 s. At 17 minutes of one core it is far from
+cheap. The same deck under the default integration (5 min 40 s) gave 80.96 uW, 18.90 pJ and 13.42 pJ, high as on the
+counter, with every row met, and with a 0.5 ns step bound instead of 5 ns it lost a count.
 
 Make targets
 ------------
