@@ -811,3 +811,14 @@ trapezoidal at trtol=1 32.4 uW and the default 40.5 uW. The foot bench now runs 
 16.0 pJ). Trapezoidal at trtol=1 was no faster there (14 minutes by hand, 78.0 uW and 16.3 pJ). The power bench keeps
 the default, which puts its row 0.35 uW high (29.47 against 29.12 uW), on the safe side of the row's maximum and in
 about half the run time.
+
+tdc bench one code edge short
+-----------------------------
+The first whole tdc run (``make tdc`` on commit 1999e21) found 15 code edges against the row's 16. Its last grid hit
+came 0.15 ns before the CLK edge, too late for the hit flop to reach the decision flop, so that hit waited for the
+next edge and its code was read from a ring that was still running. It read 1, as the decided hit before it did, and
+the step at the end of the cycle went unseen. A second try bisected between the last two grid hits for the wrap, but
+took the last hit's code as a decided one and stopped with no step in its bracket. The bench now reads RUN with every
+code: a hit whose ring still runs at the read is one that waits for the next edge. The grid must end with exactly
+one such hit, the code steps are bisected between decided hits, and the wrap is bisected on whether the hit is
+decided, so a cycle's 16 steps are 15 code edges and the wrap.

@@ -20,6 +20,7 @@ BIN = 1.5625e-9
 PERIODS = 16
 FREE_PERIODS = 15
 HALVINGS = 6
+WRAPPED = -1
 
 
 class TdcError(Exception):
@@ -261,35 +262,48 @@ def main():
         free = hit("free", free_at)
         period = ring_period(free["ring"], FREE_PERIODS)
 
-        # hits one period apart from there, then each step between two of them found by bisection
+        # Hits one period apart from there, then each step between two of them found by bisection. A hit too close
+        # to the deciding edge waits for the next one, and its ring still runs when the code is read: it reads as
+        # WRAPPED, below every code.
+        def code(at):
+            read = hit("edge", at)
+            return WRAPPED if read["running"] else read["fine"]
+
+        def decided(at):
+            return WRAPPED if hit("edge", at)["running"] else 0
+
         stimulus = [free_at + k * period for k in range(1, PERIODS + 1)]
         with ThreadPoolExecutor(jobs) as pool:
-            codes = [free["fine"]] + [read["fine"] for read in pool.map(lambda at: hit("grid", at), stimulus)]
+            reads = [free] + list(pool.map(lambda at: hit("grid", at), stimulus))
+        codes = [WRAPPED if read["running"] else read["fine"] for read in reads]
         stimulus = [free_at] + stimulus
+        if codes[0] == WRAPPED or codes[-1] != WRAPPED or WRAPPED in codes[1:-1]:
+            raise TdcError(f"the grid does not end with the one hit that waits for the next edge: {codes}")
         if any(later > earlier for earlier, later in zip(codes, codes[1:])):
             raise TdcError(f"the code rises with a later hit: {codes}")
         brackets, edge_codes = [], []
-        for early, late, code, next_code in zip(stimulus, stimulus[1:], codes, codes[1:]):
-            if code - next_code > 1:
+        for early, late, now, after in zip(stimulus[:-2], stimulus[1:-1], codes, codes[1:-1]):
+            if now - after > 1:
                 raise TdcError(f"two code steps between hits {early:.4e} and {late:.4e} s")
-            if code != next_code:
+            if now != after:
                 brackets.append((early, late))
-                edge_codes.append(code)
+                edge_codes.append(now)
 
-        # The cycle's last step is the wrap at the deciding edge: a later hit waits for the next edge, and its ring
-        # still runs when the code is read, which counts as a drop below the last code.
-        def wrapped(at):
-            read = hit("edge", at)
-            return -1 if read["running"] else read["fine"]
-
-        wrap = (stimulus[-1], probe["clock_at"] + FREE_AFTER - delay)
+        # the cycle's last step, the wrap, is where a hit moves from this edge's decision to the next one's
         with ThreadPoolExecutor(jobs) as pool:
-            steps = [pool.submit(code_edge, lambda at: hit("edge", at)["fine"], *bracket) for bracket in brackets]
-            last = pool.submit(code_edge, wrapped, *wrap)
-            edges = [step.result() + delay for step in steps] + [last.result() + delay]
-        edge_codes.append(codes[-1])
+            steps = [pool.submit(code_edge, code, *bracket) for bracket in brackets]
+            last = pool.submit(code_edge, decided, stimulus[-2], stimulus[-1])
+            edges = [step.result() + delay for step in steps]
+            wrap = last.result()
+
+        # a code step between the last grid hit that is decided and the wrap is found as well
+        before_wrap = code(wrap - (stimulus[-1] - stimulus[-2]) / 2 ** HALVINGS)
+        if before_wrap != codes[-2]:
+            edges.append(code_edge(code, stimulus[-2], wrap) + delay)
+            edge_codes.append(codes[-2])
+        wrap_code = before_wrap
         result = linearity(edges)
-        time_offset = offset(edges, edge_codes, 1, period)
+        time_offset = offset(edges + [wrap + delay], edge_codes + [wrap_code], 1, period)
 
         # hits next to the deciding edge, read on the bus
         with ThreadPoolExecutor(jobs) as pool:
@@ -300,7 +314,8 @@ def main():
         sys.exit(f"tdc: {error}")
 
     print(f"ring_period_ns = {period * 1e9:.5f}")
-    print(f"code_edges = {len(edges)}")
+    print(f"code_edges = {len(edges) + 1}")
+    print(f"last_bin_ns = {(wrap + delay - max(edges)) * 1e9:.5f}")
     print(f"bin_mean_ns = {result['bin_mean'] * 1e9:.5f}")
     print(f"bin_worst_ns = {result['bin_worst'] * 1e9:.5f}")
     print(f"dnl_bins = {result['dnl']:.4f}")
