@@ -194,9 +194,16 @@ edge, where the bench reads fToA from the counter's flops.
 * A hit 0.15 ns after the first CLK edge runs the ring for a whole cycle. RING rests high and rises a whole period
   after RUN, so the cycle holds 16 rising edges, and the ring's period is their mean spacing over 15 periods.
 * A grid of 16 more hits, one period apart, brackets every code step, and each step is then found by scipy's
-  bisection on the hit time, bounded to six halvings (about 24 ps).
+  bisection on the hit time, bounded to six halvings (about 24 ps). The architecture's 10 ps would take two more
+  halvings on each edge.
+* Every read also takes RUN. A hit that comes too close to the deciding edge for the hit flop to reach the decision
+  flop waits for the next edge, and its ring still runs when the code is read. The grid's last hit, 0.15 ns before
+  the edge, is such a hit. The cycle's last step, the wrap, is bisected on whether a hit is decided at this edge, so
+  a cycle of a ring near 1.5625 ns gives 15 code edges and the wrap.
 * From the code edges (HIT's crossing, the discriminator's delay added) come the bin widths, their mean and worst,
-  DNL against the mean width and INL against the least-squares line through the edges, both in bins.
+  DNL against the mean width and INL against the least-squares line through the edges, both in bins. The bins at
+  the two ends of the cycle share what is left of 25 ns after the whole periods, so they are left out of these, and
+  the last one (from the last code edge to the wrap) is printed on its own.
 * The fixed offset of the hit time ToA x 25 ns - fToA x T_ring comes from the edges. Two hits 50 ps before and after
   the deciding edge are read on the data bus with SEL, and a read counts as wrong when its hit time lies more than a
   period from HIT's crossing.
