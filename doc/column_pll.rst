@@ -194,8 +194,8 @@ edge, where the bench reads fToA from the counter's flops.
 * A hit 0.15 ns after the first CLK edge runs the ring for a whole cycle. RING rests high and rises a whole period
   after RUN, so the cycle holds 16 rising edges, and the ring's period is their mean spacing over 15 periods.
 * A grid of 16 more hits, one period apart, brackets every code step, and each step is then found by scipy's
-  bisection on the hit time, bounded to six halvings (about 24 ps). The architecture's 10 ps would take two more
-  halvings on each edge.
+  bisection on the hit time, bounded to six halvings (about 24 ps), as the architecture's benches table says. Its
+  10 ps would take a seventh halving on each edge, 16 more transients.
 * Every read also takes RUN. A hit that comes too close to the deciding edge for the hit flop to reach the decision
   flop waits for the next edge, and its ring still runs when the code is read. The grid's last hit, 0.15 ns before
   the edge, is such a hit. The cycle's last step, the wrap, is bisected on whether a hit is decided at this edge, so
