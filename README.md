@@ -107,8 +107,9 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 Magic, Yosys, Icarus Verilog, OpenVAF, OpenROAD with the stock flow under `FLOW_HOME`, and the SKY130 kit under
 `PDK_ROOT`. The Python commands need numpy and scipy, which `.ci/run` installs, and `make plots` needs matplotlib.
 `make check` ends with `signoff run` on
-`signoff/leopix.toml` (the whole pixel) and on `signoff/leopix_core.toml` (the drawn core: DRC, LVS and the ENC row
-on its extraction). The last line of each is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+`signoff/leopix.toml` (the whole pixel), on `signoff/leopix_core.toml` (the drawn core: DRC, LVS and the ENC row
+on its extraction) and on `signoff/column.toml` (the column's own rows at typical). The tdc bench (`make tdc`) and
+the column bench (`make column`) run for too long for CI and are run by hand, with their figures recorded below. The last line of each is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
 The make targets, the benches and the layout of the repository are described in the verification document.
@@ -117,7 +118,7 @@ The make targets, the benches and the layout of the repository are described in 
 
 | Document | Contents |
 |---|---|
-| `doc/datasheet.rst` | the pixel for its users: pins, operating conditions, performance, integration, the trim procedure, the model and the drawn core |
+| `doc/datasheet.rst` | the pixel for its users: pins, operating conditions, performance, integration, the trim procedure, the model, the drawn core and the column |
 | `doc/verification.rst` | what every bench and command drives and measures, the make targets and where things are |
 | `doc/mismatch.rst` | the untrimmed threshold over mismatch seeds (`make mc`) |
 | `doc/crossings.rst` | each block's shortest bench at the crossings of the ranges, outside CI |
