@@ -22,7 +22,7 @@ COL_FOOT_PORTS := CLK RST_N READ_CODES $(call bits,CFG_ADDR,4) CFG_LOAD $(call b
 COLUMN_LOGIC := build/netlist/pixel_tdc.spice build/netlist/col_foot.spice
 
 # Every bench of the pixel simulates the core from its layout, so each target that runs one draws it first.
-.PHONY: all netlists symbols logic column-logic readout column-reset tdc model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
+.PHONY: all netlists symbols logic column-logic readout column-reset tdc column model typ corners trim mc timewalk dispersion plots logic-bench reset flow test check help clean
 
 all: netlists layout model
 
@@ -43,6 +43,7 @@ help:
 	@echo "make readout       16 pixel_tdc and col_foot as gates in Icarus: words read against a model"
 	@echo "make column-reset  the column logic's reset test in Icarus, on the RTL and the gates"
 	@echo "make tdc           the pixel's TDC on transistors from the locked PLL at typical (about two hours)"
+	@echo "make column        a 2 fC hit in pixel 8 of the column on transistors, its word at SOUT (about N minutes)"
 	@echo "make flow          the trim logic through the stock OpenROAD flow in build/flow"
 	@echo "make test          the Python and RTL unit tests"
 	@echo "make check         everything CI runs"
@@ -162,6 +163,10 @@ column-reset: column-logic
 # the tdc bench is about 130 transients of the pixel's logic as transistors, so it has its own configuration
 tdc: netlists
 	signoff sim signoff/column_tdc.toml tdc --corner $(TYPICAL)
+
+# the column bench is one long transient of 16 pixels' analog blocks, three of them whole, so it too has its own
+column: netlists
+	signoff sim signoff/column_long.toml column --corner $(TYPICAL)
 
 flow:
 	python3 flow/flow.py
