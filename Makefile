@@ -43,7 +43,7 @@ help:
 	@echo "make readout       16 pixel_tdc and col_foot as gates in Icarus: words read against a model"
 	@echo "make column-reset  the column logic's reset test in Icarus, on the RTL and the gates"
 	@echo "make tdc           the pixel's TDC on transistors from the locked PLL at typical (about two hours)"
-	@echo "make column        a 2 fC hit in pixel 8 of the column on transistors, its word at SOUT (about N minutes)"
+	@echo "make column        a 2 fC hit in pixel 8 of the column on transistors, its word at SOUT (about an hour)"
 	@echo "make flow          the trim logic through the stock OpenROAD flow in build/flow"
 	@echo "make test          the Python and RTL unit tests"
 	@echo "make check         everything CI runs"

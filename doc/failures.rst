@@ -789,3 +789,12 @@ iterations a step, and device evaluation takes four fifths of it; KLU halved the
 nothing. The bench needs one free-running cycle, a grid of 16 hits and seven halvings on each of the 16 code edges,
 about 130 transients or 100 minutes, against the few minutes a bench may add to CI. It has its own configuration
 (``make tdc``) and was not run in full (pending, tdc_bench).
+
+Run time of the column bench
+----------------------------
+The column bench (three whole pixels, the analog blocks and rings of 13 more, col_foot and 299 bus drivers on
+transistors, the 13 pixels' logic in d_cosim) takes about 53 minutes of one core for one operating point and
+1.15 us of transient at tt_1v80_27c, and 12.5 GB of memory. The operating point fails dynamic gmin stepping and
+converges with true gmin stepping, and d_cosim makes ngspice lower trtol to 1 for the whole run. That is far beyond
+the few minutes a bench may add to CI, so the bench has its own configuration (``make column``) and its result is
+recorded in the verification document.

@@ -436,6 +436,121 @@ by ngspice with the header of the pixel configuration's ss_1v62_0c runs, once; i
 stepping there. Neither run has mismatch. The pixel's input device carries 2.48 uA and its tail 27.5 nA at
 tt_1v80_27c, so the column moves them by far less than the 2% we aim at.
 
+Column bench
+------------
+
+The column bench (``leopix/column.py``, ``make column``) puts a 2 fC hit into pixel 8 of the 16-pixel column and
+follows it on transistors from HIT to the word at SOUT. Pixels are numbered by their address on the bus, pixel 0
+at the foot, and pixel k sits on the (k + 1)th rail segment of ``spice/column_analog.spice`` (1.885 Ohm and 12 fF a
+segment, its bias line 10.5 fF a pitch). The deck is written by the command and holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - As
+   * - pixels 7, 8 and 9
+     - ``column_pixel`` whole on transistors: the pixel with its trim logic, VCTRL filter, ring and pixel_tdc
+   * - the other 13 pixels
+     - the analog pixel's blocks, the VCTRL filter and the ring on transistors; their trim_sar and pixel_tdc as RTL
+       in one d_cosim instance over Icarus
+   * - the 13 pixels' outputs
+     - FLAG through a ``buf_1`` and each data bit through an ``ebufn_2`` (299 of them) on the pixel's own rails, so
+       the FLAG lines and the tri-state bus see the cells that the gate netlist uses; HIT loads an ``inv_1``
+   * - the foot
+     - col_foot (Gray counter, readout, configuration decoder) as transistors, and the col_bias master
+   * - VCTRL
+     - the PLL's loop filter and 300 fF of line, held at 0.971 V (the pll bench's VCTRL at lock) by ``.ic``
+   * - wires
+     - 150 fF on each TS and FLAG line, 300 fF on each data line
+
+The PLL itself is left out: its replica ring would hold the time step near 50 ps for the whole run, while pixel 8's
+ring runs for less than one clock cycle. The d_cosim wrapper has 75 inputs and 140 outputs in ports of at most 32
+bits, well below the 390 connections at which d_cosim crashed. It gives the DAC codes, RUN and INJ of every quiet
+pixel, its FLAG and its drivers' TE_B (SEL inverted, as pixel_tdc's drivers take it) and one 23-bit word, the OR of
+the selected pixels' words, which feeds all 299 drivers. Since at most one pixel is selected, each driver then
+sees what its own pixel would drive.
+
+The command first calibrates VTH on the analog pixel alone with ``benches/calibrate.spice``, as the pixel's
+benches do, for a 0.6 fC threshold at code 16. The column then runs once: one operating point with RST_N low, the
+clock (0.2 ns edges through 50 Ohm) from 5 ns, RST_N released at 20 ns, the hit of 2 fC over 3 ns at 100 ns, and a
+transient to 1.15 us (``tran 1n``, KLU, one thread), which holds the word's 27 bits at SOUT. Only the nodes the
+command reads are saved.
+
+The command reads back from the waveforms:
+
+* HIT pulses of pixels 7, 8 and 9 (rising crossings of 0.9 V).
+* The word at SOUT, sampled half a clock period into each bit from DVALID's rise. DVALID must stay high for 27
+  periods, and a line between 20% and 80% of VDDD at a sample is an error.
+* The word that pixel 8 should hold, from the same run: ToA as the foot's TS lines at the first CLK rising edge
+  after HIT, fToA as the ring's rising edges while RUN is high, and ToT as the CLK rising edges after that one with
+  HIT still high. ``word_errors`` counts a missing or extra word, each field that differs, and a hit time more than
+  one ring period from HIT's own crossing.
+* The hit time ToA x 25 ns - fToA x T_ring + offset, with T_ring the ring's mean period in this run. The offset is
+  the time of the CLK edge at which TS reads zero, taken from the foot's TS lines at the first edge after reset (see
+  below for why no half period is added).
+* The ring's crosstalk: VSF of pixels 7 and 9 (``xcore.VSF``, the CSA follower's output into the discriminator's
+  pair) peak to peak while pixel 8's RUN is high, against a window as long before the hit and one as long after RUN
+  fell. Pixel 8's own pulse starts rising in the same window, so the figure holds its coupling through the rails
+  too.
+
+The logic's outputs are unknown in the operating point, so each dac_bridge stands at its output's reset value there
+(TE_B high, CODE at 16, the rest low). Pixel 8's local VCTRL still jumps by up to 95 mV about 1 ns into the run
+(when the bridges' 1 ns delay ends), with the loop filter's end moving 11 mV; both are back within 0.2 mV of 0.971 V
+by 5 ns, long before the hit. We have not traced which line kicks it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column bench, tt_1v80_27c, schematic core, commit 0e90adc
+     - Figure
+   * - VTH for 0.6 fC at code 16 (V)
+     - 0.9461
+   * - HIT pulses in pixel 8, and in pixels 7 and 9
+     - 1, 0 and 0
+   * - HIT's crossing after the injection's start (ns)
+     - 24.28
+   * - words at SOUT
+     - 1
+   * - word read (address, ToA as Gray, fToA, ToT)
+     - 8, 6, 4, 8
+   * - word expected from the waveforms
+     - 8, 6, 4, 8
+   * - word errors
+     - 0
+   * - ring period in the run (ns)
+     - 1.5195
+   * - hit time from the word against HIT's crossing (ns)
+     - -0.25
+   * - hit time from the word against the injection's start (ns)
+     - 24.03
+   * - ring run, RUN high (ns)
+     - 5.91
+   * - VSF of pixel 7 peak to peak: during the run, before the hit, after the run (mV)
+     - 0.64, 0.42, 0.18
+   * - VSF of pixel 9 peak to peak: during the run, before the hit, after the run (mV)
+     - 0.72, 0.48, 0.20
+   * - pixel 8's local VCTRL, largest move from its level before the hit (mV)
+     - 16.1
+   * - run time of the column deck, one core (s)
+     - 3193
+
+The ring's rising edges in pixel 8 came at 126.42, 127.93, 129.46, 131.00 ns with RUN high from 124.59 to 130.50 ns.
+The last of them is the ring's return to rest: RUN fell while RING was low, and the fToA counter counted that edge
+too, as it should, so a code counts the nearest whole number of ring periods and the hit time needs no half-period
+offset. The ring ran 2.8% fast against 1.5625 ns, with VCTRL at 0.971 V at the loop filter; its own kick lifts the
+local VCTRL by some 16.1 mV while it runs. The crosstalk into the neighbours' VSF is of the same order as the
+clock's own (the window before the hit holds a falling CLK edge, the run's window the deciding rising edge), and
+nothing in pixels 7 and 9 came near their threshold.
+
+The run takes about an hour of one core, far past what CI can add, so ``make column`` runs it through its own
+configuration ``signoff/column_long.toml`` with rows column_hit_pixel8, column_hit_neighbours and column_word. The
+operating point needs true gmin stepping after dynamic gmin stepping fails and takes about 14 minutes (judged from
+the logic's simulation time, read from the running process), and d_cosim makes ngspice lower trtol to 1 for the
+whole transient (4,548 time points, median step 45 ps). The deck needs about 12.5 GB of memory. The core is the
+schematic (``build/netlist/core.spice``), not the extracted layout, and the bench has run at tt_1v80_27c only. The
+measurements have their own tests in ``tests/test_column.py``.
+
 Make targets
 ------------
 
@@ -486,6 +601,8 @@ Make targets
      - the trim logic through the stock OpenROAD flow in ``build/flow``
    * - ``make tdc``
      - the tdc bench of the column (``signoff/column_tdc.toml``) at tt_1v80_27c, outside CI for its run time; the Column PLL document describes it
+   * - ``make column``
+     - the column bench (``signoff/column_long.toml``) at tt_1v80_27c, outside CI for its run time of about an hour
 
 Repository layout
 -----------------
