@@ -822,3 +822,12 @@ took the last hit's code as a decided one and stopped with no step in its bracke
 code: a hit whose ring still runs at the read is one that waits for the next edge. The grid must end with exactly
 one such hit, the code steps are bisected between decided hits, and the wrap is bisected on whether the hit is
 decided, so a cycle's 16 steps are 15 code edges and the wrap.
+
+Run time of the column bench
+----------------------------
+The column bench (three whole pixels, the analog blocks and rings of 13 more, col_foot and 299 bus drivers on
+transistors, the 13 pixels' logic in d_cosim) takes about 53 minutes of one core for one operating point and
+1.15 us of transient at tt_1v80_27c, and 12.5 GB of memory. The operating point fails dynamic gmin stepping and
+converges with true gmin stepping, and d_cosim makes ngspice lower trtol to 1 for the whole run. That is far beyond
+the few minutes a bench may add to CI, so the bench has its own configuration (``make column``) and its result is
+recorded in the verification document.
