@@ -198,8 +198,8 @@ edge, where the bench reads fToA from the counter's flops.
   10 ps would take a seventh halving on each edge, 16 more transients.
 * Every read also takes RUN. A hit that comes too close to the deciding edge for the hit flop to reach the decision
   flop waits for the next edge, and its ring still runs when the code is read. The grid's last hit, 0.15 ns before
-  the edge, is such a hit. The cycle's last step, the wrap, is bisected on whether a hit is decided at this edge, so
-  a cycle of a ring near 1.5625 ns gives 15 code edges and the wrap.
+  the edge, is such a hit. The cycle's last step, the wrap, is bisected on whether a hit is decided at this edge, and
+  a code step between the last decided grid hit and the wrap is bisected too.
 * From the code edges (HIT's crossing, the discriminator's delay added) come the bin widths, their mean and worst,
   DNL against the mean width and INL against the least-squares line through the edges, both in bins. The bins at
   the two ends of the cycle share what is left of 25 ns after the whole periods, so they are left out of these, and
@@ -209,3 +209,44 @@ edge, where the bench reads fToA from the counter's flops.
   period from HIT's crossing.
 
 The measurements (``leopix/tdc.py``) have their own tests in ``tests/test_tdc.py``.
+
+Figures from ``signoff sim signoff/column_tdc.toml tdc --corner tt_1v80_27c`` (``make tdc`` with TDC_JOBS=4) on
+commit 2d414e3, schematic, 157 transients in 46 min 15 s, 141 min of one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt_1v80_27c
+   * - ring period, free-running over 15 periods (ns)
+     -
+     - 1.5437
+   * - code edges in one CLK cycle, the wrap included
+     - 16 at least
+     - 17
+   * - bin width, mean of the 15 whole bins (ns)
+     - 1.5625 within 5%
+     - 1.5454
+   * - bin width, worst (ns)
+     -
+     - 1.5196
+   * - DNL (bins)
+     - 0.5 at most
+     - 0.017
+   * - INL (bins)
+     - 1 at most
+     - 0.041
+   * - the last bin, code 0, up to the wrap (ns)
+     -
+     - 0.384
+   * - discriminator delay, HIT's crossing after the first stage swaps (ns)
+     -
+     - 2.42
+   * - hits 50 ps before and after the deciding edge read more than a bin off
+     - 0
+     - 0
+
+A cycle holds codes 16 down to 0. Code 16 begins at the wrap of the cycle before, and code 0 covers the last
+0.38 ns before the wrap, where the ring's first rising edge comes after RUN has fallen. The whole bins run 1.1% short
+of 1.5625 ns, as the ring does on its own, and the worst is 1.7% short.

@@ -747,6 +747,219 @@ The drawn core holds the CSA, the Krummenacher network and the discriminator inp
 centroid. It is DRC clean in Magic and KLayout, matches its schematic in LVS, and covers 9664.6 um2. The other blocks
 are schematics in every bench, with junction areas and estimated wire loads.
 
+Column
+------
+
+Sixteen pixels stand in a column at a 130 um pitch, with one bias master, one PLL, one Gray time-stamp counter and
+one readout block at the column's foot. Each pixel measures its hit's time of arrival (ToA) against the 40 MHz
+clock, refines it with a ring oscillator of its own that runs only from the hit to the next CLK rising edge (fToA),
+and counts its time over threshold (ToT) in clock cycles. The foot reads out only the pixels that were hit, one
+27-bit word each at SOUT. The column is a first cut at tt_1v80_27c: every block is a schematic or synthesised
+logic, none of it is drawn yet, and the other corners and mismatch have not been run.
+
+.. code-block:: text
+
+                 column foot                                    pixel k (of 16)
+    IREF ─[col_bias]── one current a pixel ───────────────┬──────► pixel bias diodes ── analog pixel ── HIT
+    CLK ──[col_pll]── VCTRL (ring at 640 MHz) ────────────┼──────► [gro] ◄── RUN ◄── hit flop ◄────────┘
+    CLK ──[gray]── TS[11:0], steps on CLK's falling edge ──┼──────► [pixel_tdc]: hit flop, ToA, fToA, ToT
+           [col_readout] ◄── FLAG[15:0], DATA[22:0] ◄──────┴────── the selected pixel drives the bus
+           └─► SOUT, DVALID
+
+Column pins
+~~~~~~~~~~~
+
+The analog pins (VREF, VTH, VCALH, VCALL) and the trim pins (TRIM_START, TRIM_VOTES, CFG_CODE[4:0]) are shared by
+the 16 pixels and keep their meaning from the pixel's pin table, so a trim search runs in all 16 pixels at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Use
+   * - IN0 to IN15
+     - in
+     - the sensor bumps, one a pixel by its address, address 0 at the foot; each sensor returns to its own pixel's
+       VSSA
+   * - IREF
+     - in
+     - 1 uA into the column's bias master, which sends one current up the column to each pixel
+   * - CLK
+     - in
+     - 40 MHz; the PLL's reference, the time stamp and the readout
+   * - RST_N
+     - in
+     - low resets the trim logic, the TDC logic, the Gray counter and the readout
+   * - CFG_ADDR[3:0], CFG_LOAD
+     - in
+     - CFG_LOAD high loads CFG_CODE into the pixel at address CFG_ADDR; CFG_ADDR must be steady while CFG_LOAD is high
+   * - READ_CODES
+     - in
+     - high reads every pixel's trim code in turn instead of hit words
+   * - SOUT, DVALID
+     - out
+     - the serial words, most significant bit first, one bit a CLK cycle; DVALID is high over each word's bits
+
+The PLL's charge pump takes its own 5 uA reference, which a chip shares among its columns.
+
+Time measurement
+~~~~~~~~~~~~~~~~
+
+A pixel's hit flop rises with HIT. It starts the ring, and the first CLK rising edge after it latches the time
+stamp TS as ToA and stops the ring. The ring's cycles from the hit to that edge are fToA, so the hit came fToA ring
+periods before the edge. The hit time in the column's clock is
+
+    t_hit = ToA x 25 ns - fToA x T_ring + t_0,
+
+with ToA converted from Gray to binary, T_ring = 1.5625 ns at lock and t_0 a fixed offset, which the tester finds
+once with test pulses at known times. fToA has five bits, because at the fast end of the ring's range a hit
+just after an edge counts 16 or 17. A hit within a few picoseconds of an edge may read either this TS with a small
+fToA or the next TS with 16 or 17. Both give the same hit time within a bin. TS steps on CLK's falling edge, so it is
+steady 12.5 ns either side of every latching edge whatever the clock's skew along the column. TS wraps every
+102.4 us.
+
+The hit time is that of the discriminator's edge, which walks with the charge by 8.3 to 9.3 ns from 1.5 to 8 fC
+(see Pulses, time over threshold and time walk). As in every ToA and ToT chip, the walk is taken out off-line with
+ToT, from the table of edge time against ToT in that section.
+
+Readout
+~~~~~~~
+
+A pixel raises FLAG once HIT has fallen, or once ToT is full, and holds its word, ignoring further hits, until
+the foot reads it. The foot selects the lowest-numbered pixel with FLAG high, takes its word from the column's bus
+one CLK edge later together with its address, and clears the pixel. The 27 bits then leave at SOUT, most
+significant first, on CLK's rising edges, with DVALID high for exactly 27 cycles. The next word follows without a
+gap, so the column reads 1.48 million words a second. Only a hit pixel drives the bus, so a readout costs energy
+per hit and nothing while the column is quiet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits at SOUT
+     - Field
+     - Contents
+   * - 26 to 23
+     - address
+     - the pixel's address, 0 to 15, with 0 at the foot
+   * - 22 to 11
+     - ToA
+     - TS at the CLK edge after the hit, Gray coded
+   * - 10 to 6
+     - fToA
+     - ring cycles from the hit to that edge
+   * - 5 to 0
+     - ToT
+     - CLK cycles with HIT high, 0 to 62, and 63 when HIT lasted longer (1.6 us)
+
+With READ_CODES high (it passes a two-flop synchroniser) the foot reads the pixels' trim codes in turn, from address
+0, in words of the same length: the address, 18 zeros and the 5-bit code. Hit words wait meanwhile.
+
+Power
+~~~~~
+
+The pixel's power row counts the column pixel as a whole, its ring and TDC logic included, idle with the clock and
+the time-stamp bus running: 29.47 uW at tt_1v80_27c against 30 uW (power bench, extracted core, the other blocks
+as schematics, CI run of CIRUN). The TDC adds 2.0 uW of it, most of it the decision flop and the
+clock gate, which see every CLK edge. The row also carries the whole bias master (3.6 uW), which 16 pixels share in
+a column. The time-stamp bus is driven from the foot, and a pixel's sixteenth of it would be about 0.6 uW more
+(calculated). A hit adds the ring's run of up to 25 ns and one readout.
+
+The foot is counted apart, because in a matrix one PLL serves the whole chip and the other blocks one column each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Foot, tt_1v80_27c, schematic
+     - Figure
+     - Run
+   * - PLL at lock, its 5 uA reference included (uW)
+     - 128.9
+     - pll bench
+   * - foot logic idle, Gray counter and TS bus running (uW)
+     - 76.0
+     - foot bench
+   * - foot logic, one hit's readout above idle (pJ)
+     - 16.0
+     - foot bench
+   * - the hit pixel's flag and bus drivers, one readout (pJ)
+     - 13.3
+     - foot bench
+   * - bias master, its 16 outputs loaded (uA from VDDA)
+     - 16.96
+     - foot bench
+
+Column figures
+~~~~~~~~~~~~~~
+
+All figures are at tt_1v80_27c on schematics, the pixel's core included. Rows marked own are the project's own rows
+for the column. The pll, column_bias, readout, reset and foot benches are part of CI (CI run of CIRUN). The tdc bench
+(``make tdc``) and the column bench (``make column``) run for about 50 minutes each and are run by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit (own)
+     - tt_1v80_27c
+     - Run
+   * - PLL lock from power-up (us)
+     - 20
+     - 4.65
+     - pll bench
+   * - replica ring at lock (MHz)
+     - 640 within 0.5%
+     - 640.03
+     - pll bench
+   * - a pixel's ring at lock, 16 periods (ns)
+     - 1.5625 within 5%
+     - 1.548
+     - pll bench
+   * - fToA bin width, mean and worst (ns)
+     - 1.5625 within 5% (mean)
+     - 1.545 and 1.520
+     - tdc bench
+   * - DNL and INL (bins)
+     - 0.5 and 1
+     - 0.017 and 0.041
+     - tdc bench
+   * - hits 50 ps either side of a CLK edge read more than a bin off
+     - 0
+     - 0
+     - tdc bench
+   * - pixels' input-device and Krummenacher currents, worst deviation from the pixel at the foot (%)
+     - 2
+     - 0.033
+     - column_bias bench
+   * - HIT pulses after 2 fC in pixel 8, and in pixels 7 and 9, at a 0.6 fC threshold
+     - 1, and 0
+     - 1, and 0 and 0
+     - column bench
+   * - word at SOUT for that hit, and its hit time against HIT's crossing (ns)
+     - the right word
+     - right, -0.25
+     - column bench
+   * - pixel 8's running ring in the VSF of pixels 7 and 9, peak to peak (mV)
+     -
+     - 0.64 and 0.72
+     - column bench
+   * - words read wrong, lost or twice, 16 pixels at gate level
+     - 0
+     - 0 of 182,033 checks
+     - readout bench
+   * - outputs unknown after reset, RTL and gates
+     - 0
+     - 0
+     - column reset test
+   * - bits at SOUT read wrong, col_foot on transistors
+     - 0
+     - 0
+     - foot bench
+
+In the column bench the neighbours' VSF moved 0.42 and 0.48 mV in a window as long before the hit, which holds a
+CLK edge, so the ring adds little to what the clock already does, far from the 0.6 fC threshold (about 38 mV).
+
 Open items
 ----------
 
@@ -766,3 +979,6 @@ These stand in the project's pending list and are printed by every CI run.
   aim of 1 ns, because the transistor CSA starts late on large hits and the model's does not.
 - Run time of the transistor trim search: one seed takes about 25 minutes in CI against an aim of 12, most of it in
   the clock edges of the logic as transistors, and the whole CI takes more than the 30 minutes it aims at.
+- The column: it has run at tt_1v80_27c only, its ring's cycle mismatch (the column_mc bench) is not built, and
+  none of its blocks is drawn, so the 130 um pitch is still the plan's estimate. The tdc and column benches are run
+  by hand, outside CI.

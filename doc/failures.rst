@@ -821,7 +821,8 @@ the step at the end of the cycle went unseen. A second try bisected between the 
 took the last hit's code as a decided one and stopped with no step in its bracket. The bench now reads RUN with every
 code: a hit whose ring still runs at the read is one that waits for the next edge. The grid must end with exactly
 one such hit, the code steps are bisected between decided hits, and the wrap is bisected on whether the hit is
-decided, so a cycle's 16 steps are 15 code edges and the wrap.
+decided. The rerun (``make tdc`` on commit 2d414e3) found the 15 code edges, a step from code 1 to code 0 in the
+last 0.38 ns before the wrap, and the wrap itself: 17 edges.
 
 Run time of the column bench
 ----------------------------

@@ -92,6 +92,36 @@ row, the DAC reference mirror at half its length by the threshold spread, and CF
 bench. The core's own configuration gives DRC clean in Magic and KLayout, an LVS match, a core area of 9664.6 um2,
 and the planted layout fault (the Krummenacher well on VDDA) caught by LVS.
 
+### Column
+
+The column's rows are the project's own, judged at tt_1v80_27c alone by `signoff run signoff/column.toml` in the
+same CI run, which ended SIGNOFF COLUMN_VERDICT. Every block is a schematic or synthesised logic as transistors, the
+pixel's core included. The tdc and column benches are too long for CI and ran by hand through their own
+configurations. Their rows are met but are not judged in CI, so they stand on the pending list.
+
+| Row | Limit | Source | tt_1v80_27c |
+|---|---|---|---|
+| PLL lock from power-up (us) | 20 (own) | schematic | 4.65 |
+| replica ring at lock (MHz) | 640 within 0.5% (own) | schematic | 640.03 |
+| a pixel's ring on the locked VCTRL (ns) | 1.5625 within 5% (own) | schematic | 1.548 |
+| PLL power, counted apart (uW) | 200 (own) | schematic | 128.9 |
+| stopped ring's current (nA) | 5 (own) | schematic | 0.98 |
+| pixel currents up the column, worst deviation (%) | 2 (own) | extracted | 0.033 |
+| readout of 16 pixels at gate level: failures, of checks | 0, at least 100,000 (own) | gates | 0 of 182,033 |
+| column logic outputs unknown after reset | 0 (own) | RTL and gates | 0 |
+| foot on transistors: bits at SOUT wrong, DVALID cycles, words | 0, 27, 1 (own) | schematic | 0, 27, 1 |
+| fToA code edges in a cycle | 16 (own) | schematic, `make tdc` | 17 |
+| fToA bin width, mean (ns) | 1.5625 within 5% (own) | schematic, `make tdc` | 1.545 |
+| DNL, INL (bins) | 0.5, 1 (own) | schematic, `make tdc` | 0.017, 0.041 |
+| hits 50 ps either side of a CLK edge read wrong | 0 (own) | schematic, `make tdc` | 0 |
+| HIT pulses after 2 fC in pixel 8, in pixels 7 and 9 | 1, 0 (own) | schematic, `make column` | 1, 0 and 0 |
+| word at SOUT for that hit read wrong | 0 (own) | schematic, `make column` | 0 |
+
+The pixel's power row above now holds its ring and TDC logic, with the Gray bus running from the foot. The foot
+itself draws 76.0 uW idle and 16.0 pJ a readout (foot bench), and the PLL 128.9 uW, both counted apart. The column's
+planted faults were caught in that run: the PLL's replica with seven stages by the pixel's ring period at lock
+(1.119 ns), and the Gray counter stepped on CLK's rising edge by the readout bench (28,788 failures).
+
 ## Use
 
 On a fresh machine with the tools below on PATH, the first command runs the whole pixel at typical (a 2 fC hit
