@@ -1,5 +1,6 @@
 leopix noise: ENC from .noise at the discriminator input over the charge gain, on the pixel without its trim logic
 .include ../spice/pixel_analog.spice
+.include ../build/netlist/col_bias.spice
 .include drive.spice
 .include code_pins.spice
 .param vth=1.2

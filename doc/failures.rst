@@ -832,3 +832,13 @@ transistors, the 13 pixels' logic in d_cosim) takes about 53 minutes of one core
 converges with true gmin stepping, and d_cosim makes ngspice lower trtol to 1 for the whole run. That is far beyond
 the few minutes a bench may add to CI, so the bench has its own configuration (``make column``) and its result is
 recorded in the verification document.
+
+Model pixels stopped at ss_1v62_0c after the bias master came in
+----------------------------------------------------------------
+The first CI run with the column (commit fbffdd0) stopped the spread bench at ss_1v62_0c: the second batch of 40
+model pixels ended its trim transient at 8.37 us with "timestep too small" on the first-stage node of one model pixel.
+The pixels' cards now come from transistor runs fed through the column's bias master, which moved their
+parameters a little, and one card's stiff first stage no longer passed under the trapezoidal rule. The same deck
+under Gear ran to its end in 64 s. Every trim deck of model pixels (spread and logic benches) now runs under Gear.
+The same CI run failed the drawn core's noise bench, because the bench's drive instantiates the bias master and the
+core's configuration did not bring its netlist; the noise deck now includes it.

@@ -178,7 +178,9 @@ def wrapper(count):
 
 def deck(pixels, vth, sequence, stop, vvp, osdi, samples=(), windows=(), seed=1):
     count = len(pixels)
-    lines = [f"leopix trim logic around {count} model pixels", f".options seed={seed}",
+    # Under the default trapezoidal rule one model pixel's first stage at ss_1v62_0c stopped the transient with
+    # "timestep too small"; Gear integrates its stiff state equations through.
+    lines = [f"leopix trim logic around {count} model pixels", f".options seed={seed}", ".options method=gear",
              f"vdd vdd 0 {SUPPLY}", f"vvth vth 0 {vth:.9g}", f"vvcall vcall 0 {VCALL}"]
     lines += control_sources(sequence)
 
