@@ -861,7 +861,7 @@ Power
 
 The pixel's power row counts the column pixel as a whole, its ring and TDC logic included, idle with the clock and
 the time-stamp bus running: 29.47 uW at tt_1v80_27c against 30 uW (power bench, extracted core, the other blocks
-as schematics, CI run of CIRUN). The TDC adds 2.0 uW of it, most of it the decision flop and the
+as schematics, CI run of 6954dbf). The TDC adds 2.0 uW of it, most of it the decision flop and the
 clock gate, which see every CLK edge. The row also carries the whole bias master (3.6 uW), which 16 pixels share in
 a column. The time-stamp bus is driven from the foot, and a pixel's sixteenth of it would be about 0.6 uW more
 (calculated). A hit adds the ring's run of up to 25 ns and one readout.
@@ -894,7 +894,7 @@ Column figures
 ~~~~~~~~~~~~~~
 
 All figures are at tt_1v80_27c on schematics, the pixel's core included. Rows marked own are the project's own rows
-for the column. The pll, column_bias, readout, reset and foot benches are part of CI (CI run of CIRUN). The tdc bench
+for the column. The pll, column_bias, readout, reset and foot benches are part of CI (CI run of 6954dbf). The tdc bench
 (``make tdc``) and the column bench (``make column``) run for about 50 minutes each and are run by hand.
 
 .. list-table::

@@ -842,3 +842,8 @@ parameters a little, and one card's stiff first stage no longer passed under the
 under Gear ran to its end in 64 s. Every trim deck of model pixels (spread and logic benches) now runs under Gear.
 The same CI run failed the drawn core's noise bench, because the bench's drive instantiates the bias master and the
 core's configuration did not bring its netlist; the noise deck now includes it.
+The CI run of that commit (6954dbf) then met every row, but with the planted fault that leaves INJ high after
+CFG_LOAD the logic bench's transient stopped in the same way under Gear, on the first stage of another model pixel at
+6.8 us, so the fault could not be judged. The model's first stage is stiff enough that either rule stops on some
+card. This is open: the model's first stage needs a form, or the trim decks an integration setting, that carries
+every card through.

@@ -36,9 +36,13 @@ datasheet's integration section).
 
 ## Results
 
-Figures from one whole CI run in a fresh clone with an empty HOME (`CI=true bash .ci/run` on commit 13518aa, 8
-cores), which ran `signoff run` on `signoff/leopix.toml` and on `signoff/leopix_core.toml` side by side, both ending
-SIGNOFF PASS. What stays open is on the project's own part of the pending list (`signoff/pending`): the ENC stretch
+Figures from one whole CI run in a fresh clone with an empty HOME (`CI=true bash .ci/run` on commit 6954dbf, 8
+cores), which ran `signoff run` on `signoff/leopix.toml`, `signoff/leopix_core.toml` and `signoff/column.toml` side
+by side. The core and the column ended SIGNOFF PASS. The pixel ended SIGNOFF FAIL on one item alone: every row was
+met, but the planted fault that leaves INJ high after CFG_LOAD could not be judged, because the logic bench's
+transient of model pixels stopped with "timestep too small" on a model pixel's first stage under the Gear
+integration that this commit brought in for the spread bench (see the design failures and the pending list). So
+that CI run is not green. What stays open is on the project's own part of the pending list (`signoff/pending`): the ENC stretch
 figure, the trim range, the test pulse at the passive crossings, the model's HIT edge and the trim seeds' run time.
 The limits are the specification's; rows marked own are the project's own rows, judged in the same run. Rows marked
 extracted come from benches that simulate the extracted core with the other blocks as schematics. The phase margin
@@ -48,31 +52,31 @@ taken at the same corner from block runs of the extracted pixel.
 | Row | Limit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|---|
 | 2 fC hit gives one HIT edge | 1 | extracted | 1 | 1 | 1 |
-| HIT edge after a 2 fC hit (ns) |  | extracted | 32.9 | 32.3 | 32.6 |
+| HIT edge after a 2 fC hit (ns) |  | extracted | 32.9 | 32.1 | 32.6 |
 | charge gain at 2 fC (mV/fC) | 50 to 90 | extracted | 64.1 | 55.3 | 75.0 |
-| ENC, no leakage (e rms) | 200 (stretch 120) | extracted | 160.3 | 155.7 | 172.0 |
+| ENC, no leakage (e rms) | 200 (stretch 120) | extracted | 161.3 | 156.7 | 173.0 |
 | ToT monotonic, 1 to 8 fC | yes | extracted | yes | yes | yes |
-| ToT at 8 fC (us) | 2 | extracted | 0.66 | 0.75 | 0.62 |
-| time walk 1.5 to 8 fC (ns) | stretch 10 | extracted | 9.5 | 8.5 | 8.5 |
-| baseline shift, 2 nA at 70 C (mV) | 25 | extracted | 0.072 | 0.076 | 0.068 |
+| ToT at 8 fC (us) | 2 | extracted | 0.67 | 0.76 | 0.61 |
+| time walk 1.5 to 8 fC (ns) | stretch 10 | extracted | 8.6 | 7.9 | 9.6 |
+| baseline shift, 2 nA at 70 C (mV) | 25 | extracted | 0.072 | 0.077 | 0.067 |
 | false hits with 30 mV supply ripple | 0 | extracted | 0 | 0 | 0 |
-| power, idle with the clock running (uW) | 30 | extracted | 23.9 |  |  |
+| power, idle with the clock running, ring and TDC logic included (uW) | 30 | extracted | 29.5 |  |  |
 | phase margin of the CSA loop (deg) | 60 | schematic | 68.4 | 71.9 | 64.0 |
-| start-up settling (us) | 100 | extracted | 30.9 | 31.4 | 34.3 |
+| start-up settling (us) | 100 | extracted | 33.1 | 34.5 | 36.3 |
 | Krummenacher tail headroom after start-up (V) |  | extracted | 0.54 | 0.22 | 0.89 |
 | VTH calibrated for 0.6 fC at code 16 (V) |  | extracted | 0.946 | 0.938 | 0.955 |
-| VSF sag 2 us after a 10 fC hit (mV) | 6 (own) | extracted | 4.49 | 4.36 | 4.95 |
+| VSF sag 2 us after a 10 fC hit (mV) | 6 (own) | extracted | 4.49 | 4.37 | 4.94 |
 | 0.8 fC hit 2 us after a 10 fC hit fires | yes (own) | extracted | yes | yes | yes |
-| HIT peak on the 0.50 to 0.80 fC sweep, lowest (share of VDDD) | 0.9 (own) | extracted | 1.007 | 1.026 | 1.023 |
-| HIT width on that sweep, narrowest (ns) | 2 (own) | extracted | 25.7 | 25.4 | 17.1 |
-| test pulse against DC threshold at code 16 (LSB) | -0.5 to 0.5 (own) | extracted | 0.11 | 0.37 | -0.38 |
+| HIT peak on the 0.50 to 0.80 fC sweep, lowest (share of VDDD) | 0.9 (own) | extracted | 1.024 | 1.027 | 1.023 |
+| HIT width on that sweep, narrowest (ns) | 2 (own) | extracted | 26.0 | 24.9 | 18.9 |
+| test pulse against DC threshold at code 16 (LSB) | -0.5 to 0.5 (own) | extracted | 0.11 | 0.39 | -0.38 |
 | VSF against VTHF after a 20 mV step on VSSA or VDDA, worst (mV) |  | extracted | 6.1 | 6.3 | 6.7 |
 | false hits with those steps | 0 (own) | extracted | 0 | 0 | 0 |
 | trim search against the DC best code (LSB), five seeds | 1 | extracted | 0, 1, 1, 1, 0 |  |  |
-| model peak at 2 fC against the transistors (%) | 5 | model | 0.19 | 0.29 | 0.39 |
-| model HIT edge against the transistors, 1.5 to 8 fC (ns) | aim 1 | model | 2.9 | 2.8 | 3.4 |
-| threshold sigma before trim, 200 pixels (fC) |  | model | 0.199 | 0.215 | 0.183 |
-| threshold sigma after trim, 200 pixels (fC) | 0.03 | model | 0.0204 | 0.0186 | 0.0204 |
+| model peak at 2 fC against the transistors (%) | 5 | model | 0.17 | 0.35 | 0.40 |
+| model HIT edge against the transistors, 1.5 to 8 fC (ns) | aim 1 | model | 3.0 | 2.8 | 3.2 |
+| threshold sigma before trim, 200 pixels (fC) |  | model | 0.198 | 0.216 | 0.183 |
+| threshold sigma after trim, 200 pixels (fC) | 0.03 | model | 0.0205 | 0.0190 | 0.0198 |
 | logic bench around the model: failures, of checks | 0, at least 32 | RTL and model | 0 of 76 | | |
 | outputs unknown after reset | 0 | RTL and gates | 0 of 76,438 samples | | |
 | setup and hold slack at the slow and fast corners, 5% derate (ns) | 0 | routed | 12.65 (setup), 0.114 (hold) | | |
@@ -80,22 +84,23 @@ taken at the same corner from block runs of the extracted pixel.
 
 The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 13, 15, 16, 8
 and 15 against DC best codes of 13, 16, 17, 9 and 15, with every INJ pulse within 0.02 ns of the RTL's trial timing
-and no code bit changing away from a decision edge. Each seed took 1580 to 1712 s, against an aim of 12 minutes.
-The whole CI took 43 min 1 s on 8 cores (spec rows 1983 s, faults 577 s), against the 30 minutes it aims at, and
-the five trim seeds, which run side by side, set most of it. It was not measured on two cores after these changes.
-The run folders of that CI add up to about 11,800 s of one core for the spec rows alone, so on two cores it would
+and no code bit changing away from a decision edge. Each seed took 1728 to 1777 s, against an aim of 12 minutes.
+The whole CI took 54 min 59 s on 8 cores (the pixel's spec rows 2180 s, its faults 1071 s), against the 30 minutes
+it aims at, and the five trim seeds, which run side by side, set most of it. It was not measured on two cores after
+these changes. The run folders of the CI of 13518aa added up to about 11,800 s of one core for the pixel's spec rows
+alone, and the column's configuration adds about 40 minutes of one core (its pll bench twice, the foot bench), so on two cores it would
 take well over the 90 minutes we aim at there; this is on the pending list. `make typ` as the first command in another fresh clone
 with an empty HOME took 2 min 33 s (commit 6af25ab).
 
-The pixel configuration's planted faults were each caught in that run: the IREF diode with one finger by the power
-row, the DAC reference mirror at half its length by the threshold spread, and CFG_LOAD leaving INJ high by the logic
-bench. The core's own configuration gives DRC clean in Magic and KLayout, an LVS match, a core area of 9664.6 um2,
+In that run the pixel configuration's planted faults of the IREF diode with one finger and of the DAC reference
+mirror at half its length were caught by the power row and the threshold spread. CFG_LOAD leaving INJ high was not
+judged, as said above; in the CI run of 13518aa the logic bench caught it. The core's own configuration gives DRC clean in Magic and KLayout, an LVS match, a core area of 9664.6 um2,
 and the planted layout fault (the Krummenacher well on VDDA) caught by LVS.
 
 ### Column
 
 The column's rows are the project's own, judged at tt_1v80_27c alone by `signoff run signoff/column.toml` in the
-same CI run, which ended SIGNOFF COLUMN_VERDICT. Every block is a schematic or synthesised logic as transistors, the
+same CI run, which ended SIGNOFF PASS. Every block is a schematic or synthesised logic as transistors, the
 pixel's core included. The tdc and column benches are too long for CI and ran by hand through their own
 configurations. Their rows are met but are not judged in CI, so they stand on the pending list.
 
