@@ -844,6 +844,7 @@ The same CI run failed the drawn core's noise bench, because the bench's drive i
 core's configuration did not bring its netlist; the noise deck now includes it.
 The CI run of that commit (6954dbf) then met every row, but with the planted fault that leaves INJ high after
 CFG_LOAD the logic bench's transient stopped in the same way under Gear, on the first stage of another model pixel at
-6.8 us, so the fault could not be judged. The model's first stage is stiff enough that either rule stops on some
+6.8 us, so the fault could not be judged. Rerun by hand, that faulted deck ran through under the trapezoidal rule
+and stopped again under Gear with maxord=2. The model's first stage is stiff enough that either rule stops on some
 card. This is open: the model's first stage needs a form, or the trim decks an integration setting, that carries
 every card through.
