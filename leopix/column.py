@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from leopix.spice import SpiceError, figures, need, require, run
-from leopix.tdc import BIN, CLOCK_PERIOD, gray_to_binary
+from leopix.tdc import BIN, CLOCK_PERIOD, TdcError, crossings, gray_to_binary, hit_time
 
 ROOT = Path(__file__).resolve().parent.parent
 PIXELS = 16
@@ -43,20 +43,6 @@ class ColumnError(Exception):
 
 
 # Waveforms
-
-def crossings(times, level, threshold=HIGH, rising=True):
-    """Times at which level crosses threshold, rising or falling, interpolated between points."""
-    times = np.asarray(times, dtype=float)
-    level = np.asarray(level, dtype=float)
-    if times.shape != level.shape or len(times) < 2:
-        raise ColumnError("a waveform with fewer than two points or mismatched columns")
-    if rising:
-        index = np.flatnonzero((level[:-1] < threshold) & (level[1:] >= threshold))
-    else:
-        index = np.flatnonzero((level[:-1] >= threshold) & (level[1:] < threshold))
-    slope = (level[index + 1] - level[index]) / (times[index + 1] - times[index])
-    return times[index] + (threshold - level[index]) / slope
-
 
 def level_at(times, level, at):
     times = np.asarray(times, dtype=float)
@@ -392,7 +378,7 @@ def analyse(table, hit_at=HIT_AT):
     word = read[0] if read else None
     if word:
         errors += sum(word[field] != expected[field] for field in expected)
-        measured = gray_to_binary(word["toa"]) * CLOCK_PERIOD - word["ftoa"] * period + offset
+        measured = hit_time(word["toa"], word["ftoa"], period, offset)
         error = measured - hit_rise
         errors += abs(error) > period
     result.update({"words": len(read), "word": word, "expected": expected, "period": period,
@@ -426,7 +412,7 @@ def main():
         log = run(folder, "column", column_deck(vth, vvp.name), 300)
         run_time = time.monotonic() - began
         result = analyse(read_table(Path(folder) / "column.dat"))
-    except (SpiceError, ColumnError) as error:
+    except (SpiceError, ColumnError, TdcError) as error:
         sys.exit(f"column: {error}")
 
     word, expected = result["word"], result["expected"]

@@ -233,9 +233,21 @@ def ring_edges(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[0] < 3 or data.shape[1] != 2:
         raise TdcError(f"{path.name}: no ring waveform")
-    time, level = data[:, 0], data[:, 1]
-    rising = np.flatnonzero((level[:-1] < HIGH) & (level[1:] >= HIGH))
-    return time[rising] + (HIGH - level[rising]) * (time[rising + 1] - time[rising]) / (level[rising + 1] - level[rising])
+    return crossings(data[:, 0], data[:, 1])
+
+
+def crossings(times, level, threshold=HIGH, rising=True):
+    """Times at which level crosses threshold, rising or falling, interpolated between points."""
+    times = np.asarray(times, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if times.shape != level.shape or len(times) < 2:
+        raise TdcError("a waveform with fewer than two points or mismatched columns")
+    if rising:
+        index = np.flatnonzero((level[:-1] < threshold) & (level[1:] >= threshold))
+    else:
+        index = np.flatnonzero((level[:-1] >= threshold) & (level[1:] < threshold))
+    slope = (level[index + 1] - level[index]) / (times[index + 1] - times[index])
+    return times[index] + (threshold - level[index]) / slope
 
 
 def main():
@@ -265,9 +277,11 @@ def main():
         # Hits one period apart from there, then each step between two of them found by bisection. A hit too close
         # to the deciding edge waits for the next one, and its ring still runs when the code is read: it reads as
         # WRAPPED, below every code.
-        def code(at):
-            read = hit("edge", at)
+        def code_of(read):
             return WRAPPED if read["running"] else read["fine"]
+
+        def code(at):
+            return code_of(hit("edge", at))
 
         def decided(at):
             return WRAPPED if hit("edge", at)["running"] else 0
@@ -275,7 +289,7 @@ def main():
         stimulus = [free_at + k * period for k in range(1, PERIODS + 1)]
         with ThreadPoolExecutor(jobs) as pool:
             reads = [free] + list(pool.map(lambda at: hit("grid", at), stimulus))
-        codes = [WRAPPED if read["running"] else read["fine"] for read in reads]
+        codes = [code_of(read) for read in reads]
         stimulus = [free_at] + stimulus
         if codes[0] == WRAPPED or codes[-1] != WRAPPED or WRAPPED in codes[1:-1]:
             raise TdcError(f"the grid does not end with the one hit that waits for the next edge: {codes}")
@@ -301,9 +315,8 @@ def main():
         if before_wrap != codes[-2]:
             edges.append(code_edge(code, stimulus[-2], wrap) + delay)
             edge_codes.append(codes[-2])
-        wrap_code = before_wrap
         result = linearity(edges)
-        time_offset = offset(edges + [wrap + delay], edge_codes + [wrap_code], 1, period)
+        time_offset = offset(edges + [wrap + delay], edge_codes + [before_wrap], 1, period)
 
         # hits next to the deciding edge, read on the bus
         with ThreadPoolExecutor(jobs) as pool:
