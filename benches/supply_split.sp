@@ -25,17 +25,17 @@ setplot const
 let vth_nominal_v = vth_cal
 let vdda_v = 1.62
 let vddd_v = 1.98
+let half = vddd_v / 2
 let stop = 3.5u
 
 * both hits with the supplies split
-alterparam vdd = 1.62
-alterparam vddd = 1.98
+alterparam vdd = $&vdda_v
+alterparam vddd = $&vddd_v
 alterparam q = 2f
 alterparam thit = 100n
 alterparam q8 = 8f
 reset
 tran 1n $&stop
-let half = vddd_v / 2
 let above = v(HIT) gt half
 let points = length(above)
 let steps = above[1,points-1] - above[0,points-2]
@@ -80,7 +80,7 @@ alterparam thit = 100n
 reset
 tran 1n 1.5u
 meas tran z_idle_v find v(xdut.xdisc.Z) at=95n
-meas tran release when v(HIT)=0.99 fall=1 from=100n
+meas tran release when v(HIT)=$&half fall=1 from=100n
 meas tran schmitt_fall_v find v(xdut.xdisc.Z) at=$&release
 let z_margin_v = schmitt_fall_v - z_idle_v
 print vth_split_v z_idle_v schmitt_fall_v z_margin_v

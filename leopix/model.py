@@ -62,7 +62,7 @@ NEIGHBOUR_WINDOW = (6e-3, 0.5e-3)
 # VTH ramped up and back down through the flip at code 16, where Z crosses both of the Schmitt trigger's trips:
 # half its span and the time each way. DC sweeps land on either state inside the hysteresis.
 SCHMITT_RAMP = (3e-3, 5e-6)
-# Z from 12% to 88%, where its level shift is fitted
+# Z from 12% to 88% of the analog supply, where the inverter after X is fitted
 SHIFT_SPAN = (0.12, 0.88)
 # sharpness of the model's Schmitt trips, over the supply (numerical, as in the model's default)
 SCHMITT_WIDTH = 0.01
@@ -360,9 +360,10 @@ def second_stage_flip(path):
 def schmitt_flips(path):
     """The flip at code 16 from VTH ramped up (HIT falls) and back down (HIT rises).
 
-    Returns VTH, VTHF and VSF where HIT falls, X there in half swings below its middle, Z over the supply at
-    both trips of the Schmitt trigger, and the level shift's width: the X in half swings that takes Z from 12% to
-    88% on the way up, fitted as atanh(2 Z - 1) on a line.
+    Returns VTH, VTHF and VSF where HIT falls, X there in half swings below its middle, Z over the digital supply
+    at both trips of the Schmitt trigger, and the width of the inverter after X: the X in half swings that takes Z
+    from 12% to 88% of the analog supply on the way up, fitted as atanh(2 Z - 1) on a line. The inverter is on the
+    analog supply and the Schmitt trigger on the digital one; the model has one supply for both.
     """
     times, (hit, vthf, vsf, digital, x, analog, z, vth) = real_columns(path, 8)
     rail = sum(digital) / len(digital)
@@ -378,10 +379,10 @@ def schmitt_flips(path):
     def at(values, when):
         return interpolate(times, values, when)
 
-    points = [(1 - 2 * position / supply, level / rail) for when, position, level, supply
-              in zip(times, x, z, analog) if when < turn and SHIFT_SPAN[0] < level / rail < SHIFT_SPAN[1]]
+    points = [(1 - 2 * position / supply, level / supply) for when, position, level, supply
+              in zip(times, x, z, analog) if when < turn and SHIFT_SPAN[0] < level / supply < SHIFT_SPAN[1]]
     if len(points) < 4:
-        raise ModelError(f"{Path(path).name}: {len(points)} points with Z between 12% and 88% of the supply")
+        raise ModelError(f"{Path(path).name}: {len(points)} points with Z between 12% and 88% of the analog supply")
     slope, _ = line([position for position, _ in points], [math.atanh(2 * level - 1) for _, level in points])
     if slope <= 0:
         raise ModelError(f"{Path(path).name}: Z falls as X falls")
@@ -394,7 +395,7 @@ def schmitt_flips(path):
 
 
 def shift_level(x, second_trip, shift_width, schmitt_fall):
-    """Z over its supply that the level shift settles to, for X at x half swings below its middle."""
+    """Z over its supply that the inverter after X settles to, for X at x half swings below its middle."""
     return 0.5 * (1 + np.tanh(SPREAD * (np.asarray(x) - second_trip) / shift_width
                               + math.atanh(2 * schmitt_fall - 1)))
 
@@ -444,18 +445,19 @@ def edge_window(times, values, low=0.02, high=0.98, margin=5e-9, start=HIT_TIME)
 
 
 def output_delays(times, x, z, hit, digital, analog, found):
-    """Level shift and Schmitt trigger time constants from a hit's X, Z and HIT, each stage driven by the
-    measured node ahead of it."""
+    """Time constants of the inverter after X and of the Schmitt trigger from a hit's X, Z and HIT, each stage
+    driven by the measured node ahead of it. Z is taken over the analog supply as the inverter's output and over
+    the digital one as the Schmitt trigger's input."""
     times = np.asarray(times, dtype=float)
     position = 1 - 2 * np.asarray(x) / np.asarray(analog)
-    level, high = np.asarray(z) / np.asarray(digital), np.asarray(hit) / np.asarray(digital)
+    level, high = np.asarray(z) / np.asarray(analog), np.asarray(hit) / np.asarray(digital)
     target = shift_level(position, found["second_trip"], found["shift_width"], found["schmitt_fall"])
     window = edge_window(times, level)
     ts, drive = times[window], target[window]
     tau_shift = fit_lag(ts, level[window],
                         lambda tau: lag_response(ts, lambda value, at: np.interp(at, ts, drive), tau, drive[0]))
     window = edge_window(times, high)
-    ts, zs = times[window], level[window]
+    ts, zs = times[window], (np.asarray(z) / np.asarray(digital))[window]
     tau_schmitt = fit_lag(ts, high[window], lambda tau: schmitt_response(ts, zs, tau, found["schmitt_rise"],
                                                                           found["schmitt_fall"]))
     return tau_shift, tau_schmitt

@@ -10,7 +10,7 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
   inout VDD, VSS;
   electrical IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE0, HIT, VSF, VDD, VSS;
 
-  // integrator, rise, Krummenacher tail and K, follower output, discriminator stages, level shift, Schmitt trigger
+  // integrator, rise, Krummenacher tail and K, follower output, discriminator stages, inverter after X, Schmitt trigger
   electrical charge, slope, csa, tail, k, follower, coupled, first, second, shift, schmitt;
 
   // CSA
@@ -52,7 +52,7 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
   parameter real second_width = 1e-3 from (0:inf);  // overdrive per half swing of the second stage, at its middle
   parameter real second_trip = 0 from (-1:1);       // X where HIT falls at DC, in half swings below its middle
   parameter real shift_width = 0.1 from (0:inf);    // second stage, in half swings, that takes Z from 12% to 88%
-  parameter real tau_shift = 0.3e-9 from (0:inf);   // level shift's output pole
+  parameter real tau_shift = 0.3e-9 from (0:inf);   // output pole of the inverter after X
   parameter real schmitt_rise = 0.6 from (0:1);     // Z over the supply where HIT rises
   parameter real schmitt_fall = 0.4 from (0:1);     // Z over the supply where HIT falls
   parameter real tau_schmitt = 0.3e-9 from (0:inf); // Schmitt trigger and output inverter
@@ -134,15 +134,16 @@ module leopix_pixel(IN, VTH, INJ, VCALH, VCALL, CODE4, CODE3, CODE2, CODE1, CODE
     I(first) <+ tau_disc * ddt(V(first)) + V(first) - (V(follower) - vthf - V(coupled) - threshold)
               + tau_disc * miller * supply / 2 * (V(first) / second_width + trip - V(second)) / tau_second;
 
-    // Level shift to VDDD: V(shift) is Z over the supply, which rises as X falls and stands at schmitt_fall at
-    // the DC threshold. 1.317 = atanh(0.76) spreads 12% to 88% over shift_width.
+    // Inverter after X, on the analog supply: V(shift) is Z over the supply, which rises as X falls and stands at
+    // schmitt_fall at the DC threshold. 1.317 = atanh(0.76) spreads 12% to 88% over shift_width.
     z_target = 0.5 * (1 + tanh(1.317 * 2 * (x - second_trip) / shift_width + atanh(2 * schmitt_fall - 1)));
     I(shift) <+ tau_shift * ddt(V(shift)) + V(shift) - z_target;
 
-    // Schmitt trigger and output inverter: V(schmitt) is HIT over the supply. Its own state moves the trip from
-    // schmitt_rise to schmitt_fall, so it holds either state between them. Nothing feeds back ahead of Z. An
-    // operating point and a DC sweep use schmitt_fall alone, where the DC threshold lies: with the hysteresis a DC
-    // sweep of many model pixels stepped gmin at nearly every point.
+    // Schmitt trigger and output inverter, on the digital supply, which take Z across to it; the model has one
+    // supply for both, as its parameters are measured. V(schmitt) is HIT over the supply. Its own state moves the
+    // trip from schmitt_rise to schmitt_fall, so it holds either state between them. Nothing feeds back ahead of Z.
+    // An operating point and a DC sweep use schmitt_fall alone, where the DC threshold lies: with the hysteresis a
+    // DC sweep of many model pixels stepped gmin at nearly every point.
     if (analysis("static"))
       schmitt_trip = schmitt_fall;
     else

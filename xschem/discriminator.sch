@@ -18,11 +18,14 @@ and 0.5 (PMOS) keep the gate load on OUTA, OUTB and Y small,
 so the first-stage pole is near 4 ns. At L = 2 it was 9.5 ns.} 740 110 0 0 0.2 0.2 {}
 T {X idles high while side A carries more;
 a hit pulls it to VSSA} 940 -10 0 0 0.2 0.2 {}
-T {level shift on the digital supply} 1200 -80 0 0 0.3 0.3 {}
+T {inverter on the analog supply} 1200 -80 0 0 0.3 0.3 {}
 T {LVT PMOS against a weak L = 2 NMOS: the trip point sits
 close to VDDA, where X idles, so a hit moves X only a short
 way before HIT flips. This took the 0.6 fC pulse from 1.7 to
-0.35 LSB above the DC threshold at tt.} 1290 -20 0 0 0.2 0.2 {}
+0.35 LSB above the DC threshold at tt.
+It sits on VDDA and VSSA with X, so Z idles at VSSA however
+far VDDD is from VDDA. On VDDD, with VDDD 0.36 V above VDDA,
+the PMOS was half on at idle and HIT never fell (ff, 70 C).} 1290 -20 0 0 0.2 0.2 {}
 T {estimated wire loads} 1200 160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 -310 0 0 {name=p2 lab=VSSA}
@@ -73,26 +76,29 @@ C {devices/lab_pin.sym} 920 -40 0 0 {name=l30 lab=Y}
 C {devices/lab_pin.sym} 960 -10 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 960 -40 0 1 {name=l32 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -40 0 0 {name=M9 L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -70 0 1 {name=l33 lab=VDDD}
+C {devices/lab_pin.sym} 1260 -70 0 1 {name=l33 lab=VDDA}
 C {devices/lab_pin.sym} 1220 -40 0 0 {name=l34 lab=X}
 C {devices/lab_pin.sym} 1260 -10 0 1 {name=l35 lab=Z}
-C {devices/lab_pin.sym} 1260 -40 0 1 {name=l36 lab=VDDD}
+C {devices/lab_pin.sym} 1260 -40 0 1 {name=l36 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 60 0 0 {name=M10 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l37 lab=Z}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l38 lab=X}
-C {devices/lab_pin.sym} 1260 90 0 1 {name=l39 lab=VSSD}
-C {devices/lab_pin.sym} 1260 60 0 1 {name=l40 lab=VSSD}
+C {devices/lab_pin.sym} 1260 90 0 1 {name=l39 lab=VSSA}
+C {devices/lab_pin.sym} 1260 60 0 1 {name=l40 lab=VSSA}
 C {devices/capa.sym} 1240 210 0 0 {name=C1 m=1 value=1f}
 C {devices/lab_pin.sym} 1240 180 0 1 {name=l41 lab=X}
 C {devices/lab_pin.sym} 1240 240 0 1 {name=l42 lab=VSSA}
 C {devices/capa.sym} 1340 210 0 0 {name=C2 m=1 value=1f}
 C {devices/lab_pin.sym} 1340 180 0 1 {name=l200 lab=Z}
-C {devices/lab_pin.sym} 1340 240 0 1 {name=l201 lab=VSSD}
+C {devices/lab_pin.sym} 1340 240 0 1 {name=l201 lab=VSSA}
 T {Schmitt trigger and output inverter} 1500 -80 0 0 0.3 0.3 {}
 T {Z swings rail to rail, so a hit at threshold crosses the
 Schmitt's rising trip by a wide margin and HIT snaps to full
-swing. With the level shift alone, HIT stopped partway for hits
-within about 0.06 fC of threshold. X sees only M9 and M10.} 1590 -20 0 0 0.2 0.2 {}
+swing. With the inverter alone, HIT stopped partway for hits
+within about 0.06 fC of threshold. X sees only M9 and M10.
+This stage moves Z to VDDD: its trips, 0.4 and 0.65 of VDDD,
+lie inside Z's swing for any VDDA and VDDD from 1.62 to 1.98 V,
+and 0.36 V on the stacked PMOS gates leaves them off.} 1590 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -40 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -70 0 1 {name=l43 lab=VDDD}
 C {devices/lab_pin.sym} 1520 -40 0 0 {name=l44 lab=Z}
