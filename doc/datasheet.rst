@@ -43,7 +43,8 @@ Pins
      - analog supply and ground
    * - VDDD, VSSD
      - supply
-     - digital supply and ground: the discriminator's output inverter, the injection switches and the trim logic
+     - digital supply and ground: the discriminator's Schmitt trigger and output inverter, the injection switches
+       and the trim logic
    * - IREF
      - in
      - 1 uA reference current into the bias
@@ -91,7 +92,7 @@ Operating conditions
    * - Parameter
      - Range
    * - supplies VDDA and VDDD
-     - 1.62 to 1.98 V, 1.8 V typical
+     - 1.62 to 1.98 V each, 1.8 V typical
    * - temperature
      - 0 to 70 C
    * - sensor capacitance
@@ -109,6 +110,10 @@ Operating conditions
 
 The corners named below are tt_1v80_27c (typical), ss_1v62_0c (slow devices, high resistors and capacitors, 1.62 V,
 0 C) and ff_1v98_70c (fast devices, low resistors and capacitors, 1.98 V, 70 C).
+
+VDDA and VDDD need not be equal. The discriminator works from X to Z on VDDA, and its Schmitt trigger on VDDD takes
+Z across, so a VTH set with both supplies at 1.8 V still serves when one of them sits at 1.62 V and the other at
+1.98 V (supply_split bench, below).
 
 Performance
 -----------
@@ -256,6 +261,18 @@ model's HIT edge is an aim that is not met yet.
      - 0
      - 0
      - 0
+   * - HIT pulses for hits of 2 and 8 fC, VDDA 1.62 V, VDDD 1.98 V, VTH set at 1.8 V
+     - 2 (own)
+     - extracted
+     - 2
+     - 2
+     - 2
+   * - ToT at 8 fC there (us)
+     - 2 (own)
+     - extracted
+     - 0.670
+     - 0.753
+     - 0.621
    * - trim search against the DC best code (LSB), five seeds
      - 1
      - extracted
@@ -286,6 +303,10 @@ model's HIT edge is an aim that is not met yet.
      - 0.0204
      - 0.0186
      - 0.0204
+
+The two rows with the supplies split come from the supply_split bench (``signoff sim signoff/leopix.toml
+supply_split --corner C`` on commit 4e2d53f). CI judges them at ff_1v98_70c alone, where VDDD furthest above VDDA
+once held HIT high (see the design failures).
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) were run
 once outside CI on the extracted core (``make crossings`` on commit 1062c42). Every block worked there and every
@@ -600,12 +621,12 @@ model_agreement.
 The discriminator follows the repaired circuit. VTHF rises with a fast step of VSF through the pair's tail until its
 follower restores it, a high pass fitted on the block AC run. The first stage is one pole, and X pulls it back
 through the second stage's gates as X moves, both fitted together on the first stage's AC response. The second
-stage integrates onto X and flattens at its rails. After X come the level shift to VDDD, the Schmitt trigger and the
+stage integrates onto X and flattens at its rails. After X come an inverter on VDDA, the Schmitt trigger on VDDD and the
 output inverter, so HIT swings rail to rail with a hysteresis of about 0.5 mV at the pair (0.14 LSB at
 tt_1v80_27c), and nothing after X feeds back into the first stage. The Schmitt trigger is a state equation with
-tanh trips, since OpenVAF compiles continuous-time Verilog-A only. Its trips and the level shift's width come from
-a slow ramp of VTH up through the flip at code 16 and back, and the time constants of the level shift and of the
-Schmitt trigger with the inverter from a 5 fC hit. The DC threshold of the model is the point where HIT falls as
+tanh trips, since OpenVAF compiles continuous-time Verilog-A only. Its trips and the width of the inverter after X come
+from a slow ramp of VTH up through the flip at code 16 and back, and the time constants of that inverter and of the
+Schmitt trigger with the output inverter from a 5 fC hit. The model has one supply for VDDA and VDDD. The DC threshold of the model is the point where HIT falls as
 VTH rises. In an operating point and a DC sweep the Schmitt trigger trips there alone, so a DC sweep of many model
 pixels has one solution at every point.
 
@@ -638,7 +659,7 @@ extracted core).
      - 0.649, 0.405
      - 0.695, 0.368
      - 0.644, 0.429
-   * - level shift and Schmitt trigger time constants (ns)
+   * - inverter after X and Schmitt trigger time constants (ns)
      - 0.48, 0.34
      - 0.74, 0.37
      - 0.28, 0.30

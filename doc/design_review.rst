@@ -307,3 +307,8 @@ reviewer who worked by reading, with the kit's typical standard-cell Liberty for
        time (six halvings, about 10 ps), on gro and pixel_tdc alone with HIT from the real output stage.
      - tdc bench (rows tdc_code_edges, tdc_bin_mean, tdc_dnl and tdc_inl, ``make tdc``); the planted fault with a
        seven-stage replica in the PLL
+   * - 38
+     - VDDD 0.36 V above VDDA at ff_1v98_70c: the inverter after X, on VDDD, idled half on and HIT never fell.
+     - high
+     - Inverter moved to VDDA and VSSA; the Schmitt trigger on VDDD takes Z.
+     - supply_split bench (rows split_pulses, split_tot_8fc)

@@ -554,15 +554,6 @@ X now drives only the old output inverter (M9 and M10), which is a level shift t
 trip close to VDDA. Z crosses the trips of a Schmitt trigger (M11 to M16, minimum devices on VDDD) by a wide margin,
 and an output inverter (M17, M18) drives HIT. The runt bench on commit 7cb6251 then gives these figures.
 
-Sag at VSF after a large hit
-----------------------------
-During the time over threshold of a large hit, the Krummenacher pair's right branch is off while M8 keeps drawing
-Ik/2 from K. K therefore droops by about Q/C_K, M4 then sinks that much less from IN, and VCSA sags until the pair
-has handed the charge back to K. The sag is about 2Q/(tau gm) at the pair and decays with tau = C_K/gm4, so its
-height goes as 1/tau. The recovery bench (``benches/recovery.sp``, the pixel without its logic on the extracted
-core) puts a 10 fC hit at 0.5 us and a 0.8 fC hit 2 us later, and prints the sag of VSF below its baseline 1, 2 and
-5 us after the first hit, the droop of K and whether the second hit fires. On commit fdc120a it gave:
-
 .. list-table::
    :header-rows: 1
 
@@ -592,6 +583,18 @@ The sweep's hits are 2.5 us apart. At 0.8 us the VSF baseline sank by 6 mV over 
 Krummenacher network recovers over several microseconds, and the threshold moved by about 0.1 fC. At 2.5 us the
 sweep still starts from a baseline somewhat lower than a lone hit would see, so the first hit that fires lies at
 0.62 to 0.64 fC rather than at 0.60 fC.
+
+Sag at VSF after a large hit
+----------------------------
+During the time over threshold of a large hit, the Krummenacher pair's right branch is off while M8 keeps drawing
+Ik/2 from K. K therefore droops by about Q/C_K, M4 then sinks that much less from IN, and VCSA sags until the pair
+has handed the charge back to K. The sag is about 2Q/(tau gm) at the pair and decays with tau = C_K/gm4, so its
+height goes as 1/tau. The recovery bench (``benches/recovery.sp``, the pixel without its logic on the extracted
+core) puts a 10 fC hit at 0.5 us and a 0.8 fC hit 2 us later, and prints the sag of VSF below its baseline 1, 2 and
+5 us after the first hit, the droop of K and whether the second hit fires. On commit fdc120a it gave:
+
+.. list-table::
+   :header-rows: 1
 
    * - Corner
      - sag at 1, 2 and 5 us (mV)
@@ -848,3 +851,72 @@ CFG_LOAD the logic bench's transient stopped in the same way under Gear, on the 
 and stopped again under Gear with maxord=2. The model's first stage is stiff enough that either rule stops on some
 card. This is open: the model's first stage needs a form, or the trim decks an integration setting, that carries
 every card through.
+
+HIT held high with VDDD above VDDA
+----------------------------------
+The operating conditions let VDDA and VDDD each sit anywhere from 1.62 to 1.98 V, but every corner and crossing tied
+VDDD to VDDA. The supply_split bench (``benches/supply_split.sp``, the pixel without its logic, extracted core)
+sets VTH for 0.6 fC at code 16 with both supplies at 1.8 V, as the tester does once per chip, and then runs hits of
+2 and 8 fC with VDDA at 1.62 V and VDDD at 1.98 V. On commit 69eb62c at ff_1v98_70c HIT was already high at the
+operating point and never fell, so neither hit gave a pulse and the time over threshold at 8 fC ran past the end of
+the 3.5 us run.
+
+The inverter after X (M9, an LVT PMOS of 3 by 0.35 um, against M10, an NMOS of 0.42 by 2 um) sat on VDDD. X idles
+near VDDA, so with VDDD 0.36 V higher M9 was partly on at idle against the weak M10, and Z rested between the
+Schmitt trigger's two trips, where the trigger holds either state. With VTH set again at the split supplies the
+pixel worked, but Z idled at 0.770 V against the trigger's release at 0.853 V.
+
+M9 and M10 now sit on VDDA and VSSA, with X, so Z idles at VSSA and the inverter trips at the same distance below
+VDDA as before, whatever VDDD is. The Schmitt trigger on VDDD takes Z across to the digital supply. Its trips, 0.4
+and 0.65 of VDDD, lie inside Z's swing for any pair of supplies in range. With VDDA at 1.62 V, Z's high level puts
+0.36 V on the stacked PMOS gates, which leaves them off. At equal supplies the circuit is the one it was.
+
+After the change (``signoff sim signoff/leopix.toml supply_split --corner C`` on commit 4e2d53f, extracted core)
+both hits give one pulse each at every corner, with the supplies split both ways. VTH set at the split supplies lands within one step
+of the bisection of VTH set at 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VDDA and VDDD (V)
+     - pulses, of 2
+     - ToT at 8 fC (us)
+     - Z at idle (V)
+     - Schmitt release (V)
+   * - tt_1v80_27c, 1.62 and 1.98
+     - 2
+     - 0.670
+     - 0.001
+     - 0.742
+   * - ss_1v62_0c, 1.62 and 1.98
+     - 2
+     - 0.753
+     - 0.000
+     - 0.683
+   * - ff_1v98_70c, 1.62 and 1.98
+     - 2
+     - 0.621
+     - 0.030
+     - 0.815
+   * - tt_1v80_27c, 1.98 and 1.62
+     - 2
+     - 0.649
+     - 0.001
+     - 0.556
+   * - ss_1v62_0c, 1.98 and 1.62
+     - 2
+     - 0.699
+     - 0.000
+     - 0.525
+   * - ff_1v98_70c, 1.98 and 1.62
+     - 2
+     - 0.605
+     - 0.030
+     - 0.613
+
+The runs with VDDA above VDDD came from a copy of the deck with the two levels swapped. Fast NMOS with slow PMOS
+at 70 C, and the reverse, are not corners of the specification. A copy of the configuration with those two process
+corners at 70 C, low passives and the supplies split as in the bench gave two pulses each, with Z at idle at 0.074 V
+and 0.000 V. At ff_1v98_70c, 30 mismatch samples (``--samples 30``, each with VTH set at 1.8 V on its own pixel) all
+gave two pulses, with ToT at 8 fC from 0.569 to 0.693 us and Z at idle at 0.037 V at most. These runs are on the
+netlists of commit 4e2d53f.

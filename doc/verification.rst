@@ -167,6 +167,16 @@ about a minute a corner.
      - 0
      - 0
 
+The supply_split bench (``benches/supply_split.sp``, the pixel without its logic, extracted core, rows split_pulses
+and split_tot_8fc) loads HIT with 5 fF more, for the trim logic's input and its wire. It sets VTH for 0.6 fC at code
+16 with both supplies at 1.8 V, as the tester does once per chip, and then runs one transient with VDDA at 1.62 V
+and VDDD at 1.98 V and hits of 2 fC at 0.1 us and 8 fC at 1.1 us. Each hit must give one HIT pulse that rises and
+falls through half VDDD, and ToT at 8 fC must stay within 2 us. While HIT stays high, ToT runs to the end of the
+3.5 us run, so a pixel that never releases fails the row. The bench then sets VTH again at the split supplies and
+prints Z's level at idle against Z where HIT falls after a 2 fC hit, which is the Schmitt trigger's release. The
+rows are judged at ff_1v98_70c, where the inverter after X once sat on VDDD and held HIT high (see the design
+failures). A run takes about 15 s; the figures are in the datasheet.
+
 Model and threshold spread
 --------------------------
 
@@ -181,7 +191,7 @@ current at IN, and the followers from DC sweeps of VREF and VTH and one pole in 
 slope and the CSA's slew rate come from a 5 fC hit. The LSB comes from DC flips at codes 15 and 17. The first
 stage's pole and the pull of X on it come from AC at code 16, fitted together, and the second stage from the same
 run. VTHF's rise with VSF comes from the AC response to a current at IN. A ramp of VTH up through the flip at code
-16 and back gives the DC threshold (where HIT falls), the level shift's width and the Schmitt trigger's two trips,
+16 and back gives the DC threshold (where HIT falls), the width of the inverter after X and the Schmitt trigger's two trips,
 and the 5 fC hit gives their time constants. The bench then runs the model and the transistors on the same 2 fC hit
 and prints the model's peak at the discriminator input against theirs, and runs one transient on each with hits of
 1.5, 2 and 8 fC and prints HIT's edges and the worst difference (``edge_error_ns``). It stops with an error if an

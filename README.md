@@ -72,6 +72,8 @@ taken at the same corner from block runs of the extracted pixel.
 | test pulse against DC threshold at code 16 (LSB) | -0.5 to 0.5 (own) | extracted | 0.11 | 0.39 | -0.38 |
 | VSF against VTHF after a 20 mV step on VSSA or VDDA, worst (mV) |  | extracted | 6.1 | 6.3 | 6.7 |
 | false hits with those steps | 0 (own) | extracted | 0 | 0 | 0 |
+| HIT pulses for 2 and 8 fC, VDDA 1.62 V, VDDD 1.98 V, VTH set at 1.8 V | 2 (own) | extracted | 2 | 2 | 2 |
+| ToT at 8 fC there (us) | 2 (own) | extracted | 0.670 | 0.753 | 0.621 |
 | trim search against the DC best code (LSB), five seeds | 1 | extracted | 0, 1, 1, 1, 0 |  |  |
 | model peak at 2 fC against the transistors (%) | 5 | model | 0.17 | 0.35 | 0.40 |
 | model HIT edge against the transistors, 1.5 to 8 fC (ns) | aim 1 | model | 3.0 | 2.8 | 3.2 |
@@ -81,6 +83,10 @@ taken at the same corner from block runs of the extracted pixel.
 | outputs unknown after reset | 0 | RTL and gates | 0 of 76,438 samples | | |
 | setup and hold slack at the slow and fast corners, 5% derate (ns) | 0 | routed | 12.65 (setup), 0.114 (hold) | | |
 | detailed-route violations | 0 | routed | 0 | | |
+
+The two rows with VDDA at 1.62 V and VDDD at 1.98 V come from the supply_split bench (`signoff sim
+signoff/leopix.toml supply_split --corner C` on commit 4e2d53f, not yet through CI), whose rows CI judges at
+ff_1v98_70c alone.
 
 The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 13, 15, 16, 8
 and 15 against DC best codes of 13, 16, 17, 9 and 15, with every INJ pulse within 0.02 ns of the RTL's trial timing
