@@ -106,7 +106,8 @@ Results
 
 The table below is the output of ``make crossings LANES=3`` on commit 1062c42 with the configuration of 8af4680,
 run on 2026-12-23 on three cores in 14.7 minutes. The core is the extracted layout, as in the project's own
-configuration, and the other blocks are schematics with junction areas and estimated wire loads. The stability
+configuration, and the other blocks are schematics with junction areas and estimated wire loads (the trim logic's
+standard cells excepted, whose kit netlists carry neither). The stability
 bench alone wires the leaf schematics of the core, because it breaks the loop at VCSA. The first run on the
 schematic core, on commit 6e3701c, is under History below.
 

@@ -56,7 +56,8 @@ Pins
      - global threshold, set once per chip on the tester (about 0.95 V at typical)
    * - VCALH, VCALL
      - in
-     - test-pulse levels; the test charge is Cinj (VCALH - VCALL), with Cinj about 5.1 fF
+     - test-pulse levels: VCALL at 0.6 V and VCALH above it by the trim charge's swing. The test charge is
+       Cinj (VCALH - VCALL), with Cinj about 5.1 fF
    * - CLK
      - in
      - 40 MHz clock; the logic gates it off while idle
@@ -120,7 +121,8 @@ Performance
 
 The figures come from the CI run on commit 13518aa (``CI=true bash .ci/run`` in a fresh clone). Extracted means
 the bench simulated the extracted core with the other blocks as schematics with junction areas and estimated wire
-loads. Schematic means the leaf schematics of the core. Model means the Verilog-A model with its parameters taken at
+loads, except the trim and TDC logic, which is simulated from the kit's standard-cell netlists with no junction
+areas and no wiring. Schematic means the leaf schematics of the core. Model means the Verilog-A model with its parameters taken at
 the same corner from block runs of the extracted pixel. The limits are the specification's, and the ENC figure of
 120 e and the time walk of 10 ns are its stretch figures. Limits marked own are the project's own rows, and the
 model's HIT edge is an aim that is not met yet.
@@ -189,10 +191,10 @@ model's HIT edge is an aim that is not met yet.
      - 0
      - 0
      - 0
-   * - power, idle with the clock running (uW)
+   * - power, idle with the clock running, ring and TDC logic included (uW)
      - 30
      - extracted
-     - 23.9
+     - 29.5
      - 
      - 
    * - phase margin of the CSA loop (deg)
@@ -243,7 +245,7 @@ model's HIT edge is an aim that is not met yet.
      - 25.7
      - 25.4
      - 17.1
-   * - test pulse against DC threshold at code 16 (LSB)
+   * - test pulse against the DC threshold at code 16, read at X's crossing of half VDDA (LSB)
      - -0.5 to 0.5 (own)
      - extracted
      - 0.11
@@ -303,6 +305,20 @@ model's HIT edge is an aim that is not met yet.
      - 0.0204
      - 0.0186
      - 0.0204
+
+The power row is the power bench's (``signoff sim signoff/leopix.toml power --corner tt_1v80_27c`` on commit
+4e2d53f, 29.466 uW): the column pixel idle with the clock and the time-stamp bus running, its ring and TDC logic
+included, with the whole bias master. The trim and TDC logic in that bench are the kit's standard-cell netlists,
+which carry no junction areas and no wiring, so the logic's share on VDDD is lower there than the drawn cells will
+draw.
+
+The discriminator, trim and spread benches read a code's DC threshold where the second stage's output X crosses
+half of VDDA. HIT switches earlier, as soon as X has fallen to the trip point of the inverter after it, 0.4 to
+0.55 V below VDDA, so HIT's own DC switching point lies at a lower threshold. The model bench's slow VTH ramp
+through the flip at code 16, against its DC sweep of code 16, puts it 1.45, 1.01 and 2.02 LSB lower at
+tt_1v80_27c, ss_1v62_0c and ff_1v98_70c (pixel without mismatch, netlists of commit 4e2d53f). Against HIT's own
+switching point the 0.6 fC test pulse therefore needs about 1.56, 1.40 and 1.64 LSB more, so it is not within half
+an LSB of HIT's DC switching point at any of the three corners.
 
 The two rows with the supplies split come from the supply_split bench (``signoff sim signoff/leopix.toml
 supply_split --corner C`` on commit 4e2d53f). CI judges them at ff_1v98_70c alone, where VDDD furthest above VDDA
@@ -442,7 +458,9 @@ Threshold trim on the tester
 Each pixel's threshold differs from its neighbours' by the mismatch of its Krummenacher pair, followers,
 discriminator and DAC. The trim logic finds, for each pixel, the lowest DAC threshold that still lies above a test
 charge injected into its own input. A higher code lowers the threshold by one LSB (3.52 mV at the discriminator
-input, 0.055 fC, at tt_1v80_27c, from the discriminator bench on the extracted core, commit 229388c).
+input, 0.055 fC, at tt_1v80_27c, from the discriminator bench on the extracted core, commit 229388c). The benches
+take a code's DC threshold where X crosses half of VDDA, while HIT switches at a lower threshold (see
+Performance), so the test pulse is not within half an LSB of HIT's own DC switching point.
 
 The search runs in all pixels at once. It starts at code 16 and decides bits 4 down to 0, one step every four
 clock cycles. For each bit it sets the bit, waits 8 clock cycles, arms the hit flag, raises INJ for 8 cycles, and
@@ -459,8 +477,12 @@ Production procedure:
 
 #. Power VDDA and VDDD, drive 1 uA into IREF and set VREF to 0.9 V. Run CLK at 40 MHz.
 #. Hold RST_N low with TRIM_START and CFG_LOAD low, then release it. Every pixel now holds code 16.
-#. Set VCALL and VCALH so that Cinj (VCALH - VCALL) is the trim charge, 0.6 fC (about 117 mV with the nominal
-   5.12 fF; the test capacitor varies with the capacitor corner, see below).
+#. Set VCALL to 0.6 V and VCALH above it so that Cinj (VCALH - VCALL) is the trim charge, 0.6 fC (about 117 mV
+   with the nominal 5.12 fF, so VCALH near 0.717 V; the test capacitor varies with the capacitor corner, see
+   below). Every bench runs at these levels. With both levels at mid-rail (VCALL 0.800 V, VCALH 0.917 V) the
+   injection's transmission gates are barely on at 1.62 V and 0 C, part of the test charge arrives late and
+   differs from pixel to pixel, the trim copies that into the thresholds, and the threshold spread after trim then
+   fails the specification's 0.03 fC at ss_1v62_0c.
 #. Set TRIM_VOTES high. Electronic noise of 0.026 fC rms (the ENC of the extracted pixel at tt_1v80_27c) would
    otherwise decide the last bits.
 #. Calibrate the global threshold. For a trial VTH, raise TRIM_START for at least two clock cycles, wait for
@@ -766,7 +788,8 @@ Core layout
 
 The drawn core holds the CSA, the Krummenacher network and the discriminator input pair, with the pairs in common
 centroid. It is DRC clean in Magic and KLayout, matches its schematic in LVS, and covers 9664.6 um2. The other blocks
-are schematics in every bench, with junction areas and estimated wire loads.
+are schematics in every bench, with junction areas and estimated wire loads, except the logic's standard cells,
+whose kit netlists carry neither.
 
 Column
 ------

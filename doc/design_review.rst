@@ -312,3 +312,9 @@ reviewer who worked by reading, with the kit's typical standard-cell Liberty for
      - high
      - Inverter moved to VDDA and VSSA; the Schmitt trigger on VDDD takes Z.
      - supply_split bench (rows split_pulses, split_tot_8fc)
+   * - 39
+     - Test-pulse levels unnamed; DC threshold read at X's crossing, not HIT's; datasheet power 23.9 uW; a margin
+       ignoring the cells' junctions.
+     - low
+     - VCALL 0.6 V named; the reading point stated; the power bench's figure given; the margin withdrawn.
+     - documents only

@@ -43,8 +43,9 @@ run on the same seed with the logic's instance left out and its outputs held by 
 in the pixel, so the analog blocks draw the same mismatch, which the command checks on three operating-point
 voltages before it sweeps. The drive's bias master, which the other decks place after the pixel, goes into the
 whole pixel just ahead of the logic in this command's decks, so that it too draws the same mismatch with and without
-the logic. The best code is the one whose DC threshold lies nearest the height of the SAR's own
-test pulse.
+the logic. The best code is the one whose DC threshold, read where X crosses half of VDDA as in the
+discriminator bench, lies nearest the height of the SAR's own test pulse. HIT switches at a lower threshold than
+that point, so the best code by HIT's own switching point can differ.
 
 The recovery bench (``benches/recovery.sp``, the pixel without its logic) puts a 10 fC hit at 0.5 us and a 0.8 fC hit
 2 us later, from a second source of its own, in one transient after the VTH calibration. It prints how far VSF
@@ -105,8 +106,11 @@ Discriminator and runt benches
 
 The discriminator bench (``signoff sim signoff/leopix.toml discriminator --corner C``, the pixel without its logic,
 extracted core) gives the offset of the 0.6 fC test pulse against the DC threshold at code 16, the LSB, the
-first-stage pole and the DC thresholds of all 32 codes. Since the Schmitt output stage went in, the offset holds
-within half an LSB at every corner and is the project's row pulse_minus_dc. The run at ss_1v62_0c takes about
+first-stage pole and the DC thresholds of all 32 codes. It reads each DC threshold where X, the second stage's
+output, crosses half of VDDA. Since the Schmitt output stage went in, the offset against that point holds within
+half an LSB at every corner and is the project's row pulse_minus_dc. HIT switches at a lower threshold, when X has
+fallen only to the trip point of the inverter after it, so against HIT's own DC switching point the test pulse is
+not within half an LSB at any of the three corners (the datasheet, section Performance, gives the figures). The run at ss_1v62_0c takes about
 6 minutes of one core, because most of its DC points step gmin. All three runs are from commit 7cb6251.
 
 .. list-table::
@@ -468,25 +472,28 @@ signoff simulates them as transistors.
 
    * - power bench at tt_1v80_27c, ``signoff sim`` on one core
      - pixel (commit 32139df)
-     - column pixel
+     - column pixel (commit 4e2d53f)
    * - ``power_uw`` (row: 30 uW at most)
      - 27.455
      - 29.466
    * - ``digital_ua``
      - 0.593
-     - 1.710
+     - 1.668
    * - ``ts_bus_uw``, Gray counter and TS bus on the foot's supply
      - no counter
      - 41.20
    * - run time
      - 53 s
-     - 3 min 1 s
+     - 3 min 9 s
 
-The TDC adds 2.01 uW, all on VDDD, and the analog part stays at 26.39 uW. The kit's typical Liberty puts about
-2.7 uW on the decision flop's clock pin and the clock gate, which see every CLK edge. The row is met by 0.53 uW.
-Note that a sixteenth of the TS bus's own charging (150 fF a line at 1.8 V, one line rising every other cycle, so
-9.7 uW for the bus and 0.61 uW a pixel) is more than that margin. The architecture counts the foot apart, and the
-row is judged that way. With the planted fault of the IREF diode in one finger, the same bench on a patched copy of
+The TDC adds about 2 uW, all on VDDD. Since the inverter after X moved to VDDA (commit 4e2d53f) the analog part
+draws 26.46 uW and VDDD 3.00 uW. The kit's typical Liberty puts about 2.7 uW on the decision flop's clock pin and
+the clock gate, which see every CLK edge. The trim and TDC logic are simulated from the kit's standard-cell
+netlists, which carry no junction areas and no wiring, so the VDDD figure is lower than drawn cells will draw, and
+the 0.53 uW between the column pixel's figure and the row is not a margin that we claim for the drawn column pixel.
+A sixteenth of the TS bus's own charging (150 fF a line at 1.8 V, one line rising every other cycle, so 9.7 uW for
+the bus and 0.61 uW a pixel) is counted with the foot, as the architecture counts it, and the row is judged that
+way. With the planted fault of the IREF diode in one finger, the same bench on a patched copy of
 the tree gives 49.70 uW and fails the row (3 min 6 s).
 
 The bench keeps ngspice's default trapezoidal integration and truncation tolerance, which overstate the logic's
@@ -519,7 +526,7 @@ header), the default gives 40.5 uW, trapezoidal at trtol=1 32.4 uW, Gear at trto
      - 5 min 42 s
 
 The default reads the row 0.35 uW high, which errs on the safe side of a maximum, so the bench keeps the cheaper
-setting. Under Gear the margin is 0.88 uW, more than a pixel's share of the bus. The bench's ``ts_bus_uw`` reads
+setting. The bench's ``ts_bus_uw`` reads
 about 30% high, so it is a rough figure, and the foot bench gives the foot's power.
 
 The foot bench (``benches/foot.sp`` and its report ``benches/foot_report.py``, in ``signoff/column.toml``) runs

@@ -30,7 +30,8 @@ over threshold in clock cycles. The column is a first cut at typical.
 
 The core (the CSA, its Krummenacher network with the K pre-charge, and the discriminator input pair) is drawn in
 Magic (`layout/core.tcl`) and extracted, and every pixel bench simulates that extracted core with the other blocks
-as schematics (junction areas and estimated wire loads). The stability bench alone wires the leaf schematics of the
+as schematics (junction areas and estimated wire loads). The trim and TDC logic are the kit's standard-cell
+netlists, which carry no junction areas and no wiring. The stability bench alone wires the leaf schematics of the
 core itself, because it breaks the loop at VCSA. The sensor must return to the pixel's own VSSA (see the
 datasheet's integration section).
 
@@ -69,7 +70,7 @@ taken at the same corner from block runs of the extracted pixel.
 | 0.8 fC hit 2 us after a 10 fC hit fires | yes (own) | extracted | yes | yes | yes |
 | HIT peak on the 0.50 to 0.80 fC sweep, lowest (share of VDDD) | 0.9 (own) | extracted | 1.024 | 1.027 | 1.023 |
 | HIT width on that sweep, narrowest (ns) | 2 (own) | extracted | 26.0 | 24.9 | 18.9 |
-| test pulse against DC threshold at code 16 (LSB) | -0.5 to 0.5 (own) | extracted | 0.11 | 0.39 | -0.38 |
+| test pulse against the DC threshold at code 16, read where X crosses half VDDA (LSB) | -0.5 to 0.5 (own) | extracted | 0.11 | 0.39 | -0.38 |
 | VSF against VTHF after a 20 mV step on VSSA or VDDA, worst (mV) |  | extracted | 6.1 | 6.3 | 6.7 |
 | false hits with those steps | 0 (own) | extracted | 0 | 0 | 0 |
 | HIT pulses for 2 and 8 fC, VDDA 1.62 V, VDDD 1.98 V, VTH set at 1.8 V | 2 (own) | extracted | 2 | 2 | 2 |
@@ -128,7 +129,10 @@ configurations. Their rows are met but are not judged in CI, so they stand on th
 | HIT pulses after 2 fC in pixel 8, in pixels 7 and 9 | 1, 0 (own) | schematic, `make column` | 1, 0 and 0 |
 | word at SOUT for that hit read wrong | 0 (own) | schematic, `make column` | 0 |
 
-The pixel's power row above now holds its ring and TDC logic, with the Gray bus running from the foot. The foot
+The pixel's power row above now holds its ring and TDC logic, with the Gray bus running from the foot. Its logic
+cells carry no junction areas and no wiring, so the logic's share on VDDD is lower than drawn cells will draw, and
+the figure's distance below 30 uW is no margin for the drawn column pixel. The power bench on commit 4e2d53f gives
+29.466 uW. The foot
 itself draws 76.0 uW idle and 16.0 pJ a readout (foot bench), and the PLL 128.9 uW, both counted apart. The column's
 planted faults were caught in that run: the PLL's replica with seven stages by the pixel's ring period at lock
 (1.119 ns), and the Gray counter stepped on CLK's rising edge by the readout bench (28,788 failures).
