@@ -321,8 +321,7 @@ switching point the 0.6 fC test pulse therefore needs about 1.56, 1.40 and 1.64 
 an LSB of HIT's DC switching point at any of the three corners.
 
 The two rows with the supplies split come from the supply_split bench (``signoff sim signoff/leopix.toml
-supply_split --corner C`` on commit 4e2d53f). CI judges them at ff_1v98_70c alone, where VDDD furthest above VDDA
-once held HIT high (see the design failures).
+supply_split --corner C`` on commit 4e2d53f). CI judges them at ff_1v98_70c alone.
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) were run
 once outside CI on the extracted core (``make crossings`` on commit 1062c42). Every block worked there and every

@@ -178,8 +178,8 @@ and VDDD at 1.98 V and hits of 2 fC at 0.1 us and 8 fC at 1.1 us. Each hit must 
 falls through half VDDD, and ToT at 8 fC must stay within 2 us. While HIT stays high, ToT runs to the end of the
 3.5 us run, so a pixel that never releases fails the row. The bench then sets VTH again at the split supplies and
 prints Z's level at idle against Z where HIT falls after a 2 fC hit, which is the Schmitt trigger's release. The
-rows are judged at ff_1v98_70c, where the inverter after X once sat on VDDD and held HIT high (see the design
-failures). A run takes about 15 s; the figures are in the datasheet.
+rows are judged at ff_1v98_70c, where VDDD furthest above VDDA is hardest on the output stage. A run takes about
+15 s; the figures are in the datasheet.
 
 Model and threshold spread
 --------------------------

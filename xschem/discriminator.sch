@@ -24,8 +24,7 @@ close to VDDA, where X idles, so a hit moves X only a short
 way before HIT flips. This took the 0.6 fC pulse from 1.7 to
 0.35 LSB above the DC threshold at tt.
 It sits on VDDA and VSSA with X, so Z idles at VSSA however
-far VDDD is from VDDA. On VDDD, with VDDD 0.36 V above VDDA,
-the PMOS was half on at idle and HIT never fell (ff, 70 C).} 1290 -20 0 0 0.2 0.2 {}
+far VDDD is from VDDA.} 1290 -20 0 0 0.2 0.2 {}
 T {estimated wire loads} 1200 160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -340 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 -310 0 0 {name=p2 lab=VSSA}
