@@ -45,6 +45,11 @@ transient of model pixels stopped with "timestep too small" on a model pixel's f
 integration that this commit brought in for the spread bench (see the design failures and the pending list). So
 that CI run is not green. What stays open is on the project's own part of the pending list (`signoff/pending`): the ENC stretch
 figure, the trim range, the test pulse at the passive crossings, the model's HIT edge and the trim seeds' run time.
+A later whole CI run the same way, on commit 9ee8efd after the inverter after X moved to VDDA, took 71 min 3 s on
+8 cores. The pixel met all 30 of its rows, the two with the supplies split among them, and ended SIGNOFF OPEN on
+that planted fault alone, which stops the same way and stays on the pending list. The core and the column ended
+SIGNOFF PASS, so `.ci/run` passed. Its trim seeds ended at codes 13, 15, 16, 8 and 15 against DC best codes of 13,
+16, 17, 9 and 15, as before, and took 2251 to 2348 s each.
 The limits are the specification's; rows marked own are the project's own rows, judged in the same run. Rows marked
 extracted come from benches that simulate the extracted core with the other blocks as schematics. The phase margin
 comes from the leaf schematics of the core. Rows marked model come from the Verilog-A model with its parameters
@@ -86,8 +91,8 @@ taken at the same corner from block runs of the extracted pixel.
 | detailed-route violations | 0 | routed | 0 | | |
 
 The two rows with VDDA at 1.62 V and VDDD at 1.98 V come from the supply_split bench (`signoff sim
-signoff/leopix.toml supply_split --corner C` on commit 4e2d53f, not yet through CI), whose rows CI judges at
-ff_1v98_70c alone.
+signoff/leopix.toml supply_split --corner C` on commit 4e2d53f), whose rows CI judges at ff_1v98_70c alone; the
+CI run of 9ee8efd gave the same two pulses and 0.621 us there.
 
 The trim search ran on five mismatch seeds at tt_1v80_27c. The SAR on the whole pixel ended at codes 13, 15, 16, 8
 and 15 against DC best codes of 13, 16, 17, 9 and 15, with every INJ pulse within 0.02 ns of the RTL's trial timing
